@@ -1,0 +1,47 @@
+# SG13G2 sampling-clock ADPLL: build, simulate and sign off.
+#   make sim [CORNER=typ|slow|fast] [N=8..12]   the whole transistor loop (lock and power)
+#   make test                                   what CI runs: lint, sign-off, the pending list
+SHELL   := /bin/bash
+CORNER  ?= typ
+N       ?= 10
+CONFIG  := signoff/pll.toml
+RTL     := rtl/pdc_decode.sv rtl/loop_filter.sv rtl/pll_ctrl.sv
+CORNERS := typ slow fast
+export TMPDIR ?= /tmp
+
+.PHONY: sim test lint signoff pending logic-bench behav check-args help
+
+help:
+	@sed -n '2,4p' Makefile
+
+check-args:
+	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
+	  echo "make sim: CORNER='$(CORNER)' is not a corner of this design; use typ, slow or fast" >&2; exit 2; fi
+	@if ! [[ "$(N)" =~ ^[0-9]+$$ ]] || [ "$(N)" -lt 8 ] || [ "$(N)" -gt 12 ]; then \
+	  echo "make sim: N='$(N)' is outside the divide ratios 8..12 of this design" >&2; exit 2; fi
+
+# The loop deck at one corner; N reaches the deck (and the co-simulated logic) as the parameter n.
+sim: check-args
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
+
+# What CI runs. SIGNOFF OPEN (every failure on the pending list) passes; FAIL or ERROR fails.
+test: lint signoff pending
+
+lint:
+	verilator --lint-only -Wall -Irtl $(RTL) --top-module pll_ctrl
+	@echo "lint: verilator -Wall clean on $(RTL)"
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
+
+# The logic's cocotb bench (Icarus); prints failures = N.
+logic-bench:
+	python3 tests/logic/run.py
+
+# The loop on behavioural stand-ins (benches/behav), run by hand while designing.
+behav:
+	bash benches/behav/run.sh

@@ -1,0 +1,56 @@
+# SG13G2 sampling-clock ADPLL
+
+An all-digital PLL on IHP SG13G2 that makes the sampling clock of a 10-bit,
+250 MS/s converter from a 100 MHz reference: an eight-stage npn13G2 CML ring
+(0.8 to 1.2 GHz, integer N = 8..12, N = 10 for the converter) whose 16 phases
+form an embedded phase-to-digital converter, a five-bit ring-cycle counter
+read through a three-sample sampling-error corrector, a current-DAC fine
+control with switched band capacitors, and a proportional-integral loop in
+SystemVerilog at the reference rate. The 250 MHz sample clock is the
+counter's second bit retimed on a ring phase.
+
+```
+ ref 100 MHz ─► ref_buf ─┬─ ck_sa ──► sa_flop ×8 ◄── ph[0..15] ◄─ ring_core ◄─ ifine ◄─ fine_dac ◄─ i[11:0]
+                         ├─ ck_sec ─► sec_delay ─► s1 s2 s3       │ 8 CML stages,  ◄─ pfine ◄┘  ◄─ p[6:0]
+                         └─ ck_upd (ref + 4 ns) ─► pll_ctrl        │ band caps, EF taps ◄─ band[2:0]
+                                 s1..s3 ─► cnt_sampler ×3 ◄─ q[4:0] ▼ ckp/ckn (stage 0)
+                                           q0,q1 ◄─ cml2cmos ◄─ cml_div2 ─► cml_div2 ─► cml_latch ─► cml_buf ─► fs 250 MHz
+                                           q2..q4 ◄─ tspc_count ◄─ q1          (bit 1 retimed on lp/ln)
+ pll_ctrl (SystemVerilog): pdc_decode ─► e ─► loop_filter ─► p (fast path), i (integral), band
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only `SIGNOFF PASS` is signed off. Rows marked pending are listed, with
+their reasons, in `signoff/pending`, which `make test` prints.
+
+## Set-up
+
+```
+make sim      # the whole transistor loop locking at typ: prints locked and power_mw
+make test     # what CI runs: lint, the sign-off run, the pending list
+```
+
+`make sim CORNER=slow N=12` runs another corner or divide ratio (corners
+typ, slow, fast; N from 8 to 12; anything else is refused with a message).
+
+The project needs these tools on the machine: `signoff` (the sign-off
+command; its last line is the verdict, and only SIGNOFF PASS is signed off),
+ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Verilator, Yosys, the IHP
+SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages in
+`requirements.txt` (`.ci/run` installs them).
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `analog/` | one transistor-level subcircuit per block; `pll_top.sp` wires them |
+| `rtl/` | the control logic: `pdc_decode`, `loop_filter`, `pll_ctrl` |
+| `benches/` | `loop.sp` (the whole loop), `blocks/` (one bench per block), `behav/` (stand-ins used to close the loop first) |
+| `tests/logic/` | the logic's cocotb bench |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list |
+| `docs/` | block interfaces, the review table of the first design review |
+| `doc/` | the second review's cases |
+| `notes/` | one note per design failure: what failed, why, the fix |
