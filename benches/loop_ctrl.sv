@@ -2,7 +2,9 @@
 // (Icarus). d_cosim wants one input vector and one output vector; this
 // module only regroups the ports and writes ctrl.log, which
 // benches/loop_post.py reads: a header with N and f_ref, then one line per
-// ck_upd edge: time (ps), e (half-LSBs), p, i, band index.
+// ck_upd edge: time (ps), e (half-LSBs), p, i, band index, whether the
+// edge was plausible and updated the loop (1) or was held (0), and for the
+// record the sampled phase code sa and the counter samples c1, c2, c3.
 // Bench code, not product RTL.
 `timescale 1ps/1ps
 module loop_ctrl #(
@@ -42,10 +44,14 @@ module loop_ctrl #(
     fd = $fopen("ctrl.log", "w");
     $fwrite(fd, "# N %0d FREF_HZ 100e6\n", N);
   end
-  // one line per edge once out of reset, after the registers have settled
+  // one line per edge once out of reset, after the registers have settled;
+  // ok is the decoder's plausibility verdict on this edge, read before it
+  reg ok;
   always @(posedge ck_upd) if (rst_n) begin
+    ok = u_ctrl.e_ok;
     #2;
-    $fwrite(fd, "%0t %0d %0d %0d %0d\n", $time, $signed(u_ctrl.e), $signed(p), i, 7 - band);
+    $fwrite(fd, "%0t %0d %0d %0d %0d %0d %b %0d %0d %0d\n", $time, $signed(u_ctrl.e), $signed(p), i,
+            7 - band, ok, sa, c1, c2, c3);
     $fflush(fd);
   end
 endmodule

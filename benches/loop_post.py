@@ -4,12 +4,17 @@
 Reads, from this run's folder ($SIGNOFF_DIR, else the current folder):
   ctrl.log  written by the co-simulated logic (benches/loop_ctrl.sv): a header
             line '# N <n> FREF_HZ <f>' and one line per ck_upd edge,
-            '<time_ps> <e> <p> <i> <band>';
+            '<time_ps> <e> <p> <i> <band> <ok> <sa> <c1> <c2> <c3>', ok = 1
+            when the decoder found the edge plausible and the loop updated;
   ring.txt  ngspice wrdata of the counter tap pair: time, v(ckp) - v(ckn).
 Prints, for signoff:
   locked    1 when the last 32 reference periods all have |e| <= 4 half-LSBs
             and the DCO's mean frequency over them, from the waveform's
             rising zero crossings, is within 500 ppm of N * f_ref; else 0.
+            Stricter than that definition in one way: every one of those
+            edges must also have been plausible (ok = 1), so that a loop
+            held or re-aligned edge after edge (|e| small by construction)
+            is never read as locked.
   spur_dbc  the reference spur: the phase modulation of the DCO at f_ref over
             the same window, as a sideband relative to the carrier.
 and, for the record, f_ppm, e_abs_max, p_span.
@@ -44,9 +49,12 @@ def read_ctrl(path):
                 n = int(kv["N"])
                 fref = float(kv["FREF_HZ"])
                 continue
-            if len(parts) != 5:
+            if len(parts) != 10:
                 fail(f"unparsed line in {path}: {line.strip()!r}")
-            rows.append([float(x) for x in parts])
+            try:
+                rows.append([float(x) for x in parts[:6]])
+            except ValueError:
+                fail(f"unparsed line in {path}: {line.strip()!r}")
     if n is None:
         fail(f"{path} has no header line")
     return n, fref, np.array(rows)
@@ -95,12 +103,14 @@ def main():
     beta = abs(comp)                                           # peak phase deviation, rad
     spur = 20 * math.log10(max(beta / 2, 1e-12))
 
-    locked = int(np.all(np.abs(e) <= E_MAX) and abs(ppm) <= PPM_MAX)
+    plausible = win[:, 5]
+    locked = int(np.all(np.abs(e) <= E_MAX) and np.all(plausible == 1) and abs(ppm) <= PPM_MAX)
     print(f"locked = {locked}")
     print(f"spur_dbc = {spur:.1f}")
     print(f"f_ppm = {ppm:.1f}")
     print(f"e_abs_max = {int(np.max(np.abs(e)))}")
     print(f"p_span = {int(win[:, 2].max() - win[:, 2].min())}")
+    print(f"held_edges = {int(np.sum(plausible != 1))}")
 
 
 if __name__ == "__main__":
