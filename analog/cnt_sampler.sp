@@ -1,0 +1,51 @@
+* cnt_sampler: one counter sampler (C1, C2 or C3) of the sampling-error
+* corrector (1.2 V CMOS, vdd). Five positive-edge TSPC flops on clk (s1, s2
+* or s3 from sec_delay) sample the count d0..d4 = q0..q4; q0..q4 hold the
+* sample until the next rising clk edge (weak keeper on the dynamic node).
+*
+* Aperture: in a plain TSPC flop a rising d still gets in after the clock
+* edge (stage 1's N is unclocked) while a falling d must set up early through
+* the P stack: the first cut's two apertures sat 90 ps apart (notes/
+* cnt_sampler-aperture-split.md). Here stage 1's N is a weak long device and
+* its P stack is strong, so both polarities cross over at the same instant,
+* about 60 ps BEFORE the clk 50% crossing with a sharp clock (counted in
+* sec_delay's effective D_A).
+* Typ, clocked by sec_delay's tap (77 ps 10-90 edge), benches/blocks/counter.sp:
+*   data flips at -73.6 ps (rising d) and -83.6 ps (falling d) from the clk
+*   50% crossing; window with clk->q push-out <= 10% and glitch < 10% of vdd:
+*   setup 101 ps, hold -71 ps, setup + hold 29.8 ps (2 ps sweep steps).
+*   UNMET: target 15 ps. The balance set with a sharp clock drifted 10 ps on
+*   the real tap edge; re-balance stage 1 (N l 0.4u -> ~0.45u) on that edge.
+*   clk->q 98 ps (q rising) / 141 ps (q falling); 3 samplers 28.8 uA at
+*   100 MHz. Slow and fast corners NOT yet simulated.
+* Input load: d ~1.65 um of gate per flop; clk ~4 um per flop (20 um).
+.subckt cnt_sampler vdd vss clk d0 d1 d2 d3 d4 q0 q1 q2 q3 q4
+Xf0 vdd vss clk d0 q0 cnt_sampler_ff
+Xf1 vdd vss clk d1 q1 cnt_sampler_ff
+Xf2 vdd vss clk d2 q2 cnt_sampler_ff
+Xf3 vdd vss clk d3 q3 cnt_sampler_ff
+Xf4 vdd vss clk d4 q4 cnt_sampler_ff
+.ends cnt_sampler
+
+* positive-edge TSPC flop (Yuan-Svensson, 9T) + output inverter + keeper
+.subckt cnt_sampler_ff vdd vss ck d q
+* stage 1 (p-latch): strong 1.5u P stack lets a falling d set x up late;
+XM1 a d vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XM2 x ck a vdd sg13_lv_pmos w=1.5u l=0.13u
+* weak long N (0.15/0.4) stops a rising d from sneaking in after the edge:
+* this pair of sizes puts the rise and fall apertures on top of each other
+XM3 x d vss vss sg13_lv_nmos w=0.15u l=0.4u
+* stage 2: fast 1.5u N stack decides y quickly (short hold window)
+XM4 y ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XM5 y x b vss sg13_lv_nmos w=1.5u l=0.13u
+XM6 b ck vss vss sg13_lv_nmos w=1.5u l=0.13u
+* stage 3 and output inverter: only drive the logic and a bridge (few fF)
+XM7 o y vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XM8 o ck e vss sg13_lv_nmos w=0.5u l=0.13u
+XM9 e y vss vss sg13_lv_nmos w=0.5u l=0.13u
+XM10 q o vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XM11 q o vss vss sg13_lv_nmos w=0.3u l=0.13u
+* keeper: holds o while clk is low (o floats then); 0.15/0.5 loses to stage 3
+XMk1 o q vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+XMk2 o q vss vss sg13_lv_nmos w=0.15u l=0.5u
+.ends cnt_sampler_ff

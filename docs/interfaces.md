@@ -22,8 +22,11 @@ in its header comment and in a note (notes/).
 ## Bias: `vbn`, `iref`
 - `vbn` is the gate voltage of the long-channel NMOS tail unit. The unit
   tail is `sg13_lv_nmos w=10u l=1u` with source and bulk at `vss`; at `vbn`
-  it sinks 100 uA at typ with Vds between 0.25 V and 1.0 V. Blocks on `vcc`
-  build their tails as `m` of these units (or scale w at l = 1u).
+  it sinks 100 uA at typ with Vds between 0.25 V and 1.0 V (it still grows
+  about 20 % per volt of Vds in this kit: blocks that need vcc rejection
+  hold their tails' Vds). Blocks on `vcc` build their tails as `m` of
+  these units (or scale w at l = 1u). The bias's constant-gm law moves the
+  unit by +23 % (slow) and -12 % (fast).
 - `iref` is a current sourced by `bias` into `fine_dac`'s `iref` pin:
   10 uA at typ; the pin sits between 0.3 V and 0.9 V (a diode-connected NMOS
   inside `fine_dac`).
@@ -60,7 +63,11 @@ in its header comment and in a note (notes/).
   clocked by bit 0, gives bit 1 (CML), toggling when bit 0 falls.
 - `cml2cmos` turns bits 0 and 1 into 1.2 V CMOS `q0`, `q1`.
 - `tspc_count`: q2..q4 are a 3-bit synchronous binary count that advances
-  on each falling edge of `clk` (= `q1`).
+  on each falling edge of `clk` (= `q1`). The first cut's flops are
+  clocked-CMOS master-slave, not TSPC (TSPC gave 164-182 ps on one output
+  edge: notes/tspc_count-tspc-too-slow.md); the block keeps its name. Its
+  `clk` is about 16 um of gate; each count bit carries about 5 um of
+  sampler gate plus a 5 fF route inside the block.
 - `cnt_sampler` (x3, C1..C3): 5 positive-edge TSPC flops, clock `s1`,
   `s2`, `s3` from `sec_delay`; data `q0..q4`.
 
@@ -72,7 +79,11 @@ in its header comment and in a note (notes/).
   until the next rising edge; `qb` its complement; 1.2 V CMOS outputs. Flop
   j has `inp` = `ph[j]`, `inn` = `ph[j+8]`, giving `sa[j]`.
 - `sec_delay`: `s1` = `in` delayed by D_A, `s2` = `s1` + D_B, `s3` =
-  `s2` + D_B (rising edges), D_B about 170 ps.
+  `s2` + D_B (rising edges), D_B about 185 ps. D_A is counted from the SA
+  flops' decision instant, about 129 ps after `ck_sa` at typ.
+- CML levels: high = `vcc`, about 0.3 V a side; the sample clock `fs`
+  about 0.23 V a side. The SA flop's clock input is about 12 fF; `ck_upd`
+  is a 0.7-2.2 ns high pulse rising about 4 ns after `refin`.
 
 ## Output
 - `cml_latch` retimes CML bit 1 (from `cml_div2` #2) on `lp`/`ln`;
