@@ -5,8 +5,8 @@ Cases found by reading the plan and the specification (the second review);
 each was checked against the design as it stands, by the shortest run that
 shows it. Status words: *fixed* (changed and shown by a test), *not built
 yet* (the part does not exist; its rule is written into its description on
-the pending list), *open* (listed in signoff/pending). The first review's findings R1-R16 have their
-own table, the project's review table.
+the pending list), *open* (listed in signoff/pending). The first review's
+findings R1-R16 have their own table, the project's review table.
 
 1. A change of N while locked freezes the loop
 ----------------------------------------------
@@ -50,7 +50,13 @@ about 5.2 MHz of bandwidth while a model built on K still reads 4.0 MHz.
 
 In the first cut both DACs sink from the ring core's one steering node with
 the same unit cell, so one P unit and one I unit move the same current into
-the same node; the ring core's block bench measures both gains at typ.
+the same node. The ring core's block bench measured both at typ (ideal DAC
+sinks at the 1 GHz point): 127 P units move the ring 10.0096 MHz and 127 I
+units 10.0095 MHz, a ratio of 1.0000; the fine DAC's own bench gives one P
+unit 100.4 nA (p = -63 to 63) and one I unit 99.9 nA at typ. The case does
+not arise at typ in this design; at the corners and under mismatch it is not
+yet measured.
+
 Rule for the parts not built yet: gain_norm also measures the frequency at
 p = +63 and -63 and sets kp from that P gain; the osc bench prints the P
 gain at every corner and the model is fitted to it.

@@ -21,7 +21,41 @@ counter's second bit retimed on a ring phase.
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/pll.toml` on commit 76def37, 2026-12-20
+(08:31-08:55, 1,400 s; verdict SIGNOFF OPEN): the whole transistor loop
+locks at typ and draws 25.5 mW; the logic's bench has no failure; every
+other row is pending, each with its reason in `signoff/pending`. "Met on
+the schematic" means simulated on the hand-written netlists with estimated
+wire capacitance, before any layout.
+
+| row | requirement | limit | result | status |
+|---|---|---|---|---|
+| range_low | lowest frequency of the bands | at most 0.8 GHz | - | pending: not built yet |
+| range_high | highest frequency of the bands | at least 1.2 GHz | - | pending: not built yet |
+| band_overlap | least overlap of adjacent bands inside 0.8 to 1.2 GHz, of the band's fine span | at least 5 % | - | pending: not built yet |
+| code_errors | counter or phase code errors over 64 walked reference edges | at most 0 | - | pending: not built yet |
+| sec_margin | least of the corrector's four margins: T_D - D_A, D_B - max(T_G, T_DC), T_DC + P/2 - 2 D_B, P/2 - T_DC - T_G, at P = 1/1.2 GHz | at least 15 ps | - | pending: not built yet |
+| phase_step | largest error of any of the 16 phase steps from a sixteenth of the period | at most 30 % | - | pending: not built yet |
+| bandwidth | closed-loop -3 dB bandwidth, worst over N = 8, 10, 12 | at least 3.5, at most 4.5 MHz | - | pending: not built yet |
+| peaking | closed-loop peaking, worst over N = 8, 10, 12 | at most 2 dB | - | pending: not built yet |
+| lock_time | power-up to lock, band search included, worst over N = 8, 10, 12 | at most 15 us | - | pending: not built yet |
+| jitter | integrated rms jitter of the sample clock, 10 kHz to 50 MHz, N = 10 | at most 10 ps | - | pending: not built yet |
+| ripple | peak-to-peak sample-clock edge error with 5 mV peak 1 MHz ripple on the 1.5 V rail | at most 40 ps | - | pending: not built yet |
+| power | mean power from the 1.5 V and 1.2 V rails while locked | at most 40 mW | 25.465 mW (typ) | met on the schematic |
+| loop_lock | 1 when the last 32 reference cycles are within 2 LSB and 500 ppm | at least 1 | 1 (typ) | met on the schematic |
+| model_agreement | largest difference of the phase-step responses, as a share of the step | at most 20 % | - | pending: not built yet |
+| logic_failures | failed cases of the logic's bench | at most 0 | 0 (typ) | met |
+| logic_setup | worst setup slack of the routed logic | at least 0 ns | - | pending: not built yet |
+| logic_hold | worst hold slack of the routed logic | at least 0 ns | - | pending: not built yet |
+| logic_drc | violations in the kit's DRC deck on the routed logic | at most 0 | - | pending: not built yet |
+| jitter_typ | integrated rms jitter at typical, N = 10 | at most 7 ps | - | pending: not built yet (stretch) |
+| ref_spur | reference spur of the locked transistor loop | at most -35 dBc | -46.2 dBc (typ) | met on the schematic (stretch) |
+| logic_area | core area of the routed logic (reported) | no limit | - | pending: not built yet (stretch) |
+| ring_area | bounding box of the drawn ring core (reported) | no limit | - | pending: not built yet (stretch) |
+
+The lock transient of that loop: `docs/loop_lock.png`; the ring core's
+tuning curves at typ: `docs/ring_core_tuning.png`. Block figures are in each
+block's header comment, with the bench and run that made them.
 
 Only `SIGNOFF PASS` is signed off. Rows marked pending are listed, with
 their reasons, in `signoff/pending`, which `make test` prints.
