@@ -5,9 +5,9 @@ ADPLL whole loop: every block in transistors, pll_ctrl co-simulated in Icarus
 * I code 1813 at typ for N = 10; table below), the logic from the same
 * preset, entering closed loop (R := Phi_u) on the first ck_upd edge after
 * reset; the counter needs no initial state, since R := Phi_u. Prints
-* power_mw (mean from the 1.5 V and both 1.2 V rails over the judged
-* window); benches/loop_post.py prints locked and spur_dbc from ctrl.log
-* and ring.txt.
+* power_mw (mean from the 1.5 V and both 1.2 V rails from 80 ns to the end,
+* about the judged window); benches/loop_post.py prints locked and spur_dbc
+* from ctrl.log and ring.txt.
 *
 * Loop gains: K = 78.4 kHz per I code at the 1 GHz point (blk_ring_core,
 * typ), alpha = 32 kp K T_ref = 0.18 gives kp = 7.18: KP = 115 sixteenths;

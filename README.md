@@ -69,6 +69,12 @@ make test     # what CI runs: lint, the sign-off run, the pending list
 
 `make sim CORNER=slow N=12` runs another corner or divide ratio (corners
 typ, slow, fast; N from 8 to 12; anything else is refused with a message).
+Until band search and gain normalisation exist, the loop starts from
+presets read off the ring core at typ, so it is expected to lock at typ
+only (the ring core's range at slow and fast is an open item). A loop run
+takes about 24 minutes (60 minutes per simulated microsecond, one thread:
+notes/loop-deck-speed.md); `make behav` closes the same loop on behavioural
+stand-ins in seconds.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command; its last line is the verdict, and only SIGNOFF PASS is signed off),
@@ -85,6 +91,6 @@ SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages in
 | `benches/` | `loop.sp` (the whole loop), `blocks/` (one bench per block), `behav/` (stand-ins used to close the loop first) |
 | `tests/logic/` | the logic's cocotb bench |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `docs/` | block interfaces, the review table of the first design review |
+| `docs/` | block interfaces, the review table of the first design review, block datasheet tables, plots and their generators |
 | `doc/` | the second review's cases |
 | `notes/` | one note per design failure: what failed, why, the fix |
