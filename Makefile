@@ -5,11 +5,11 @@ SHELL   := /bin/bash
 CORNER  ?= typ
 N       ?= 10
 CONFIG  := signoff/pll.toml
-RTL     := rtl/pdc_decode.sv rtl/loop_filter.sv rtl/pll_ctrl.sv
+RTL     := rtl/udiv.sv rtl/pdc_decode.sv rtl/loop_filter.sv rtl/band_search.sv rtl/gain_norm.sv rtl/lock_detect.sv rtl/ref_watch.sv rtl/sequencer.sv rtl/regs.sv rtl/pll_ctrl.sv
 CORNERS := typ slow fast
 export TMPDIR ?= /tmp
 
-.PHONY: sim test lint signoff pending logic-bench behav check-args help
+.PHONY: sim test lint measure signoff pending logic-bench check-args help
 
 help:
 	@sed -n '2,4p' Makefile
@@ -20,16 +20,20 @@ check-args:
 	@if ! [[ "$(N)" =~ ^[0-9]+$$ ]] || [ "$(N)" -lt 8 ] || [ "$(N)" -gt 12 ]; then \
 	  echo "make sim: N='$(N)' is outside the divide ratios 8..12 of this design" >&2; exit 2; fi
 
-# The loop deck at one corner; N reaches the deck (and the co-simulated logic) as the parameter n.
+# The loop bench at one corner; N reaches it (and the co-simulated logic) as the parameter n.
 sim: check-args
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
 
 # What CI runs. SIGNOFF OPEN (every failure on the pending list) passes; FAIL or ERROR fails.
-test: lint signoff pending
+test: lint measure signoff pending
 
 lint:
 	verilator --lint-only -Wall -Irtl $(RTL) --top-module pll_ctrl
 	@echo "lint: verilator -Wall clean on $(RTL)"
+
+# the project's own measurement scripts against signals with known answers
+measure:
+	python3 -m pytest -q tests/measure
 
 signoff:
 	signoff run $(CONFIG)
@@ -41,7 +45,3 @@ pending:
 # The logic's cocotb bench (Icarus); prints failures = N.
 logic-bench:
 	python3 tests/logic/run.py
-
-# The loop on behavioural stand-ins (benches/behav), run by hand while designing.
-behav:
-	bash benches/behav/run.sh

@@ -1,29 +1,3 @@
-* cml2cmos: CML (vcc domain) to 1.2 V CMOS for counter bits 0 and 1
-*
-* inp/inn  CML pair from cml_div2: high = vcc, ~0.3 V a side.
-* out      1.2 V CMOS, out = 1 while inp > inn. Sized for ~20 fF of load.
-* Topology: two npn13G2 emitter followers shift the pair down one Vbe (cm
-*   ~0.55 V at typ), so no LV gate sees the 1.5 V rail; a tail-less PMOS pair
-*   (sources at vdd, Vsg ~0.65 V +- 0.14 V) compares them into an NMOS mirror,
-*   so node y follows inp - inn. With no tail the comparison holds as the
-*   follower level moves with Vbe over temperature: only the ratio of the two
-*   PMOS currents decides y. A first inverter with a feedback resistor sits
-*   at its own trip point and turns the current into a small swing at y;
-*   a second inverter drives the load. Rise and fall paths are the same path.
-*   (A self-biased complementary amplifier was tried first: four stacked
-*   thresholds starve at 1.2 V; notes/cml2cmos-starved-amplifier.md.)
-* Measured (blk_cml, bit crossing to out at vdd/2, 20 fF), typ / slow / fast:
-*   delay rise 117.6 / 180.7 / 84.9 ps, fall 118.0 / 181.3 / 83.1 ps;
-*   rise - fall -0.4 / -0.6 / +1.8 ps (budget 10 ps);
-*   q1 instance - q0 instance -4.1 / -6.5 / -3.7 ps (budget 10 ps), with bit 0
-*     loaded by cml_div2 #2's clock and bit 1 by cml_latch, and 20 fF on
-*     each of q0 and q1: keep the CMOS loads of q0 and q1 equal.
-*   The delay itself has no budget: the corrector takes it through D_A, so
-*   sec_delay should replicate this cell.
-*   Current: vcc 0.39 / 0.35 / 0.46 mA, vdd 0.52 / 0.30 / 0.81 mA each.
-* LV MOS: the 1.2 V part spans 0..vdd only and the follower emitters
-*   (<= 0.75 V) stay below vdd; largest two-terminal voltage seen 1.29 V
-*   (output inverter, fast corner, vdd 1.26 V plus its edge overshoot).
 .subckt cml2cmos vcc vdd vss inp inn out
 
 * ---- level shift: one Vbe down ----

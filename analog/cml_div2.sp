@@ -1,28 +1,3 @@
-* cml_div2: CML master-slave divide-by-2 for counter bits 0 and 1 (vcc = 1.5 V)
-*
-* ckp/ckn  clock: the ring's EF tap pair (cm 0.4-0.7 V) for #1, or the CML
-*          bit 0 (cm ~1.35 V) for #2; AC-coupled here, so any common mode works.
-* qp/qn    CML outputs, high = vcc, ~0.3 V a side. qp toggles just after each
-*          rising crossing of ckp over ckn. Divider #2 (bit 1 toggles when
-*          bit 0 falls) takes ckp <- bit-0 qn, ckn <- bit-0 qp.
-* Topology: 1.5 V holds one HBT pair over a switch and a tail, not two HBT
-*   pairs. Each latch: npn13G2 track and hold pairs on rppd loads, steered by
-*   an NMOS clock pair whose gates are AC-coupled (MIM) and biased through
-*   rhigh from a divider (vgb ~0.65 vcc), over a long-channel tail of 7 vbn
-*   units. The hold switch is twice the track switch: at clock balance both
-*   latches hold, so a slow (sine) clock cannot race through the loop.
-* Start-up: no reset (either phase counts). The clock coupling settles with
-*   RC ~9 ns; bit 0 starts at a full level, so #2 sees a decaying offset for
-*   the first ~30 ns after power-up.
-* Measured (benches/blocks/cml.sp, bench blk_cml; ideal sine taps 300 mV pp,
-*   cm 0.55 V), typ / slow / fast:
-*   toggles at every swept clock up to 8.5 GHz (top of the sweep; budget
-*     2.7 GHz), and down to 0.4 GHz with a 250 mV pp sine (scratch sweep);
-*   ckp crossing to bit 0 (CML) 48.8 / 49.4 / 47.1 ps at 1 GHz (sine clock:
-*     this part scales with the clock's slope, steeper ring edges shorten it);
-*   bit 0 falling to bit 1 (CML, #2 loaded by cml_latch and a cml2cmos)
-*     22.4 / 27.5 / 18.9 ps;
-*   current 1.36 / 1.29 / 1.40 mA (budget 1.5 mA).
 .subckt cml_div2 vcc vss vbn ckp ckn qp qn
 
 * ---- clock coupling and gate bias (shared by both latches) ----

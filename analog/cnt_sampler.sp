@@ -1,24 +1,3 @@
-* cnt_sampler: one counter sampler (C1, C2 or C3) of the sampling-error
-* corrector (1.2 V CMOS, vdd). Five positive-edge TSPC flops on clk (s1, s2
-* or s3 from sec_delay) sample the count d0..d4 = q0..q4; q0..q4 hold the
-* sample until the next rising clk edge (weak keeper on the dynamic node).
-*
-* Aperture: in a plain TSPC flop a rising d still gets in after the clock
-* edge (stage 1's N is unclocked) while a falling d must set up early through
-* the P stack: the first cut's two apertures sat 90 ps apart (notes/
-* cnt_sampler-aperture-split.md). Here stage 1's N is a weak long device and
-* its P stack is strong, so both polarities cross over at the same instant,
-* about 60 ps BEFORE the clk 50% crossing with a sharp clock (counted in
-* sec_delay's effective D_A).
-* Typ, clocked by sec_delay's tap (77 ps 10-90 edge), benches/blocks/counter.sp:
-*   data flips at -73.6 ps (rising d) and -83.6 ps (falling d) from the clk
-*   50% crossing; window with clk->q push-out <= 10% and glitch < 10% of vdd:
-*   setup 101 ps, hold -71 ps, setup + hold 29.8 ps (2 ps sweep steps).
-*   UNMET: target 15 ps. The balance set with a sharp clock drifted 10 ps on
-*   the real tap edge; re-balance stage 1 (N l 0.4u -> ~0.45u) on that edge.
-*   clk->q 98 ps (q rising) / 141 ps (q falling); 3 samplers 28.8 uA at
-*   100 MHz. Slow and fast corners NOT yet simulated.
-* Input load: d ~1.65 um of gate per flop; clk ~4 um per flop (20 um).
 .subckt cnt_sampler vdd vss clk d0 d1 d2 d3 d4 q0 q1 q2 q3 q4
 Xf0 vdd vss clk d0 q0 cnt_sampler_ff
 Xf1 vdd vss clk d1 q1 cnt_sampler_ff

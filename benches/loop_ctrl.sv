@@ -1,11 +1,3 @@
-// loop_ctrl: the loop bench's shell around pll_ctrl for ngspice's d_cosim
-// (Icarus). d_cosim wants one input vector and one output vector; this
-// module only regroups the ports and writes ctrl.log, which
-// benches/loop_post.py reads: a header with N and f_ref, then one line per
-// ck_upd edge: time (ps), e (half-LSBs), p, i, band index, whether the
-// edge was plausible and updated the loop (1) or was held (0), and for the
-// record the sampled phase code sa and the counter samples c1, c2, c3.
-// Bench code, not product RTL.
 `timescale 1ps/1ps
 module loop_ctrl #(
   parameter int N           = 10,
@@ -32,7 +24,9 @@ module loop_ctrl #(
   wire        bias_en, locked, holdover;
   wire [15:0] prdata;
 
-  pll_ctrl #(.N(N), .PRESET_BAND(PRESET_BAND), .PRESET_I(PRESET_I), .KP(KP), .KI(KI)) u_ctrl (
+  // closed loop from reset at the presets: no ring check, search or gain_norm
+  pll_ctrl #(.N(N), .PRESET_BAND(PRESET_BAND), .PRESET_I(PRESET_I), .KP(KP), .KI(KI),
+             .START_ACQ(1'b1)) u_ctrl (
     .ck_upd(ck_upd), .rst_n(rst_n), .ck_dco(ck_dco), .sa(sa), .c1(c1), .c2(c2), .c3(c3),
     .pclk(1'b0), .pwrite(1'b0), .paddr(4'd0), .pwdata(16'd0), .prdata(prdata),
     .i(i), .p(p), .band(band), .bias_en(bias_en), .locked(locked), .holdover(holdover));
@@ -44,14 +38,13 @@ module loop_ctrl #(
     fd = $fopen("ctrl.log", "w");
     $fwrite(fd, "# N %0d FREF_HZ 100e6\n", N);
   end
-  // one line per edge once out of reset, after the registers have settled;
-  // ok is the decoder's plausibility verdict on this edge, read before it
+  // time_ps e p i band ok sa c1 c2 c3 locked state; ok: plausible and updating
   reg ok;
   always @(posedge ck_upd) if (rst_n) begin
-    ok = u_ctrl.e_ok;
+    ok = u_ctrl.e_ok && u_ctrl.run;
     #2;
-    $fwrite(fd, "%0t %0d %0d %0d %0d %0d %b %0d %0d %0d\n", $time, $signed(u_ctrl.e), $signed(p), i,
-            7 - band, ok, sa, c1, c2, c3);
+    $fwrite(fd, "%0t %0d %0d %0d %0d %0d %b %0d %0d %0d %0d %0d\n", $time, $signed(u_ctrl.e),
+            $signed(p), i, 7 - band, ok, sa, c1, c2, c3, locked, u_ctrl.state);
     $fflush(fd);
   end
 endmodule

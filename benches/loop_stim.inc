@@ -1,18 +1,17 @@
-* loop_stim.inc: sources, the logic's co-simulation and its bridges, and the
-* ADPLL itself, shared by the loop deck (benches/loop.sp) and its behavioural
-* twin (benches/behav/loop_behav.sp). Expects the parameters vdd, vcc, n,
-* and the control variables set by the including deck.
-
 * supplies: vcc for the HBT blocks, vdd for the logic-side CMOS, vddr for the
 * reference branch (ref_buf, SA flops, corrector delays), all ideal here
 VCC vcc 0 {vcc}
 VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
-* the bias is enabled from the start (the sequencer that will drive bias_en
-* is not built yet)
+* bias on from the start: the ring is kicked at 0.1 ns, before the logic's
+* first output
 Ven en 0 {vdd}
-* 100 MHz reference with 20 ps edges, first rising edge at 2 ns
-Vref refin 0 pulse(0 {vdd} 2n 20p 20p 4.98n 10n)
+* 100 MHz reference, 20 ps edges, first rising edge at 2 ns, through 50 ohm;
+* from edge ref_edge on (counted from 0) every edge comes ref_step later
+* (parameters of the including deck)
+Vref1 refa 0 pulse(0 {vdd} 2n 20p 20p 4.98n 10n {ref_edge})
+Vref2 refb refa pulse(0 {vdd} {2n + ref_edge*10n + ref_step} 20p 20p 4.98n 10n)
+Rref refb refin 50
 * the logic's reset, released at 15 ns, once the ring runs from its initial state
 Vrst rst 0 pwl(0 0 15n 0 15.02n {vdd})
 

@@ -1,81 +1,275 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Cases found by reading the plan and the specification (the second review);
-each was checked against the design as it stands, by the shortest run that
-shows it. Status words: *fixed* (changed and shown by a test), *not built
-yet* (the part does not exist; its rule is written into its description on
-the pending list), *open* (listed in signoff/pending). The first review's
-findings R1-R16 have their own table, the project's review table.
+The plan was reviewed three times: R1-R16 on the first plan, R17-R31 and
+R38 on the first transistor loop, R32-R37 on the second revision of the
+plan. A second review of the plan added five cases (C1-C5, C5 being R28).
+Each row gives the failing case in short, its severity, the fix taken into
+the design, the run that covers it and where it stands. Status words: *fixed*
+(built and shown by the named run), *built* (in the design, its run still
+missing or failing somewhere), *open* (not built, or its run fails; listed
+in signoff/pending with the reason). Figures are schematic figures from the
+named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
 
-1. A change of N while locked freezes the loop
-----------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
 
-*Held for the plan.* Going from N = 10 to N = 12 makes every edge 32 LSB off
-the expected advance, over the 16 LSB plausibility bound: two such edges
-enter holdover, holdover holds the old frequency, the 16 good edges needed to
-leave never come, and lock detection is frozen, so the chip reports locked
-at 1.0 GHz. No sequencer transition reacts to a write of N.
-
-Rule for the parts not built yet (sequencer, register block, lock
-detection, holdover): any write that changes N clears locked and holdover
-and restarts the sequencer at band search from band 0. The logic bench gets
-N changes of 1 to 4, both ways, when the sequencer lands.
-
-*Status: not built yet* (signoff/pending: sequencer, regs).
-
-2. One missing reference edge loses lock
-----------------------------------------
-
-*Held for the plan.* A missing pulse makes the next edge implausible (the
-phase advanced 32N LSB against 16N expected), so neither path updates; the
-edge after it is plausible again, holdover is never entered and R is never
-reloaded, so R - Phi_u stays 16N behind, e saturates, p rails, I freezes and
-lock is lost after 8 edges.
-
-Fix in pdc_decode: after an implausible edge, the next plausible edge
-re-aligns R := Phi_u before e is formed, as on entry to closed loop.
-Cases with one missing edge, two missing edges in a row and two separated
-missing edges are in the logic bench (tests/logic).
-
-*Status: fixed* (logic bench; see the run named in the README's table).
-
-3. The proportional path's gain is never measured
--------------------------------------------------
-
-*Held for the plan.* The loop gain alpha is set from the I-DAC's gain K, but
-kp acts through the P-DAC; the plan ties the two gains by no budget, and a
-P code that moves the ring 30% more than an I code gives alpha = 0.234 and
-about 5.2 MHz of bandwidth while a model built on K still reads 4.0 MHz.
-
-In the first cut both DACs sink from the ring core's one steering node with
-the same unit cell, so one P unit and one I unit move the same current into
-the same node. The ring core's block bench measured both at typ (ideal DAC
-sinks at the 1 GHz point): 127 P units move the ring 10.0096 MHz and 127 I
-units 10.0095 MHz, a ratio of 1.0000; the fine DAC's own bench gives one P
-unit 100.4 nA (p = -63 to 63) and one I unit 99.9 nA at typ. The case does
-not arise at typ in this design; at the corners and under mismatch it is not
-yet measured.
-
-Rule for the parts not built yet: gain_norm also measures the frequency at
-p = +63 and -63 and sets kp from that P gain; the osc bench prints the P
-gain at every corner and the model is fitted to it.
-
-*Status: not built yet* (gain_norm, osc bench, model on the pending list).
-
-4. The converter bench may never sample a carry into the upper counter bits
----------------------------------------------------------------------------
-
-*Held for the plan.* At 1.2 GHz and 100 MHz the walked edges are 12 + 1/64
-ring cycles apart, so the count advances by 12 per edge and its value
-modulo 4 stays the same through the walk: bits 2 to 4 change only on a
-3 -> 0 carry of the low two bits, which three of the four starting counts
-never put near a sampling instant. code_errors = 0 would then say nothing
-about the slowest, widest transition.
-
-Rule for the tdc bench (not built yet): start the counter so that the
-walked crossing is a 3 -> 0 carry of the low two bits, including 31 -> 0,
-and fail the bench when no such carry was sampled within the corrector's
-window.
-
-*Status: not built yet* (signoff/pending: tdc rows).
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run that covers it
+     - status
+   * - R1
+     - loop gain sized from the open-loop crossover: 5.7-14 MHz bandwidth
+     - high
+     - alpha = 32 kp K T_ref = 0.18; gain_norm sets kp and ki from the measured K
+     - model bench: bw_mhz, peaking_db over N = 8, 10, 12 and 10/50/90 % of span
+     - open: 4.435-4.511 MHz and 2.07 dB at slow (ki = kp/16); ki = kp/32 gives 4.03 MHz and 1.07 dB in the model
+   * - R2
+     - corrector margins shrink at the corners; the fourth condition was missing
+     - high
+     - four margins measured on the transistors; replica buffers
+     - tdc bench at each corner
+     - open: 22.9 ps at typ, -6.0 ps at slow, fast aborts in the ring
+   * - R3
+     - P path cannot reach the DAC by ref + 2 ns
+     - high
+     - split DAC, P on a short path registered on ck_upd, I one period later
+     - fine_dac block bench; flow with input delays
+     - built; the flow is not built
+   * - R4
+     - lock half a band from mid; drift rails the code
+     - medium
+     - fine-span rule; band hop and re-centre while locked; a lost lock searches from the current band
+     - logic bench (band hop while locked); osc bench (drift per band)
+     - fixed in the logic; fine-span rule holds at typ (+2.0 %) and slow (+3.3 %), fast not measured
+   * - R5
+     - tail current alone tunes a CML ring about 10 %
+     - high
+     - interpolating stage, DACs set the cross-coupled share
+     - osc bench: fine span, monotonic flag, K max/min
+     - built: span 29-35 %; monotonic and local K not shown at typ and slow, fast bands 0-2 fail
+   * - R6
+     - gain_norm measures K far from lock
+     - medium
+     - K at preset +-256 codes over 32 periods
+     - logic bench; model at 10/50/90 % of span
+     - fixed
+   * - R7
+     - holdover kicks the integrator; return loses lock
+     - high
+     - implausible edges update nothing; integral from 8 edges back, p = 0; R := Phi_u on return
+     - logic bench: stopped reference, runts, return after 1 us and 100 us at +-100 ppm
+     - fixed, but holdover comes 2.6-3.6 q4 periods after the last edge (listed miss, see R8)
+   * - R8
+     - ref_watch sampling the reference level trips at N = 8
+     - high
+     - 3-bit Gray count of reference edges through two flops on q4
+     - logic bench: 10^4 locked periods at each N; planted level-sampling patch (fault)
+     - fixed; the patch gives 46 failed cases; holdover within 3 q4 periods is a listed miss
+   * - R9
+     - closed loop entered with R from reset
+     - high
+     - R := Phi_u and I := preset on entry; I clamped
+     - logic bench; model lock_us from random counter starts
+     - fixed (lock_us 7.6 us at slow)
+   * - R10
+     - no check of the ring's mode
+     - high
+     - ring check, restarts, error bit; acquire time-out
+     - logic bench: dead ring, ring at 3x, 1.5 V rail 5 us late
+     - fixed
+   * - R11
+     - ripple budget over the limit
+     - high
+     - K_VDD <= 1.5 %/V; latch and buffer <= 0.25 ps/mV
+     - model bench: ripple_pp_ps and its parts
+     - built: 23.9 ps at slow; K_VDD 3.75 %/V (osc) and 7.4 %/V (model fit) at slow
+   * - R12
+     - a late SA bit flips e's sign
+     - medium
+     - >= 1 ns to the reading register; the table bounds a late bit to +-kp
+     - logic bench (late and X bits); sa_flop block bench
+     - fixed in the logic; sa_flop tau open
+   * - R13
+     - reference path on the kicked 1.2 V rail
+     - medium
+     - own decoupled branch; <= 0.1 ps/mV
+     - ref_buf block bench; model jitter part
+     - built: the model's fit reads -0.058 ps/mV at slow
+   * - R14
+     - status unreadable in holdover
+     - low
+     - regs on pclk with synchronisers
+     - logic bench: status read during holdover
+     - fixed
+   * - R15
+     - whole-loop deck may take hours
+     - medium
+     - start at presets; the specification's two-run substitute where a run passes 30 minutes
+     - notes/loop-deck-speed.md, notes/agree-deck-time.md; loop and agree benches
+     - fixed: the whole deck takes 93 minutes a corner, so the loop bench runs the settling run and ten transistor edges
+   * - R16
+     - divider budgeted below the fastest band
+     - medium
+     - toggle at 1.2x the fastest band of each corner
+     - blk_div2 bench at each corner
+     - fixed: divides to 2.75 GHz (typ, slow) and 3.5 GHz (fast)
+   * - R17
+     - range at the corners
+     - high
+     - typ covers 0.569-1.564 GHz; fixed MIM reserve 35 fF
+     - osc bench at every corner
+     - built: 0.466-1.261 GHz at slow, 0.695-1.864 GHz at fast; typ and slow from the bench's earlier version
+   * - R18
+     - headroom and drift at slow
+     - high
+     - bias holds swing (rsil core) and delay (rppd core) over temperature
+     - osc bench: swing, steering node, Vbc, drift per band
+     - built: drift 4.3-4.6 %; steering node 0.282 V at ss, 1.425 V, -40 C (open)
+   * - R19
+     - counter bits not TSPC
+     - medium
+     - TSPC bits, or the clocked-CMOS flops with the record of three attempts
+     - tdc bench; notes/tspc_count-tspc-attempts.md
+     - open: four TSPC attempts slower at slow; the clocked-CMOS flops stay as the stated deviation
+   * - R20
+     - block benches hide the corners
+     - high
+     - benches true to the corner
+     - osc, tdc, taps, model benches
+     - built; benches/blocks/ring_core.sp still uses ideal bias and sinks
+   * - R21
+     - SA regeneration slow at slow
+     - medium
+     - tau budget; 1 mV decided >= 1 ns before ck_upd at slow
+     - sa_flop block bench at slow
+     - open: not re-run
+   * - R22
+     - ck_upd clears its trip point by 16 mV at slow
+     - high
+     - every trip point clears by >= 100 mV for 40-60 % duty
+     - ref_buf block bench
+     - see signoff/pending
+   * - R23
+     - corrector margins from fixed bench numbers
+     - high
+     - buffer A replicates the SA latency (two delay cells); margins measured
+     - tdc bench
+     - built: D_A 117-122 ps at typ
+   * - R24
+     - ifine headroom and DNL at slow
+     - high
+     - ifine >= 0.7 V; DNL > -1 LSB through the ring's cascode
+     - fine_dac block bench at each corner
+     - see signoff/pending
+   * - R25
+     - pull-in fails 80 codes from lock
+     - high
+     - integrand clamp, no freeze; acquire re-alignment
+     - logic bench: presets +-80, +-400, +-1000 codes, steps +-80, KP 115 and 150, K +-30 %
+     - fixed
+   * - R26
+     - plausibility holds a frequency error; I gated by the fast decode
+     - high
+     - plausibility only while locked; I from registers one period later
+     - logic bench; flow setup slack
+     - fixed in the logic; the flow is not built
+   * - R27
+     - D saturates while R keeps counting
+     - medium
+     - re-align when D passes 216
+     - logic bench: long-offset case
+     - fixed
+   * - R28 (C5)
+     - power_mw leaves out the logic
+     - medium
+     - power_mw is the whole IP, logic_mw printed apart with its source
+     - loop bench
+     - built: logic_mw is the 2 mW budget until a routed power report exists
+   * - R29
+     - the loop bench's locked figure cannot fail
+     - high
+     - start >= 40 codes and >= 3 LSB from lock; e_first >= 6
+     - loop bench (settling run)
+     - fixed
+   * - R30
+     - K_VDD +4.0 %/V at fast
+     - high
+     - supply-independent tail reference
+     - osc bench
+     - open: 0.80 %/V at typ, 3.75 %/V at slow, fast not measured
+   * - R31
+     - logic bench with no reset test and no X on c bits
+     - medium
+     - reset test from t = 0 with X on all inputs; X on each c bit
+     - logic bench
+     - fixed
+   * - R32
+     - margin negative at 1.26 GHz at slow; q4 loads the slowest bit
+     - high
+     - T_G <= 170 ps at slow; q4 buffered (q4o)
+     - tdc bench
+     - open: T_G 231 ps at slow; q4 buffered
+   * - R33
+     - SA flop MTBF 7 s at slow
+     - high
+     - p register MTBF >= 10 years at slow
+     - sa_flop block bench at slow
+     - open: not re-run
+   * - R34
+     - ring check window misses slow band 0
+     - high
+     - check at fine mid-scale, 3-30 cycles a period
+     - logic bench
+     - fixed
+   * - R35
+     - band ratio too small for 2.63:1
+     - high
+     - band unit 14 fF, fine span 29-35 %
+     - osc bench at every corner
+     - built: 2.75:1 at typ
+   * - R36
+     - tail leaves saturation cold at 1.425 V
+     - high
+     - steering node and tail rules at 1.425 V and -40 C; Vbc at 125 C
+     - osc bench headroom runs
+     - open: 0.282 V at ss (rule 0.3 V); Vbc 0.301 V at tt, 125 C
+   * - R37
+     - band hop changes K by the band ratio
+     - medium
+     - kp, ki scaled by the two bands' K
+     - logic bench: hop while locked
+     - fixed
+   * - R38
+     - locked passes while the loop still acquires
+     - high
+     - integral moves <= 2 codes over the window; e takes both signs
+     - loop and agree benches (benches/loop_post.py)
+     - fixed
+   * - C1
+     - a change of N while locked freezes the loop
+     - high
+     - any write that changes N restarts at band search from band 0
+     - logic bench: N changes of 1 to 4 both ways
+     - fixed
+   * - C2
+     - one missing reference edge loses lock
+     - high
+     - the next plausible edge re-aligns R := Phi_u
+     - logic bench: one, two in a row, separated missing edges
+     - fixed
+   * - C3
+     - the proportional path's gain is never measured
+     - medium
+     - gain_norm measures the P gain at p = +-63; osc bench prints it
+     - logic bench; osc bench; model fit
+     - fixed: P/I 1.01 (typ), 0.98 (slow) in osc; 1.038 in the model fit at slow
+   * - C4
+     - the converter bench may never sample a carry into bits 2-4
+     - high
+     - the walk starts at a count of 3 mod 4 and fails if no carry was sampled
+     - tdc bench
+     - fixed

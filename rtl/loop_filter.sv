@@ -1,40 +1,4 @@
 `timescale 1ns / 1ps
-// loop_filter: proportional-integral filter of the ADPLL (clock ck_upd).
-//
-//   p = sat7(kp*e)    short path: a table of round(kp*e) for |e| <= 15
-//                     (e = 2D+1 in half-LSBs, so 16 entries indexed by
-//                     D[3:0]), +-63 beyond or where kp*e passes 63;
-//                     registered at THIS edge from this edge's fast decode
-//                     (mark, d_in, d_neg from pdc_decode). p is 7-bit two's
-//                     complement, -63..63, into the P-DAC.
-//   I += ki*e         one period later: at edge k+1 from e_prev = e_k (the
-//                     decoder's slow path); I is 12.4 fixed point, clamped
-//                     to 0..4095(+15/16); i = integer part of I, to the I-DAC.
-//
-//   kp, ki: unsigned 5.4 fixed point (value/16), 0..31.94. Loop gain per
-//   reference period alpha = 32*kp*K*T_ref (K in Hz per I-DAC code) = 0.18
-//   for 4.0 MHz closed-loop bandwidth (R1); ki = kp/16 as a first choice.
-//   The table is formed from kp off the sa path (constants while kp is a
-//   parameter; when gain_norm drives kp, later, the 16 entries become
-//   registers loaded after each kp change).
-//
-//   Edge k feeds I (at k+1) only if it was plausible, had a Johnson sa
-//   code, was not a re-alignment edge (e = +1 by construction) and did not
-//   saturate p (R9: no wind-up while p rails). upd = 0 (an implausible
-//   edge, R7) holds p and I at that edge and drops the update still pending
-//   from the edge before it (its e_prev is no longer at hand); the
-//   implausible edge's own e is never used. load (entry to closed loop,
-//   R9) sets I := preset and drops the pending update; p takes this edge's
-//   table value. A code two or more bits from any Johnson code marks
-//   several phases; p is then the OR of their entries (definite, but not
-//   bounded by one LSB; such an edge never feeds I).
-//
-//   Known limit (R9 as specified): while p rails I is frozen, so the loop
-//   pulls in only when the preset I is within about the P-DAC's reach of
-//   the lock code. Measured with the cocotb ring model (K = 60 kHz/code,
-//   kp = 9.375, ki = 0.5625): locks from 70 codes off, not from 90 (e rails
-//   for good). gain_norm's preset must land within ~60 codes, or the
-//   freeze must become a clamp of the integrand.
 module loop_filter #(
     parameter logic [11:0] I_RST = 12'd2048   // I-DAC code out of reset
 ) (
@@ -109,7 +73,9 @@ module loop_filter #(
     logic signed [16:0] di;              // ki*e_prev, sixteenths of a code
     logic signed [17:0] i_sum;
     logic [15:0]        i_next;
-    assign di     = $signed({1'b0, ki}) * e_prev;
+    logic signed [7:0]  e_clip;          // integrand clamped to +-15 (R25)
+    assign e_clip = (e_prev > 8'sd15) ? 8'sd15 : (e_prev < -8'sd15) ? -8'sd15 : e_prev;
+    assign di     = $signed({1'b0, ki}) * e_clip;
     assign i_sum  = $signed({2'b00, i_acc}) + 18'(di);
     assign i_next = !int_q              ? i_acc :
                     (i_sum < 18'sd0)     ? 16'd0 :           // clamp at code 0
@@ -128,7 +94,7 @@ module loop_filter #(
         end else if (upd) begin
             p     <= p_next;
             i_acc <= i_next;
-            int_q <= code_ok && !aligned && !p_sat;
+            int_q <= code_ok && !aligned;        // no freeze while p rails (R25)
         end else begin
             int_q <= 1'b0;                   // implausible edge: p, I hold
         end

@@ -1,68 +1,4 @@
 `timescale 1ns / 1ps
-// pdc_decode: phase-to-digital decode of the ADPLL (clock ck_upd).
-//
-// Per reference edge k:
-//   1. sa[7:0] -> p4 (0..15 sixteenths of a DCO period since stage 0's
-//      rising crossing). sa[j] = 1 when ph[j] > ph[j+8]. Johnson code:
-//      p4 = 0..7 gives sa[0..p4] = 1, rest 0; p4 = 8..15 gives
-//      sa[0..p4-8] = 0, rest 1. Around the circle t = {~sa, sa} (16 bits)
-//      a Johnson code is a run of eight ones that ends at bit p4. A 3-input
-//      majority on neighbours of t repairs bubbles, f marks the end of the
-//      run (one-hot at p4 for a Johnson code, and for every code one bit
-//      away from one, where it lands within one LSB of the source), and p4
-//      is the binary index of f (its half bit read as ~tc[0], equal
-//      wherever f is one-hot). Codes two or more bits from any Johnson
-//      code leave several marks and an arbitrary (definite) p4. A
-//      non-Johnson sa (more than one transition along it) clears code_ok
-//      and counts a bubble event.
-//   2. Sampling-error corrector (Choi et al., "A Time-to-Digital Converter
-//      Based on a Multiphase Reference Clock and a Binary Counter With a
-//      Novel Sampling Error Corrector", Sec. III):
-//        p4 >= 8            -> C1
-//        else C3 == C1+1    -> C3   (mod 32)
-//        else C2 == C3      -> C2
-//        else               -> C1
-//   3. Phi = 16*C + p4 (mod 512); dPhi = (Phi - Phi_prev) mod 512 is exact
-//      while the DCO makes fewer than 32 cycles a reference period.
-//   4. Error in half-LSBs e = 2(R - Phi_u) + 1 with R += 16N each edge and
-//      Phi_u += dPhi. Only D = R - Phi_u is kept (16 bits, saturating):
-//        D_k = D_{k-1} + 16N - dPhi_k,   e_k = sat8(2*D_k + 1).
-//   5. Re-alignment (R9): on `align` (entry to closed loop) D_k := 0, i.e.
-//      R := Phi_u before e is used (e = +1, table index 0 at that edge;
-//      `aligned` tells the filter, which selects that entry last).
-//   6. Plausibility (R7), when plaus_en: |dPhi - 16N| > 16 LSB marks the
-//      edge implausible (e_ok = 0: the filter holds p and I). At the next
-//      plausible edge D := 0 (R := Phi_u) before e is used, so one lost
-//      reference edge does not leave R 16N behind (second review, case 2).
-//      hold_req = two implausible edges in a row (holdover is not built
-//      yet; the ref_watch/sequencer will latch it).
-//
-// Timing (R3). sa and c1..c3 settle ~1 ns after the reference edge and
-// ck_upd rises ~3 ns later, so the path to p is split:
-//   fast path (inputs -> this edge's mark, d_in, d_neg, e_ok, aligned):
-//      only what the table and the window tests need. Formed beforehand
-//      from registers: the expected phase E = R mod 512 (register r_mod,
-//      R advancing by 16N), the plausibility window, and per-count compare
-//      values. Each count candidate C1..C3 is compared with them in
-//      parallel with the Johnson decode; the phase mark f and masks give
-//      the low part; the corrector picks one candidate's outcome last.
-//      D = E - Phi (mod 512) is exact for |D| < 256, which a plausible
-//      edge guarantees unless |D| was already beyond 216 an edge before
-//      (then p saturates with that sign).
-//   slow path: Phi of the edge is registered (phi_q); the exact 16-bit D
-//      and e of that edge are formed from registers during the following
-//      period (d_now, e_prev), and D moves into d_reg at the next edge.
-//      e_prev is what the integral path adds at the next edge.
-// With plaus_en = 0 the fast path assumes |D| < 256 (true at `align`).
-//
-// X safety (R12): every sa and c bit passes through an `if`, which reads
-// an unknown bit as 0 in simulation (a plain wire in hardware), so an X or
-// late bit gives a definite decode equal to one of its two resolutions and
-// never reaches a register as X.
-//
-// Known limit: a reference gap of g periods aliases to a plausible dPhi
-// when (g-1)*N = 0 mod 32 (N = 8: 4 edges lost in a row); ref_watch (on q4)
-// is the guard for a stopped reference, not this check.
 module pdc_decode (
     input  logic              ck_upd,
     input  logic              rst_n,      // asynchronous reset, active low
@@ -85,6 +21,7 @@ module pdc_decode (
     // slow: the last registered edge, combinational from registers
     output logic signed [7:0] e_prev,     // e of the last edge, sat8(2*D+1)
     output logic [8:0]        dphi,       // dPhi of the last edge
+    output logic              d_big,      // |D| of the last edge beyond 216: re-align (R27)
     output logic              hold_req,   // two implausible edges in a row (registered)
     output logic [7:0]        bub_cnt     // non-Johnson codes seen, saturating (registered)
 );
@@ -129,7 +66,9 @@ module pdc_decode (
     end
     assign code_ok = (n_tr <= 3'd1);
 
-    // ---- 2. sampling-error corrector ----------------------------------
+    // ---- 2. sampling-error corrector (Choi et al., "A Time-to-Digital Converter
+    // Based on a Multiphase Reference Clock and a Binary Counter With a Novel
+    // Sampling Error Corrector", section III) ------------------------------
     // The rule for the first half depends on the counts only, so it is
     // settled while sa is decoded; the half bit then picks C1 or it.
     logic [1:0] sel_a;         // first half: 1 = C1, 2 = C2, 3 = C3
@@ -157,6 +96,7 @@ module pdc_decode (
                     (d_sum < -18'sd32767) ? -16'sd32767 :
                                             16'(d_sum);
     assign d_small = (d_now[15:6] == 10'h000) || (d_now[15:6] == 10'h3ff);
+    assign d_big   = (d_now > 16'sd216) || (d_now < -16'sd216);
     assign e_prev  = d_small ? {d_now[6:0], 1'b1} :              // 2*D + 1
                      d_now[15] ? -8'sd127 : 8'sd127;
 

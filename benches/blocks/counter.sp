@@ -1,15 +1,4 @@
-* blk_counter: tspc_count, cnt_sampler (x3) and sec_delay, block bench
-* (signoff sim signoff/pll.toml blk_counter --corner typ). Prints, in ps,
-* fF-free figures: counter clk->q per bit and edge, spread, max clock,
-* arbitrary-start check; sampler setup/hold sweep and clk->q; D_A, D_B and
-* their vdd sensitivity; supply currents; the four corrector margins from
-* the CML estimates below.
-*
-* Estimates for the parts built by others (replace when their benches exist):
-.param td_cml=90p   $ ckp crossing -> q0 CMOS change (cml_div2 + cml2cmos)
-.param t01=60p      $ q0 fall -> q1 change
-.param skew_c2c=10p $ cml2cmos rise/fall difference (its budget)
-.param period=833.3p $ ring period at 1.2 GHz
+blk_counter: tspc_count, cnt_sampler and sec_delay
 .param tper=1n
 .param tdat=0
 
@@ -29,7 +18,8 @@ XMq1n clk q1r 0 0 sg13_lv_nmos w=3u l=0.13u
 Vq0r q0r 0 pulse(0 {vdd} 0.94n 30p 30p 0.80333n 1.66667n)
 XMq0p q0 q0r vdrv vdrv sg13_lv_pmos w=6u l=0.13u
 XMq0n q0 q0r 0 0 sg13_lv_nmos w=3u l=0.13u
-Xc vcnt 0 clk q2 q3 q4 tspc_count
+Xc vcnt 0 clk q2 q3 q4 q4o tspc_count
+Cq4o q4o 0 5f $ ref_watch clock input
 * ck_sec at 100 MHz into the corrector delays and the three samplers
 Vinr inr 0 pulse({vdd} 0 2.3n 30p 30p 4.97n 10n)
 XMinp in inr vdrv vdrv sg13_lv_pmos w=4u l=0.13u
@@ -65,7 +55,7 @@ C34 c34 0 3f
 Vckr ckr 0 pulse(0 {vdd} 0.3n 20p 20p {tper/2-20p} {tper})
 XMrp clkr ckr vdrv vdrv sg13_lv_pmos w=6u l=0.13u
 XMrn clkr ckr 0 0 sg13_lv_nmos w=3u l=0.13u
-Xr vcnt2 0 clkr r2 r3 r4 tspc_count
+Xr vcnt2 0 clkr r2 r3 r4 r4o tspc_count
 Cr2 r2 0 5f $ the samplers' inputs
 Cr3 r3 0 5f
 Cr4 r4 0 5f
@@ -170,11 +160,6 @@ let d_b2 = (ts3 - ts2)*1e12
 echo "d_a_in_s1_ps = $&d_a"
 echo "d_b1_ps = $&d_b1"
 echo "d_b2_ps = $&d_b2"
-* keep what part 5 needs (vectors go with destroy all; shell variables stay)
-set s_cqmax = "$&cnt_clkq_max"
-set s_da = "$&d_a"
-set s_db1 = "$&d_b1"
-set s_db2 = "$&d_b2"
 * arbitrary start: the main counter must also count (checked in part 2)
 destroy all
 
@@ -340,8 +325,6 @@ echo "smp_setup_ps = $&smp_setup"
 echo "smp_hold_ps = $&smp_hold"
 echo "smp_setup_plus_hold_ps = $&smp_window"
 echo "smp_aperture_vs_clk_ps = $&ap_mid"
-set s_win = "$&smp_window"
-set s_ap = "$&ap_mid"
 
 * ---------------- 4. sec_delay vs vdd (+-10 mV on its own rail) -----------
 alterparam tdat = -300p
@@ -379,31 +362,5 @@ echo "sec_da_ps_per_mv = $&sd_da_ps_per_mv"
 echo "sec_db_ps_per_mv = $&sd_db_ps_per_mv"
 destroy all
 
-* ---------------- 5. corrector margins at this corner ----------------
-* T_D: ckp crossing (= SA decision instant = ck_sec edge) -> q0 change
-* T_G: q0 change -> last of q1..q4, plus cml2cmos skew and the sampler window
-* D_A: ck_sec -> C1's sampling instant = (in -> s1) + sampler aperture offset
-let td = 90
-let tg = 60 + $s_cqmax + 10 + $s_win
-let d_a_eff = $s_da + $s_ap
-let d_b1 = $s_db1
-let d_b2 = $s_db2
-let d_b = min(d_b1, d_b2)
-let p = 833.3
-let tdc = td - d_a_eff
-let m1 = td - d_a_eff
-let m2 = d_b - max(tg, tdc)
-let m3 = tdc + p/2 - (d_b1 + d_b2)
-let m4 = p/2 - tdc - tg
-let mmin = min(min(m1, m2), min(m3, m4))
-echo "est_t_d_ps = $&td"
-echo "est_t_g_ps = $&tg"
-echo "d_a_eff_ps = $&d_a_eff"
-echo "t_dc_ps = $&tdc"
-echo "margin1_td_minus_da_ps = $&m1"
-echo "margin2_db_minus_max_tg_tdc_ps = $&m2"
-echo "margin3_tdc_plus_p2_minus_2db_ps = $&m3"
-echo "margin4_p2_minus_tdc_minus_tg_ps = $&m4"
-echo "margin_min_ps = $&mmin"
 .endc
 .end

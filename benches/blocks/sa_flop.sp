@@ -10,7 +10,7 @@
 *                      (their mean is the systematic offset, their difference
 *                      the state memory); offset_sigma_est_mv: estimate from
 *                      sensitivities and the kit's mismatch terms (24 mismatch
-*                      samples by hand: docs/sa_flop.md)
+*                      samples by hand: doc/sa_flop.md)
 *   clkq_10mv_ps, clkq_1mv_ps   clk -> q at 50 %, inputs 10 mV and 1 mV
 *   tres_*_ps          resolution time (clk -> q) at 10 uV .. 10 mV above the
 *                      balance point; tau_ps: least-squares slope of tres over

@@ -1,14 +1,44 @@
-"""Drivers shared by the cocotb cases: one reference period at a time.
+"""Drivers for the cocotb cases: one reference period at a time."""
 
-Timing of one period (T_ref = 10 ns): the reference edge at t0, sa and
-c1..c3 settled at t0 + 1 ns, ck_upd rising at t0 + 4 ns, falling at
-t0 + 9 ns. A missing reference edge is a period with no ck_upd pulse.
-"""
+import math
+import random
+import sys
+from pathlib import Path
 
 from cocotb.triggers import Timer
 from cocotb.types import Logic, LogicArray
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))   # the model
+
+from model.dco import Dco  # noqa: E402
+from model.params import Params  # noqa: E402
+from model.pdc import encode, johnson  # noqa: E402
+
 T_REF_NS = 10
+UPD_PS = 4000          # reference edge to ck_upd
+READ_PS = 4500         # outputs read, codes applied to the ring
+FALL_PS = 6000         # ck_upd falls
+
+JOHNSON = {johnson(p): p for p in range(16)}
+
+
+def circ_dist(a, b, m=16):
+    d = (a - b) % m
+    return min(d, m - d)
+
+
+def conditions_met(timing, period_ps):
+    """The corrector paper's four conditions, timing in seconds, period in ps."""
+    per = period_ps * 1e-12
+    t_dc = timing.t_d - timing.d_a
+    return (t_dc > 0 and timing.d_b > timing.t_g and timing.d_b > t_dc
+            and 2 * timing.d_b < t_dc + per / 2 and t_dc + timing.t_g < per / 2)
+
+
+def encode_lsb(phi, period_ps, timing, rng, mix=None):
+    """(sa, c1, c2, c3, p, C) at phi in sixteenths, period in ps."""
+    sa, c1, c2, c3 = encode(phi / 16.0, period_ps * 1e-12, timing, rng, mix=mix)
+    return sa, c1, c2, c3, int(math.floor(phi)) % 16, int(math.floor(phi / 16.0)) % 32
 
 
 def sval(handle):
@@ -36,10 +66,7 @@ def drive_inputs(dut, sa, c1, c2, c3):
 
 
 async def ref_period(dut, sa=None, c=None, edge=True, late=None):
-    """One reference period. sa/c are the values settled 1 ns after the
-    reference edge; edge=False leaves ck_upd low (a lost reference edge).
-    late = (sa_after,) puts sa_after on the pins 0.5 ns after ck_upd rises
-    (a bit that resolved after the register sampled it)."""
+    """One reference period for a block bench (no ring)."""
     await Timer(1, unit="ns")
     if sa is not None:
         drive_inputs(dut, sa, *c)
@@ -49,14 +76,13 @@ async def ref_period(dut, sa=None, c=None, edge=True, late=None):
     await Timer(500, unit="ps")
     if late is not None:
         dut.sa.value = late[0]
-    await Timer(4500, unit="ps")
+    await Timer(1500, unit="ps")
     dut.ck_upd.value = 0
-    await Timer(1, unit="ns")
+    await Timer(4, unit="ns")
 
 
 async def reset(dut, cycles=2, sa=0b0000_0001, c=(0, 0, 0)):
-    """Hold rst_n low for a few periods with ck_upd running, then release it
-    mid-period (away from a ck_upd edge)."""
+    """rst_n low for a few periods with ck_upd running, released mid-period."""
     dut.ck_upd.value = 0
     drive_inputs(dut, sa, *c)
     dut.rst_n.value = 0
@@ -65,3 +91,146 @@ async def reset(dut, cycles=2, sa=0b0000_0001, c=(0, 0, 0)):
     await Timer(1, unit="ns")
     dut.rst_n.value = 1
     await Timer(T_REF_NS - 1, unit="ns")
+
+
+class Loop:
+    """pll_ctrl closed around the model's ring and converter, edge by edge.
+
+    The ring runs while bias_en is high and the 1.5 V rail is up (rail_ps);
+    its codes follow i, p and band from READ_PS after each ck_upd edge.
+    q4 (ck_dco) toggles where the count's bit 4 does.
+    """
+
+    def __init__(self, dut, params=None, seed=1, mode=1, rail_ps=0):
+        self.dut = dut
+        self.params = params or Params.nominal()
+        self.rng = random.Random(seed)
+        self.dco = Dco(self.params, band=0, i=2048, p=0,
+                       phase=self.rng.uniform(0.0, 32.0), mode=mode)
+        self.mode = mode
+        self.rail_ps = rail_ps
+        self.t_ref_ps = 10000
+        self.t_ps = 0                  # since the loop started
+        self.now = 0                   # within the period
+        self.bias = 0
+        self.q4 = 0
+        self.log = []
+
+    def running(self):
+        return self.bias == 1 and self.t_ps + self.now >= self.rail_ps
+
+    def freq(self):
+        return self.dco.freq() if self.running() else 0.0
+
+    def sample(self):
+        f = self.freq()
+        per = 1.0 / f if f > 0 else 1.0
+        return encode(self.dco.phase, per, self.params.timing, self.rng, mode=self.mode)
+
+    async def go(self, until):
+        """Advance the ring to offset `until` (ps), toggling q4 on the way."""
+        while self.now < until:
+            f = self.freq()
+            step = until - self.now
+            if f > 0:
+                nxt = (math.floor(self.dco.phase / 16.0) + 1) * 16.0
+                dt = math.ceil((nxt - self.dco.phase) / f * 1e12)
+                step = max(1, min(step, dt))
+            await Timer(step, unit="ps")
+            if f > 0:
+                self.dco.phase += f * step * 1e-12
+            self.now += step
+            q4 = (int(math.floor(self.dco.phase)) >> 4) & 1
+            if q4 != self.q4:
+                self.q4 = q4
+                self.dut.ck_dco.value = q4
+
+    def apply_codes(self):
+        d = self.dut
+        bias = uval(d.bias_en)
+        i, p, band = uval(d.i), sval(d.p), uval(d.band)
+        self.bias = bias if bias is not None else 0
+        if None not in (i, p, band):
+            self.dco.set(7 - band, i, p)
+
+    async def period(self, ref="pulse", inputs=None, runt_ps=None):
+        """One reference period; ref: 'pulse' (an edge), 'low' or 'high'
+        (no edge, ck_upd held). Returns this edge's record."""
+        d = self.dut
+        self.now = 0
+        if ref == "pulse":
+            pins = inputs if inputs is not None else self.sample()
+            await self.go(1000)
+            drive_inputs(d, *pins)
+            await self.go(UPD_PS)
+            d.ck_upd.value = 1
+        else:
+            await self.go(UPD_PS)
+            d.ck_upd.value = 1 if ref == "high" else 0
+        await self.go(READ_PS)
+        rec = self.read() if ref == "pulse" else None
+        self.apply_codes()
+        await self.go(FALL_PS)
+        if ref == "pulse":
+            d.ck_upd.value = 0
+        if runt_ps is not None:                 # a short extra edge
+            await self.go(runt_ps)
+            drive_inputs(d, *self.sample())
+            await self.go(runt_ps + 800)
+            d.ck_upd.value = 1
+            await self.go(runt_ps + 1100)
+            d.ck_upd.value = 0
+        await self.go(self.t_ref_ps)
+        self.t_ps += self.t_ref_ps
+        if rec is not None:
+            self.log.append(rec)
+        return rec
+
+    def read(self):
+        d = self.dut
+        return {"t_ps": self.t_ps, "e": sval(d.u_dec.e_prev), "p": sval(d.p),
+                "i": uval(d.i), "band": uval(d.band), "locked": uval(d.locked),
+                "holdover": uval(d.holdover), "bias_en": uval(d.bias_en),
+                "state": uval(d.u_seq.state), "kp": uval(d.kp), "ki": uval(d.ki),
+                "f_hz": self.freq(), "phase": self.dco.phase}
+
+    async def stop(self, periods, level=0):
+        """The reference stopped (ck_upd held at level) for whole periods."""
+        self.dut.ck_upd.value = level
+        self.now = 0
+        await self.go(periods * self.t_ref_ps)
+        self.apply_codes()
+        self.t_ps += periods * self.t_ref_ps
+
+    async def run(self, count, **kw):
+        for _ in range(count):
+            await self.period(**kw)
+        return self.log[-1] if self.log else None
+
+    async def run_until(self, cond, limit, **kw):
+        """Periods until cond(record) holds; the number taken, or None."""
+        for k in range(limit):
+            r = await self.period(**kw)
+            if r is not None and cond(r):
+                return k + 1
+        return None
+
+
+async def pclk_write(dut, addr, data):
+    """One register write on pclk (the clock runs from cocotb's Clock)."""
+    from cocotb.triggers import FallingEdge
+    await FallingEdge(dut.pclk)
+    dut.paddr.value = addr
+    dut.pwdata.value = data
+    dut.pwrite.value = 1
+    await FallingEdge(dut.pclk)
+    dut.pwrite.value = 0
+
+
+async def pclk_read(dut, addr):
+    from cocotb.triggers import FallingEdge
+    await FallingEdge(dut.pclk)
+    dut.paddr.value = addr
+    await FallingEdge(dut.pclk)
+    await FallingEdge(dut.pclk)
+    return uval(dut.prdata)

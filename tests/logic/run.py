@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: builds the RTL in Icarus (-g2012) and runs every cocotb case.
-
-Prints one line per failed case, then `logic: P passed, F failed` and
-`failures = F`. Exits 0 when all runs produced results (whatever F is),
-non-zero when a build or a run could not produce them.
-
-    python3 tests/logic/run.py [--build DIR]      (default DIR: build/logic)
-"""
+"""Logic bench: python3 tests/logic/run.py [--build DIR]; prints failures = F."""
 
 import argparse
 import os
@@ -18,31 +11,59 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 RTL = ROOT / "rtl"
 
-# pll_ctrl builds: the converter's N = 10 and the ends of the range.
-PLL = {"PRESET_BAND": 3, "PRESET_I": 2000, "KP": 150, "KI": 9}
+CTRL = ["udiv.sv", "pdc_decode.sv", "loop_filter.sv", "band_search.sv", "gain_norm.sv",
+        "lock_detect.sv", "ref_watch.sv", "sequencer.sv", "regs.sv", "pll_ctrl.sv"]
+
+
+def acq(n, band, preset, kp, ki):
+    """A build that enters closed loop from reset at its presets (the loop deck's start)."""
+    params = {"N": n, "PRESET_BAND": band, "PRESET_I": preset, "KP": kp, "KI": ki, "START_ACQ": 1}
+    env = {"PLL_N": str(n), "PLL_PRESET_BAND": str(band), "PLL_PRESET_I": str(preset),
+           "PLL_KP": str(kp), "PLL_KI": str(ki)}
+    return params, env
+
 
 RUNS = [
     # (name, toplevel, sources, parameters, test module, environment)
     ("pdc_decode", "pdc_decode", ["pdc_decode.sv"], {}, "test_pdc_decode", {}),
     ("loop_filter", "loop_filter", ["loop_filter.sv"], {"I_RST": 2048},
      "test_loop_filter", {}),
+    ("pll_reset", "pll_ctrl", CTRL, {}, "test_pll_reset", {}),
 ] + [
-    (f"pll_ctrl_n{n}", "pll_ctrl", ["pdc_decode.sv", "loop_filter.sv", "pll_ctrl.sv"],
-     dict(PLL, N=n), "test_pll_ctrl",
-     {"PLL_N": str(n), "PLL_PRESET_BAND": str(PLL["PRESET_BAND"]),
-      "PLL_PRESET_I": str(PLL["PRESET_I"]), "PLL_KP": str(PLL["KP"]),
-      "PLL_KI": str(PLL["KI"])})
-    for n in (10, 8, 12)
+    (f"pll_acq_n{n}_kp{kp}", "pll_ctrl", CTRL, *acq(n, 3, 2000, kp, ki)[:1], "test_pll_ctrl",
+     acq(n, 3, 2000, kp, ki)[1])
+    for n, kp, ki in ((10, 150, 9), (8, 150, 9), (12, 150, 9), (10, 115, 7))
+] + [
+    (f"pll_hold_n{n}", "pll_ctrl", CTRL, *acq(n, band, preset, 150, 9)[:1], "test_pll_hold",
+     acq(n, band, preset, 150, 9)[1])
+    for n, band, preset in ((8, 0, 1563), (9, 2, 1632), (10, 3, 2320), (11, 5, 2071), (12, 7, 1711))
+] + [
+    ("pll_seq", "pll_ctrl", CTRL, {}, "test_pll_seq", {}),
 ]
+
+ONLY = os.environ.get("LOGIC_ONLY", "")
+PENDING = ROOT / "signoff" / "pending"
+MISS = "logic_miss."
+
+
+def listed_misses(path=PENDING):
+    """Failing cases kept in the bench and listed on the pending list, each
+    under a key 'logic_miss.RUN.CASE' with its reason."""
+    misses = {}
+    for line in path.read_text().splitlines():
+        if line.startswith(MISS):
+            key, _, reason = line.partition(" ")
+            misses[key[len(MISS):]] = reason.strip()
+    return misses
 
 
 def count(results_xml):
-    """(cases, failed names) from a cocotb JUnit file."""
+    """(cases, failed names) from a cocotb JUnit file; a skipped case failed."""
     tree = ET.parse(results_xml)
     cases, failed = 0, []
     for tc in tree.iter("testcase"):
         cases += 1
-        if tc.find("failure") is not None or tc.find("error") is not None:
+        if any(tc.find(tag) is not None for tag in ("failure", "error", "skipped")):
             failed.append(tc.get("name"))
     return cases, failed
 
@@ -59,6 +80,8 @@ def main():
     sys.path.insert(0, str(HERE))
     total, failures = 0, []
     for name, top, srcs, params, module, env in RUNS:
+        if ONLY and ONLY not in name:
+            continue
         runner = get_runner("icarus")
         bdir = build / name
         try:
@@ -71,7 +94,7 @@ def main():
         xml = bdir / "results.xml"
         if xml.exists():
             xml.unlink()
-        env = dict(env, PYTHONPATH=str(HERE) + os.pathsep + os.environ.get("PYTHONPATH", ""))
+        env = dict(env, PYTHONPATH=os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")]))
         try:
             runner.test(test_module=module, hdl_toplevel=top, build_dir=bdir,
                         test_dir=bdir, results_xml=str(xml), extra_env=env,
@@ -89,10 +112,18 @@ def main():
         failures += [f"{name}.{f}" for f in failed]
         print(f"{name}: {cases} cases, {len(failed)} failed")
 
+    if total == 0:
+        print(f"no run matches LOGIC_ONLY={ONLY!r}", file=sys.stderr)
+        return 5
+    misses = listed_misses()
     for f in failures:
-        print(f"FAILED {f}")
-    print(f"logic: {total - len(failures)} passed, {len(failures)} failed")
-    print(f"failures = {len(failures)}")
+        print(f"listed miss {f}: {misses[f]}" if f in misses else f"FAILED {f}")
+    for f in sorted(set(misses) - set(failures)):
+        print(f"listed miss {f} passed in this run: take it off signoff/pending")
+    unlisted = [f for f in failures if f not in misses]
+    print(f"{total - len(failures)} passed, {len(failures)} failed")
+    print(f"listed_misses = {len(failures) - len(unlisted)}")
+    print(f"failures = {len(unlisted)}")
     return 0
 
 

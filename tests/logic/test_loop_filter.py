@@ -1,6 +1,4 @@
-"""loop_filter alone: the proportional table, the integral path one period
-later, its clamp, the freeze while p saturates (R9), the hold on an
-implausible edge (R7) and the load of the preset."""
+"""loop_filter alone: the p table, the integral path, its clamps."""
 
 import cocotb
 from cocotb.triggers import Timer
@@ -126,20 +124,20 @@ async def integral_clamped(dut):
 
 
 @cocotb.test()
-async def frozen_while_p_saturates(dut):
-    """R9: an edge whose p saturates adds nothing to I (kp = 9.375:
-    e = 7 gives 66 > 63, e = 5 gives 47)."""
+async def integrand_clamped_no_freeze(dut):
+    """R25: an edge whose p saturates still feeds I, with e clipped to
+    +-15 (kp = 9.375: e = 7 gives 66 > 63, e = 5 gives 47)."""
     await start(dut, kp16=150, ki16=9)
     _, i0, _ = await edge(dut, 1, load=1)
     p_a, _, sat_a = await edge(dut, 7)       # saturated
-    _, i_a, _ = await edge(dut, 1)           # would integrate e = 7 here
-    p_b, _, sat_b = await edge(dut, 5)       # not saturated; adds the e = 1
+    _, i_a, _ = await edge(dut, 1)           # integrates e = 7
+    p_b, _, sat_b = await edge(dut, 5)       # adds the e = 1
     _, i_b, _ = await edge(dut, 1)           # adds e = 5
-    p_c, _, _ = await edge(dut, -61)         # far beyond the table; adds e = 1
-    _, i_c, _ = await edge(dut, 1)           # adds nothing
-    assert (p_a, sat_a, i_a) == (63, 1, i0), f"e=7: p {p_a}, sat {sat_a}, I {i_a}"
-    assert (p_b, sat_b, i_b) == (47, 0, i0 + 9 + 45), f"e=5: p {p_b}, sat {sat_b}, I {i_b}"
-    assert (p_c, i_c) == (-63, i_b + 9), f"e=-61: p {p_c}, I {i_c}"
+    p_c, _, _ = await edge(dut, -61)         # beyond the table; adds e = 1
+    _, i_c, _ = await edge(dut, 1)           # adds e = -15, clipped
+    assert (p_a, sat_a, i_a) == (63, 1, i0 + 63), f"e=7: p {p_a}, sat {sat_a}, I {i_a}"
+    assert (p_b, sat_b, i_b) == (47, 0, i_a + 9 + 45), f"e=5: p {p_b}, sat {sat_b}, I {i_b}"
+    assert (p_c, i_c) == (-63, i_b + 9 - 135), f"e=-61: p {p_c}, I {i_c}"
 
 
 @cocotb.test()

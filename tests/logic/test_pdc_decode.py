@@ -1,11 +1,4 @@
-"""pdc_decode alone: Johnson decode and bubble repair, the corrector's
-selection rule and the cases of the corrector paper's Fig. 4, unwrap across
-the modulo, re-alignment and the plausibility check.
-
-The corrector paper: K.-C. Choi et al., "A Time-to-Digital Converter Based
-on a Multiphase Reference Clock and a Binary Counter With a Novel Sampling
-Error Corrector", Section III (shared/references).
-"""
+"""pdc_decode alone: decode, corrector, unwrap, alignment, plausibility."""
 
 import random
 
@@ -13,9 +6,10 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.types import LogicArray
 
-from harness import ref_period, reset, sval, uval
-from ring_model import (JOHNSON, CounterTiming, circ_dist, encode, johnson,
-                        sample_count)
+from harness import (JOHNSON, circ_dist, conditions_met, encode_lsb as encode,
+                     ref_period, reset, sval, uval)
+from model.params import CounterTiming
+from model.pdc import johnson
 
 
 async def start(dut, n=10):
@@ -125,7 +119,7 @@ async def corrector_fig4_case(dut, case):
     tau, glitch, what, rule = FIG4[case]
     timing = CounterTiming()
     period = 1000.0
-    assert timing.conditions_met(period)
+    assert conditions_met(timing, period)
     rng = random.Random(case)
     bad = []
     for c_true in (0, 7, 15, 31):         # 31 -> 0 and multi-bit carries
@@ -135,7 +129,7 @@ async def corrector_fig4_case(dut, case):
             return g if g not in (old, new) else (g ^ 1)
         phi = 16.0 * c_true + tau / period * 16.0
         sa, c1, c2, c3, p, ct = encode(phi, period, timing, rng,
-                                       glitch=garbage if glitch else None)
+                                       mix=garbage if glitch else None)
         assert ct == c_true
         p4, c, _ = await comb(dut, sa, c1, c2, c3)
         samples = (c1, c2, c3)
@@ -168,7 +162,7 @@ async def corrector_sweep(dut):
     bad = 0
     first = None
     for period in (1250.0, 1000.0, 833.3):
-        assert timing.conditions_met(period)
+        assert conditions_met(timing, period)
         for c_true in (3, 31):
             for step in range(64):
                 phi = 16.0 * c_true + step / 4.0 + 0.01

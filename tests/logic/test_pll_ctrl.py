@@ -1,14 +1,4 @@
-"""pll_ctrl: the whole logic, driven edge by edge, against synthetic phases
-and against the ring model in closed loop.
-
-Cases: outputs out of reset; R9 (entry edge: R - Phi_u in {-1, 0}, I =
-preset); R1 (one LSB step of Phi moves p by 2*kp); R12 (a late or unknown
-sa bit moves p by at most kp and never corrupts I); the second review's
-case 2 (missing reference edges: one, two in a row, two gaps back to back,
-separated); closed-loop convergence from a phase and a frequency offset.
-
-Build parameters come through the environment (run.py sets both).
-"""
+"""pll_ctrl entering closed loop at its presets, against the model's ring."""
 
 import os
 import random
@@ -17,8 +7,10 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.types import LogicArray
 
-from harness import sval, uval
-from ring_model import CounterTiming, Ring, encode, johnson
+from harness import encode_lsb, sval, uval
+from model.dco import Dco
+from model.params import CounterTiming, Params
+from model.pdc import johnson
 
 N = int(os.environ.get("PLL_N", "10"))
 PRESET_BAND = int(os.environ.get("PLL_PRESET_BAND", "3"))
@@ -34,6 +26,34 @@ K_HZ = 0.18 / (32 * KP * T_REF)
 K_LSB = 16 * K_HZ * T_REF          # LSB per reference period per code
 
 TIMING = CounterTiming()
+UPD_FRAC = 0.4         # ck_upd 4 ns into the 10 ns period
+
+
+class Ring:
+    """The model's DCO with a straight tuning line: f = N f_ref at i_lock,
+    k_lsb sixteenths per period per code, drift sixteenths per period."""
+
+    def __init__(self, n, k_lsb, i_lock, phi0=0.0, drift=0.0, seed=1):
+        k_hz = k_lsb / (16 * T_REF)
+        f0 = n / T_REF + drift / (16 * T_REF)
+        line = [(0, f0 - k_hz * i_lock), (4095, f0 + k_hz * (4095 - i_lock))]
+        self.params = Params(tuning=[line] * 8, timing=TIMING)
+        self.dco = Dco(self.params, band=PRESET_BAND, i=i_lock, p=0, phase=phi0 / 16.0)
+        self.rng = random.Random(seed)
+
+    @property
+    def phi(self):
+        return 16.0 * self.dco.phase
+
+    @phi.setter
+    def phi(self, value):
+        self.dco.phase = value / 16.0
+
+    def advance(self, code_old, code_new, periods=1):
+        self.dco.set(PRESET_BAND, code_old, 0)
+        self.dco.advance(UPD_FRAC * T_REF)
+        self.dco.set(PRESET_BAND, code_new, 0)
+        self.dco.advance((periods - UPD_FRAC) * T_REF)
 
 
 def p_table(e):
@@ -51,7 +71,7 @@ def fixed_glitch(old, new):
 
 def inputs_at(phi):
     """Pins for a total phase phi (LSB), counts from the counter model."""
-    sa, c1, c2, c3, _, _ = encode(phi, 1e4 / N, TIMING, None, glitch=fixed_glitch)
+    sa, c1, c2, c3, _, _ = encode_lsb(phi, 1e4 / N, TIMING, None, mix=fixed_glitch)
     return sa, c1, c2, c3
 
 
@@ -77,7 +97,8 @@ async def period(dut, inputs=None, edge=True, late_sa=None):
     # e and D of this edge, exact (the decoder's slow path, from registers)
     r.update(p=sval(dut.p), i=uval(dut.i), I=uval(dut.u_lf.i_acc),
              e=sval(dut.u_dec.e_prev), D=sval(dut.u_dec.d_now),
-             hold_req=uval(dut.u_dec.hold_req), holdover=uval(dut.holdover))
+             hold_req=uval(dut.u_dec.hold_req), holdover=uval(dut.holdover),
+             locked=uval(dut.locked))
     await Timer(4400, unit="ps")
     dut.ck_upd.value = 0
     await Timer(1, unit="ns")
@@ -127,6 +148,10 @@ class Loop:
 
 
 # ---- out of reset ------------------------------------------------------
+
+
+# cases that need the converter's ratio; other builds do not collect them
+n10_test = cocotb.test() if N == 10 else (lambda case: case)
 
 @cocotb.test()
 async def outputs_out_of_reset(dut):
@@ -293,7 +318,7 @@ async def missing_edges_case(dut, gaps, expect_hold_req):
     if hold != expect_hold_req:
         problems.append(f"hold_req seen {hold}, expected {expect_hold_req}")
     if any(x["holdover"] for x in loop.log):
-        problems.append("holdover output rose (not built: must stay 0)")
+        problems.append("holdover rose on lost edges (q4 is not driven here)")
     if e_a > 3 or abs(i_a - i_b) > 2 or e_b > 3:
         problems.append(f"|e| max before {e_b}, after {e_a}; mean I before "
                         f"{i_b:.2f}, after {i_a:.2f}")
@@ -364,3 +389,108 @@ async def closed_loop_frequency_offset(dut):
     i_want = PRESET_I + 40 - drift / K_LSB
     assert e_t <= 3 and abs(i_t - i_want) <= 3, (
         f"|e| max {e_t}; mean I {i_t:.2f}, lock code {i_want:.2f}")
+
+
+# ---- pull-in (R25) -------------------------------------------------------------
+
+async def pull_in(dut, offset, kfac):
+    """Entry with the lock code `offset` codes from the preset, the ring's
+    gain kfac times the one kp was sized for: locked within 800 edges
+    (the acquire time-out), then |e| <= 4 and I within 3 codes of the lock
+    code over 32 edges."""
+    ring = Ring(N, K_LSB * kfac, i_lock=PRESET_I + offset, phi0=16 * 41 + 5.5)
+    loop = Loop(dut, ring)
+    await loop.start()
+    k = None
+    for n in range(800):
+        r = (await loop.run(1))[0]
+        if r["locked"]:
+            k = n + 1
+            break
+    tail = await loop.run(32)
+    e_t, i_t = settle_stats(tail)
+    d_max = max(abs(x["D"]) for x in loop.log)          # R27: D stays where it is exact
+    dut._log.info("offset %+d codes, K x%.1f: locked after %s edges, |e| <= %d, I %.1f, |D| <= %d",
+                  offset, kfac, k, e_t, i_t, d_max)
+    assert k is not None and e_t <= 4 and abs(i_t - (PRESET_I + offset)) <= 3 and d_max < 256, (
+        f"locked after {k} edges; |e| max {e_t}; mean I {i_t:.1f}, lock code {PRESET_I + offset}; "
+        f"|D| up to {d_max}")
+
+
+@cocotb.parametrize(offset=[80, -80, 400, -400, 1000, -1000], kfac=[0.7, 1.0, 1.3])
+@n10_test
+async def pull_in_from_preset(dut, offset, kfac):
+    await pull_in(dut, offset, kfac)
+
+
+@cocotb.parametrize(step=[80, -80], kfac=[0.7, 1.0, 1.3])
+@n10_test
+async def step_while_locked(dut, step, kfac):
+    """Locked, then the ring's lock code moves by `step` codes at once: the
+    lock holds or returns within 300 edges, I follows within 3 codes."""
+    ring = Ring(N, K_LSB * kfac, i_lock=PRESET_I + 20, phi0=16 * 77 + 2.5)
+    loop = Loop(dut, ring)
+    await loop.start()
+    await loop.run(200)
+    ring.dco.params.tuning = [[(c, f - step * K_LSB * kfac / (16 * T_REF)) for c, f in band]
+                              for band in ring.dco.params.tuning]
+    log = await loop.run(300)
+    k = next((j for j in range(len(log) - 32)
+              if all(abs(x["e"]) <= 4 for x in log[j:j + 32])), None)
+    e_t, i_t = settle_stats(log[-32:])
+    assert k is not None and e_t <= 4 and abs(i_t - (PRESET_I + 20 + step)) <= 3 \
+        and log[-1]["locked"] == 1, (
+        f"settled from edge {k}; |e| max {e_t}; mean I {i_t:.1f}, "
+        f"lock code {PRESET_I + 20 + step}; locked {log[-1]['locked']}")
+
+
+# ---- R31: X on the count bits ----------------------------------------------------
+
+@cocotb.test()
+async def x_on_every_count_bit(dut):
+    """Locked, then one edge with one of c1..c3's 15 bits unknown (each in
+    turn, four good edges apart): p and i stay known, I moves by at most
+    ki*15/16 + 1 codes, and the loop stays locked."""
+    ring = Ring(N, K_LSB, i_lock=PRESET_I + 12, phi0=16 * 100 + 3.3)
+    loop = Loop(dut, ring)
+    await loop.start()
+    await loop.run(150)
+    bad = []
+    for ci in range(3):
+        for j in range(5):
+            pins = list(inputs_at(ring.phi))
+            bits = list(f"{pins[1 + ci]:05b}")
+            bits[4 - j] = "X"
+            pins[1 + ci] = LogicArray("".join(bits))
+            before = loop.log[-1]
+            r = await period(dut, tuple(pins))
+            new = (r["i"] or 0) + (r["p"] or 0)
+            ring.advance(loop.code, new)
+            loop.code = new
+            loop.log.append(r)
+            after = await loop.run(4)
+            di = max(abs(x["I"] - before["I"]) for x in [r] + after) / 16.0
+            if r["p"] is None or r["i"] is None or di > KI16 * 15 / 256 + 1 \
+                    or not all(x["locked"] for x in after):
+                bad.append((f"c{ci + 1}[{j}]", r["p"], r["i"], round(di, 2)))
+    assert not bad, f"(bit, p, i, |dI| codes): {bad}"
+
+
+@n10_test
+async def long_offset_realigns(dut):
+    """R27: the lock code 2000 codes above the preset at three times the
+    sized gain (about 57 LSB a period): D is re-aligned as it passes 216,
+    so |D| stays under 216 plus one period's growth, and the loop locks."""
+    ring = Ring(N, 3 * K_LSB, i_lock=PRESET_I + 2000, phi0=16 * 9 + 1.5)
+    loop = Loop(dut, ring)
+    await loop.start()
+    k = None
+    for n in range(800):
+        r = (await loop.run(1))[0]
+        if r["locked"]:
+            k = n + 1
+            break
+    d_max = max(abs(x["D"]) for x in loop.log)
+    step = 3 * K_LSB * 2000
+    assert d_max <= 216 + step and k is not None, \
+        f"|D| up to {d_max} (bound {216 + step:.0f}); locked after {k} edges"

@@ -1,0 +1,304 @@
+import json
+import os
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "settle"))
+from loop_post import Unreadable, read_ctrl, rising_crossings  # noqa: E402
+from model import loop  # noqa: E402
+from model.params import Params  # noqa: E402
+
+N = 10
+T_FIRST_EDGE = 2e-9         # reference's first rising edge (benches/loop_stim.inc)
+ENTRY_EDGE = 1              # first ck_upd after reset
+
+# A positive step is a reference phase lead: every edge from the step on
+# comes step_lsb / (16 N f_ref) earlier and e jumps by about +2 step_lsb.
+# The model's step_response enters closed loop one edge before its step.
+# 10 LSB stays inside the plausibility window (16 LSB), and one quantum of
+# difference (2 half-LSBs) is 10 % of it.
+STEP_LSB = 10
+
+# Edges from entry to the step, from the step to the end. The step on the
+# edge after entry is also the start's phase error. The whole run ends with
+# 32 judged edges once the integral has unwound from the step (about 80
+# edges in the model) and takes some 90 minutes a corner
+# (notes/agree-deck-time.md), so the bench runs its first ten edges.
+# AGREE_LENGTH=whole (bench agree_whole) runs the whole transistor loop;
+# AGREE_LENGTH=substitute (bench agree_settle) adds the settling run of
+# benches/settle, which gives locked.
+LENGTHS = {
+    "whole": (1, 96),
+    "short": (1, 9),
+    "substitute": (1, 9),
+}
+LENGTH = "short"
+
+WINDOW = 32
+E_LOCK = 4                  # half-LSBs
+PPM_MAX = 500.0
+I_MOVE_MAX = 2              # integral codes over the window
+FIRST_EDGES = 4             # e_first: largest |e| over the first edges
+COUNT_SLIP_LSB = 2          # a lost or extra count is 16 LSB; quantisation gives under 1.5
+
+
+class AgreeError(Exception):
+    pass
+
+
+def presets(params, n=N):
+    """Band, I code, K and the gains for N f_ref from the fit, as band search
+    and gain_norm set them: the band whose mid-code frequency is nearest
+    N f_ref, its code for N f_ref, K over +-256 codes there, and KP, KI in
+    sixteenths by gain_norm's arithmetic (alpha = 32 kp K T_ref = 0.18)."""
+    try:
+        band = loop.search_band(params, n)
+        code = int(round(loop.lock_code(params, band, n)))
+    except ValueError as error:
+        raise AgreeError(f"no preset from the fit: {error}") from None
+    k = loop.local_k(params, band, code)
+    if not k > 0:
+        raise AgreeError(f"the fit's K at band {band}, code {code} is {k}")
+    kp, ki = loop.gain_norm(k, params.p_per_i, params.f_ref_hz)
+    return {"n": n, "band": band, "i_code": code, "k_hz": k, "kp": kp, "ki": ki}
+
+
+def timeline(n, f_ref, length, step_lsb=STEP_LSB):
+    """Reference edge of the step, its shift in seconds, the stop time."""
+    before, after = LENGTHS[length]
+    step_edge = ENTRY_EDGE + before
+    last_edge = step_edge + after - 1
+    shift = -step_lsb / (16 * n * f_ref)
+    t_stop = T_FIRST_EDGE + (last_edge + 0.55) / f_ref
+    return step_edge, shift, t_stop
+
+
+def logic_sources():
+    return [ROOT / "benches/loop_ctrl.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+
+
+def write_inputs(workdir, pre, step_edge, shift, t_stop):
+    """The deck's parameters, and pll_ctrl built with the presets."""
+    Path(workdir, "agree_presets.inc").write_text(
+        f".param n={pre['n']}\n"
+        f".param ref_edge={step_edge} ref_step={shift:.6e}\n"
+        f".param t_stop={t_stop:.6e}\n")
+    sets = {"N": pre["n"], "PRESET_I": pre["i_code"], "PRESET_BAND": pre["band"], "KP": pre["kp"], "KI": pre["ki"]}
+    cmd = ["iverilog", "-g2012", "-o", "pll_ctrl.vvp", *(f"-Ploop_ctrl.{k}={v}" for k, v in sets.items()),
+           *map(str, logic_sources())]
+    done = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise AgreeError(f"iverilog: {(done.stderr or done.stdout).strip()[:300]}")
+
+
+def simulate(workdir):
+    """ngspice on the deck in workdir; minutes of wall time. Raises when it fails."""
+    env = dict(os.environ, ROOT=str(ROOT))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(env.get(name, "")):
+            raise AgreeError(f"${name} names no file")
+        env[name] = os.path.abspath(env[name])
+    deck = Path(workdir, "agree.sp")
+    deck.write_text((ROOT / "benches/model/agree.sp").read_text())
+    start = time.monotonic()
+    with open(Path(workdir, "agree.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                              stdout=log, stderr=subprocess.STDOUT)
+    minutes = (time.monotonic() - start) / 60
+    text = Path(workdir, "agree.log").read_text(errors="replace")
+    for sign in ("Timestep too small", "aborted", "Error", "ERROR", "Unable to open"):
+        if sign in text:
+            raise AgreeError(f"ngspice: '{sign}' in {workdir}/agree.log")
+    if done.returncode != 0:
+        raise AgreeError(f"ngspice exited with {done.returncode}; see {workdir}/agree.log")
+    return minutes
+
+
+def edge_index(rows, f_ref):
+    """Reference edge of each ctrl.log row (ck_upd comes ~4 ns after its
+    edge); the rows must be consecutive edges."""
+    j = np.floor((rows[:, 0] - T_FIRST_EDGE) * f_ref + 1e-6).astype(int)
+    if len(j) == 0 or np.any(np.diff(j) != 1):
+        raise AgreeError("ctrl.log rows are not one per reference edge")
+    return j
+
+
+def judge_lock(n, f_ref, rows, t, v):
+    """Figures of the last WINDOW edges: locked = 1 when every |e| <= E_LOCK,
+    every edge plausible, the DCO within PPM_MAX of N f_ref, the integral
+    code moving by at most I_MOVE_MAX codes and e taking both signs."""
+    if len(rows) < WINDOW + 1:
+        raise AgreeError(f"only {len(rows)} edges; {WINDOW + 1} needed")
+    win = rows[-WINDOW:]
+    t0, t1 = rows[-WINDOW - 1, 0], win[-1, 0]
+    if len(t) < 2 or t[0] > t0 or t[-1] < t1:
+        raise AgreeError("the waveform does not cover the judged window")
+    tc = rising_crossings(t, v)
+    tc = tc[(tc >= t0) & (tc <= t1)]
+    if len(tc) < WINDOW * n // 2:
+        raise AgreeError(f"{len(tc)} DCO cycles in the judged window")
+    ppm = ((len(tc) - 1) / (tc[-1] - tc[0]) / (n * f_ref) - 1) * 1e6
+    e, i_code, ok = win[:, 1], win[:, 3], win[:, 5]
+    i_move = int(i_code.max() - i_code.min())
+    both = bool(np.any(e > 0) and np.any(e < 0))
+    locked = bool(np.all(np.abs(e) <= E_LOCK) and np.all(ok == 1)
+                  and abs(ppm) <= PPM_MAX and i_move <= I_MOVE_MAX and both)
+    return {"locked": int(locked), "f_ppm": round(float(ppm), 1), "e_abs_max": int(np.max(np.abs(e))),
+            "i_move": i_move, "e_both_signs": int(both), "held_edges": int(np.sum(ok != 1))}
+
+
+def step_error_pct(e_transistor, e_model, step_lsb):
+    """Largest |difference| of two per-edge responses (half-LSBs), as a
+    share of the step (2 step_lsb half-LSBs), in percent."""
+    a = np.asarray(e_transistor, float)
+    b = np.asarray(e_model, float)
+    if a.ndim != 1 or a.shape != b.shape or len(a) == 0:
+        raise AgreeError(f"responses of {a.shape} and {b.shape} edges")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))) or step_lsb == 0:
+        raise AgreeError("a response holds no number, or the step is zero")
+    return float(np.max(np.abs(a - b)) / (2 * abs(step_lsb)) * 100)
+
+
+def response(rows, f_ref, step_edge, step_lsb):
+    """Rows from the step's edge on; the step must show, with its sign, in
+    the first of them."""
+    j = edge_index(rows, f_ref)
+    if j[0] >= step_edge or j[-1] < step_edge:
+        raise AgreeError("ctrl.log does not reach across the step")
+    after = rows[j >= step_edge]
+    if after[0, 1] * np.sign(step_lsb) < abs(step_lsb):
+        raise AgreeError(f"the first edge after a {step_lsb:+} LSB step reads e = {after[0, 1]:+.0f}")
+    return after
+
+
+def correction(n, f_ref, after, t, v, step_lsb):
+    """After the step, p takes the step's sign and the DCO runs faster (a
+    lead) or slower in the period after the step's ck_upd than in the one
+    before it."""
+    if len(after) < 2:
+        raise AgreeError("no edge after the step's first")
+    t_step = after[0, 0]
+    tc = rising_crossings(t, v)
+    settle = 1e-9                          # P-DAC
+    before = tc[(tc > t_step - 1 / f_ref + settle) & (tc <= t_step)]
+    later = tc[(tc > t_step + settle) & (tc <= t_step + 1 / f_ref)]
+    if len(before) < n // 2 or len(later) < n // 2:
+        raise AgreeError("the waveform does not cover the periods around the step")
+    f0 = (len(before) - 1) / (before[-1] - before[0])
+    f1 = (len(later) - 1) / (later[-1] - later[0])
+    right = np.sign(after[0, 2]) == np.sign(step_lsb) and np.sign(f1 - f0) == np.sign(step_lsb)
+    return {"p_step": int(after[0, 2]), "df_step_ppm": round(float(f1 / f0 - 1) * 1e6, 1),
+            "correction_sign": int(right)}
+
+
+def count_check(n, f_ref, rows, t, v):
+    """Phase advance per reference period, in LSB, from the logged e against
+    the waveform's crossings between ck_upd instants: the largest
+    difference (the reference edges before ck_upd are equally spaced but
+    for the step, where both see the same shift)."""
+    tc = rising_crossings(t, v)
+    t_edge = rows[:, 0]
+    if len(t) < 2 or t[0] > t_edge[0] or t[-1] < t_edge[-1]:
+        raise AgreeError("the waveform does not cover the logged edges")
+    cycles = np.interp(t_edge, tc, np.arange(len(tc)))
+    ring = np.diff(cycles) * 16
+    logic = 16 * n - np.diff(rows[:, 1]) / 2
+    return float(np.max(np.abs(ring - logic)))
+
+
+def model_response(params, pre, step_lsb, edges):
+    return loop.step_response(params, pre["n"], pre["kp"], pre["ki"], pre["band"], pre["i_code"], step_lsb, edges)
+
+
+def evaluate(params, workdir, pre, step_edge, length, step_lsb=STEP_LSB):
+    """Figures from a finished run in workdir."""
+    n, f_ref, rows = read_ctrl(os.path.join(workdir, "ctrl.log"))
+    data = np.loadtxt(os.path.join(workdir, "ring.txt"), ndmin=2)
+    if data.shape[1] < 2:
+        raise AgreeError("ring.txt is not a two-column waveform")
+    if n != pre["n"]:
+        raise AgreeError(f"ctrl.log is for N = {n}, the presets for N = {pre['n']}")
+    t, v = data[:, 0], data[:, 1]
+    after = response(rows, f_ref, step_edge, step_lsb)
+    figures = {"e_first": int(np.max(np.abs(rows[:FIRST_EDGES, 1]))), "e_step": int(after[0, 1]),
+               "response_edges": len(after)}
+    figures.update(correction(n, f_ref, after, t, v, step_lsb))
+    count_error = count_check(n, f_ref, rows, t, v)
+    figures["count_error_lsb"] = round(float(count_error), 2)
+    figures["count_right"] = int(count_error < COUNT_SLIP_LSB)
+    if length == "whole":
+        figures.update(judge_lock(n, f_ref, rows, t, v))
+    e_model = model_response(params, pre, step_lsb, len(after))
+    figures["step_error_pct"] = round(step_error_pct(after[:, 1], e_model, step_lsb), 1)
+    return figures
+
+
+def run(params, workdir, length=None, step_lsb=STEP_LSB):
+    length = length or os.environ.get("AGREE_LENGTH", LENGTH)
+    if length not in LENGTHS:
+        raise AgreeError(f"no run length '{length}'; {', '.join(LENGTHS)}")
+    pre = presets(params)
+    step_edge, shift, t_stop = timeline(pre["n"], params.f_ref_hz, length, step_lsb)
+    params.to_json(Path(workdir, "params.json"))
+    Path(workdir, "agree.json").write_text(json.dumps({"presets": pre, "step_edge": step_edge, "length": length,
+                                                       "step_lsb": step_lsb}))
+    write_inputs(workdir, pre, step_edge, shift, t_stop)
+    settled = {}
+    if length == "substitute":
+        # the ten transistor edges and, beside them, the settling run
+        thread = threading.Thread(target=settling_run, args=(params, workdir, pre, step_lsb, settled))
+        thread.start()
+    minutes = simulate(workdir)
+    figures = {"preset_band": pre["band"], "preset_i": pre["i_code"], "kp": pre["kp"], "ki": pre["ki"],
+               "deck_minutes": round(minutes, 1)}
+    figures.update(evaluate(params, workdir, pre, step_edge, length, step_lsb))
+    if length == "substitute":
+        thread.join()
+        if "error" in settled:
+            raise AgreeError(f"settling run: {settled['error']}")
+        figures.update(settled["figures"])
+    return figures
+
+
+def settling_run(params, workdir, pre, step_lsb, out):
+    """The whole loop with the behavioural DCO and dividers fitted at the
+    corner (benches/settle), the same presets and step, 96 edges after it."""
+    import settle
+    dco = {"tuning": params.tuning, "p_per_i": params.p_per_i, "tau_i": params.t_dac_i_s, "tau_p": params.t_dac_p_s}
+    step_edge, shift, _ = timeline(pre["n"], params.f_ref_hz, "whole", step_lsb)
+    try:
+        out["figures"] = settle.run(Path(workdir) / "settle", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                    dco, pre["n"], pre["band"], pre["i_code"], pre["kp"], pre["ki"], shift, step_edge,
+                                    LENGTHS["whole"][1])
+    except Exception as error:      # noqa: BLE001  (reported by the caller)
+        out["error"] = str(error)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: agree.py RUN_DIR", file=sys.stderr)
+        return 2
+    workdir = argv[1]
+    try:
+        params = Params.from_json(Path(workdir, "params.json"))
+        saved = json.loads(Path(workdir, "agree.json").read_text())
+        figures = evaluate(params, workdir, saved["presets"], saved["step_edge"], saved["length"],
+                           saved.get("step_lsb", STEP_LSB))
+    except (OSError, ValueError, KeyError, AgreeError, Unreadable) as error:
+        print(f"agree: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

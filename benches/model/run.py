@@ -1,0 +1,700 @@
+#!/usr/bin/env python3
+"""The model and agree benches: block decks at the corner, the fit, the model.
+
+    python3 benches/model/run.py model|agree
+
+Runs from the project's root under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR set), at most two ngspice processes at once, and prints
+"name = number" figures. Exits non-zero when a deck or a fit fails.
+"""
+
+import concurrent.futures
+import math
+import os
+import subprocess
+import sys
+import threading
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+
+from model import fit, loop, noise  # noqa: E402
+from model.dco import freq_hz  # noqa: E402
+from model.params import BANDS, CODES, Params  # noqa: E402
+
+DECKS = os.path.join(ROOT, "benches", "model")
+EDGE = 50e-12                 # logic edges on the code pins
+START = 8e-9                  # ring start-up and self-heating before the first point
+SETTLE_I = 6e-9               # a tuning point after an I-code step: the I-DAC's long tail
+SETTLE_BAND = 2e-9            # after a band step at the same I code
+MEASURE = 2.5e-9              # then the 16 tap crossings give the frequency
+MID_CODES = (1792, 2304)                # every band: its mid-code frequency and K
+SIDE_CODES = (154, 666, 3430, 3942)     # bands that N = 8, 10, 12 use: 10 and 90 % of span, +-256
+DV = 0.05                     # supply steps about the corner's own value
+KICK_Q, KICK_W = 3e-15, 20e-12
+KICK_SPACING = 3              # ring periods from one kick to the next
+N_SET = (8, 10, 12)
+N_JITTER = 10
+JITTER_EDGES = 1 << 16
+JITTER_SEGMENT = 1 << 14
+RIPPLE_V, RIPPLE_HZ = 5e-3, 1e6
+PROCESSES = 2
+LEAD_CODES = (2304, 1792, 1024)   # operating points to start from: the first, then the deck's own
+LEAD_T = 1e-9
+STEPS = ("10p", "7p")             # maximum time step, and the one a deck falls back to
+OP_LIMIT = 150                    # s: the noise deck, else the next lead
+VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
+VCC = float(os.environ.get("SIGNOFF_VCC", "nan"))
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# stimulus
+def code_levels(band, i, p):
+    """Pin levels (0/1) of band[2:0], i[11:0], p[6:0] for logic band index band."""
+    pins = {}
+    nb = 7 - band
+    for k in range(3):
+        pins[f"band{k}"] = (nb >> k) & 1
+    for k in range(12):
+        pins[f"i{k}"] = (i >> k) & 1
+    pc = p & 0x7f
+    for k in range(7):
+        pins[f"p{k}"] = (pc >> k) & 1
+    return pins
+
+
+def code_stimulus(segments, lead=None):
+    """PWL sources for the code pins over segments of (band, i, p, seconds),
+    after a LEAD_T lead at (band, i) when lead is given; returns (lines,
+    start times of the segments, end time)."""
+    if lead is not None:
+        segments = [(lead[0], lead[1], 0, LEAD_T)] + list(segments)
+    starts, t = [], 0.0
+    for seg in segments:
+        starts.append(t)
+        t += seg[3]
+    levels = [code_levels(*seg[:3]) for seg in segments]
+    lines = []
+    for pin in levels[0]:
+        pts = [(0.0, levels[0][pin])]
+        for k in range(1, len(segments)):
+            if levels[k][pin] != levels[k - 1][pin]:
+                pts += [(starts[k], levels[k - 1][pin]), (starts[k] + EDGE, levels[k][pin])]
+        pwl = " ".join(f"{tt:.4e} {v * VDD:.4f}" for tt, v in pts)
+        lines.append(f"V{pin} {pin} 0 pwl({pwl})")
+    return lines, starts[1:] if lead is not None else starts, t
+
+
+def fill(template, **items):
+    text = open(os.path.join(DECKS, template)).read()
+    for key, value in items.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in "".join(ln for ln in text.split("\n") if not ln.startswith("echo")):
+        raise ValueError(f"{template}: a placeholder was left unfilled")
+    return text
+
+
+class Bench:
+    def __init__(self, workdir, header, netlist):
+        self.workdir, self.header, self.netlist = workdir, header, netlist
+        text = open(netlist).read()
+        p, n, stage = fit.ring_nodes(text)
+        self.kick = (f"xpll.xring.{p}", f"xpll.xring.{n}")
+        self.stage = f"xpll.xring.{stage}."
+        self.good = []            # (band, code) whose operating point converged
+        self.tmax = {}            # deck: its maximum time step, where the first stopped
+        self.step = STEPS[0]      # for the decks still to come
+
+    def deck(self, name, template, stim_lines, **items):
+        stim = os.path.join(self.workdir, f"{name}.inc")
+        with open(stim, "w") as handle:
+            handle.write("\n".join(stim_lines) + "\n")
+        path = os.path.join(self.workdir, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(fill(template, HEADER=self.header, NETLIST=self.netlist, ROOT=ROOT,
+                              STIM=stim, KICKP=self.kick[0], KICKN=self.kick[1],
+                              TMAX=self.tmax.get(name, self.step), **items))
+        return path
+
+    def run(self, jobs):
+        """Run jobs (name, build, (band, code)[, after]), two at a time.
+        build(lead) writes the deck, started from the operating point at a
+        lead (band, code), or at its own codes (lead None), and returns
+        (path, plan). Where the operating point fails, the next lead is
+        tried; a job with after = NAME waits for that job and tries its lead
+        first. Returns {name: (log text, plan)}."""
+        done_leads, events = {}, {job[0]: threading.Event() for job in jobs}
+
+        def one(job):
+            name, build, (band, first) = job[:3]
+            if len(job) > 3:
+                events[job[3]].wait()
+            # operating points that converged in this run first, then codes of
+            # the deck's own band, then the deck's own start
+            leads = [*self.good[::-1], *((band, c) for c in LEAD_CODES if c != first), None]
+            if len(job) > 3 and done_leads.get(job[3]) is not None:
+                leads.insert(0, done_leads[job[3]])
+            leads = list(dict.fromkeys(leads))
+            try:
+                for lead in leads:
+                    path, plan = build(lead)
+                    log = os.path.join(self.workdir, f"{name}.log")
+                    began = time.time()
+                    with open(log, "w") as handle:
+                        try:
+                            done = subprocess.run(["ngspice", "-b", path], cwd=self.workdir, stdout=handle,
+                                                  stderr=subprocess.STDOUT, timeout=OP_LIMIT if plan is None else None)
+                        except subprocess.TimeoutExpired:
+                            done = None
+                    text = open(log).read()
+                    if done is None or "could not be simulated" in text or "stepping failed" in text:
+                        os.replace(log, os.path.join(self.workdir, f"{name}.op_failed_{lead}.log".replace(" ", "")))
+                        sys.stderr.write(f"{name}: no operating point from lead {lead} ({time.time() - began:.0f} s)\n")
+                        continue
+                    bad = [ln for ln in text.split("\n") if ln.lower().startswith(("error", "fatal"))
+                           or "timestep too small" in ln.lower() or "simulation(s) aborted" in ln.lower()]
+                    if "timestep too small" in text.lower() and self.tmax.get(name, self.step) != STEPS[-1]:
+                        # the counter tap pair and the first divider: a shorter step runs,
+                        # and every later deck of this run takes it from the start
+                        os.replace(log, os.path.join(self.workdir, f"{name}.step_failed.log"))
+                        sys.stderr.write(f"{name}: timestep too small, again at {STEPS[-1]}\n")
+                        self.tmax[name] = self.step = STEPS[-1]
+                        return one(job)
+                    if done.returncode != 0 or bad:
+                        raise RuntimeError(f"deck {name} failed ({bad[:2] or done.returncode}); see {log}")
+                    sys.stderr.write(f"{name}: {time.time() - began:.0f} s, lead {lead}\n")
+                    done_leads[name] = lead
+                    start = lead if lead is not None else (band, first)
+                    if plan is not None and start not in self.good:
+                        self.good.append(start)
+                    return name, (text, plan)
+                raise RuntimeError(f"deck {name}: no operating point from any lead")
+            finally:
+                events[name].set()
+        with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+            return dict(pool.map(one, jobs))
+
+
+# the decks
+def snake(bands, codes):
+    """(band, code) points, codes up in one band and down in the next."""
+    pts = []
+    for k, b in enumerate(bands):
+        pts += [(b, c) for c in (codes if k % 2 == 0 else codes[::-1])]
+    return pts
+
+
+def point_segments(points):
+    """Segments (band, i, p, seconds) for tuning points: a longer settle
+    after an I step than after a band step, start-up before the first."""
+    segs, prev = [], None
+    for b, c in points:
+        settle = START if prev is None else SETTLE_I if prev[1] != c else SETTLE_BAND
+        segs.append((b, c, 0, settle + MEASURE))
+        prev = (b, c)
+    return segs
+
+
+def tune_job(bench, name, points):
+    segs = point_segments(points)
+
+    def build(lead):
+        lines, starts, stop = code_stimulus(segs, lead)
+        path = bench.deck(name, "tune.sp", lines, TSTOP=f"{stop:.4e}", OUT=f"{name}.txt")
+        return path, (segs, starts)
+    return name, build, points[0]
+
+
+def read_tune(bench, name, plan):
+    """{(band, code): Hz}, {(band, code): control-node V}, and the worst
+    drift of the period inside a window."""
+    segs, starts = plan
+    taps = [f"d{k}" for k in range(8)]
+    wave = fit.read_table(os.path.join(bench.workdir, f"{name}.txt"), (*taps, "vctl"))
+    series = [fit.crossings(wave["time"], wave[d], rising=r) for d in taps for r in (True, False)]
+    freq, vctl, drift = {}, {}, 0.0
+    for (b, c, _, dur), t0 in zip(segs, starts):
+        lo, hi = t0 + dur - MEASURE, t0 + dur
+        freq[(b, c)] = fit.window_freq_multi(series, lo, hi)
+        drift = max(drift, abs(fit.window_drift_multi(series, lo, hi)))
+        sel = (wave["time"] >= lo) & (wave["time"] <= hi)
+        vctl[(b, c)] = fit.settled_mean(wave["vctl"][sel])
+    return freq, vctl, drift
+
+
+def table_of(points):
+    """Per band, its (code, value) points in code order."""
+    return [sorted((c, v) for (b, c), v in points.items() if b == band) for band in range(BANDS)]
+
+
+def supply_plan(band, code):
+    """Segments of the supply deck: (band, i, p, seconds, supply offset,
+    reference pulse at this offset into the segment or None)."""
+    up = min(code + 256, CODES - 1)
+    return [(band, code, 0, 20e-9, 0.0, 9e-9), (band, code, -64, 5e-9, 0.0, None),
+            (band, code, 63, 5e-9, 0.0, None), (band, code, 0, 4e-9, 0.0, None),
+            (band, up, 0, 10e-9, 0.0, None), (band, up, 0, 17e-9, +DV, 6e-9),
+            (band, up, 0, 17e-9, -DV, 6e-9)]
+
+
+def supply_pwl(plan, starts, base):
+    pts = []
+    for (seg, t0) in zip(plan, starts):
+        level = f"{base + seg[4]:.4f}"
+        if pts:
+            pts.append(f"{t0:.4e} {pts[-1].split(' ', 1)[1]}")
+            t0 += EDGE
+        pts.append(f"{t0:.4e} {level}")
+    return " ".join(pts)
+
+
+def reference_pwl(plan, starts, width=2e-9, edge=40e-12):
+    pts = ["0 0"]
+    for seg, t0 in zip(plan, starts):
+        if seg[5] is not None:
+            t = t0 + seg[5]
+            pts += [f"{t:.4e} 0", f"{t + edge:.4e} {VDD:.4f}", f"{t + width:.4e} {VDD:.4f}",
+                    f"{t + width + edge:.4e} 0"]
+    return " ".join(pts)
+
+
+def kick_positions():
+    """Where the kicks fall in the cycle: evenly over it, and closer where
+    stage 0's outputs cross (just before the tap pair's crossings at 0 and
+    1/2), where the sensitivity peaks."""
+    even = [(k + 0.5) / 10 for k in range(10)]
+    dense = [0.42 + 0.03 * k for k in range(5)] + [0.92 + 0.03 * k for k in range(5)]
+    return [x % 1.0 for x in even + dense]
+
+
+def isf_pwl(t_first, period):
+    """Triangular kicks of KICK_Q, KICK_SPACING periods apart."""
+    times, pts = [], ["0 0"]
+    peak = 2 * KICK_Q / KICK_W
+    for k, x in enumerate(kick_positions()):
+        tk = t_first + (k * KICK_SPACING + x) * period
+        pts += [f"{tk - KICK_W / 2:.5e} 0", f"{tk:.5e} {peak:.4e}", f"{tk + KICK_W / 2:.5e} 0"]
+        times.append(tk)
+    return " ".join(pts), times
+
+
+def second_stage(bench, params, band, code, side_bands, lean=False):
+    """The supply, kick and noise decks at the N = 10 lock point, and the
+    outer codes of the bands that N = 8, 10, 12 use, two decks at a time.
+    Lean (the comparison bench): the supply deck and the N = 10 band only."""
+    plan = supply_plan(band, code)
+
+    def supply(lead):
+        lines, starts, stop = code_stimulus([s[:4] for s in plan], lead)
+        path = bench.deck("supply", "supply.sp", lines, TSTOP=f"{stop:.4e}",
+                          VCC_PWL=supply_pwl(plan, starts, VCC), VDDR_PWL=supply_pwl(plan, starts, VDD),
+                          REF_PWL=reference_pwl(plan, starts))
+        return path, (plan, starts)
+
+    period = 1.0 / freq_hz(band, code, 0, params)
+
+    def isf(lead):
+        lines, starts, _ = code_stimulus([(band, code, 0, 1.0)], lead)
+        kick_pwl, kick_times = isf_pwl(starts[0] + 12e-9, period)
+        t_isf = kick_times[-1] + (KICK_SPACING + 1) * period
+        path = bench.deck("isf", "isf.sp", lines, TSTOP=f"{t_isf:.4e}", ISF_PWL=kick_pwl)
+        return path, kick_times
+
+    noise_at = {}
+
+    def noise_deck(lead):
+        # no transient: a lead is the band and code the noise is taken at
+        noise_at["at"] = lead if lead is not None else (band, code)
+        lines, _, _ = code_stimulus([(*noise_at["at"], 0, 1.0)])
+        return bench.deck("noise", "noise.sp", lines), None
+
+    if lean:
+        return bench.run([("supply", supply, (band, code)), tune_job(bench, "tune2", snake([band], SIDE_CODES))])
+    points = snake(side_bands, SIDE_CODES)
+    half = len(points) // 2
+    jobs = [("supply", supply, (band, code)), ("isf", isf, (band, code)),
+            tune_job(bench, "tune2", points[:half]), tune_job(bench, "tune3", points[half:]),
+            ("noise", noise_deck, (band, code), "supply")]
+    runs = bench.run(jobs)
+    runs["noise"] = (runs["noise"][0], noise_at["at"])
+    return runs
+
+
+# fits
+def fit_supply(bench, plan, starts, params):
+    """Supply pushing, the retiming's and the reference path's delay per mV,
+    the P gain, the DAC latencies and ck_upd's delay. Frequencies come from
+    windows that close each segment, after its reference pulse."""
+    w = fit.read_table(os.path.join(bench.workdir, "supply.txt"), ("ck", "lat", "fs", "rin", "cksa", "upd"))
+    t = w["time"]
+    ck = fit.crossings(t, w["ck"])
+    both = (lambda v: np.sort(np.concatenate([fit.crossings(t, v), fit.crossings(t, v, rising=False)])))
+    lat, fs = both(w["lat"]), both(w["fs"])
+    half = 0.5 * VDD
+    rin = fit.crossings(t, w["rin"], half)
+    cksa = fit.crossings(t, w["cksa"], half)
+    upd = fit.crossings(t, w["upd"], half)
+    ends = [s + seg[3] for s, seg in zip(starts, plan)]
+
+    def late(k, span):
+        return ends[k] - span, ends[k]
+
+    f_nom, f_hi, f_lo = (fit.window_freq(ck, *late(k, 4e-9)) for k in (0, 5, 6))
+    kvdd = (f_hi - f_lo) / (0.5 * (f_hi + f_lo)) / (2 * DV)
+    d_hi, d_lo = (fit.edge_delays(lat, fs, *late(k, 4e-9)) for k in (5, 6))
+    latch_ps_per_mv = (d_hi - d_lo) / (2 * DV * 1e3) * 1e12
+
+    def ref_delay(k):
+        lo, hi = starts[k], ends[k]
+        return fit.edge_delays(rin[(rin >= lo) & (rin <= hi)], cksa, lo, hi)
+    ref_ps_per_mv = (ref_delay(5) - ref_delay(6)) / (2 * DV * 1e3) * 1e12
+    t_upd = fit.edge_delays(rin, upd, starts[0], ends[0])
+
+    f_m, f_p, f_i0, f_i1 = (fit.window_freq(ck, *late(k, 3e-9)) for k in (1, 2, 3, 4))
+    k_here = (f_i1 - f_i0) / (plan[4][1] - plan[3][1])
+    g = (f_p - f_m) / 127.0 / k_here
+    t_p = fit.step_latency(ck, starts[2], f_m, f_p)
+    t_i = fit.step_latency(ck, starts[4], f_i0, f_i1)
+    return {"kvdd": kvdd, "latch_ps_per_mv": latch_ps_per_mv, "ref_ps_per_mv": ref_ps_per_mv,
+            "t_upd": t_upd, "g": g, "t_dac_p": t_p, "t_dac_i": t_i, "k_supply": k_here, "f_nom": f_nom,
+            "latch_delay": 0.5 * (d_hi + d_lo)}
+
+
+def fit_isf(bench, kick_times):
+    w = fit.read_table(os.path.join(bench.workdir, "isf.txt"), ("ck",))
+    edges = fit.crossings(w["time"], w["ck"])
+    return fit.isf_from_kicks(edges, kick_times, KICK_Q, KICK_SPACING)
+
+
+def ring_own(device):
+    """A device of the ring core outside its stages (control-node dividers,
+    cascode, reference), named xpll.xring.INSTANCE.MODEL."""
+    rest = device.split("xpll.xring.", 1)
+    return len(rest) == 2 and rest[1].count(".") == 1
+
+
+def fit_noise(bench, log, isf_x, isf_g, kv_hz_per_v):
+    """Frequency noise densities (Hz^2/Hz) of the ring and of the DACs.
+
+    Stage noise: the current density across stage 0's outputs from stage 0's
+    own devices (those of the later stages reach that node only through the
+    ring's loop gain at the balanced point, which the running ring does not
+    have), times the cycle mean of the impulse sensitivity squared (white)
+    or its mean squared (flicker), times eight stages. Fine-control noise:
+    the voltage density on the control node from the DAC and the bias cell
+    that feeds it, and from the ring core's own dividers, times (df/dV)^2."""
+    out = {}
+    for part, band in (("white", 1e4), ("flicker", 10.0)):
+        kind = 0 if part == "white" else 1
+        devices, totals = fit.read_noise(log, f"node_{part}")
+        s_i = fit.spot_density(devices, totals, band, lambda d: bench.stage in d, kind)
+        weight = fit.periodic_mean(isf_x, isf_g ** 2) if part == "white" else fit.periodic_mean(isf_x, isf_g) ** 2
+        s_nu = 8 * weight * s_i
+        devices, _ = fit.read_noise(log, f"ctl_{part}")
+        s_dac = sum(v[kind] ** 2 for d, v in devices.items() if "xpll.xdac." in d or "xpll.xbias." in d) / band
+        s_own = sum(v[kind] ** 2 for d, v in devices.items() if ring_own(d)) / band
+        scale = 1.0 if part == "white" else 1e4          # flicker: the density at 1 Hz
+        out[f"ring_{part}"] = (s_nu + kv_hz_per_v ** 2 * s_own) * scale
+        out[f"dac_{part}"] = kv_hz_per_v ** 2 * s_dac * scale
+        out[f"node_{part}_a2_per_hz"] = s_i
+    return out
+
+
+# model figures
+def loop_figures(params):
+    """bw_mhz and peaking_db over N and lock codes at 10/50/90 % of span."""
+    t = 1.0 / params.f_ref_hz
+    d_p = (params.t_upd_s + params.t_clkq_s + params.t_dac_p_s) / t
+    d_i = (params.t_upd_s + params.t_clkq_s + params.t_dac_i_s) / t
+    cases = []
+    for n in N_SET:
+        band = loop.search_band(params, n)
+        for share, code in ((10, 410), (50, 2048), (90, 3686)):
+            k_meas = loop.local_k(params, band, code)
+            kp, ki = loop.gain_norm(k_meas, params.p_per_i, params.f_ref_hz)
+            k_here = loop.local_k(params, band, code, span=16)
+            bw, pk = loop.bandwidth(lambda f: loop.closed_loop(f, k_here, kp, ki, params.p_per_i,
+                                                               d_p, d_i, params.f_ref_hz),
+                                    params.f_ref_hz)
+            cases.append((n, share, band, kp, ki, bw, pk))
+    return cases, d_p, d_i
+
+
+def extremes(cases):
+    """Lowest and highest bandwidth and the largest peaking of the cases;
+    both ends of the bandwidth are printed, since the row bounds both."""
+    if not cases:
+        raise ValueError("no loop case")
+    bws = [c[5] for c in cases]
+    peaks = [c[6] for c in cases]
+    if not all(math.isfinite(v) for v in bws + peaks):
+        raise ValueError("a loop case has no figure")
+    return min(bws), max(bws), max(peaks)
+
+
+def jitter_parts(params, seed=11, psd_path=None):
+    """Integrated rms time error of the sample clock, 10 kHz to 50 MHz, N = 10,
+    locked. The total is the edge model with every seeded source and its
+    quantiser; the quantiser alone is a noiseless run (a deterministic
+    limit cycle, not random jitter); each random source's part is its
+    density through the linear loop (1 - H for the ring and the DACs, H
+    for the reference path's sampling delay)."""
+    n = N_JITTER
+    band = loop.search_band(params, n)
+    code = loop.lock_code(params, band, n)
+    k = loop.local_k(params, band, code)
+    kp, ki = loop.gain_norm(k, params.p_per_i, params.f_ref_hz)
+    m, skip = JITTER_EDGES, 2000
+    ring = noise.fm_cycles(m, params.f_ref_hz, params.ring_fm_white, params.ring_fm_flicker_1hz, seed)
+    dac = noise.fm_cycles(m, params.f_ref_hz, params.dac_fm_white, params.dac_fm_flicker_1hz, seed + 1)
+    ref_rms = params.ref_noise_mv_rms * params.ref_ps_per_mv * 1e-12
+    ref = noise.white(m, ref_rms, seed + 2)
+    pad = np.zeros(skip)
+    runs = {"quant": {}, "all": {"ring_cycles": np.concatenate([pad, ring + dac]),
+                                 "ref_delay": np.concatenate([pad, ref])}}
+    out, spectra = {}, {}
+    for name, kw in runs.items():
+        x = loop.Loop(params, n, kp, ki, band, int(round(code)), seed=seed).run(m + skip, **kw)["x"][skip:]
+        out[name] = noise.integrated_rms(x - np.mean(x), params.f_ref_hz, 1e4, 5e7, JITTER_SEGMENT)
+        freq, spectra[name] = noise.psd(x, params.f_ref_hz, JITTER_SEGMENT)
+
+    t = 1.0 / params.f_ref_hz
+    d_p = (params.t_upd_s + params.t_clkq_s + params.t_dac_p_s) / t
+    d_i = (params.t_upd_s + params.t_clkq_s + params.t_dac_i_s) / t
+    f_out = n * params.f_ref_hz
+    h = loop.closed_loop(freq[1:], k, kp, ki, params.p_per_i, d_p, d_i, params.f_ref_hz)
+    w = (2 * np.pi * freq[1:]) ** 2 * f_out ** 2
+    lin = {"ring": np.abs(1 - h) ** 2 * (params.ring_fm_white + params.ring_fm_flicker_1hz / freq[1:]) / w,
+           "dac": np.abs(1 - h) ** 2 * (params.dac_fm_white + params.dac_fm_flicker_1hz / freq[1:]) / w,
+           "ref": np.abs(h) ** 2 * np.full(len(h), 2 * ref_rms ** 2 / params.f_ref_hz)}
+    inside = (freq[1:] >= 1e4) & (freq[1:] <= 5e7)
+    df = freq[1] - freq[0]
+    for name, dens in lin.items():
+        out[name] = float(np.sqrt(np.sum(dens[inside]) * df))
+        spectra[name] = np.concatenate([[0.0], dens])
+    if psd_path:
+        names = ["quant", "ring", "ref", "dac", "all"]
+        np.savetxt(psd_path, np.column_stack([freq] + [spectra[k] for k in names]),
+                   header="f_hz " + " ".join(f"s_{k}_s2_per_hz" for k in names), comments="")
+    return out, (band, code, kp, ki)
+
+
+def ripple_parts(params, seed=11):
+    """Peak-to-peak sample-clock edge error with 5 mV, 1 MHz on vcc, N = 10."""
+    n = N_JITTER
+    band = loop.search_band(params, n)
+    code = loop.lock_code(params, band, n)
+    kp, ki = loop.gain_norm(loop.local_k(params, band, code), params.p_per_i, params.f_ref_hz)
+    edges, skip = 3000, 1000
+    t = np.arange(edges) / params.f_ref_hz
+    v = RIPPLE_V * np.sin(2 * math.pi * RIPPLE_HZ * t)
+    latch = params.latch_ps_per_mv * 1e-12 * v * 1e3
+    quiet = loop.Loop(params, n, kp, ki, band, int(round(code)), seed=seed).run(edges)["x"]
+    pushed = loop.Loop(params, n, kp, ki, band, int(round(code)), seed=seed).run(
+        edges, ripple=(RIPPLE_V, RIPPLE_HZ, params.kvdd_per_v))["x"]
+    linear = linear_ripple(params, kp, ki, band, code)
+    return {"quant": noise.peak_to_peak(quiet, skip),
+            "ring": linear,
+            "latch": noise.peak_to_peak(latch, skip),
+            "all": noise.peak_to_peak(pushed + latch, skip)}
+
+
+def linear_ripple(params, kp, ki, band, code):
+    """Ring pushing through the loop, quantiser left out: pp of the phase
+    error from a 1 MHz frequency modulation, through 1 - H."""
+    t = 1.0 / params.f_ref_hz
+    d_p = (params.t_upd_s + params.t_clkq_s + params.t_dac_p_s) / t
+    d_i = (params.t_upd_s + params.t_clkq_s + params.t_dac_i_s) / t
+    k = loop.local_k(params, band, code)
+    f0 = freq_hz(band, code, 0, params)
+    h = loop.closed_loop(np.array([RIPPLE_HZ]), k, kp, ki, params.p_per_i, d_p, d_i, params.f_ref_hz)[0]
+    open_pp = 2 * f0 * params.kvdd_per_v * RIPPLE_V / (2 * math.pi * RIPPLE_HZ) / f0
+    return abs(1 - h) * open_pp
+
+
+def lock_figures(params, workdir):
+    """Power-up to lock at N = 8, 10, 12: pll_ctrl in Icarus against the model."""
+    path = os.path.join(workdir, "params.json")
+    worst, missed = 0.0, []
+    for n in N_SET:
+        build = os.path.join(workdir, f"lock_n{n}")
+        with open(build + ".log", "w") as log:
+            subprocess.run([sys.executable, "-m", "model.lock_cosim", path, str(n), build],
+                           cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        result = os.path.join(build, "lock.txt")
+        if not os.path.exists(result):
+            raise RuntimeError(f"lock co-simulation at N = {n} gave no result; see {build}.log")
+        words = [int(w) for w in open(result).read().split()]
+        if len(words) != 6:
+            raise RuntimeError(f"{result}: garbled")
+        r = dict(zip(("edges", "state", "band", "i", "kp", "ki"), words))
+        if r["edges"] < 0:
+            missed.append(n)
+            say(f"lock_failed_n{n}_state", r["state"])
+            continue
+        us = r["edges"] / params.f_ref_hz * 1e6
+        say(f"lock_n{n}_us", us)
+        say(f"lock_n{n}_band", r["band"])
+        say(f"lock_n{n}_kp", r["kp"])
+        say(f"lock_n{n}_ki", r["ki"])
+        worst = max(worst, us)
+    if missed:
+        sys.stderr.write(f"run.py: no lock at N = {missed}; lock_us is not printed\n")
+    else:
+        say("lock_us", worst)
+
+
+# main
+def fit_params(bench, lean=False):
+    params = Params(corner=os.environ.get("SIGNOFF_CORNER", "typ"))
+
+    # every band at mid code, then the lock point of N = 10
+    jobs = [tune_job(bench, f"tune{h}", snake(bands, MID_CODES))
+            for h, bands in enumerate((tuple(range(BANDS // 2)), tuple(range(BANDS // 2, BANDS))))]
+    freq, vctl, drift = {}, {}, 0.0
+    for name, (_, plan) in bench.run(jobs).items():
+        f, v, d = read_tune(bench, name, plan)
+        freq.update(f)
+        vctl.update(v)
+        drift = max(drift, d)
+    params.tuning = table_of(freq)
+    band = loop.search_band(params, N_JITTER)
+    code = int(round(loop.lock_code(params, band, N_JITTER)))
+    side_bands = sorted({loop.search_band(params, n) for n in N_SET})
+
+    runs = second_stage(bench, params, band, code, side_bands, lean)
+    for name in ("tune2",) if lean else ("tune2", "tune3"):
+        f, v, d = read_tune(bench, name, runs[name][1])
+        freq.update(f)
+        vctl.update(v)
+        drift = max(drift, d)
+    params.tuning = table_of(freq)
+    vctl_pts = table_of(vctl)
+    for b in range(BANDS):
+        f = [p[1] for p in params.tuning[b]]
+        if any(f1 <= f0 for f0, f1 in zip(f[:-1], f[1:])):
+            raise RuntimeError(f"band {b}: frequency not monotonic in code: {f}")
+    say("tune_drift_max_pct", 100 * drift)
+
+    sup = fit_supply(bench, *runs["supply"][1], params)
+    params.kvdd_per_v = sup["kvdd"]
+    params.latch_ps_per_mv = sup["latch_ps_per_mv"]
+    params.ref_ps_per_mv = sup["ref_ps_per_mv"]
+    params.t_upd_s = sup["t_upd"]
+    params.t_dac_p_s = sup["t_dac_p"]
+    params.t_dac_i_s = sup["t_dac_i"]
+    params.p_per_i = sup["g"]
+    if lean:
+        say("lock_band_n10", band)
+        say("lock_code_n10", code)
+        say("p_gain_i_codes", params.p_per_i)
+        return params
+    xs, gs = fit_isf(bench, runs["isf"][1])
+
+    # df/dV of the control node about the lock code, from the tuning points
+    pairs = list(zip(vctl_pts[band][:-1], vctl_pts[band][1:]))
+    (c0, v0), (c1, v1) = min(pairs, key=lambda pr: abs(0.5 * (pr[0][0] + pr[1][0]) - code))
+    kv = (freq_hz(band, c1, 0, params) - freq_hz(band, c0, 0, params)) / (v1 - v0)
+    noise_log, noise_code = runs["noise"]
+    dens = fit_noise(bench, noise_log, xs, gs, kv)
+    params.ring_fm_white, params.ring_fm_flicker_1hz = dens["ring_white"], dens["ring_flicker"]
+    params.dac_fm_white, params.dac_fm_flicker_1hz = dens["dac_white"], dens["dac_flicker"]
+    say("node_noise_pa_per_rthz", math.sqrt(dens["node_white_a2_per_hz"]) * 1e12)
+    # the free ring's white part as L(1 MHz), and its 1/f^3 corner
+    params.ring_white_dbc = 10 * math.log10(params.ring_fm_white / (2 * 1e12))
+    params.ring_corner_hz = params.ring_fm_flicker_1hz / params.ring_fm_white
+    params.ref_path_ps_rms = params.ref_ps_per_mv * params.ref_noise_mv_rms
+
+    f0 = freq_hz(band, code, 0, params)
+    say("lock_band_n10", band)
+    say("lock_code_n10", code)
+    say("f_lock_n10_ghz", f0 / 1e9)
+    for b in range(BANDS):
+        say(f"f_b{b}_mid_ghz", freq_hz(b, CODES // 2, 0, params) / 1e9)
+    for b in side_bands:
+        for share, c in ((10, 410), (50, 2048), (90, 3686)):
+            say(f"k_b{b}_c{share}_khz", loop.local_k(params, b, c) / 1e3)
+    say("k_n10_khz", loop.local_k(params, band, code) / 1e3)
+    say("k_supply_deck_khz", sup["k_supply"] / 1e3)
+    say("p_gain_i_codes", params.p_per_i)
+    say("k_vdd_pct_per_v", 100 * params.kvdd_per_v)
+    say("latch_ps_per_mv", params.latch_ps_per_mv)
+    say("latch_delay_ps", sup["latch_delay"] * 1e12)
+    say("ref_ps_per_mv", params.ref_ps_per_mv)
+    say("t_upd_ns", params.t_upd_s * 1e9)
+    say("t_dac_p_ns", params.t_dac_p_s * 1e9)
+    say("t_dac_i_ns", params.t_dac_i_s * 1e9)
+    say("isf_rms_cycles_per_fc", math.sqrt(fit.periodic_mean(xs, gs ** 2)) * 1e-15)
+    say("isf_dc_cycles_per_fc", fit.periodic_mean(xs, gs) * 1e-15)
+    say("kv_ghz_per_v", kv / 1e9)
+    say("noise_band", noise_code[0])
+    say("noise_code", noise_code[1])
+    say("ring_fm_white_hz2_per_hz", params.ring_fm_white)
+    say("ring_l1mhz_dbc", params.ring_white_dbc)
+    say("ring_flicker_corner_hz", params.ring_corner_hz)
+    say("dac_fm_white_hz2_per_hz", params.dac_fm_white)
+    return params
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "agree"):
+        sys.stderr.write("usage: run.py model|agree\n")
+        return 2
+    workdir = os.environ.get("SIGNOFF_DIR")
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not (workdir and header and netlist) or not (VDD > 0 and VCC > 0):
+        sys.stderr.write("run.py: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VCC must be set\n")
+        return 2
+    bench = Bench(workdir, header, netlist)
+    params = fit_params(bench, lean=sys.argv[1] == "agree")
+    params.to_json(os.path.join(workdir, "params.json"))
+
+    if sys.argv[1] == "agree":
+        sys.path.insert(0, DECKS)
+        import agree
+        result = agree.run(params, workdir)
+        if isinstance(result, dict):
+            for name, value in result.items():
+                say(name, value)
+        else:
+            print(result, flush=True)
+        return 0
+
+    cases, d_p, d_i = loop_figures(params)
+    say("latency_p_periods", d_p)
+    say("latency_i_periods", d_i)
+    for n, share, band, kp, ki, bw, pk in cases:
+        say(f"bw_n{n}_c{share}_mhz", bw / 1e6)
+        say(f"peaking_n{n}_c{share}_db", pk)
+        say(f"kp_n{n}_c{share}", kp)
+        say(f"ki_n{n}_c{share}", ki)
+    bw_lo, bw_hi, peak = extremes(cases)
+    say("bw_mhz", bw_lo / 1e6)
+    say("bw_mhz", bw_hi / 1e6)
+    say("peaking_db", peak)
+
+    jit, _ = jitter_parts(params, psd_path=os.path.join(workdir, "jitter_psd.txt"))
+    say("jitter_quant_ps", jit["quant"] * 1e12)
+    say("jitter_ring_ps", jit["ring"] * 1e12)
+    say("jitter_ref_ps", jit["ref"] * 1e12)
+    say("jitter_dac_ps", jit["dac"] * 1e12)
+    say("jitter_ps", jit["all"] * 1e12)
+
+    lock_figures(params, workdir)
+
+    rip = ripple_parts(params)
+    say("ripple_quant_pp_ps", rip["quant"] * 1e12)
+    say("ripple_ring_pp_ps", rip["ring"] * 1e12)
+    say("ripple_latch_pp_ps", rip["latch"] * 1e12)
+    say("ripple_pp_ps", rip["all"] * 1e12)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

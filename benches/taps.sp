@@ -1,0 +1,82 @@
+taps: the ring core's 16 phase steps with their real loads, one mismatch sample
+.param fband0=1 fband1=1 fband2=0
+* a DC path on every node for the operating point
+* (notes/taps-operating-point.md)
+.option rshunt=1e9
+
+* supplies
+VCC vcc 0 {vcc}
+VDD vdd 0 {vdd}
+VDDR vddr 0 {vdd}
+Ven en 0 {vdd}
+
+* codes: band 4 and I mid-scale (about 1 GHz), p = 0
+Vb0 band0 0 {fband0*vdd}
+Vb1 band1 0 {fband1*vdd}
+Vb2 band2 0 {fband2*vdd}
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* bias and fine control
+xbias vcc 0 en vbn iref bias
+xdac vdd 0 iref lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo
++ ifine pfine fine_dac
+
+* the ring
+xring vcc 0 vbn ifine pfine band0 band1 band2
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ ckp ckn lp ln ring_core
+
+* reference: held low, so that ck_sa is low and the flops load the taps as
+* they do for the 5 ns before each sampling edge; ~100 ohm of driver
+Vref refs 0 0
+xrref refs refin 0 rppd w=2u l=0.7u
+xref vddr 0 refin ck_sa ck_sec ck_upd ref_buf
+xsec vddr 0 ck_sec s1 s2 s3 sec_delay
+Cupd ck_upd 0 20f
+
+* SA flops on the taps: flop j compares ph[j] with ph[j+8]
+xsa0 vddr 0 ck_sa ph0 ph8 sa0 sab0 sa_flop
+xsa1 vddr 0 ck_sa ph1 ph9 sa1 sab1 sa_flop
+xsa2 vddr 0 ck_sa ph2 ph10 sa2 sab2 sa_flop
+xsa3 vddr 0 ck_sa ph3 ph11 sa3 sab3 sa_flop
+xsa4 vddr 0 ck_sa ph4 ph12 sa4 sab4 sa_flop
+xsa5 vddr 0 ck_sa ph5 ph13 sa5 sab5 sa_flop
+xsa6 vddr 0 ck_sa ph6 ph14 sa6 sab6 sa_flop
+xsa7 vddr 0 ck_sa ph7 ph15 sa7 sab7 sa_flop
+
+* counter pair: the first divider, its converters and the second divider
+xdiv0 vcc 0 vbn ckp ckn b0p b0n cml_div2
+xdiv1 vcc 0 vbn b0n b0p b1p b1n cml_div2
+xc2c0 vcc vdd 0 b0p b0n q0 cml2cmos
+xc2c1 vcc vdd 0 b1p b1n q1 cml2cmos
+Cq0 q0 0 20f
+Cq1 q1 0 20f
+
+* latch pair: the latch and the sample-clock buffer into 200 fF a side
+xlat vcc 0 vbn b1p b1n lp ln fl_p fl_n cml_latch
+xbuf vcc 0 vbn fl_p fl_n fsp fsn cml_buf
+Cfsp fsp 0 200f
+Cfsn fsn 0 200f
+
+* start: stage 0 held unbalanced through the operating point, then let go,
+* which launches the fundamental
+Ikick xring.o0p xring.o0n pwl(0 1m 0.1n 1m 0.11n 0)
+
+.control
+set num_threads=1
+tran 2p 9n 0 5p
+linearize
+let d0 = v(ph0) - v(ph8)
+let d1 = v(ph1) - v(ph9)
+let d2 = v(ph2) - v(ph10)
+let d3 = v(ph3) - v(ph11)
+let d4 = v(ph4) - v(ph12)
+let d5 = v(ph5) - v(ph13)
+let d6 = v(ph6) - v(ph14)
+let d7 = v(ph7) - v(ph15)
+set wr_singlescale
+set wr_vecnames
+wrdata taps.txt d0 d1 d2 d3 d4 d5 d6 d7
+.endc
+.end

@@ -1,0 +1,246 @@
+tdc: 64 reference edges walked over the ring's period at 1.2 GHz
+.param bidx=7 code=0
+.include $ROOT/analog/pll_top.sp
+
+VCC vcc 0 {vcc}
+VDD vdd 0 {vdd}
+VDDR vddr 0 {vdd}
+Ven en 0 {vdd}
+
+* reference held low until the plan sets its walk
+Vref refin 0 pulse(0 {vdd} 1 20p 20p 1n 4n)
+
+* fine and band codes, altered by the trim below; p = 0
+.func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
+Vi0 i0 0 {vdd*bit(code, 0)}
+Vi1 i1 0 {vdd*bit(code, 1)}
+Vi2 i2 0 {vdd*bit(code, 2)}
+Vi3 i3 0 {vdd*bit(code, 3)}
+Vi4 i4 0 {vdd*bit(code, 4)}
+Vi5 i5 0 {vdd*bit(code, 5)}
+Vi6 i6 0 {vdd*bit(code, 6)}
+Vi7 i7 0 {vdd*bit(code, 7)}
+Vi8 i8 0 {vdd*bit(code, 8)}
+Vi9 i9 0 {vdd*bit(code, 9)}
+Vi10 i10 0 {vdd*bit(code, 10)}
+Vi11 i11 0 {vdd*bit(code, 11)}
+Vp0 p0 0 0
+Vp1 p1 0 0
+Vp2 p2 0 0
+Vp3 p3 0 0
+Vp4 p4 0 0
+Vp5 p5 0 0
+Vp6 p6 0 0
+Vb0 band0 0 {vdd*bit(7 - bidx, 0)}
+Vb1 band1 0 {vdd*bit(7 - bidx, 1)}
+Vb2 band2 0 {vdd*bit(7 - bidx, 2)}
+
+Xpll vcc vdd vddr 0 refin en
++ i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6 band0 band1 band2
++ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
++ c1_0 c1_1 c1_2 c1_3 c1_4 c2_0 c2_1 c2_2 c2_3 c2_4 c3_0 c3_1 c3_2 c3_3 c3_4
++ q4 ck_upd fsp fsn pll_top
+Cfsp fsp 0 200f
+Cfsn fsn 0 200f
+
+* one edge round the ring from its balanced operating point
+Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)
+
+* decode: pdc_decode in Icarus, clocked when refin falls (sa and c1..c3
+* have settled by then, as they have at ck_upd in the loop)
+aadc [refin sa7 sa6 sa5 sa4 sa3 sa2 sa1 sa0 c1_4 c1_3 c1_2 c1_1 c1_0
++ c2_4 c2_3 c2_2 c2_1 c2_0 c3_4 c3_3 c3_2 c3_1 c3_0]
++ [dref dsa7 dsa6 dsa5 dsa4 dsa3 dsa2 dsa1 dsa0 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0
++ dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc3_4 dc3_3 dc3_2 dc3_1 dc3_0] adcb
+.model adcb adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
+adec [dref dsa7 dsa6 dsa5 dsa4 dsa3 dsa2 dsa1 dsa0 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0
++ dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc3_4 dc3_3 dc3_2 dc3_1 dc3_0] [dok deok] null dec
+.model dec d_cosim simulation="ivlng" sim_args=["tdc_ctrl.vvp"] delay=10p
+
+.control
+set num_threads=1
+shell iverilog -g2012 -o tdc_ctrl.vvp $ROOT/benches/tdc_ctrl.sv $ROOT/rtl/pdc_decode.sv
+let ftarget = 1.2e9
+* band ratio and fine span for the first guess only
+let rband = 1.13
+let span = 0.34
+
+* trim: the ring runs on while the codes move. Step 0 leaves code 0 (the
+* operating point fails at mid-scale) for the first guess, step 1 measures
+* after the start-up and picks the band, step 2 moves the code, and step 3
+* only measures, 8 ns after that move (a code step takes some 10 ns to
+* settle to 0.1 %)
+let bidx = 7
+let code = 0
+let tstep = vector(4)
+let tstep[0] = 50e-12
+let tstep[1] = 12e-9
+let tstep[2] = 20e-9
+let tstep[3] = 34e-9
+let nstep = 0
+let done = 0
+let fmeas = 0
+stop when time > 50p
+tran 5p 400n 0 10p
+let vddv = v(vdd)[0]
+while done eq 0
+  let ta = tstep[nstep] - 4e-9
+  if nstep eq 3
+    let ta = tstep[nstep] - 6e-9
+  end
+  if nstep eq 0
+*   the operating point is found at code 0; the first guess follows
+    let newcode = 2048
+    let newband = 7
+  else
+    let v0 = v(xpll.ph0) - v(xpll.ph8)
+    meas tran tc1 when v0=0 rise=1 td=$&ta
+    meas tran tc2 when v0=0 rise=2 td=$&ta
+    meas tran tcl when v0=0 rise=LAST
+    let ncyc = floor((tcl - tc1)/(tc2 - tc1) + 0.5)
+    let fmeas = ncyc/(tcl - tc1)
+    let fg = fmeas/1e9
+    echo "trim step $&nstep: band $&bidx code $&code f $&fg GHz"
+    let newcode = code
+    let newband = bidx
+  end
+  if nstep eq 1
+*   band whose guessed code for 1.2 GHz lies nearest mid-scale
+    let f0 = fmeas/(1 + span*code/4095)
+    let best = 1e9
+    let b = 7
+    while b ge 0
+      let f0b = f0/(rband^(7 - b))
+      let cb = (ftarget/f0b - 1)*4095/span
+      if abs(cb - 2048) lt best
+        let best = abs(cb - 2048)
+        let newband = b
+        let newcode = cb
+      end
+      let b = b - 1
+    end
+  end
+  if nstep eq 2
+*   code step with the band's guessed gain
+    let kcode = fmeas*span/(4095*(1 + span*code/4095))
+    let newcode = code + (ftarget - fmeas)/kcode
+  end
+  let newcode = floor(newcode + 0.5)
+  if newcode gt 4095
+    let newcode = 4095
+  end
+  if newcode lt 0
+    let newcode = 0
+  end
+  if nstep eq 3
+    let done = 1
+  end
+  if done eq 0
+    let code = newcode
+    let bidx = newband
+    let bb = 7 - bidx
+    let x = vddv*(floor(bb/1) - 2*floor(bb/2))
+    alter vb0 dc = $&x
+    let x = vddv*(floor(bb/2) - 2*floor(bb/4))
+    alter vb1 dc = $&x
+    let x = vddv*(floor(bb/4) - 2*floor(bb/8))
+    alter vb2 dc = $&x
+    let x = vddv*(floor(code/1) - 2*floor(code/2))
+    alter vi0 dc = $&x
+    let x = vddv*(floor(code/2) - 2*floor(code/4))
+    alter vi1 dc = $&x
+    let x = vddv*(floor(code/4) - 2*floor(code/8))
+    alter vi2 dc = $&x
+    let x = vddv*(floor(code/8) - 2*floor(code/16))
+    alter vi3 dc = $&x
+    let x = vddv*(floor(code/16) - 2*floor(code/32))
+    alter vi4 dc = $&x
+    let x = vddv*(floor(code/32) - 2*floor(code/64))
+    alter vi5 dc = $&x
+    let x = vddv*(floor(code/64) - 2*floor(code/128))
+    alter vi6 dc = $&x
+    let x = vddv*(floor(code/128) - 2*floor(code/256))
+    alter vi7 dc = $&x
+    let x = vddv*(floor(code/256) - 2*floor(code/512))
+    alter vi8 dc = $&x
+    let x = vddv*(floor(code/512) - 2*floor(code/1024))
+    alter vi9 dc = $&x
+    let x = vddv*(floor(code/1024) - 2*floor(code/2048))
+    alter vi10 dc = $&x
+    let x = vddv*(floor(code/2048) - 2*floor(code/4096))
+    alter vi11 dc = $&x
+    let nstep = nstep + 1
+    let tnext = tstep[nstep]
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
+
+* plan: P from the last step; the count after a crossing is read at the
+* next crossing; the walk starts half a period after a crossing whose
+* count is 3 mod 4, so that it passes a 3 -> 0 carry of the low two bits.
+* The reference edges slow the ring by about 0.2 % (typ and slow), which
+* shortens a walk by 0.4 period: it is planned over 1.75 periods.
+let per = 1/fmeas
+let tplan = tstep[nstep]
+let tx = tplan - 2.2*per
+meas tran tl when v0=0 rise=1 td=$&tx
+meas tran tn when v0=0 rise=2 td=$&tx
+meas tran vq0 find v(xpll.q0) at=$&tn
+meas tran vq1 find v(xpll.q1) at=$&tn
+let cl = (vq0 gt vddv/2) + 2*(vq1 gt vddv/2)
+let j = 1
+while (cl + j) % 4 ne 3
+  let j = j + 1
+end
+let tdel = 0.3e-9
+while tl + j*per + 0.5*per - tdel lt tplan + 0.5e-9
+  let j = j + 4
+end
+let tref = 4*per + 1.75*per/64
+let tfirst = tl + j*per + 0.5*per - tdel
+let hi = 0.7*tref
+let tend = tfirst + 63*tref + hi + 0.3e-9
+let fring_trim_ghz = fmeas/1e9
+let t_first_ns = tfirst*1e9
+let t_ref_ns = tref*1e9
+let n_edges = 64
+let band_index = bidx
+let i_code = code
+echo "fring_trim_ghz = $&fring_trim_ghz"
+echo "band_index = $&band_index"
+echo "i_code = $&i_code"
+echo "vdd_v = $&vddv"
+echo "t_first_ns = $&t_first_ns"
+echo "t_ref_ns = $&t_ref_ns"
+echo "n_edges = $&n_edges"
+alter vref pulse = [ 0 $&vddv $&tfirst 20p 20p $&hi $&tref ]
+delete all
+stop when time > $&tend
+resume
+
+* the walk's nodes for benches/tdc_post.py
+let ck_sa = v(xpll.ck_sa)
+let s1 = v(xpll.s1)
+let s2 = v(xpll.s2)
+let s3 = v(xpll.s3)
+let q0 = v(xpll.q0)
+let q1 = v(xpll.q1)
+let q2 = v(xpll.q2)
+let q3 = v(xpll.q3)
+let q4 = v(xpll.q4c)
+let ck = v(xpll.ckp) - v(xpll.ckn)
+let d0 = v(xpll.ph0) - v(xpll.ph8)
+let d1 = v(xpll.ph1) - v(xpll.ph9)
+let d2 = v(xpll.ph2) - v(xpll.ph10)
+let d3 = v(xpll.ph3) - v(xpll.ph11)
+let d4 = v(xpll.ph4) - v(xpll.ph12)
+let d5 = v(xpll.ph5) - v(xpll.ph13)
+let d6 = v(xpll.ph6) - v(xpll.ph14)
+let d7 = v(xpll.ph7) - v(xpll.ph15)
+set wr_singlescale
+set wr_vecnames
+wrdata tdc_wave.txt ck_sa s1 s2 s3 q0 q1 q2 q3 q4 ck d0 d1 d2 d3 d4 d5 d6 d7
+.endc
+.end

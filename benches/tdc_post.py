@@ -1,0 +1,349 @@
+#!/usr/bin/env python3
+"""Code errors and corrector margins of the tdc deck (benches/tdc.sp).
+
+Reads from the run folder ($SIGNOFF_DIR, else the current folder) tdc.log
+(one line per decode clock from benches/tdc_ctrl.sv), tdc_wave.txt (the
+analog nodes) and run.log (the deck's plan). Exits non-zero when a file, a
+column, an edge or a figure is missing.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+F_ROW = 1.2e9        # the row's P = 1/1.2 GHz
+F_NORM = 1.26e9      # gain_norm's highest ring frequency
+N_EDGES = 64
+TOL_LSB = 0.25       # decode accepted within a quarter LSB of a code boundary
+SA_SEARCH = (0.0, 800e-12, 0.5e-12)
+WALK_GAP_LSB = 1.0    # every phase code must be visited
+
+WAVE_NODES = ["ck_sa", "s1", "s2", "s3", "q0", "q1", "q2", "q3", "q4", "ck"] + \
+    [f"d{j}" for j in range(8)]
+PLAN_KEYS = ["vdd_v", "t_first_ns", "t_ref_ns", "n_edges"]
+
+
+class Unreadable(Exception):
+    pass
+
+
+# ---- readers ----------------------------------------------------------------
+
+def read_figures(path):
+    """name = value lines of the deck's log."""
+    figs = {}
+    with open(path) as fh:
+        for line in fh:
+            parts = line.split("=")
+            if len(parts) != 2:
+                continue
+            name = parts[0].strip()
+            try:
+                figs[name] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                continue
+    return figs
+
+
+def read_log(path):
+    """Edges as dicts: t (s), sa (8 ints, sa[j] at index j), c1..c3, dphi."""
+    edges = []
+    with open(path) as fh:
+        for line in fh:
+            parts = line.split()
+            if not parts or parts[0].startswith("#"):
+                continue
+            if len(parts) != 8 or len(parts[1]) != 8 or set(parts[1]) - set("01"):
+                raise Unreadable(f"unparsed line in {path}: {line.strip()!r}")
+            try:
+                t = float(parts[0]) * 1e-12
+                c = [int(x) for x in parts[2:5]]
+                dphi = int(parts[6])
+            except ValueError:
+                raise Unreadable(f"unparsed line in {path}: {line.strip()!r}")
+            if any(not 0 <= x < 32 for x in c) or not 0 <= dphi < 512:
+                raise Unreadable(f"value out of range in {path}: {line.strip()!r}")
+            edges.append({"t": t, "sa": [int(b) for b in reversed(parts[1])],
+                          "c": c, "dphi": dphi})
+    return edges
+
+
+def read_wave(path):
+    """Time and named columns of a wrdata file written with wr_singlescale
+    and wr_vecnames."""
+    with open(path) as fh:
+        head = fh.readline().split()
+    if len(head) < 2:
+        raise Unreadable(f"no header in {path}")
+    names = [h.split("(")[-1].rstrip(")").split(".")[-1] for h in head[1:]]
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise Unreadable(f"{path}: {exc}")
+    if data.shape[0] < 10 or data.shape[1] != len(head):
+        raise Unreadable(f"{path}: {data.shape[1]} columns for {len(head)} names")
+    cols = {n: data[:, i + 1] for i, n in enumerate(names)}
+    missing = [n for n in WAVE_NODES if n not in cols]
+    if missing:
+        raise Unreadable(f"{path}: no column for {', '.join(missing)}")
+    return data[:, 0], cols
+
+
+# ---- waveform measures ------------------------------------------------------
+
+def crossings(t, x, level, rising=True):
+    """Linearly interpolated times where x crosses level (rising or falling)."""
+    a, b = x[:-1] - level, x[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
+    frac = a[idx] / (a[idx] - b[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def all_crossings(t, x, level):
+    """(times, new level 0/1) of every crossing of level, in time order."""
+    up = crossings(t, x, level, True)
+    dn = crossings(t, x, level, False)
+    times = np.concatenate([up, dn])
+    new = np.concatenate([np.ones(len(up), int), np.zeros(len(dn), int)])
+    order = np.argsort(times)
+    return times[order], new[order]
+
+
+def level_at(t, x, when, level):
+    return (np.interp(when, t, x) > level).astype(int)
+
+
+def sa_instant(t_clk, decisions, t, diffs):
+    """Delay from the ck_sa crossing at which the tap differences' signs best
+    match the SA flops' decisions: (delay s, disagreements there)."""
+    lo, hi, step = SA_SEARCH
+    cand = np.arange(lo, hi + step / 2, step)
+    bad = np.zeros(len(cand), int)
+    for j, d in enumerate(diffs):
+        want = np.array([e[j] for e in decisions])
+        for k, tc in enumerate(t_clk):
+            bad += (np.interp(tc + cand, t, d) > 0).astype(int) != want[k]
+    best = bad.min()
+    run = np.nonzero(bad == best)[0]
+    # the contiguous stretch that holds the first best point
+    end = run[0]
+    while end + 1 < len(bad) and bad[end + 1] == best:
+        end += 1
+    return 0.5 * (cand[run[0]] + cand[end]), int(best)
+
+
+def sampler_aperture(t_clk, sampled, bit_edges, bit_new):
+    """Aperture of one counter sampler from its own samples: for each clock
+    and bit, the data edge nearest the clock (dt = t_data - t_clk) and
+    whether the sample holds the new value. Returns (aperture, window): the
+    boundary between data taken (earlier) and missed (later), and the width
+    over which the two overlap or, with no overlap, the gap that bounds it."""
+    taken, missed = [], []
+    for k, tc in enumerate(t_clk):
+        for b in range(5):
+            te, nv = bit_edges[b], bit_new[b]
+            if len(te) == 0:
+                continue
+            i = int(np.argmin(np.abs(te - tc)))
+            dt = te[i] - tc
+            (taken if sampled[k][b] == nv[i] else missed).append(dt)
+    if not taken or not missed:
+        raise Unreadable("counter samples do not bracket any data edge")
+    latest_taken, earliest_missed = max(taken), min(missed)
+    return 0.5 * (latest_taken + earliest_missed), abs(latest_taken - earliest_missed)
+
+
+# ---- truth and decode -------------------------------------------------------
+
+def count_truth(t, q, t_cross, vh):
+    """Counter value after each stage-0 crossing, read at the next crossing
+    (before the next change starts), and its miscounts against +1 a crossing."""
+    when = t_cross[1:]
+    val = sum(level_at(t, q[b], when, vh) << b for b in range(5))
+    expect = (val[0] + np.arange(len(val))) % 32
+    return expect, int(np.sum(val != expect))
+
+
+def decode_phi(edges):
+    """Phi of each edge from the decoder's dphi (phi_prev starts at 0)."""
+    return np.cumsum([e["dphi"] for e in edges]) % 512
+
+
+def code_errors(phi_dec, phi_true, tol=TOL_LSB):
+    """Edges whose decoded Phi is not floor(Phi_true) within tol LSB of a
+    boundary: (errors, count errors among them)."""
+    err = (np.asarray(phi_dec, float) - np.asarray(phi_true, float) + 256) % 512 - 256
+    bad = (err < -1 - tol) | (err > tol)
+    return int(np.sum(bad)), int(np.sum(bad & (np.abs(err) > 8)))
+
+
+def margins(td_min, td_max, tg, da_min, da_max, db_min, db2_max, period):
+    """The corrector's four margins, each at its worst combination."""
+    tdc_min, tdc_max = td_min - da_max, td_max - da_min
+    m = [td_min - da_max,
+         db_min - max(tg, tdc_max),
+         tdc_min + period / 2 - db2_max,
+         period / 2 - tdc_max - tg]
+    return m, tdc_min, tdc_max
+
+
+# ---- the run ----------------------------------------------------------------
+
+def analyse(run_dir):
+    figs = read_figures(os.path.join(run_dir, "run.log"))
+    missing = [k for k in PLAN_KEYS if k not in figs]
+    if missing:
+        raise Unreadable(f"run.log lacks {', '.join(missing)}")
+    vh = figs["vdd_v"] / 2
+    t0 = figs["t_first_ns"] * 1e-9
+    edges = [e for e in read_log(os.path.join(run_dir, "tdc.log")) if e["t"] > t0]
+    t, w = read_wave(os.path.join(run_dir, "tdc_wave.txt"))
+    n_edges = int(figs["n_edges"])
+    if len(edges) < n_edges:
+        raise Unreadable(f"{len(edges)} decoded edges, {n_edges} expected")
+    edges = edges[:n_edges]
+
+    # clocks of each edge: the last crossing before the decode clock
+    def per_edge(name):
+        tc = crossings(t, w[name], vh, True)
+        out = []
+        for e in edges:
+            before = tc[tc < e["t"]]
+            if len(before) == 0 or e["t"] - before[-1] > 3 * figs["t_ref_ns"] * 1e-9:
+                raise Unreadable(f"no {name} edge before the decode at {e['t']:.4e}")
+            out.append(before[-1])
+        return np.array(out)
+
+    t_sa = per_edge("ck_sa")
+    t_s = [per_edge(f"s{m}") for m in (1, 2, 3)]
+
+    # stage-0 crossings (ph0 over ph8, as the SA flops see it)
+    t_cross = crossings(t, w["d0"], 0.0, True)
+    if len(t_cross) < 16:
+        raise Unreadable("the ring does not run")
+    count_after, miscounts = count_truth(t, [w[f"q{b}"] for b in range(5)], t_cross, vh)
+
+    # SA decision instant, then the truth at each edge
+    d_sa, sa_bad = sa_instant(t_sa, [e["sa"] for e in edges], t,
+                              [w[f"d{j}"] for j in range(8)])
+    t_inst = t_sa + d_sa
+    walk = t_cross[(t_cross > t_inst[0]) & (t_cross < t_inst[-1])]
+    f_ring = (len(walk) - 1) / (walk[-1] - walk[0])
+    n_last = np.searchsorted(t_cross, t_inst) - 1
+    if n_last.min() < 0 or n_last.max() + 2 > len(t_cross):
+        raise Unreadable("an edge falls outside the recorded crossings")
+    frac = (t_inst - t_cross[n_last]) / (t_cross[n_last + 1] - t_cross[n_last])
+    count = count_after[n_last]
+    phi_true = 16 * count + 16 * frac
+    phi_dec = decode_phi(edges)
+    errors, count_err = code_errors(phi_dec, phi_true)
+
+    # the walk: phases covered, and carries of the low two bits sampled
+    # with the phase under half a turn (where the corrector reads C2, C3)
+    ph_sorted = np.sort(frac)
+    gaps = np.diff(np.concatenate([ph_sorted, [ph_sorted[0] + 1]]))
+    carries = int(np.sum((count % 4 == 0) & (frac < 0.5)))
+    carries_31 = int(np.sum((count == 0) & (frac < 0.5)))
+
+    # counter timing: T_D from each crossing to q0's change; T_G from q0's
+    # change to the last change of bits 1-4 at that crossing
+    q_edges = [all_crossings(t, w[f"q{b}"], vh) for b in range(5)]
+    td, tg_bits, q0_up = [], [], []
+    lo, hi = t_inst[0] - 2e-9, t_inst[-1] + 2e-9
+    for n in range(len(t_cross) - 1):
+        tc, tn = t_cross[n], t_cross[n + 1]
+        if not lo < tc < hi:
+            continue
+        q0 = q_edges[0][0][(q_edges[0][0] > tc) & (q_edges[0][0] < tn)]
+        if len(q0) != 1:
+            raise Unreadable(f"bit 0 changes {len(q0)} times after the crossing at {tc:.4e}")
+        td.append(q0[0] - tc)
+        q0_up.append(int(q_edges[0][1][q_edges[0][0] == q0[0]][0]))
+        last = q0[0]
+        for b in range(1, 5):
+            qb = q_edges[b][0][(q_edges[b][0] > tc) & (q_edges[b][0] < tn + td[-1])]
+            if len(qb):
+                last = max(last, qb.max())
+        tg_bits.append(last - q0[0])
+    td, tg_bits, q0_up = np.array(td), np.array(tg_bits), np.array(q0_up)
+    if q0_up.min() == q0_up.max():
+        raise Unreadable("bit 0 changes one way only")
+    td_skew = td[q0_up == 1].mean() - td[q0_up == 0].mean()
+
+    # counter samplers: aperture and window from their own samples
+    aps, wins = [], []
+    for m in range(3):
+        sampled = [[(e["c"][m] >> b) & 1 for b in range(5)] for e in edges]
+        ap, win = sampler_aperture(t_s[m], sampled,
+                                   [q[0] for q in q_edges], [q[1] for q in q_edges])
+        aps.append(ap)
+        wins.append(win)
+    t_c = [t_s[m] + aps[m] for m in range(3)]          # sampling instants
+    d_a = t_c[0] - t_inst
+    d_b1 = t_c[1] - t_c[0]
+    d_b2 = t_c[2] - t_c[1]
+    tg = tg_bits.max() + max(wins)
+    m, tdc_min, tdc_max = margins(td.min(), td.max(), tg, d_a.min(), d_a.max(),
+                                  min(d_b1.min(), d_b2.min()), (d_b1 + d_b2).max(), 1 / F_ROW)
+
+    m_norm, _, _ = margins(td.min(), td.max(), tg, d_a.min(), d_a.max(),
+                           min(d_b1.min(), d_b2.min()), (d_b1 + d_b2).max(), 1 / F_NORM)
+
+    ps = 1e12
+    out = {
+        "f_ring_ghz": f_ring / 1e9,
+        "edges": len(edges),
+        "walk_span": float(ph_sorted[-1] - ph_sorted[0]),
+        "walk_gap_max_lsb": float(16 * gaps.max()),
+        "carries_sampled": carries,
+        "carries_31_0": carries_31,
+        "counter_miscounts": miscounts,
+        "count_code_errors": count_err,
+        "sa_instant_ps": d_sa * ps,
+        "sa_disagreements": sa_bad,
+        "t_d_min_ps": td.min() * ps,
+        "t_d_max_ps": td.max() * ps,
+        "t_d_rise_minus_fall_ps": td_skew * ps,
+        "t_g_bits_ps": tg_bits.max() * ps,
+        "smp_window_ps": max(wins) * ps,
+        "smp_aperture_ps": min(aps) * ps,
+        "t_g_ps": tg * ps,
+        "d_a_min_ps": d_a.min() * ps,
+        "d_a_max_ps": d_a.max() * ps,
+        "d_b_min_ps": min(d_b1.min(), d_b2.min()) * ps,
+        "d_b_max_ps": max(d_b1.max(), d_b2.max()) * ps,
+        "t_dc_min_ps": tdc_min * ps,
+        "t_dc_max_ps": tdc_max * ps,
+        "margin_td_da_ps": m[0] * ps,
+        "margin_db_tg_ps": m[1] * ps,
+        "margin_tdc_db_ps": m[2] * ps,
+        "margin_p_tdc_tg_ps": m[3] * ps,
+        "sec_margin_at_1g26_ps": min(m_norm) * ps,
+        "code_errors": errors,
+    }
+    if carries == 0:
+        raise Unreadable("no 3 -> 0 carry of the low two bits was sampled")
+    if 16 * gaps.max() > WALK_GAP_LSB:
+        raise Unreadable(f"the walk leaves a gap of {16 * gaps.max():.2f} LSB in the period")
+    out["sec_margin_ps"] = min(m) * ps
+    return out
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        out = analyse(run_dir)
+    except (OSError, Unreadable) as exc:
+        print(f"tdc_post: {exc}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            print(f"tdc_post: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

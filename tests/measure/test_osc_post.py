@@ -1,0 +1,187 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "..", "benches"))
+import osc_post  # noqa: E402
+
+POST = os.path.join(HERE, "..", "..", "benches", "osc_post.py")
+CODES = osc_post.CODES
+
+
+def ring(band, code, temp_pct=0.0):
+    """A made-up ring: 0.6 GHz x 1.12^band, +33 % over the I codes, linear."""
+    return 0.6 * 1.12 ** band * (1 + 0.33 * code / 4095) * (1 + temp_pct / 100)
+
+
+def log_lines(f=ring, drift=(-1.0, 2.0), kvdd=(1.0, 1.001), p=(0.99, 1.01), div=1.0):
+    out = []
+    for b in range(8):
+        for c in CODES:
+            out.append(f"f_b{b}_c{c} = {f(b, c):.9g}")
+        out.append(f"fd_b{b}_t-40 = {f(b, 2048) * (1 + drift[0] / 100):.9g}")
+        out.append(f"fd_b{b}_t125 = {f(b, 2048) * (1 + drift[1] / 100):.9g}")
+        out.append(f"swing_b{b} = {0.27 + 0.001 * b}")
+        out.append(f"vbc_b{b} = {0.28 - 0.001 * b}")
+        out.append(f"steer_b{b} = {0.35 + 0.01 * b}")
+        out.append(f"emitter_b{b} = 0.6")
+        out.append(f"iring_ma_b{b} = {7.0 + 0.1 * b}")
+    kb = 3
+    fmid = f(kb, 2048)
+    out.append(f"kv_band = {kb}")
+    out.append(f"fv_dv-0.05 = {fmid * kvdd[0]:.9g}")
+    out.append(f"fv_dv0.05 = {fmid * kvdd[1]:.9g}")
+    out.append(f"fp_s0 = {fmid * p[0]:.9g}")
+    out.append(f"fp_s1 = {fmid * p[1]:.9g}")
+    out.append(f"div_ratio = {div}")
+    for t in ("-40", "125"):
+        out.append(f"x1v425_t{t}_steer = 0.31")
+        out.append(f"x1v425_t{t}_emitter = 0.5")
+        out.append(f"x1v425_t{t}_vbc = 0.29")
+        out.append(f"x1v425_t{t}_swing = 0.27")
+    return out
+
+
+def figures(lines):
+    values = {}
+    for line in lines:
+        m = osc_post.LINE.match(line)
+        values[m[1]] = float(m[2])
+    return osc_post.figures(values)
+
+
+def test_range_and_known_drift():
+    out = figures(log_lines())
+    assert out["f_low_ghz"] == pytest.approx(0.6)
+    assert out["f_high_ghz"] == pytest.approx(0.6 * 1.12 ** 7 * 1.33)
+    assert out["monotonic"] == 1
+    # the drift range includes the corner's own value: -1 % to +2 % is 3 %
+    assert out["drift_max_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert out["drift_b0_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert out["span_min_pct"] == pytest.approx(33.0, rel=1e-6)
+    assert out["step_max_pct"] == pytest.approx(12.0, rel=1e-6)
+    assert out["fine_span_margin_pct"] == pytest.approx(33 - (12 + 5 + 6 + 4), rel=1e-6)
+
+
+def test_overlap_known_answer():
+    # bands 1.12 apart with a 1.33 span: band b's top over band b+1's bottom
+    out = figures(log_lines())
+    f = lambda b, c: ring(b, c)
+    span = f(1, 4095) - f(1, 0)
+    expect = min(100 * (f(b, 4095) - f(b + 1, 0)) / (f(b + 1, 4095) - f(b + 1, 0))
+                 for b in range(7)
+                 if not (max(f(b + 1, 0), f(b, 4095)) < 0.8 or min(f(b + 1, 0), f(b, 4095)) > 1.2))
+    assert out["overlap_pct"] == pytest.approx(expect, rel=1e-6)
+    assert span > 0
+
+
+def test_gap_is_negative_and_the_worst_is_taken_in_either_order():
+    def gapped(b, c, at):
+        x = ring(b, c)
+        return x * 1.3 if b > at else x
+    for at in (2, 3):
+        out = figures(log_lines(f=lambda b, c: gapped(b, c, at)))
+        assert out["overlap_pct"] < 0
+
+    # two thin overlaps, 10 % and 20 % of a 0.2 GHz span, in either band order
+    def two(b, c, first, second):
+        if b > 3:
+            return 2.0 + 0.3 * b + 0.25 * c / 4095
+        start = [0.7]
+        start.append(start[0] + 0.2 - 0.2 * first)
+        start.append(start[1] + 0.2 - 0.2 * second)
+        start.append(start[2] + 0.1)
+        return start[b] + 0.2 * c / 4095
+
+    one = figures(log_lines(f=lambda b, c: two(b, c, 0.10, 0.20)))
+    other = figures(log_lines(f=lambda b, c: two(b, c, 0.20, 0.10)))
+    assert one["overlap_pct"] == pytest.approx(10.0, abs=1e-6)
+    assert other["overlap_pct"] == pytest.approx(10.0, abs=1e-6)
+
+
+def test_gain_slopes_and_factor_two():
+    out = figures(log_lines())
+    k = 0.6 * 1.12 ** 3 * 0.33 / 4095 * 1e9 / 1e3
+    assert out["i_gain_khz"] == pytest.approx(k, rel=1e-6)
+    # p: 2 % of f over 126 units
+    fmid = ring(3, 2048)
+    assert out["p_gain_khz"] == pytest.approx(0.02 * fmid * 1e9 / 126 / 1e3, rel=1e-6)
+    assert out["k_ratio_max"] == pytest.approx(1.0, abs=1e-6)
+    double = figures(log_lines(p=(0.98, 1.02)))
+    assert double["p_to_i"] == pytest.approx(2 * out["p_to_i"], rel=1e-6)
+
+
+def test_kvdd_sign_and_size():
+    up = figures(log_lines(kvdd=(1.0, 1.001)))
+    down = figures(log_lines(kvdd=(1.001, 1.0)))
+    fmid = ring(3, 2048)
+    assert up["kvdd_pct_per_v"] == pytest.approx(100 * 0.001 / 0.1 * fmid / fmid, rel=1e-6)
+    assert down["kvdd_pct_per_v"] == pytest.approx(-up["kvdd_pct_per_v"], rel=1e-6)
+
+
+def test_non_monotonic_and_local_k():
+    def bent(b, c):
+        x = ring(b, c)
+        return x - 0.02 if (b == 4 and c == 2304) else x
+    out = figures(log_lines(f=bent))
+    assert out["monotonic"] == 0
+    assert out["klocal_max_pct"] > 100
+
+
+def test_worst_swing_and_headroom_in_both_orders():
+    lines = log_lines()
+    out = figures(lines)
+    assert out["swing_min_v"] == pytest.approx(0.27)
+    assert out["swing_max_v"] == pytest.approx(0.277)
+    assert out["vbc_max_v"] == pytest.approx(0.28)
+    assert out["steer_min_v"] == pytest.approx(0.35)
+    assert out["ring_ma"] == pytest.approx(7.7)
+    rev = [l.replace("swing_b0 = 0.27", "swing_b0 = 0.3") for l in lines]
+    assert figures(rev)["swing_min_v"] == pytest.approx(0.271)
+
+
+def test_divider_ratio():
+    assert figures(log_lines(div=1.0))["div_toggles"] == 1
+    assert figures(log_lines(div=0.5))["div_toggles"] == 0
+    assert figures(log_lines(div=2.0))["div_toggles"] == 0
+
+
+def test_preset_band_and_code():
+    out = figures(log_lines())
+    mids = [ring(b, 2048) for b in range(8)]
+    b = min(range(8), key=lambda k: abs(mids[k] - 1.0))
+    assert out["n10_band"] == b
+    code = (1.0 / (0.6 * 1.12 ** b) - 1) / 0.33 * 4095
+    assert out["n10_icode"] == pytest.approx(code, abs=0.5)
+
+
+def run_post(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    return subprocess.run([sys.executable, POST, str(log)], capture_output=True, text=True)
+
+
+def test_cli_prints_figures(tmp_path):
+    r = run_post(tmp_path, "\n".join(log_lines()) + "\n")
+    assert r.returncode == 0
+    assert "f_low_ghz = 0.6" in r.stdout
+
+
+def test_missing_input_fails(tmp_path):
+    lines = [l for l in log_lines() if not l.startswith("f_b3_c1024 ")]
+    r = run_post(tmp_path, "\n".join(lines))
+    assert r.returncode != 0
+    r = subprocess.run([sys.executable, POST, str(tmp_path / "absent.log")], capture_output=True)
+    assert r.returncode != 0
+
+
+def test_garbled_input_fails(tmp_path):
+    lines = [("f_b0_c0 = nan" if l.startswith("f_b0_c0 ") else l) for l in log_lines()]
+    assert run_post(tmp_path, "\n".join(lines)).returncode != 0
+    assert run_post(tmp_path, "garbage\n\x00\x01 = =\n").returncode != 0
+    lines = [("kv_band = 9" if l.startswith("kv_band") else l) for l in log_lines()]
+    assert run_post(tmp_path, "\n".join(lines)).returncode != 0

@@ -1,0 +1,238 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import tdc_post  # noqa: E402
+
+VDD = 1.2
+P = 1 / 1.2e9
+T_D = 150e-12        # crossing to bit 0
+BIT_STEP = 30e-12    # bit b changes b steps after bit 0
+SA_DELAY = 130e-12   # ck_sa to the SA decision instant
+S_DELAY = (250e-12, 450e-12, 650e-12)
+APERTURE = -80e-12   # counter samplers take their data this long before the clock
+
+
+def ramp(t, t_edges, new_levels, start, rise=20e-12):
+    """Logic waveform from edge times and the level after each edge."""
+    v = np.full(len(t), float(start))
+    for te, lv in zip(t_edges, new_levels):
+        frac = np.clip((t - te) / rise + 0.5, 0, 1)
+        v = np.where(t >= te - rise / 2, v * (1 - frac) + lv * frac, v)
+    return v * VDD
+
+
+def synthetic(folder, count0=1, sa_flip=None, dphi_error=None, swap_samplers=False,
+              t_ref=None, edges=64, q0_rise_late=0.0):
+    """A run folder as the deck and the decoder would leave it."""
+    t_ref = 4 * P + P / 64 if t_ref is None else t_ref
+    n1 = (3 - count0) % 4 + 8                     # count after crossing n1 is 3 mod 4
+    t_first = n1 * P + 0.5 * P - SA_DELAY
+    t_sa = t_first + 0.05e-9 + np.arange(edges) * t_ref
+    t_end = t_sa[-1] + 3e-9
+    t = np.arange(0, t_end, 5e-12)
+
+    cross = np.arange(0, t_end / P + 1) * P
+    count = (count0 + np.arange(len(cross))) % 32          # after crossing n
+    cols = {}
+    for b in range(5):
+        bits = (count >> b) & 1
+        ch = np.nonzero(np.diff(bits))[0] + 1
+        late = q0_rise_late * (bits[ch] == 1) if b == 0 else 0
+        cols[f"q{b}"] = ramp(t, cross[ch] + T_D + b * BIT_STEP + late, bits[ch], bits[0])
+    for j in range(8):
+        cols[f"d{j}"] = 0.3 * np.sin(2 * math.pi * (t / P - j / 16))
+    cols["ck"] = cols["d0"]
+    def clock(rises):
+        times = np.sort(np.concatenate([rises, rises + 0.6 * t_ref]))
+        return ramp(t, times, [1, 0] * edges, 0)
+
+    cols["ck_sa"] = clock(t_sa)
+    delays = list(S_DELAY)
+    if swap_samplers:
+        delays[1], delays[2] = delays[2], delays[1]
+    for m in range(3):
+        cols[f"s{m + 1}"] = clock(t_sa + delays[m])
+
+    def count_at(when):
+        return sum(((np.interp(when, t, cols[f"q{b}"]) > VDD / 2).astype(int)) << b
+                   for b in range(5))
+
+    inst = t_sa + SA_DELAY
+    n_last = np.searchsorted(cross, inst) - 1
+    frac = (inst - cross[n_last]) / P
+    phi = (16 * count[n_last] + np.floor(16 * frac).astype(int)) % 512
+    dphi = np.diff(np.concatenate([[0], phi])) % 512
+    if dphi_error is not None:
+        k, delta = dphi_error
+        dphi[k] = (dphi[k] + delta) % 512
+        dphi[k + 1] = (dphi[k + 1] - delta) % 512
+    samples = [count_at(t_sa + delays[m] + APERTURE) for m in range(3)]
+
+    with open(folder / "tdc.log", "w") as fh:
+        fh.write("# t_ps sa c1 c2 c3 p dphi code_ok\n")
+        for k in range(edges):
+            sa = [int(np.sin(2 * math.pi * (frac[k] - j / 16)) > 0) for j in range(8)]
+            if sa_flip is not None and k == sa_flip:
+                sa[3] ^= 1
+            bits = "".join(str(b) for b in reversed(sa))
+            t_dec = (t_sa[k] - 0.05e-9 + 0.7 * t_ref) * 1e12
+            fh.write(f"{t_dec:.0f} {bits} {samples[0][k]} {samples[1][k]} {samples[2][k]} "
+                     f"{phi[k] % 16} {dphi[k]} 1\n")
+    names = tdc_post.WAVE_NODES
+    data = np.column_stack([t] + [cols[n] for n in names])
+    np.savetxt(folder / "tdc_wave.txt", data, fmt="%.6e",
+               header=" ".join(["time"] + names), comments="")
+    with open(folder / "run.log", "w") as fh:
+        fh.write(f"vdd_v = {VDD}\nt_first_ns = {t_first * 1e9}\n"
+                 f"t_ref_ns = {t_ref * 1e9}\nn_edges = {edges}\n")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    folder = synthetic(tmp_path_factory.mktemp("clean"))
+    return tdc_post.analyse(str(folder))
+
+
+def test_known_run(clean):
+    assert clean["code_errors"] == 0
+    assert clean["counter_miscounts"] == 0
+    assert abs(clean["f_ring_ghz"] - 1.2) < 1e-3
+    assert abs(clean["sa_instant_ps"] - SA_DELAY * 1e12) < 7
+    assert abs(clean["t_d_min_ps"] - T_D * 1e12) < 2
+    assert abs(clean["t_g_bits_ps"] - 4 * BIT_STEP * 1e12) < 2
+    assert abs(clean["t_d_rise_minus_fall_ps"]) < 1
+    assert abs(clean["smp_aperture_ps"] - APERTURE * 1e12) < 10
+    assert abs(clean["d_a_min_ps"] - (S_DELAY[0] + APERTURE - SA_DELAY) * 1e12) < 10
+    assert abs(clean["d_b_min_ps"] - 200) < 10
+    assert clean["carries_sampled"] >= 8 and clean["carries_31_0"] >= 1
+    assert clean["walk_gap_max_lsb"] < 0.5
+
+
+def test_margins_from_known_parts(clean):
+    tg = clean["t_g_ps"]
+    assert tg >= 4 * BIT_STEP * 1e12
+    tdc = T_D * 1e12 - (S_DELAY[0] + APERTURE - SA_DELAY) * 1e12
+    expect = [tdc, 200 - max(tg, tdc), tdc + P / 2 * 1e12 - 400, P / 2 * 1e12 - tdc - tg]
+    got = [clean["margin_td_da_ps"], clean["margin_db_tg_ps"], clean["margin_tdc_db_ps"],
+           clean["margin_p_tdc_tg_ps"]]
+    assert all(abs(g - e) < 12 for g, e in zip(got, expect))
+    assert clean["sec_margin_ps"] == pytest.approx(min(got))
+
+
+def test_margins_pick_worst_in_both_orders():
+    args = dict(td_min=140e-12, td_max=160e-12, tg=120e-12, da_min=30e-12, da_max=50e-12,
+                db_min=190e-12, db2_max=410e-12, period=P)
+    m, tdc_min, tdc_max = tdc_post.margins(**args)
+    assert tdc_min == pytest.approx(90e-12) and tdc_max == pytest.approx(130e-12)
+    assert m[0] == pytest.approx(90e-12)
+    assert m[1] == pytest.approx(60e-12)
+    assert m[2] == pytest.approx(90e-12 + P / 2 - 410e-12)
+    assert m[3] == pytest.approx(P / 2 - 250e-12)
+    args.update(tg=140e-12)
+    m2, _, _ = tdc_post.margins(**args)
+    assert m2[1] == pytest.approx(50e-12)          # T_DC now the larger of the two
+
+
+def test_swapped_sampler_clocks_give_negative_d_b(tmp_path):
+    got = tdc_post.analyse(str(synthetic(tmp_path, swap_samplers=True)))
+    assert got["d_b_min_ps"] < 0 and got["sec_margin_ps"] < 0
+
+
+def test_bit0_rise_fall_skew_has_its_sign(tmp_path):
+    got = tdc_post.analyse(str(synthetic(tmp_path, q0_rise_late=12e-12)))
+    assert abs(got["t_d_rise_minus_fall_ps"] - 12) < 1
+    assert abs(got["t_d_max_ps"] - got["t_d_min_ps"] - 12) < 1
+
+
+def test_one_wrong_edge_is_one_error(tmp_path):
+    got = tdc_post.analyse(str(synthetic(tmp_path, dphi_error=(20, 16))))
+    assert got["code_errors"] == 1 and got["count_code_errors"] == 1
+
+
+def test_phase_error_counts(tmp_path):
+    got = tdc_post.analyse(str(synthetic(tmp_path, dphi_error=(40, 2))))
+    assert got["code_errors"] == 1 and got["count_code_errors"] == 0
+
+
+def test_code_errors_boundaries():
+    true = np.array([16.0, 16.9, 17.0, 511.9, 100.0])
+    dec = np.array([16, 16, 17, 511, 84])
+    assert tdc_post.code_errors(dec, true) == (1, 1)
+    assert tdc_post.code_errors(np.array([17, 15]), np.array([16.5, 16.5])) == (2, 0)
+    assert tdc_post.code_errors(np.array([0]), np.array([511.9])) == (0, 0)
+
+
+def test_sampler_aperture_both_polarities():
+    # rising data taken up to -74 ps, falling data only up to -84 ps: a 10 ps window
+    clk = np.array([1e-9, 2e-9, 3e-9, 4e-9])
+    edges = [np.array([1e-9 - 74e-12, 2e-9 - 84e-12, 3e-9 - 70e-12, 4e-9 - 90e-12])] + \
+        [np.array([])] * 4
+    new = [np.array([1, 0, 1, 0])] + [np.array([], int)] * 4
+    sampled = [[1, 0, 0, 0, 0], [1, 0, 0, 0, 0], [0, 0, 0, 0, 0], [0, 0, 0, 0, 0]]
+    ap, win = tdc_post.sampler_aperture(clk, sampled, edges, new)
+    assert win == pytest.approx(10e-12) and ap == pytest.approx(-79e-12)
+
+
+def test_no_carry_fails(tmp_path):
+    # a walk of a few edges that stays short of the crossing samples no carry
+    folder = synthetic(tmp_path, t_ref=4 * P, edges=64)
+    with pytest.raises(tdc_post.Unreadable):
+        tdc_post.analyse(str(folder))
+
+
+def run_main(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "tdc_post.py")],
+                          env=env, capture_output=True, text=True)
+
+
+def test_main_prints_figures(tmp_path):
+    res = run_main(synthetic(tmp_path))
+    assert res.returncode == 0
+    assert "code_errors = 0" in res.stdout and "sec_margin_ps = " in res.stdout
+
+
+def test_missing_log_fails(tmp_path):
+    folder = synthetic(tmp_path)
+    (folder / "tdc.log").unlink()
+    assert run_main(folder).returncode != 0
+
+
+def test_garbled_log_fails(tmp_path):
+    folder = synthetic(tmp_path)
+    text = (folder / "tdc.log").read_text().splitlines()
+    text[10] = text[10][:12]
+    (folder / "tdc.log").write_text("\n".join(text) + "\n")
+    assert run_main(folder).returncode != 0
+
+
+def test_short_log_fails(tmp_path):
+    folder = synthetic(tmp_path)
+    text = (folder / "tdc.log").read_text().splitlines()
+    (folder / "tdc.log").write_text("\n".join(text[:40]) + "\n")
+    assert run_main(folder).returncode != 0
+
+
+def test_wave_without_a_column_fails(tmp_path):
+    folder = synthetic(tmp_path)
+    lines = (folder / "tdc_wave.txt").read_text().splitlines()
+    head = lines[0].split()
+    cut = head.index("s2")
+    rows = [" ".join(x for i, x in enumerate(l.split()) if i != cut) for l in lines]
+    (folder / "tdc_wave.txt").write_text("\n".join(rows) + "\n")
+    assert run_main(folder).returncode != 0
+
+
+def test_missing_plan_fails(tmp_path):
+    folder = synthetic(tmp_path)
+    (folder / "run.log").write_text("vdd_v = 1.2\n")
+    assert run_main(folder).returncode != 0

@@ -7,7 +7,7 @@ where 1.2 mA was meant (scratch deck /tmp/cml/t1.sp, typ, op).
 
 **Cause.** The clock pair at 0.13 um length needs ~0.6-0.7 V of Vgs at its
 share of 600 uA, which leaves 0.85 - 0.68 V for the tail: below the 0.25 V
-that docs/interfaces.md gives the unit tail.
+that doc/interfaces.md gives the unit tail.
 
 **Fix.** vgb = 0.65 vcc (rhigh 21 k over 39 k): tail node
 0.29-0.37 V while switching at typ (blk_cml deck, 1 GHz), switch Vds

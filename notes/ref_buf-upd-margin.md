@@ -1,21 +1,22 @@
-# ref_buf: ck_upd ramp has little margin at the slow corner (open)
+# ref_buf: ck_upd's ramp had no margin at slow, and none at 40 % duty
 
-**What failed.** The first ck_upd stage never fired: the Schmitt trigger's
-upper threshold was ~0.85 V (NMOS stack 0.5u against a 0.3u feedback NMOS)
-and the RC ramp reached only 0.84 V before refin fell. After the Schmitt's
-NMOS stack went to 2u and its feedback to 0.5u, ck_upd rises 4.00 ns after
-refin at typ (3.13 ns fast, 4.97 ns slow), but at slow the ramp passes the
-trip level by only 16 mV before refin falls and resets it (113 mV at typ).
+**What failed.** The first ck_upd stage charged an RC ramp while refin was
+high and reset it when refin fell, so the Schmitt trigger had to trip within
+the reference's high time. At slow (ss, 1.14 V, 125 C) the ramp passed the
+trip level by 16 mV before refin fell (typ 113 mV, fast 232 mV;
+`signoff sim signoff/pll.toml blk_ref_buf --corner slow`, upd_margin_mv),
+and at a reference duty of 40 % refin falls at 4 ns, before ck_upd is due:
+ck_upd would be lost.
 
-**Cause.** The ramp is an RC charge reset by refin's falling edge, so it has
-5 ns; the delay spread over corners (0.78 to 1.24 of typ: rppd, MIM and the
-Schmitt threshold's process and temperature shift) pushes the slow delay
-against that 5 ns.
+**Cause.** A delay of ~4 ns (5 ns at slow) timed from an edge that may come
+4 ns after the start leaves no room for the RC, threshold and corner spread.
 
-**Fix (to do).** Reset the ramp with a short pulse after refin rises instead
-of with refin's falling edge, so that it has the whole 10 ns period, and keep
-the typ delay at 4 ns; or bring the typ delay to ~3.8 ns, which leaves the
-fast corner at ~3.0 ns, the window's lower edge.
-
-**Run.** `signoff sim signoff/pll.toml blk_ref_buf --corner slow`
-(upd_margin_mv).
+**Fix.** The ramp now charges from vdd through the rppd all the time and is
+emptied by a one-shot (a NOR of refin's complement and refin three slow
+stages later, ~0.4 ns) on every rising edge of refin. It therefore has the
+whole period at any duty, reaches ~0.85-0.9 vdd before the next reset, and
+ck_upd falls a few hundred ps after the next reference edge instead of after
+refin falls. The bench runs duties 40, 50 and 60 % and prints the ramp's
+excess over the Schmitt's upper trip, the ramp's floor during the reset, the
+one-shot's height over vdd/2 and the count of periods without exactly one
+ck_upd edge (benches/blocks/ref_buf.sp).

@@ -1,0 +1,25 @@
+# Loop: 2.0-2.1 dB of peaking and up to 4.51 MHz with ki = kp/16
+
+**What failed.** The model bench gives the loop's closed-loop peaking as
+2.07 dB and the bandwidth as 4.43-4.51 MHz over N = 8, 10, 12 and lock
+codes at 10/50/90 % of the span at slow (`signoff sim signoff/pll.toml
+model --corner slow -j 1 --out build/work/model/slow2`, 2026-12-20,
+12:41-13:00), and 1.90-2.06 dB and 4.40-4.48 MHz from the typ decks of
+run typ6 (11:55-12:21). The specification's limits are 2 dB and
+3.5-4.5 MHz.
+
+**Cause.** gain_norm sets alpha = 32 kp g K T_ref = 0.18 and ki = kp/16.
+The integral reaches the ring one reference period after the
+proportional part (I is registered from the last edge's e), and both
+arrive 0.50-0.67 of a period after the edge (ck_upd at 4.3-4.8 ns, the
+register, then 0.54-0.63 ns for the P-DAC and 1.56-1.76 ns for the I-DAC,
+measured by the supply deck). With that latency the transfer of the
+loop as built peaks by 2.0 dB at alpha = 0.18 and ki = kp/16; the first
+plan's 1 dB assumed no extra period on the integral.
+
+**Fix (not applied: the gains are the logic's).** With ki = kp/32
+(gain_norm's KI_NUM 1475 -> 737) the same latency gives 4.03 MHz and
+1.07 dB at alpha = 0.18 (the model's transfer, d_p = 0.50, d_i = 0.60,
+K = 75 kHz per code); ki = kp/24 gives 4.18 MHz and 1.38 dB. The model
+reads KP_NUM and KI_NUM from rtl/gain_norm.sv, so a change there moves
+its figures at the next run.

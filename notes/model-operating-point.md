@@ -1,0 +1,35 @@
+# Model decks: no operating point at some codes
+
+**What failed.** At typ, the supply and kick decks, which start at the
+N = 10 lock point (logic band 4, I code 2648 and 2650 in two runs), found
+no operating point: gmin and source stepping failed, then "Transient op
+failed, timestep too small", with the bias cell's nodes and `refin` at NaN
+after "The temperature limiting function received NaN" (`signoff sim
+signoff/pll.toml model --corner typ -j 1 --out build/work/model/typ4`,
+2026-12-20, 11:45; again in typ6 at 12:03, 65 s for each failed attempt).
+The same circuit at code 1792 found its operating point in seconds, and
+the tuning decks, which start at codes 154, 1792 or 3942, never failed.
+
+**Cause.** Not found. The failure depends on the code (the DAC's current
+into the ring's control node at the balanced point) and begins in a
+self-heating node, where Newton's iterate runs away; an `op` at a good
+code followed by `alter` to the failing code did not help, since ngspice
+starts the second operating point from scratch.
+
+At slow it was worse (`--corner slow --out build/work/model/slow1`, 12:25):
+band 4 failed at codes 1792 and 2304 and converged at 1024; band 6 (the
+N = 10 point) failed at its lock code, 2304 and 1792. With 60-90 s per
+failed attempt, a 5-minute hang of the noise deck's operating point and a
+slow parse of its log, the typ run `typ6` passed the bench's 30 minutes.
+
+**Fix.** A deck starts from the operating point at a lead (band, code)
+for its first nanosecond, after which the codes step to the point under
+test; every deck has at least 6 ns of settling after that step. The leads
+are tried in order: those whose operating point already converged in this
+run, then codes 2304, 1792 and 1024 of the deck's own band, then the
+deck's own start. The noise deck, which has no transient, is taken at the
+first lead that converges, within 150 s, and the bench prints where
+(noise_band, noise_code). Each failed attempt stays in the run folder as
+NAME.op_failed_LEAD.log. The bench's time-out is 40 minutes. The
+whole-loop and agree decks, which start from an operating point at their
+preset codes, can meet the same failure.

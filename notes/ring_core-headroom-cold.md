@@ -1,0 +1,20 @@
+# ring_core: steering node under 0.3 V at 1.425 V and -40 C
+
+**What failed.** The osc bench's headroom run (band 0, code 2048, vcc 1.425 V,
+-40 C, the corner's own process) reads the steering node (xs0.s, the tail
+under the steering pair) at 0.300 V at tt and 0.282 V at ss (`signoff sim signoff/pll.toml osc
+--corner typ` and `--corner slow`, runs started 12:14), where the design review's R36 asks 0.3 V.
+The switching pair's emitters sit at 0.396-0.400 V, so the steering pair
+runs with about 0.1 V across it.
+
+**Cause.** vref and vctl are dividers on vcc (0.682 and 0.70 of it), so they
+fall with the rail, while the steering pair's gate-source voltage grows
+cold (threshold about -0.8 mV/K). The tails now carry 2.4 units each
+(smaller than before), which raised the node by about 30 mV, not enough.
+
+**Fix (not done).** Take vref from a replica: a steering-size NMOS diode at
+half the steered current over a resistor set for 0.35 V, so that the node
+follows the device and not the rail, with vctl referred to vref through the
+DAC's drop; or widen the steering pair to 10 um, which buys about 40 mV but
+raises the steering gain and so the local change of K at the ends of the
+code. Neither was simulated in time.

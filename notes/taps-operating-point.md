@@ -1,0 +1,33 @@
+# taps: the operating point failed in 12 of 30 mismatch samples
+
+**What failed.** The first 30-sample run of the taps bench at typ gave 18
+results (step_error_pct 6.0-7.1 %) and 12 runs with no value: the operating
+point failed dynamic and true gmin stepping and source stepping, and the
+transient operating point stopped with "timestep too small"
+(`signoff sim signoff/pll.toml taps --corner typ --samples 30 -j 1 --out
+build/work/taps/taps_typ30`, samples 3, 7, 8, 11, 12, 14, 15, 18, 19, 20,
+23, 24).
+
+**Cause.** The deck's operating point holds the ring at its balanced point
+(every stage at its crossing), which the stages' cross-coupled pairs make
+ill-conditioned; with the mismatch of some samples Newton's iteration on
+the whole deck (the kit's resistors carry thermal nodes, which reported NaN
+on the first iteration) found no way in.
+
+**Fix.** A shunt on every node gives Newton a DC path everywhere. With
+`.option rshunt=1e12` (1 pA at 1 V) sample 3 converged by dynamic gmin
+stepping alone (scratch deck build/work/taps/s3/v1.sp), but the next
+30-sample run still lost samples 2 and 9 of its first 14 (run
+build/work/taps/taps_typ30b). With `rshunt=1e9` (1 nA at 1 V, under 0.02 %
+of the smallest branch current that sets a tap's timing) sample 2 converged
+(scratch deck build/work/taps/s5/b.sp), yet the slow run then lost samples 2
+and 4 of its first four (run build/work/taps/taps_slow30, first attempt).
+
+The lasting fix removes the ill-conditioned point itself: the start kick,
+a 1 mA differential current on stage 0, is now held through the operating
+point and released at 0.1 ns. Stage 0 is then driven to one side, the
+other stages follow it, and the ring has one well-conditioned DC solution;
+letting go launches the fundamental as the kick did. Slow sample 2
+converged by dynamic gmin stepping (scratch deck build/work/taps/s6/k.sp).
+The deck keeps `rshunt=1e9` as well, and the cml block bench starts its
+ring the same way.
