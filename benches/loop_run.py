@@ -65,7 +65,7 @@ def presets(corner, n, workdir):
 
 
 def short_run(workdir, pre):
-    """Ten edges on transistors from lock, the lead on the second."""
+    """Ten edges on transistors from lock, the phase step on the second."""
     workdir.mkdir(parents=True, exist_ok=True)
     step_edge, shift, t_stop = agree.timeline(pre["n"], F_REF, "short", STEP_LSB)
     agree.write_inputs(workdir, pre, step_edge, shift, t_stop)
@@ -136,7 +136,7 @@ def main():
     print(f"note: locked and e_first come from the settling run (behavioural DCO and dividers fitted at {corner}, "
           f"the other blocks in transistors), started {I_OFFSET} codes above lock with a {STEP_LSB} LSB lead")
     print("note: power_mw, spur_dbc, count_right and correction_sign come from ten reference edges on transistors "
-          "alone, started in lock; spur_dbc spans the lead's response; logic_mw is the architecture's 2 mW budget")
+          "alone, started in lock; spur_dbc spans the step's response; logic_mw is the architecture's 2 mW budget")
     return 0
 
 

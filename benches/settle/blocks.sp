@@ -44,22 +44,39 @@ Aj5 q4 clk16 null null q5 q5b dco_ff
 Aj6 q5 clk16 null null q6 q6b dco_ff
 Aj7 q6 clk16 null null q7 q7b dco_ff
 .model dco_ff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-13 fall_delay=1e-13)
-Ataps [q0 q1 q2 q3 q4 q5 q6 q7] [ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7] dco_tap
+Ataps [q0 q1 q2 q3 q4 q5 q6 q7] [t0 t1 t2 t3 t4 t5 t6 t7] dco_tap
 .model dco_tap dac_bridge(out_low={dco_vcm - dco_amp} out_high={dco_vcm + dco_amp}
 + t_rise={dco_edge} t_fall={dco_edge})
-* complements and the two tap pairs follow without events of their own
-Bp8 ph8 vss V = 2*dco_vcm - v(ph0)
-Bp9 ph9 vss V = 2*dco_vcm - v(ph1)
-Bp10 ph10 vss V = 2*dco_vcm - v(ph2)
-Bp11 ph11 vss V = 2*dco_vcm - v(ph3)
-Bp12 ph12 vss V = 2*dco_vcm - v(ph4)
-Bp13 ph13 vss V = 2*dco_vcm - v(ph5)
-Bp14 ph14 vss V = 2*dco_vcm - v(ph6)
-Bp15 ph15 vss V = 2*dco_vcm - v(ph7)
-Bckp ckp vss V = v(ph0)
-Bckn ckn vss V = v(ph8)
-Blp lp vss V = v(ph6)
-Bln ln vss V = v(ph14)
+* complements follow without events of their own; each tap leaves through
+* about an emitter follower's output resistance
+Bt8 t8 vss V = 2*dco_vcm - v(t0)
+Bt9 t9 vss V = 2*dco_vcm - v(t1)
+Bt10 t10 vss V = 2*dco_vcm - v(t2)
+Bt11 t11 vss V = 2*dco_vcm - v(t3)
+Bt12 t12 vss V = 2*dco_vcm - v(t4)
+Bt13 t13 vss V = 2*dco_vcm - v(t5)
+Bt14 t14 vss V = 2*dco_vcm - v(t6)
+Bt15 t15 vss V = 2*dco_vcm - v(t7)
+R0 t0 ph0 150
+R1 t1 ph1 150
+R2 t2 ph2 150
+R3 t3 ph3 150
+R4 t4 ph4 150
+R5 t5 ph5 150
+R6 t6 ph6 150
+R7 t7 ph7 150
+R8 t8 ph8 150
+R9 t9 ph9 150
+R10 t10 ph10 150
+R11 t11 ph11 150
+R12 t12 ph12 150
+R13 t13 ph13 150
+R14 t14 ph14 150
+R15 t15 ph15 150
+Rckp t0 ckp 150
+Rckn t8 ckn 150
+Rlp t6 lp 150
+Rln t14 ln 150
 .ends ring_core
 
 * toggles on each rising crossing of ckp over ckn after the fitted delay;
@@ -72,8 +89,11 @@ Atf one dc null null dq dqb div_tff
 Ada [dq] [q1] div_out
 Rq q1 q2 1k
 Cq q2 vss {div_edge/2.2/1k}
-Bp qp vss V = vcc - div_swing*(1 - v(q2))
-Bn qn vss V = vcc - div_swing*v(q2)
+Bp op vss V = vcc - div_swing*(1 - v(q2))
+Bn on vss V = vcc - div_swing*v(q2)
+* about a CML stage's load resistance
+Rop op qp 300
+Ron on qn 300
 .model div_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model div_one d_pullup
 .model div_tff d_tff(clk_delay={div_delay} set_delay={div_delay} reset_delay={div_delay} ic=0 rise_delay=1p fall_delay=1p)

@@ -34,7 +34,7 @@ then OpenSTA/OpenROAD with `create_clock -period 10 ck_upd` and
 `set_input_delay 7.0` on sa, c1..c3 (3 ns to the edge), no placement,
 wire-load from the platform's setRC.tcl: before the fix -3.66 ns (mapped
 only), after it -0.28 ns mapped only and +0.03 ns after `repair_design;
-repair_timing` (sizing). The margin is thin: the OpenROAD flow (issue 4),
+repair_timing` (sizing). The margin is thin: the OpenROAD flow (a later step),
 with placement and clock tree, is the judge. If it does not close,
 ck_upd at reference + 4.5 ns still applies p within 0.55 of a period with
 the P-DAC's 1 ns settling.

@@ -25,7 +25,7 @@ loaded the bits with the samplers' inputs (rising was 75 ps). It uses 8
 devices per flop, against 9 for TSPC, and stays single-input-clock at the
 block's port.
 
-**Contract.** The architecture and interfaces say "TSPC". The lead should
+**Contract.** The architecture and interfaces say "TSPC". The architecture's owner should
 change the wording to "clocked-CMOS flops", or accept this note.
 
 **Runs.** Scratch decks in /tmp/cnt (t2.sp with width sweeps). The figures
