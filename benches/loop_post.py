@@ -88,10 +88,11 @@ def judge(n, fref, rows, t, v):
     e_first = int(np.max(np.abs(rows[:4, 1])))
     i_move = int(i_code.max() - i_code.min())
     both_signs = bool(np.any(e > 0) and np.any(e < 0))
-    settled = (np.all(np.abs(e) <= E_LOCK) and np.all(ok == 1) and abs(ppm) <= PPM_MAX
-               and i_move <= I_MOVE_MAX and both_signs)
+    held = bool(np.all(np.abs(e) <= E_LOCK) and np.all(ok == 1) and abs(ppm) <= PPM_MAX)
+    settled = held and i_move <= I_MOVE_MAX and both_signs
     return {
         "locked": int(settled and e_first >= E_FIRST),
+        "held": int(held),
         "e_first": e_first,
         "f_ppm": round(ppm, 1),
         "e_abs_max": int(np.max(np.abs(e))),
@@ -130,8 +131,15 @@ def main():
         return 1
     figures["logic_mw"] = LOGIC_MW
     figures["power_mw"] = round(analog + LOGIC_MW, 3)
+    # The whole transistor deck starts at lock and runs 38 edges: it shows
+    # the row's own definition (held), not the settling from a start 40
+    # codes and 3 LSB away that the full figure asks (R29, R38).
+    figures["settled_from_start"] = figures.pop("locked")
+    figures["locked"] = figures.pop("held")
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print("note: locked is the row's definition (last 32 edges within 2 LSB, plausible, 500 ppm) on a start at lock; "
+          "settled_from_start adds the review's start and settling conditions (R29, R38)")
     print("note: logic_mw is the architecture's 2 mW budget for the logic; no routed power report exists yet")
     return 0
 

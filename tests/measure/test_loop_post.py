@@ -105,6 +105,7 @@ def test_whole_script_sums_power(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "power_mw = 27.5" in done.stdout and "locked = 1" in done.stdout
+    assert "settled_from_start = 1" in done.stdout
 
 
 def test_garbled_line_fails(tmp_path):
@@ -117,3 +118,12 @@ def test_missing_file_fails(tmp_path, name):
     write_run(tmp_path)
     (tmp_path / name).unlink()
     assert run_post(tmp_path).returncode != 0
+
+
+def test_row_definition_apart_from_settling():
+    # a start at lock: |e| small from the first edge, the integral still moving
+    e = [1 if k % 2 else -1 for k in range(60)]
+    i_code = [2000 + k // 6 for k in range(60)]
+    t, v = ring(N * FREF)
+    got = loop_post.judge(N, FREF, edges(e, i_code), t, v)
+    assert got["held"] == 1 and got["locked"] == 0

@@ -33,19 +33,21 @@ capacitance) or from the model fitted to it; nothing is drawn yet.
 ## Set-up
 
 ```
-make sim      # the loop bench at typ: prints locked, e_first and power_mw
+make sim      # the whole transistor loop at typ: prints locked and power_mw
 make test     # what CI runs: lint, measurement tests, the sign-off run, the pending list
 ```
 
 `make sim CORNER=slow N=12` runs another corner or divide ratio (corners
 typ, slow, fast; N from 8 to 12; anything else is refused with a message).
-The whole transistor loop runs at about 90 minutes a corner for the
-settling it must show (notes/agree-deck-time.md), so the loop bench uses the
-specification's two runs: a settling run with a behavioural DCO and
-dividers fitted at the corner and every other block in transistors
-(benches/settle), and ten reference edges on transistors alone, started in
-lock. Each figure says which run made it. The whole transistor loop is the
-bench `agree_whole` (`signoff sim signoff/pll.toml agree_whole --corner typ`).
+The loop bench runs the whole loop in transistors for 400 ns from a start at
+lock, about 30 minutes on one thread. A start 40 codes and a few LSB from
+lock needs some 90 reference edges to settle, which take about 90 minutes a
+corner in transistors (notes/agree-deck-time.md); the specification's
+two-run substitute for it, a settling run with a behavioural DCO and
+dividers fitted at the corner (benches/settle) beside ten edges on
+transistors, is the bench `loop_settle`, which does not yet run through
+(notes/settle-behavioural-dco.md). The whole transistor loop with a phase
+step and settling is the bench `agree_whole`.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command; its last line is the verdict, and only SIGNOFF PASS is signed off),
