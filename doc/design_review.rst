@@ -110,7 +110,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - medium
      - start at presets; the specification's two-run substitute where a run passes 30 minutes
      - notes/loop-deck-speed.md, notes/agree-deck-time.md; loop and agree benches
-     - fixed: the whole deck takes 93 minutes a corner, so the loop bench runs the settling run and ten transistor edges
+     - open: the whole deck takes 93 minutes a corner (agree_whole); the loop bench runs 400 ns from lock; the substitute's settling run (loop_settle) does not yet run through
    * - R16
      - divider budgeted below the fastest band
      - medium
@@ -193,8 +193,8 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - the loop bench's locked figure cannot fail
      - high
      - start >= 40 codes and >= 3 LSB from lock; e_first >= 6
-     - loop bench (settling run)
-     - fixed
+     - loop bench (settled_from_start), agree_whole
+     - open: agree_whole's whole transistor run from a 21 half-LSB start settles and holds (locked = 1 at typ); the loop bench starts at lock and prints settled_from_start apart
    * - R30
      - K_VDD +4.0 %/V at fast
      - high
@@ -248,7 +248,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - integral moves <= 2 codes over the window; e takes both signs
      - loop and agree benches (benches/loop_post.py)
-     - fixed
+     - built: the judge asks both (settled_from_start); the loop bench's locked keeps the row's definition until its start can settle in time
    * - C1
      - a change of N while locked freezes the loop
      - high

@@ -142,6 +142,7 @@ def fit_taps_and_dividers(workdir, header, netlist, band, i_code, span=256):
     operating point at some codes (notes/model-operating-point.md)."""
     codes = [0, i_code, i_code - span, i_code + span]
     hold = TAP_FIT_HOLD
+    Path(workdir).mkdir(parents=True, exist_ok=True)
     stop = len(codes) * hold
     deck = "\n".join([
         "fit of the settling run's DCO and dividers, every block in transistors",
