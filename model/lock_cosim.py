@@ -28,7 +28,7 @@ except ImportError:   # the runner below needs only cocotb_tools
 if cocotb is not None and os.environ.get("MODEL_PARAMS"):
     sys.path.insert(0, str(ROOT / "tests" / "logic"))
     sys.path.insert(0, str(ROOT))
-    from harness import Loop  # noqa: E402
+    from harness import Loop, hold_in_reset  # noqa: E402
     from model.params import Params  # noqa: E402
 
     @cocotb.test()
@@ -36,14 +36,7 @@ if cocotb is not None and os.environ.get("MODEL_PARAMS"):
         params = Params.from_json(os.environ["MODEL_PARAMS"])
         cocotb.start_soon(Clock(dut.pclk, 20, unit="ns").start())
         d = dut
-        d.pwrite.value = 0
-        d.paddr.value = 0
-        d.pwdata.value = 0
-        d.ck_dco.value = 0
-        d.ck_upd.value = 0
-        d.sa.value = 1
-        d.c1.value = d.c2.value = d.c3.value = 0
-        d.rst_n.value = 0
+        hold_in_reset(d)
         loop = Loop(dut, params=params, seed=int(os.environ.get("MODEL_SEED", "1")))
         await loop.run(2, ref="low")
         d.rst_n.value = 1

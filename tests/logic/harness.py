@@ -57,6 +57,18 @@ def uval(handle):
     return int(v) if isinstance(v, Logic) else v.to_unsigned()
 
 
+def hold_in_reset(dut):
+    """Every input at a known idle level, reset asserted."""
+    dut.pwrite.value = 0
+    dut.paddr.value = 0
+    dut.pwdata.value = 0
+    dut.ck_dco.value = 0
+    dut.ck_upd.value = 0
+    dut.sa.value = 1
+    dut.c1.value = dut.c2.value = dut.c3.value = 0
+    dut.rst_n.value = 0
+
+
 def drive_inputs(dut, sa, c1, c2, c3):
     """sa may be an int or an 8-character string (MSB first, may hold X)."""
     dut.sa.value = LogicArray(sa, 8) if isinstance(sa, str) else sa

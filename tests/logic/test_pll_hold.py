@@ -4,7 +4,7 @@ import os
 
 import cocotb
 
-from harness import Loop
+from harness import Loop, hold_in_reset
 
 N = int(os.environ["PLL_N"])
 Q4_PS = 32 * 10000 // N            # q4 period at lock
@@ -14,14 +14,7 @@ async def locked_loop(dut, seed):
     """Reset, lock from the presets, 40 more edges; the loop and its mean I."""
     d = dut
     d.pclk.value = 0
-    d.pwrite.value = 0
-    d.paddr.value = 0
-    d.pwdata.value = 0
-    d.ck_dco.value = 0
-    d.ck_upd.value = 0
-    d.sa.value = 1
-    d.c1.value = d.c2.value = d.c3.value = 0
-    d.rst_n.value = 0
+    hold_in_reset(d)
     loop = Loop(dut, seed=seed)
     loop.bias = 1
     await loop.run(2, ref="low")

@@ -3,7 +3,7 @@
 import cocotb
 from cocotb.clock import Clock
 
-from harness import Loop, pclk_read, pclk_write
+from harness import Loop, hold_in_reset, pclk_read, pclk_write
 from model.dco import freq_hz, shift_freq
 from model.params import Params
 
@@ -14,14 +14,7 @@ F_REF = 100e6
 async def start(dut, n, seed, **kw):
     cocotb.start_soon(Clock(dut.pclk, 20, unit="ns").start())
     d = dut
-    d.pwrite.value = 0
-    d.paddr.value = 0
-    d.pwdata.value = 0
-    d.ck_dco.value = 0
-    d.ck_upd.value = 0
-    d.sa.value = 1
-    d.c1.value = d.c2.value = d.c3.value = 0
-    d.rst_n.value = 0
+    hold_in_reset(d)
     loop = Loop(dut, seed=seed, **kw)
     await loop.run(2, ref="low")
     d.rst_n.value = 1

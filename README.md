@@ -47,7 +47,7 @@ miss is on the pending list. Figures are typ / slow / fast.
 | power | power while locked, typ | at most 40 mW | 26.9 mW, of which 2 mW is the logic's budget (B) | met on the schematic |
 | loop_lock | whole transistor loop locked, typ | at least 1 | 1 from a start at lock (B) | met on the schematic |
 | loop_lock_corners | locked at every corner | at least 1 | not printed (A) | pending |
-| model_agreement | model against transistors on a phase step | at most 20 % | 10 % at typ (A) | pending: slow, fast |
+| model_agreement | model against transistors on a phase step | at most 20 % | 10 / 10 / none (A) | pending: fast |
 | logic_failures | failed cases of the logic's bench | at most 0 | 0, with 5 listed misses (A) | met |
 | logic_setup, logic_hold, logic_drc | routed logic | slack >= 0, no violation | - | pending: not built |
 | jitter_typ | jitter at typ (stretch) | at most 7 ps | 4.03 ps (A) | met on the model |
