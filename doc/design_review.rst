@@ -26,7 +26,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - alpha = 32 kp K T_ref = 0.18; gain_norm sets kp and ki from the measured K
      - model bench: bw_mhz, peaking_db over N = 8, 10, 12 and 10/50/90 % of span
-     - open: 4.435-4.511 MHz and 2.07 dB at slow (ki = kp/16); ki = kp/32 gives 4.03 MHz and 1.07 dB in the model
+     - open: 4.46-4.54 MHz and 2.06 dB at slow, 2.03 dB at typ (ki = kp/16; clean-clone run of 13:59); ki = kp/32 gives 4.03 MHz and 1.07 dB in the model
    * - R2
      - corrector margins shrink at the corners; the fourth condition was missing
      - high
