@@ -92,6 +92,7 @@ def judge(n, fref, rows, t, v):
     settled = held and i_move <= I_MOVE_MAX and both_signs
     return {
         "locked": int(settled and e_first >= E_FIRST),
+        "settled": int(settled),
         "held": int(held),
         "e_first": e_first,
         "f_ppm": round(ppm, 1),

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "settle"))
+import loop_post  # noqa: E402
 from loop_post import Unreadable, read_ctrl, rising_crossings  # noqa: E402
 from model import loop  # noqa: E402
 from model.params import Params  # noqa: E402
@@ -42,10 +43,6 @@ LENGTHS = {
 }
 LENGTH = "short"
 
-WINDOW = 32
-E_LOCK = 4                  # half-LSBs
-PPM_MAX = 500.0
-I_MOVE_MAX = 2              # integral codes over the window
 FIRST_EDGES = 4             # e_first: largest |e| over the first edges
 COUNT_SLIP_LSB = 2          # a lost or extra count is 16 LSB; quantisation gives under 1.5
 
@@ -132,27 +129,14 @@ def edge_index(rows, f_ref):
 
 
 def judge_lock(n, f_ref, rows, t, v):
-    """Figures of the last WINDOW edges: locked = 1 when every |e| <= E_LOCK,
-    every edge plausible, the DCO within PPM_MAX of N f_ref, the integral
-    code moving by at most I_MOVE_MAX codes and e taking both signs."""
-    if len(rows) < WINDOW + 1:
-        raise AgreeError(f"only {len(rows)} edges; {WINDOW + 1} needed")
-    win = rows[-WINDOW:]
-    t0, t1 = rows[-WINDOW - 1, 0], win[-1, 0]
-    if len(t) < 2 or t[0] > t0 or t[-1] < t1:
-        raise AgreeError("the waveform does not cover the judged window")
-    tc = rising_crossings(t, v)
-    tc = tc[(tc >= t0) & (tc <= t1)]
-    if len(tc) < WINDOW * n // 2:
-        raise AgreeError(f"{len(tc)} DCO cycles in the judged window")
-    ppm = ((len(tc) - 1) / (tc[-1] - tc[0]) / (n * f_ref) - 1) * 1e6
-    e, i_code, ok = win[:, 1], win[:, 3], win[:, 5]
-    i_move = int(i_code.max() - i_code.min())
-    both = bool(np.any(e > 0) and np.any(e < 0))
-    locked = bool(np.all(np.abs(e) <= E_LOCK) and np.all(ok == 1)
-                  and abs(ppm) <= PPM_MAX and i_move <= I_MOVE_MAX and both)
-    return {"locked": int(locked), "f_ppm": round(float(ppm), 1), "e_abs_max": int(np.max(np.abs(e))),
-            "i_move": i_move, "e_both_signs": int(both), "held_edges": int(np.sum(ok != 1))}
+    """The loop bench's judge (benches/loop_post.py) on the last 32 edges:
+    locked = 1 when they are held and settled; e_first is printed apart."""
+    try:
+        got = loop_post.judge(n, f_ref, rows, t, v)
+    except loop_post.Unreadable as error:
+        raise AgreeError(str(error)) from None
+    return {"locked": got["settled"], **{name: got[name] for name in
+                                        ("f_ppm", "e_abs_max", "i_move", "e_both_signs", "held_edges")}}
 
 
 def step_error_pct(e_transistor, e_model, step_lsb):
