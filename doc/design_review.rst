@@ -24,9 +24,9 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
    * - R1
      - loop gain sized from the open-loop crossover: 5.7-14 MHz bandwidth
      - high
-     - alpha = 32 kp K T_ref = 0.18; gain_norm sets kp and ki from the measured K
+     - alpha = 32 kp K T_ref = 0.18, ki = kp/24; gain_norm sets kp and ki from the measured K
      - model bench: bw_mhz, peaking_db over N = 8, 10, 12 and 10/50/90 % of span
-     - open: 4.46-4.54 MHz and 2.06 dB at slow, 2.03 dB at typ (ki = kp/16; clean-clone run of 13:59); ki = kp/32 gives 4.03 MHz and 1.07 dB in the model
+     - met at typ and slow: 4.09-4.21 MHz, 1.48 dB (typ) and 4.19-4.29 MHz, 1.50 dB (slow), model bench runs model_typ_ki24 and model_slow_ki24 of 2026-12-20 16:30-16:53; fast gives no figures (the tuning deck stops)
    * - R2
      - corrector margins shrink at the corners; the fourth condition was missing
      - high

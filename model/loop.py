@@ -62,13 +62,16 @@ def rtl_constants(path=None):
 def gain_norm(k_hz, g, f_ref):
     """KP and KI in sixteenths as gain_norm sets them from the Phi counts
     dsp (64 periods, 126 P codes) and dsi (32 periods, 512 I codes):
-    16 kp = KP_NUM / dsp and 16 ki = KI_NUM / dsi, quotients truncated, the
-    counts clamped to the block's range (alpha = 32 kp g K T = 0.18)."""
+    16 kp = KP_NUM / dsp and 16 ki = KI_NUM / dsi, quotients rounded as the
+    block's divider does ((2 NUM + d) div 2d), kp within 1..511, ki at least
+    1, the counts clamped to the block's range (alpha = 32 kp g K T = 0.18)."""
     c = rtl_constants()
     t = 1.0 / f_ref
     dsp = min(max(int(round(64 * 16 * 126 * g * k_hz * t)), c["DSP_MIN"]), c["DSP_MAX"])
     dsi = min(max(int(round(32 * 16 * 512 * k_hz * t)), c["DSI_MIN"]), c["DSI_MAX"])
-    return c["KP_NUM"] // dsp, c["KI_NUM"] // dsi
+    kp16 = min(max((2 * c["KP_NUM"] + dsp) // (2 * dsp), 1), 511)
+    ki16 = max((2 * c["KI_NUM"] + dsi) // (2 * dsi), 1)
+    return kp16, ki16
 
 
 def lock_code(params, band, n):

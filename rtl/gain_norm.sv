@@ -24,9 +24,9 @@ module gain_norm (
 );
 
     // alpha = 32 kp K_p T_ref = 0.18 (R1), dsp = 64*16*126 K_p T_ref: 16 kp = 11612/dsp
-    // ki = kp/16 through the I path,       dsi = 32*16*512 K T_ref:   16 ki = 1475/dsi
+    // ki = kp/24 through the I path,       dsi = 32*16*512 K T_ref:   16 ki = 983/dsi
     localparam int KP_NUM = 11612;
-    localparam int KI_NUM = 1475;
+    localparam int KI_NUM = 983;
     localparam logic [9:0] DSI_MIN = 10'd64,  DSI_MAX = 10'd511;   // K 24..195 kHz/code
     localparam logic [7:0] DSP_MIN = 8'd24,   DSP_MAX = 8'd255;    // P gain 19..198 kHz/unit
     localparam int SETTLE = 2;

@@ -200,12 +200,13 @@ def fit(k=78.4e3, code=1813, bands=(0.9, 1.0, 1.1)):
 
 def test_presets_known_answer():
     pre = agree.presets(fit())
-    assert (pre["band"], pre["i_code"], pre["kp"], pre["ki"]) == (1, 1813, 114, 7)
+    # dsp = 101, dsi = 206: 16 kp = 11612 / 101 = 115.0, 16 ki = 983 / 206 = 4.8, both rounded
+    assert (pre["band"], pre["i_code"], pre["kp"], pre["ki"]) == (1, 1813, 115, 5)
     assert pre["k_hz"] == pytest.approx(78.4e3)
 
 
 def test_presets_follow_k():
-    assert (agree.presets(fit(k=2 * 78.4e3))["kp"], agree.presets(fit(k=2 * 78.4e3))["ki"]) == (57, 3)
+    assert (agree.presets(fit(k=2 * 78.4e3))["kp"], agree.presets(fit(k=2 * 78.4e3))["ki"]) == (57, 2)   # 11612 / 202, 983 / 411
 
 
 def test_presets_take_the_band_nearest_mid_code_in_both_orders():

@@ -17,9 +17,15 @@ measured by the supply deck). With that latency the transfer of the
 loop as built peaks by 2.0 dB at alpha = 0.18 and ki = kp/16; the first
 plan's 1 dB assumed no extra period on the integral.
 
-**Fix (not applied: the gains are the logic's).** With ki = kp/32
-(gain_norm's KI_NUM 1475 -> 737) the same latency gives 4.03 MHz and
-1.07 dB at alpha = 0.18 (the model's transfer, d_p = 0.50, d_i = 0.60,
-K = 75 kHz per code); ki = kp/24 gives 4.18 MHz and 1.38 dB. The model
-reads KP_NUM and KI_NUM from rtl/gain_norm.sv, so a change there moves
-its figures at the next run.
+**Fix.** ki = kp/24 (gain_norm's KI_NUM 1475 -> 983). In the model's
+transfer at alpha = 0.18 and K = 75 kHz per code: kp/16 gives 4.54-4.75 MHz
+and 2.2 dB, kp/24 4.19-4.40 MHz and 1.4 dB, kp/32 4.07-4.27 MHz and 1.2 dB
+(latency d_p, d_i = 0.50, 0.60 to 0.67, 0.67); kp/24 keeps the most of the
+integral's pull for the settling while leaving room under 4.5 MHz. The
+model's gain_norm also truncated the quotients where the block rounds them;
+it now rounds as the block does. Model bench with the change (`signoff sim
+signoff/pll.toml model --corner typ|slow -j 1 --out
+build/work/main/model_typ_ki24|model_slow_ki24`, 2026-12-20 16:30-16:53):
+4.09-4.21 MHz and 1.48 dB at typ, 4.19-4.29 MHz and 1.50 dB at slow,
+lock 7.6 us at both (unchanged); the logic bench gives the same 226 of 231
+cases (the five listed misses).
