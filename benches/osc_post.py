@@ -7,8 +7,9 @@ a figure the deck must print is missing or is not a number.
 """
 import math
 import os
-import re
 import sys
+
+from deck_values import read_values
 
 BANDS = range(8)
 CODES = [256 * k for k in range(16)] + [4095]
@@ -19,25 +20,10 @@ P_UNITS = 126                    # p = -63 to +63
 DVCC = 0.1                       # V, corner's vcc -50 mV to +50 mV
 DIV_TOL = 0.02                   # a divider period within 2 % of two ring periods
 F_REF_GHZ = 0.1
-LINE = re.compile(r"^\s*([A-Za-z_][\w.+-]*)\s*=\s*(\S+)\s*$")
 
 
 class Unreadable(Exception):
     pass
-
-
-def read_log(path):
-    values = {}
-    with open(path) as fh:
-        for line in fh:
-            m = LINE.match(line)
-            if not m:
-                continue
-            try:
-                values[m[1]] = float(m[2])
-            except ValueError:
-                continue
-    return values
 
 
 def need(values, name):
@@ -175,7 +161,7 @@ def main(argv):
     else:
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
-        values = read_log(path)
+        values = read_values(path)
         out = figures(values)
     except (OSError, Unreadable) as err:
         print(f"osc_post: {err}", file=sys.stderr)

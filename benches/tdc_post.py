@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+from deck_values import read_values
+
 F_ROW = 1.2e9        # the row's P = 1/1.2 GHz
 F_NORM = 1.26e9      # gain_norm's highest ring frequency
 N_EDGES = 64
@@ -29,22 +31,6 @@ class Unreadable(Exception):
 
 
 # ---- readers ----------------------------------------------------------------
-
-def read_figures(path):
-    """name = value lines of the deck's log."""
-    figs = {}
-    with open(path) as fh:
-        for line in fh:
-            parts = line.split("=")
-            if len(parts) != 2:
-                continue
-            name = parts[0].strip()
-            try:
-                figs[name] = float(parts[1].split()[0])
-            except (ValueError, IndexError):
-                continue
-    return figs
-
 
 def read_log(path):
     """Edges as dicts: t (s), sa (8 ints, sa[j] at index j), c1..c3, dphi."""
@@ -191,7 +177,7 @@ def margins(td_min, td_max, tg, da_min, da_max, db_min, db2_max, period):
 # ---- the run ----------------------------------------------------------------
 
 def analyse(run_dir):
-    figs = read_figures(os.path.join(run_dir, "run.log"))
+    figs = read_values(os.path.join(run_dir, "run.log"))
     missing = [k for k in PLAN_KEYS if k not in figs]
     if missing:
         raise Unreadable(f"run.log lacks {', '.join(missing)}")

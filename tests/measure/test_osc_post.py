@@ -7,6 +7,7 @@ import pytest
 
 HERE = os.path.dirname(__file__)
 sys.path.insert(0, os.path.join(HERE, "..", "..", "benches"))
+import deck_values  # noqa: E402
 import osc_post  # noqa: E402
 
 POST = os.path.join(HERE, "..", "..", "benches", "osc_post.py")
@@ -49,7 +50,7 @@ def log_lines(f=ring, drift=(-1.0, 2.0), kvdd=(1.0, 1.001), p=(0.99, 1.01), div=
 def figures(lines):
     values = {}
     for line in lines:
-        m = osc_post.LINE.match(line)
+        m = deck_values.LINE.match(line)
         values[m[1]] = float(m[2])
     return osc_post.figures(values)
 
