@@ -11,9 +11,9 @@ Xf4 vdd vss clk d4 q4 cnt_sampler_ff
 * stage 1 (p-latch): strong 1.5u P stack lets a falling d set x up late;
 XM1 a d vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 XM2 x ck a vdd sg13_lv_pmos w=1.5u l=0.13u
-* weak long N (0.15/0.4) stops a rising d from sneaking in after the edge:
-* this pair of sizes puts the rise and fall apertures on top of each other
-XM3 x d vss vss sg13_lv_nmos w=0.15u l=0.4u
+* weak N (0.15/0.2): a rising d pulls x down as fast as a falling one
+* lifts it, on the tap's slow edge, at slow and at typ
+XM3 x d vss vss sg13_lv_nmos w=0.15u l=0.2u
 * stage 2: fast 1.5u N stack decides y quickly (short hold window)
 XM4 y ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XM5 y x b vss sg13_lv_nmos w=1.5u l=0.13u

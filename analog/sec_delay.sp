@@ -1,8 +1,7 @@
 .subckt sec_delay vdd vss in s1 s2 s3
-* a: two cells, after the sa flops' sampling instant (138 ps typ, 217 ps
-* slow after ck_sa) and ahead of the counter's first change
-XA1 vdd vss in a1 sec_delay_cell
-XA2 vdd vss a1 a sec_delay_cell
+* a: one cell after the sa flops' sampling instant (138 ps typ, 217 ps
+* slow after ck_sa), ahead of the counter's first change
+XA1 vdd vss in a sec_delay_cell
 * b1: two cells, s1 -> s2
 XB1 vdd vss a b11 sec_delay_cell
 XB2 vdd vss b11 b1 sec_delay_cell

@@ -61,7 +61,7 @@ Cfsn fsn 0 200f
 
 * start: stage 0 held unbalanced through the operating point, then let go,
 * which launches the fundamental
-Ikick xring.o0p xring.o0n pwl(0 1m 0.1n 1m 0.11n 0)
+Ikick xring.o0p 0 pwl(0 0.25m 0.1n 0.25m 0.11n 0)   ; half a tail, one side: no node above vcc
 
 .control
 set num_threads=1

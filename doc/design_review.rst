@@ -156,9 +156,9 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
    * - R23
      - corrector margins from fixed bench numbers
      - high
-     - buffer A replicates the SA latency (two delay cells); margins measured
+     - buffer A replicates the SA latency (one delay cell); margins measured
      - tdc bench
-     - built: D_A 117-122 ps at typ
+     - built: D_A 53-57 ps at typ, 49-55 ps at slow; sec_margin 66.0 ps at typ, 43.2 ps at slow (tdc runs typ1, slow1 of 2026-12-20 17:24-18:22); fast not run
    * - R24
      - ifine headroom and DNL at slow
      - high
@@ -212,7 +212,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - T_G <= 170 ps at slow; q4 buffered (q4o)
      - tdc bench
-     - open: T_G 231 ps at slow; q4 buffered
+     - open: T_G 187.5 ps at slow (bits 172.7, samplers 14.8; tdc run slow1 of 2026-12-20 17:24-17:53); q4 buffered
    * - R33
      - SA flop MTBF 7 s at slow
      - high

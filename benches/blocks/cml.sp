@@ -59,7 +59,7 @@ Cfsn fsn 0 200f
 * op failed at slow), then let go. The held ring leaves a DC offset on every
 * ac-coupled clock input, which upsets the dividers until it has decayed
 * (RC ~9 ns): nothing is measured before 36 ns
-Ikick xring.o0p xring.o0n pwl(0 1m 0.1n 1m 0.11n 0)
+Ikick xring.o0p 0 pwl(0 0.25m 0.1n 0.25m 0.11n 0)   ; half a tail, one side: no node above vcc
 
 .control
 set num_threads=1

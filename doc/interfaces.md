@@ -83,9 +83,9 @@ in its header comment and in a note (notes/).
   until the next rising edge; `qb` its complement; 1.2 V CMOS outputs. Flop
   j has `inp` = `ph[j]`, `inn` = `ph[j+8]`, giving `sa[j]`.
 - `sec_delay`: `s1` = `in` delayed by D_A, `s2` = `s1` + D_B, `s3` =
-  `s2` + D_B (rising edges), D_B 172-187 ps at typ. Buffer A is two delay
-  cells; D_A, about 120 ps at typ, is counted from the SA flops' sampling
-  instant, about 140 ps after `ck_sa` at typ (tdc bench).
+  `s2` + D_B (rising edges), D_B 181-192 ps at typ. Buffer A is one delay
+  cell; D_A, about 55 ps at typ and slow, is counted from the SA flops'
+  sampling instant, about 142 ps after `ck_sa` at typ (tdc bench).
 - CML levels: high = `vcc`, about 0.3 V a side; the sample clock `fs`
   about 0.23 V a side. The SA flop's clock input is about 12 fF; `ck_upd`
   rises about 4 ns after `refin` (3.1-4.8 ns over the corners) and stays

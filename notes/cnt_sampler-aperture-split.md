@@ -21,8 +21,8 @@ that y is decided quickly.
 final window is from `signoff sim signoff/pll.toml blk_counter --corner typ`
 (smp_* lines).
 
-**Still open.** On sec_delay's real tap edge (77 ps 10-90) the two flips
-moved apart again: -73.6 ps for a rising d and -83.6 ps for a falling d. The
-window including 10% clk->q push-out is 29.8 ps (setup 101 ps, hold -71 ps),
-against 15 ps. The next step is to re-balance stage 1 on that edge; it has
-not been done yet.
+**Later.** On sec_delay's real tap edge (77 ps 10-90) the two flips
+moved apart again: -73.6 ps for a rising d and -83.6 ps for a falling d at
+typ, and at slow a rising bit needed 30-60 ps more lead than a falling one
+(window 57 ps in the tdc bench). Stage 1's N is now 0.15u/0.2u; see the
+note on the samplers' slow window.

@@ -42,3 +42,8 @@ edges; the measured spread is 26 ps. The margins need T_G down from
 --out build/work/tdc/typ4` and `--corner slow ... --out
 build/work/tdc/slow4`, 2026-12-20 11:55-12:30 UTC. Two A cells: `--corner
 slow ... --out build/work/tdc/slow5`, 12:33-13:07 UTC.
+
+**Later.** With the counter samplers' stage 1 re-balanced (window 14.8 ps
+at slow, T_G 187.5 ps) their sampling instant moved later and A is one
+cell again: D_A 49-55 ps at slow, least margin 43.2 ps (note on the
+samplers' slow window).

@@ -31,3 +31,17 @@ letting go launches the fundamental as the kick did. Slow sample 2
 converged by dynamic gmin stepping (scratch deck build/work/taps/s6/k.sp).
 The deck keeps `rshunt=1e9` as well, and the cml block bench starts its
 ring the same way.
+
+**The held kick itself (later).** With the kick held at 1 mA between the
+two outputs of stage 0, typ sample 2 still stopped, now at the initial time
+point ("timestep too small ... xring.xs0.xqxb") after a converged operating
+point (`signoff sim signoff/pll.toml taps --corner typ -j 2 --out
+build/work/main/taps_typ`, 2026-12-20 16:54-17:15: 29 of 30 samples). The
+operating point showed why: the kick pushed 1 mA into o0n while stage 0's
+pair steered its tail away from it, so o0n stood at 1.76 V, 0.26 V above
+vcc, and o0p at 0.91 V; the latch pair's xqxb had 0.85 V forward on its
+base-collector junction, a state the ring never reaches when it runs. The
+kick is now half a tail (0.25 mA) drawn from o0p to ground: stage 0 is
+still driven to one side, no node rises above vcc, and sample 2 ran through
+(5.4 % step error, scratch copy of its deck in /tmp/tp2/k1.sp). The cml
+block bench, which held the same kick, has the same change.
