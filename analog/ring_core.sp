@@ -16,6 +16,7 @@ XMsr es vref s vss sg13_lv_nmos w={wst} l={lst}       ; steering pair
 XMsc ex vctl s vss sg13_lv_nmos w={wst} l={lst}
 XMta es vbn vss vss sg13_lv_nmos w={wt} l=1u          ; 2.4 units: 240 uA
 XMtc s vbn vss vss sg13_lv_nmos w={wt} l=1u           ; 240 uA steered
+XRx ex vss vss rppd w=0.5u l=52u                      ; latch sink: offsets the tails' pushing
 
 * band caps: unit ~0.15 of the least node capacitance, switches scaled with the cap
 XCb0p outp b0p cap_cmim w={cu_w} l={cu_w}
@@ -58,9 +59,9 @@ Cwtbn tbn vss 5f
 XRc1 vcc pfine vss rppd w=1u l=3.175u
 XRc2 pfine vss vss rppd w=1u l=7.77u
 
-* vref: 0.682 < 0.70 so that vctl - vref rises with vcc against the tails' own pushing
-XRr1 vcc vref vss rppd w=1u l=9.35u
-XRr2 vref vss vss rppd w=1u l=20.33u
+* vref: vctl's ratio, so vcc leaves the steering alone
+XRr1 vcc vref vss rppd w=1u l=8.8u
+XRr2 vref vss vss rppd w=1u l=20.88u
 XMir vref vbn vss vss sg13_lv_nmos w=10u l=4u
 XCref vref vss cap_cmim w=18u l=18u                   ; ~0.5 pF: steering-gate kicks
 

@@ -128,7 +128,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - bias holds swing (rsil core) and delay (rppd core) over temperature
      - osc bench: swing, steering node, Vbc, drift per band
-     - built: drift 4.3-4.6 %; steering node 0.282 V at ss, 1.425 V, -40 C (open)
+     - built: drift 3.5 % at typ, 4.6 % at slow (osc_t2, osc_s2); steering node 0.289 V at ss, 1.425 V, -40 C (open)
    * - R19
      - counter bits not TSPC
      - medium
@@ -198,9 +198,9 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
    * - R30
      - K_VDD +4.0 %/V at fast
      - high
-     - supply-independent tail reference
+     - supply-independent tail reference; vref at vctl's ratio and a latch sink on each stage
      - osc bench
-     - open: 0.80 %/V at typ, 3.75 %/V at slow, fast not measured
+     - open: -0.23 %/V at typ and +1.22 %/V at slow (osc runs osc_t2, osc_s2 of 2026-12-20 18:23-18:58); fast not measured on the bench
    * - R31
      - logic bench with no reset test and no X on c bits
      - medium
@@ -236,7 +236,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - steering node and tail rules at 1.425 V and -40 C; Vbc at 125 C
      - osc bench headroom runs
-     - open: 0.282 V at ss (rule 0.3 V); Vbc 0.301 V at tt, 125 C
+     - open: 0.289 V at ss (rule 0.3 V); Vbc 0.316 V at tt, 125 C (osc_t2, osc_s2)
    * - R37
      - band hop changes K by the band ratio
      - medium

@@ -38,44 +38,40 @@ Schematic with estimated wire capacitance, on the real bias and fine_dac,
 SA flops on the 16 taps (clock held low), both dividers on the counter
 pair and cml_latch on the latch pair. Command:
 `signoff sim signoff/pll.toml osc --corner CORNER -j 1 --out build/work/ring/RUN`.
-Typ and slow come from the runs started 2026-12-20 12:14 (`osc_t6`,
-`osc_s6`), made before the sweep's code settling was lengthened and before
-its Vbc measure was mended (see the notes below the table). The fast run
-of 12:48 (`osc_f7`) stopped at 12.9 ns on "timestep too small" at a 7 ps
-step, after the code-0 window of every band; those eight values are the
-only fast figures. The fast run at a 5 ps step (`osc_f8`, started 12:58)
-finished its sweep after 36 minutes of one thread; its drift, supply,
-P-gain and headroom runs had not finished at the time of writing, so the
-fast column holds the sweep's figures only.
+Typ and slow come from the runs started 2026-12-20 18:23 (`--out
+build/work/kvdd/osc_t2`, `osc_s2`, done 18:53 and 18:58). The fast column is
+the ring before its latch sink and vref ratio: the run of 12:48 (`osc_f7`,
+stopped on "timestep too small") and the sweep of `osc_f8` (started 12:58);
+the present ring was not run on the osc bench at fast. Its scratch deck
+(the osc deck's pieces at one band and two supplies, `build/work/kvdd/s`)
+reads at fast, band 3: K_VDD +0.14 %/V, drift 2.3 % (band 0) and 3.2 %
+(band 7), ring current about 10.8 mA, and at 1.425 V the steering node
+0.312 V at -40 C and Vbc 0.345 V at 125 C.
 
-| figure | typ | slow | fast | limit or budget |
+| figure | typ | slow | fast (earlier ring) | limit or budget |
 |---|---|---|---|---|
-| f_low_ghz, band 0 code 0 | 0.569 | 0.466 | 0.695 | <= 0.8 |
-| f_high_ghz, band 7 code 4095 | 1.564 | 1.261 | 1.864 | >= 1.2 |
-| overlap_pct, least inside 0.8-1.2 GHz | 52.9 | 55.1 | 57.8 | >= 5 |
-| fine span, least band (%) | 33.95 | 35.17 | 29.17 | |
-| largest band step at code 2048 (%) | 14.27 | 13.75 | 14.51 | |
-| drift at code 2048, -40..125 C, worst band (%) | 4.34 | 4.58 | - | |
-| fine-span rule margin (%) | +2.00 | +3.26 | - | >= 0 |
-| K_VDD, band nearest 1 GHz, vcc +-50 mV (%/V) | +0.80 | +3.75 | - | <= 1.5 |
-| P unit over I code at that band | 1.010 | 0.981 | - | 1 |
-| swing (mV) | 314-317 | 281-292 | 369-394 | 250-400 |
-| steering node at the corner (V) | 0.350 | 0.277 | 0.402 | |
-| steering node, 1.425 V, -40 C (V) | 0.300 | 0.282 | - | >= 0.3 |
-| ring current (mA) | 8.53 | 7.17 | 10.65 | <= 10 |
-| bit-0 period over two ring periods, band 7 code 4095 | 1.0002 | 1.000 | 1.0001 | 1 |
+| f_low_ghz, band 0 code 0 | 0.563 | 0.457 | 0.695 | <= 0.8 |
+| f_high_ghz, band 7 code 4095 | 1.538 | 1.229 | 1.864 | >= 1.2 |
+| overlap_pct, least inside 0.8-1.2 GHz | 50.8 | 53.1 | 57.8 | >= 5 |
+| fine span, least band (%) | 32.28 | 33.62 | 29.17 | |
+| largest band step at code 2048 (%) | 14.39 | 13.84 | 14.51 | |
+| drift at code 2048, -40..125 C, worst band (%) | 3.54 | 4.58 | - | |
+| fine-span rule margin (%) | +1.82 | +1.62 | - | >= 0 |
+| K_VDD, band nearest 1 GHz, vcc +-50 mV (%/V) | -0.23 (band 5) | +1.22 (band 6) | - | <= 1.5 |
+| P unit over I code at that band | 0.989 | 1.020 | - | 1 |
+| swing (mV) | 334-382 | 296-298 | 369-394 | 250-400 |
+| Vbc at the corner, largest (V) | 0.333 | 0.297 | - | |
+| steering node at the corner (V) | 0.358 | 0.291 | 0.402 | |
+| steering node, 1.425 V, -40 C (V) | 0.304 | 0.289 | - | >= 0.3 |
+| Vbc, 1.425 V, 125 C (V) | 0.316 | 0.296 | - | <= 0.3 |
+| ring current (mA) | 8.73 | 7.36 | 10.65 | <= 10 |
+| monotonic in code | yes | no | - | yes |
 
-Vbc of the switching and cross-coupled pairs at 1.425 V and 125 C (scratch
-deck of the ring on the real bias and fine_dac, band 0, code 2048): 0.301 V
-at tt and 0.279 V at ss, against 0.3 V.
-
-Monotonic code and local K are not given: in the typ and slow runs the
-first band after each code step was read before fine_dac had settled
-(notes/ring_core-osc-settling.md), which shows f(256) below f(0) in bands 0
-to 5. The fast run, with the longer settling, still reads band 0 down by
-0.25 % from code 512 to 768 and K max/min of 4.0 and 2.05 in bands 1 and 2;
-bands 3 to 7 are monotonic with K max/min 1.3-1.46 and a local K change of
-2.2-9.4 % over 512 codes.
+The slow run reads f falling with code somewhere in the sweep (least K
+-52.7 kHz a code); local K over 512 codes is not met at either corner (K
+max/min 3.5 at typ). The latch sink adds about 20 uA a stage, which is why
+the swing and Vbc hot rose by about 5 % from the earlier ring (0.301 V at tt
+then).
 
 Bias (`signoff sim signoff/pll.toml blk_bias --corner CORNER`, 12:49):
 
@@ -109,9 +105,11 @@ linearly, K per I code there (from the runs named above):
 
 ## Not met or not simulated
 
-- K_VDD at slow (+3.75 %/V against 1.5): notes/ring_core-kvdd.md.
-- Steering node at 1.425 V and -40 C: 0.282 V at ss against 0.3 V
-  (notes/ring_core-headroom-cold.md); Vbc at 1.425 V and 125 C is 0.301 V
-  at tt.
-- Ring current 10.65 mA at fast against 10 mA.
+- K_VDD at fast on the osc bench (scratch +0.14 %/V); typ and slow meet
+  1.5 %/V (notes/ring_core-kvdd.md, attempt 12).
+- Steering node at 1.425 V and -40 C: 0.289 V at ss against 0.3 V
+  (notes/ring_core-headroom-cold.md); Vbc at 1.425 V and 125 C is 0.316 V
+  at tt and 0.345 V at ff (scratch).
+- Ring current at fast against 10 mA: 10.65 mA (earlier ring), about
+  10.8 mA with the sink (scratch).
 - Mismatch, noise and the drawn ring are not simulated.

@@ -18,3 +18,12 @@ follows the device and not the rail, with vctl referred to vref through the
 DAC's drop; or widen the steering pair to 10 um, which buys about 40 mV but
 raises the steering gain and so the local change of K at the ends of the
 code. Neither was simulated in time.
+
+**Seen since.** In the ring of attempt 9 of the supply-pushing note (vref
+at vctl's ratio, 0.70 of vcc; osc bench runs started 2026-12-20 17:23,
+`--out build/work/kvdd/osc_t1`, `osc_s1`, `osc_f1`) the node read 0.304 V
+at tt and 0.314 V at ff (1.425 V, -40 C); the ss reading was lost, since
+the bench's window (1.2 probe units, about 1.5 periods at -40 C) held only
+one rising crossing. The ring taken (attempt 12: vref at 0.70 of vcc, a
+latch sink, unit-length tails; `--out build/work/kvdd/osc_t2`, `osc_s2`,
+started 18:23) reads 0.304 V at tt and 0.289 V at ss: still short at ss.
