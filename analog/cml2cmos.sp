@@ -1,8 +1,11 @@
 .subckt cml2cmos vcc vdd vss inp inn out
 
+* hbts: self-heating as its mean rise at typ (dtemp, K); the kit's thermal
+* node drives newton to nan at -40 c when a latch flips inside one step
+
 * ---- level shift: one Vbe down ----
-xqfp vcc inp ap vss npn13G2 Nx=1        ; follower at 0.2 mA: small base load on the divider
-xqfn vcc inn an vss npn13G2 Nx=1
+xqfp vcc inp ap vss npn13G2 Nx=1 selft=0 dtemp=2.1 ; follower at 0.2 mA: small base load on the divider
+xqfn vcc inn an vss npn13G2 Nx=1 selft=0 dtemp=2.1
 xrfp ap vss vss rppd w=0.5u l=5.2u      ; ~2.7 k sink: 0.2 mA at 0.55 V; with ~15 fF of PMOS gate, tau ~40 ps
 xrfn an vss vss rppd w=0.5u l=5.2u
 

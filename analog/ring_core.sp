@@ -3,15 +3,16 @@
 + ckp ckn lp ln
 
 * one stage: switching and cross-coupled pairs on the same loads, band caps, 4 ef taps
+* hbts: self-heating as its mean rise at typ (dtemp, K), as in the cml blocks
 .subckt ring_core_stage vcc vss vbn vctl vref inp inn outp outn band0 band1 band2
 + tap tan tbp tbn
 + rl=1.95u wst=6u lst=0.5u wt=24u cu_w=3.1u cf_w=4.8u
 XRLp vcc outp vss rppd w=1u l={rl}                    ; 480 uA: ~0.3 V swing, vbc <= 0.3 V at slow
 XRLn vcc outn vss rppd w=1u l={rl}
-XQsa outn inp es vss npn13G2 Nx=1                     ; nx=1: least capacitance at 0.5 mA
-XQsb outp inn es vss npn13G2 Nx=1
-XQxa outn outp ex vss npn13G2 Nx=1                    ; latch share sets the delay
-XQxb outp outn ex vss npn13G2 Nx=1
+XQsa outn inp es vss npn13G2 Nx=1 selft=0 dtemp=1.7   ; nx=1: least capacitance at 0.5 mA
+XQsb outp inn es vss npn13G2 Nx=1 selft=0 dtemp=1.7
+XQxa outn outp ex vss npn13G2 Nx=1 selft=0 dtemp=0.4  ; latch share sets the delay
+XQxb outp outn ex vss npn13G2 Nx=1 selft=0 dtemp=0.4
 XMsr es vref s vss sg13_lv_nmos w={wst} l={lst}       ; steering pair
 XMsc ex vctl s vss sg13_lv_nmos w={wst} l={lst}
 XMta es vbn vss vss sg13_lv_nmos w={wt} l=1u          ; 2.4 units: 240 uA
@@ -37,10 +38,10 @@ XCfp outp vss cap_cmim w={cf_w} l={cf_w}
 XCfn outn vss cap_cmim w={cf_w} l={cf_w}
 
 * ef taps, one unit tail each
-XQtap vcc outp tap vss npn13G2 Nx=1
-XQtan vcc outn tan vss npn13G2 Nx=1
-XQtbp vcc outp tbp vss npn13G2 Nx=1
-XQtbn vcc outn tbn vss npn13G2 Nx=1
+XQtap vcc outp tap vss npn13G2 Nx=1 selft=0 dtemp=1.0
+XQtan vcc outn tan vss npn13G2 Nx=1 selft=0 dtemp=1.0
+XQtbp vcc outp tbp vss npn13G2 Nx=1 selft=0 dtemp=1.0
+XQtbn vcc outn tbn vss npn13G2 Nx=1 selft=0 dtemp=1.0
 XMtap tap vbn vss vss sg13_lv_nmos w=10u l=1u
 XMtan tan vbn vss vss sg13_lv_nmos w=10u l=1u
 XMtbp tbp vbn vss vss sg13_lv_nmos w=10u l=1u

@@ -1296,7 +1296,8 @@ foreach tt -40 125
   option temp = $tt
   alter vcc dc = 1.425
   let t1 = 2.2*tpv
-  let tstop = t1 + 1.2*tpv
+* two rising crossings after t1 from any phase
+  let tstop = t1 + 2.5*tpv
   tran 5p $&tstop 0 $&tmx
   let vdbs = v(xring.o7n) - v(xring.o0n)
   let vdbx = v(xring.o0p) - v(xring.o0n)

@@ -20,6 +20,7 @@ N_EDGES = 64
 TOL_LSB = 0.25       # decode accepted within a quarter LSB of a code boundary
 SA_SEARCH = (0.0, 800e-12, 0.5e-12)
 WALK_GAP_LSB = 1.0    # every phase code must be visited
+COUNT_LEAD = 2e-9     # count reference: 2 ns before the first judged edge, after the trim
 
 WAVE_NODES = ["ck_sa", "s1", "s2", "s3", "q0", "q1", "q2", "q3", "q4", "ck"] + \
     [f"d{j}" for j in range(8)]
@@ -142,13 +143,18 @@ def sampler_aperture(t_clk, sampled, bit_edges, bit_new):
 
 # ---- truth and decode -------------------------------------------------------
 
-def count_truth(t, q, t_cross, vh):
+def count_truth(t, q, t_cross, vh, t_start):
     """Counter value after each stage-0 crossing, read at the next crossing
-    (before the next change starts), and its miscounts against +1 a crossing."""
+    (before the next change starts), and its miscounts against +1 a crossing.
+    The count's reference is the first crossing at or after t_start, so that
+    the ring's start and the code trim (where the counter may jump) stay out."""
     when = t_cross[1:]
+    k0 = int(np.searchsorted(when, t_start))
+    if k0 >= len(when):
+        raise Unreadable("no stage-0 crossing after the counter's reference instant")
     val = sum(level_at(t, q[b], when, vh) << b for b in range(5))
-    expect = (val[0] + np.arange(len(val))) % 32
-    return expect, int(np.sum(val != expect))
+    expect = (val[k0] + np.arange(len(val)) - k0) % 32
+    return expect, int(np.sum(val[k0:] != expect[k0:]))
 
 
 def decode_phi(edges):
@@ -208,7 +214,8 @@ def analyse(run_dir):
     t_cross = crossings(t, w["d0"], 0.0, True)
     if len(t_cross) < 16:
         raise Unreadable("the ring does not run")
-    count_after, miscounts = count_truth(t, [w[f"q{b}"] for b in range(5)], t_cross, vh)
+    count_after, miscounts = count_truth(t, [w[f"q{b}"] for b in range(5)], t_cross, vh,
+                                         t0 - COUNT_LEAD)
 
     # SA decision instant, then the truth at each edge
     d_sa, sa_bad = sa_instant(t_sa, [e["sa"] for e in edges], t,

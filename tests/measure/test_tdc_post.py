@@ -236,3 +236,38 @@ def test_missing_plan_fails(tmp_path):
     folder = synthetic(tmp_path)
     (folder / "run.log").write_text("vdd_v = 1.2\n")
     assert run_main(folder).returncode != 0
+
+
+def counter_waves(t, t_cross, values):
+    """Bits q0..q4 holding values[k] from 150 ps after crossing k on."""
+    q = []
+    for b in range(5):
+        lv = [(v >> b) & 1 for v in values]
+        q.append(ramp(t, t_cross + T_D, lv, 0))
+    return q
+
+
+def test_count_reference_after_the_start():
+    t_cross = np.arange(40) * P + 1e-9
+    t = np.linspace(0, t_cross[-1] + P, 40001)
+    # start-up: 28, 19, 16 jumps in the first crossings, then +1 each
+    values = [28, 19, 16] + [(17 + k) % 32 for k in range(37)]
+    q = counter_waves(t, t_cross, values)
+    expect, miss = tdc_post.count_truth(t, q, t_cross, VDD / 2, t_cross[10])
+    assert miss == 0
+    assert list(expect[10:14]) == [(17 + 7 + k) % 32 for k in range(4)]
+    # the reference from the first crossing counts the start-up jumps as misses
+    _, miss0 = tdc_post.count_truth(t, q, t_cross, VDD / 2, 0.0)
+    assert miss0 == 38
+    # one miscount after the reference is one miss
+    values[20] = (values[20] + 1) % 32
+    _, miss1 = tdc_post.count_truth(t, counter_waves(t, t_cross, values), t_cross, VDD / 2, t_cross[10])
+    assert miss1 == 1
+
+
+def test_count_reference_past_the_run_fails():
+    t_cross = np.arange(10) * P
+    t = np.linspace(0, 10 * P, 2001)
+    q = counter_waves(t, t_cross, list(range(10)))
+    with pytest.raises(tdc_post.Unreadable):
+        tdc_post.count_truth(t, q, t_cross, VDD / 2, 20 * P)

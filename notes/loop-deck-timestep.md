@@ -19,3 +19,13 @@ a step as long as an edge, Newton loses the HBT junctions.
 **Fix.** The loop deck's maximum step is 10 ps (100 steps a DCO cycle at
 1 GHz, above the 50 the frequency measure needs), which runs the whole
 loop. It costs about twice the time of 20 ps (notes/loop-deck-speed.md).
+
+**Cause, found later.** A NaN, not the step: see the note on the HBT thermal
+node ("Counter front end: 'timestep too small' is a NaN from the HBT thermal
+node"). The step in which the first divider's latch flips under a ring edge
+sends Newton far off; the HBTs' thermal nodes then reach 0 K or run away,
+and the NaN is caught by ngspice only once a process (in the operating
+point). The CML blocks now hold their self-heating as a fixed rise, and the
+ring needs the same; even so a 20 ps step stopped once at typ (16 ns) on a
+NaN of another source, so the 10 ps step stays. This deck has not been run
+since.

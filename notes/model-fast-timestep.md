@@ -17,3 +17,13 @@ the band 4-7 deck then ran (517 s), but the band 0-3 deck stopped again at
 2.1 ns at 7 ps, on the same transistor, so the fast corner has no model
 figures yet. Not tried yet: a shorter step still (5 ps, as the loop deck
 found for its start), or the deck's start from a lead in another band.
+
+**Cause, found later.** See the note on the HBT thermal node ("Counter front
+end: 'timestep too small' is a NaN from the HBT thermal node"). The CML
+blocks now hold their self-heating as a fixed rise; the ring's HBTs need the
+same. With both (the ring's in a copy of the generated netlist only), the
+bench run by hand at fast on the generated netlist (`benches/model/run.py
+model`, SIGNOFF_* set as signoff sets them, build/work/fast/model_fast_ring,
+18:07-18:30) ran every deck at 10 ps (tune0 411 s, tune1 457 s, isf 511 s,
+supply 554 s, tune2 296 s, tune3 322 s, noise 80 s): bw_mhz 4.236-4.359,
+peaking_db 2.01, lock_us 7.6, jitter_ps 4.17, ripple_pp_ps 12.7.

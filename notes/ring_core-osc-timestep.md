@@ -16,3 +16,11 @@ follower. It is the case the loop deck met at 20 ps.
 ns, so the deck measures half a period (one tap pair's rising to falling
 crossing, on the first of the eight pairs to cross) in each window of one
 long transient instead of whole periods in separate runs.
+
+**Cause, found later.** A NaN from the HBTs' thermal nodes in the step where
+the first divider's latch flips, which every later retry inherits: see the
+note on the HBT thermal node ("Counter front end: 'timestep too small' is a
+NaN from the HBT thermal node"). The CML blocks now hold their self-heating
+as a fixed rise; with the ring's HBTs held the same way the reproducer ran
+60 ns at 15 ps at fast, but one 20 ps run at typ still stopped (16 ns). The
+osc deck keeps its 7 and 5 ps steps; it has not been run since.

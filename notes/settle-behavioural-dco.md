@@ -43,3 +43,9 @@ pace, not the DCO.
 **Where it stands.** The loop bench runs the whole transistor deck from a
 start at lock; the settling run is the bench loop_settle, outside the
 sign-off run, until it runs through.
+
+**Cause, found later.** Probably the one in the note on the HBT thermal node
+("Counter front end: 'timestep too small' is a NaN from the HBT thermal
+node"): the buffer's output pair (2.3 mA, ~18 K above ambient while on) is
+the most heated HBT of the deck. Its HBTs now carry a fixed rise; this run
+has not been repeated.
