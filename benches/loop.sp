@@ -1,11 +1,12 @@
 ADPLL whole loop: every block in transistors, pll_ctrl co-simulated in Icarus
 .param n=10
-* band index and I code for N f_ref at typ: band from the osc bench, I code
-* from the settling run's fit of band 4 (2650 for 1 GHz, K 72.5 kHz a code)
+* band index and I code for N f_ref at typ, from the osc bench's band table
+* (band 4: 1 GHz at 2816), N = 10 plus the 22 codes that the loop's loads add
 .param preset_band={n==8 ? 2 : n==9 ? 3 : n==11 ? 5 : n==12 ? 6 : 4}
-.param preset_i={n==8 ? 2138 : n==9 ? 2494 : n==11 ? 2466 : n==12 ? 2067 : 2650}
-* alpha = 32 kp K T_ref = 0.18 at K = 72.5 kHz: kp = 7.76, KP = 124 sixteenths
-.param kp=124 ki=8
+.param preset_i={n==8 ? 2324 : n==9 ? 2676 : n==11 ? 2634 : n==12 ? 2195 : 2838}
+* alpha = 32 kp K T_ref = 0.18 at K = 72.5 kHz: kp = 7.76, KP = 124 sixteenths;
+* ki = kp/24 as gain_norm sets it (983/190 sixteenths)
+.param kp=124 ki=5
 .param ref_step=0 ref_edge=1000000
 .csparam nn={n}
 .csparam pre_i={preset_i}

@@ -26,7 +26,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - alpha = 32 kp K T_ref = 0.18, ki = kp/24; gain_norm sets kp and ki from the measured K
      - model bench: bw_mhz, peaking_db over N = 8, 10, 12 and 10/50/90 % of span
-     - met at typ and slow: 4.09-4.21 MHz, 1.48 dB (typ) and 4.19-4.29 MHz, 1.50 dB (slow), model bench runs model_typ_ki24 and model_slow_ki24 of 2026-12-20 16:30-16:53; fast gives no figures (the tuning deck stops)
+     - met at typ and slow: 4.03-4.15 MHz, 1.51 dB (typ) and 4.18-4.32 MHz, 1.58 dB (slow) (sign-off rehearsal of 2026-12-20 19:09-20:37); fast gives no figures (the noise deck's first section is NaN)
    * - R2
      - corrector margins shrink at the corners; the fourth condition was missing
      - high
@@ -44,7 +44,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - medium
      - fine-span rule; band hop and re-centre while locked; a lost lock searches from the current band
      - logic bench (band hop while locked); osc bench (drift per band)
-     - fixed in the logic; fine-span rule holds at typ (+2.0 %) and slow (+3.3 %), fast not measured
+     - fixed in the logic; fine-span rule holds at typ (+2.15 %) and slow (+1.68 %), misses at fast (-1.58 %, open) (sign-off rehearsal of 2026-12-20 19:09-20:37)
    * - R5
      - tail current alone tunes a CML ring about 10 %
      - high
@@ -122,13 +122,13 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - typ covers 0.569-1.564 GHz; fixed MIM reserve 35 fF
      - osc bench at every corner
-     - built: 0.466-1.261 GHz at slow, 0.695-1.864 GHz at fast; typ and slow from the bench's earlier version
+     - met: 0.563-1.538 GHz at typ, 0.457-1.228 GHz at slow, 0.696-1.850 GHz at fast, overlap 51-56 % (sign-off rehearsal of 2026-12-20 19:09-20:37)
    * - R18
      - headroom and drift at slow
      - high
      - bias holds swing (rsil core) and delay (rppd core) over temperature
      - osc bench: swing, steering node, Vbc, drift per band
-     - built: drift 3.5 % at typ, 4.6 % at slow (osc_t2, osc_s2); steering node 0.289 V at ss, 1.425 V, -40 C (open)
+     - built: drift 3.5 / 4.5 / 3.1 % at typ / slow / fast; steering node 0.289 V at ss, 1.425 V, -40 C (open) (sign-off rehearsal of 2026-12-20 19:09-20:37)
    * - R19
      - counter bits not TSPC
      - medium
@@ -158,7 +158,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - buffer A replicates the SA latency (one delay cell); margins measured
      - tdc bench
-     - built: D_A 53-57 ps at typ, 49-55 ps at slow; sec_margin 66.0 ps at typ, 43.2 ps at slow (tdc runs typ1, slow1 of 2026-12-20 17:24-18:22); fast not run
+     - met: sec_margin 56.9 / 46.4 / 38.4 ps at typ / slow / fast (sign-off rehearsal of 2026-12-20 19:09-20:37); D_A 53-57 ps at typ, 49-55 ps at slow (tdc runs typ1, slow1 of 17:24-18:22)
    * - R24
      - ifine headroom and DNL at slow
      - high
@@ -200,7 +200,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - supply-independent tail reference; vref at vctl's ratio and a latch sink on each stage
      - osc bench
-     - open: -0.23 %/V at typ and +1.22 %/V at slow (osc runs osc_t2, osc_s2 of 2026-12-20 18:23-18:58); fast not measured on the bench
+     - fixed: -0.24 / +1.18 / +0.16 %/V at typ / slow / fast (sign-off rehearsal of 2026-12-20 19:09-20:37)
    * - R31
      - logic bench with no reset test and no X on c bits
      - medium

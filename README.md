@@ -96,7 +96,7 @@ SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages in
 | `rtl/` | the control logic: `pll_ctrl` and one module a file |
 | `model/` | the edge-by-edge loop model, its fit and noise estimates |
 | `benches/` | the sign-off benches (`osc.sp`, `tdc.sp`, `taps.sp`, `loop_run.py`, `model/`, `settle/`) and `blocks/` (design benches, one per block) |
-| `tests/` | the logic's cocotb bench (`logic/`), tests of the measurement scripts (`measure/`), the logic's planted fault (`faults/`) |
+| `tests/` | the logic's cocotb bench (`logic/`), tests of the measurement scripts (`measure/`), inputs the project writes, such as the logic's planted fault (`cases/`) |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `doc/` | block interfaces and registers, the design review table, block datasheet pages, plots and their generators |
 | `notes/` | one note per design failure: what failed, why, the fix |
