@@ -24,37 +24,38 @@ search, gain normalisation, lock detection, holdover and register block. The
 ## Results
 
 Figures from two runs on 2026-12-20, every block on the schematic: a
-sign-off run (`bash .ci/run`) on a clean clone of commit 7437f3e, 13:59-15:07
-("A"), whose benches are unchanged since but for the loop bench, and the
-present loop bench, `signoff sim signoff/pll.toml loop --corner typ`,
-14:15-15:07 ("B"). Verdict of A: SIGNOFF FAIL on its loop bench alone (a
-settling run, since replaced by the whole transistor deck of B); every other
-miss is on the pending list. Figures are typ / slow / fast.
+sign-off rehearsal (`bash .ci/run`, empty HOME) on a clean clone of commit
+504fb46, 19:09-20:37 ("R"), and the loop bench with the presets of the
+present ring, `signoff sim signoff/pll.toml loop --corner typ`, 20:18-21:00 (out folder
+build/work/main/loop_typ_p3, "L"). Verdict of R: SIGNOFF FAIL on loop_lock alone, whose deck still held
+the presets of the ring before its vref change (notes/loop-deck-presets.md;
+run L is the same deck with the new presets); every other miss is on the
+pending list. Figures are typ / slow / fast.
 
 | row | requirement | limit | result | status |
 |---|---|---|---|---|
-| range_low | lowest frequency of the bands | at most 0.8 GHz | 0.569 / 0.467 / void (A) | pending: the fast run's measures fail |
-| range_high | highest frequency of the bands | at least 1.2 GHz | 1.565 / 1.261 / void (A) | pending: as range_low |
-| band_overlap | least overlap of adjacent bands | at least 5 % | 52.8 / 55.3 / void (A) | pending: as range_low |
-| code_errors | code errors over 64 walked edges | at most 0 | 0 / 0 / aborted (A) | pending: fast run stops in the ring |
-| sec_margin | least of the corrector's four margins | at least 15 ps | 22.9 / -6.0 / aborted (A) | pending |
-| phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 10.4 % over 29 samples at typ; 1 sample without an operating point (A) | pending |
-| bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 4.34-4.42 / 4.46-4.54 / none (A) | pending |
-| peaking | closed-loop peaking | at most 2 dB | 2.03 / 2.06 / none (A) | pending |
-| lock_time | power-up to lock, band search included | at most 15 us | 7.6 / 7.6 / none (A) | pending: fast |
-| jitter | integrated jitter at slow, N = 10 (estimate) | at most 10 ps | 5.71 ps at slow (A) | met on the model |
-| ripple | sample-clock edge error, 5 mV at 1 MHz | at most 40 ps | 11.5 / 23.7 / none (A) | pending: fast |
-| power | power while locked, typ | at most 40 mW | 26.9 mW, of which 2 mW is the logic's budget (B) | met on the schematic |
-| loop_lock | whole transistor loop locked, typ | at least 1 | 1 from a start at lock (B) | met on the schematic |
-| loop_lock_corners | locked at every corner | at least 1 | not printed (A) | pending |
-| model_agreement | model against transistors on a phase step | at most 20 % | 10 / 10 / none (A) | pending: fast |
-| logic_failures | failed cases of the logic's bench | at most 0 | 0, with 5 listed misses (A) | met |
+| range_low | lowest frequency of the bands | at most 0.8 GHz | 0.563 / 0.457 / 0.696 GHz (R) | met on the schematic |
+| range_high | highest frequency of the bands | at least 1.2 GHz | 1.538 / 1.228 / 1.850 GHz (R) | met on the schematic |
+| band_overlap | least overlap of adjacent bands | at least 5 % | 51.1 / 53.0 / 55.9 % (R) | met on the schematic |
+| code_errors | code errors over 64 walked edges | at most 0 | 0 / 0 / 1 (R) | pending: fast |
+| sec_margin | least of the corrector's four margins | at least 15 ps | 56.9 / 46.4 / 38.4 ps (R) | met on the schematic |
+| phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.6 % over 30 samples at typ (R) | met on the schematic |
+| bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 4.03-4.15 / 4.18-4.32 MHz / none (R) | pending: fast |
+| peaking | closed-loop peaking | at most 2 dB | 1.51 / 1.58 dB / none (R) | pending: fast |
+| lock_time | power-up to lock, band search included | at most 15 us | 7.6 / 7.6 us / none (R) | pending: fast |
+| jitter | integrated jitter at slow, N = 10 (estimate) | at most 10 ps | 5.04 ps at slow (R) | met on the model |
+| ripple | sample-clock edge error, 5 mV at 1 MHz | at most 40 ps | 11.8 / 23.7 ps / none (R) | pending: fast |
+| power | power while locked, typ | at most 40 mW | 27.2 mW, of which 2 mW is the logic's budget (L) | met on the schematic |
+| loop_lock | whole transistor loop locked, typ | at least 1 | 1 from a start at lock (L); 0 in R with the earlier presets | met on the schematic |
+| loop_lock_corners | locked at every corner | at least 1 | not printed (R) | pending |
+| model_agreement | model against transistors on a phase step | at most 20 % | 20 / 20 / 10 % (R) | met |
+| logic_failures | failed cases of the logic's bench | at most 0 | 0, with 5 listed misses (R) | met |
 | logic_setup, logic_hold, logic_drc | routed logic | slack >= 0, no violation | - | pending: not built |
-| jitter_typ | jitter at typ (stretch) | at most 7 ps | 4.03 ps (A) | met on the model |
-| ref_spur | reference spur (stretch) | at most -35 dBc | -44.4 dBc (B) | met on the schematic |
+| jitter_typ | jitter at typ (stretch) | at most 7 ps | 5.51 ps (R) | met on the model |
+| ref_spur | reference spur (stretch) | at most -35 dBc | -44.0 dBc (L) | met on the schematic |
 | logic_area, ring_area | areas (stretch, reported) | - | - | not built |
 
-The lock transient of run B is `doc/loop_lock.png`; the ring core's tuning
+The lock transient of run L is `doc/loop_lock.png`; the ring core's tuning
 curves at the three corners are `doc/ring_core_tuning.png`; the model's
 phase noise by source is `doc/model_noise.png`.
 
