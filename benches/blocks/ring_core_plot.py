@@ -9,25 +9,28 @@ against the I code for the eight bands, with the 0.8 and 1.2 GHz limits
         slow=build/work/ring/osc_s/spec/osc/slow/run.log \
         fast=build/work/ring/osc_f/spec/osc/fast/run.log
 """
+import os
 import re
 import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from deck_values import read_values  # noqa: E402
+
 PW, PH = 300, 300                           # one panel
 X0, X1, Y0, Y1 = 50, 285, 255, 30           # plot box inside a panel
 FMIN, FMAX = 0.4, 2.4                       # GHz
 CODES = [256 * k for k in range(16)] + [4095]
-LINE = re.compile(r"f_b(\d)_c(\d+) = ([0-9.eE+-]+)")
+NAME = re.compile(r"f_b(\d)_c(\d+)$")
 
 
 def read(log):
     f = {}
-    with open(log) as fh:
-        for line in fh:
-            m = LINE.match(line)
-            if m:
-                f[(int(m[1]), int(m[2]))] = float(m[3])
+    for name, v in read_values(log).items():
+        m = NAME.match(name)
+        if m:
+            f[(int(m[1]), int(m[2]))] = v
     if len(f) != 8 * len(CODES):
         raise SystemExit(f"{log}: {len(f)} of {8 * len(CODES)} tuning points")
     return f

@@ -23,6 +23,6 @@ final window is from `signoff sim signoff/pll.toml blk_counter --corner typ`
 
 **Later.** On sec_delay's real tap edge (77 ps 10-90) the two flips
 moved apart again: -73.6 ps for a rising d and -83.6 ps for a falling d at
-typ, and at slow a rising bit needed 30-60 ps more lead than a falling one
+typ, and at slow a rising bit had to arrive 30-60 ps earlier than a falling one
 (window 57 ps in the tdc bench). Stage 1's N is now 0.15u/0.2u; see the
 note on the samplers' slow window.

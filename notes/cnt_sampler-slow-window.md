@@ -12,7 +12,7 @@ slow) with the counter's bits (100-175 ps 10-90 at slow).
 pulls x down, while a falling d lifts x through the strong P stack. At
 typ a rising d was the later of the two by 10 ps, at slow the earlier by
 30-60 ps: at ss and 125 C the long N is the weaker side by more, and the
-slower the bit, the longer the lead it needs.
+slower the bit, the earlier it must arrive before the clock.
 
 **Search.** Scratch deck: the real ref_buf and sec_delay, three samplers on
 the taps, two bits from stacked stages like the counter's slave (90 and
