@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Code errors and corrector margins of the tdc deck (benches/tdc.sp).
-
-Reads from the run folder ($SIGNOFF_DIR, else the current folder) tdc.log
-(one line per decode clock from benches/tdc_ctrl.sv), tdc_wave.txt (the
-analog nodes) and run.log (the deck's plan). Exits non-zero when a file, a
-column, an edge or a figure is missing.
-"""
 import math
 import os
 import sys
@@ -157,6 +150,33 @@ def count_truth(t, q, t_cross, vh, t_start):
     return expect, int(np.sum(val[k0:] != expect[k0:]))
 
 
+def ring_phase(t, taps, t_cross, n_last, when):
+    """Phase of the ring in LSB (0 to 16) at each instant, read from the 16
+    tap crossings of its own period: boundary k is tap k mod 8 rising (k < 8)
+    or falling, 0 and 16 the stage-0 crossings that bound the period. The
+    reference edge kicks the ring while the SA flops decide, so a phase
+    interpolated over the whole period is off by up to a third of an LSB."""
+    up = [crossings(t, d, 0.0, True) for d in taps]
+    dn = [crossings(t, d, 0.0, False) for d in taps]
+    phase = []
+    for n, when_n in zip(n_last, when):
+        a, b = t_cross[n], t_cross[n + 1]
+        bounds = [a]
+        for k in range(1, 16):
+            x = (up if k < 8 else dn)[k % 8]
+            x = x[(x > a) & (x < b)]
+            if len(x) != 1:
+                raise Unreadable(f"tap {k % 8} crosses {len(x)} times "
+                                 f"({'rising' if k < 8 else 'falling'}) in the period at {a:.4e}")
+            bounds.append(x[0])
+        bounds = np.array(bounds + [b])
+        if np.any(np.diff(bounds) <= 0):
+            raise Unreadable(f"tap crossings out of order in the period at {a:.4e}")
+        k = min(int(np.searchsorted(bounds, when_n, side="right")) - 1, 15)
+        phase.append(k + (when_n - bounds[k]) / (bounds[k + 1] - bounds[k]))
+    return np.array(phase)
+
+
 def decode_phi(edges):
     """Phi of each edge from the decoder's dphi (phi_prev starts at 0)."""
     return np.cumsum([e["dphi"] for e in edges]) % 512
@@ -168,6 +188,13 @@ def code_errors(phi_dec, phi_true, tol=TOL_LSB):
     err = (np.asarray(phi_dec, float) - np.asarray(phi_true, float) + 256) % 512 - 256
     bad = (err < -1 - tol) | (err > tol)
     return int(np.sum(bad)), int(np.sum(bad & (np.abs(err) > 8)))
+
+
+def decode_off(phi_dec, phi_true):
+    """How far the worst decoded Phi lies outside [Phi_true - 1, Phi_true]
+    in LSB (negative while every edge is inside)."""
+    err = (np.asarray(phi_dec, float) - np.asarray(phi_true, float) + 256) % 512 - 256
+    return float(max(err.max(), (-1 - err).max()))
 
 
 def margins(td_min, td_max, tg, da_min, da_max, db_min, db2_max, period):
@@ -226,9 +253,11 @@ def analyse(run_dir):
     n_last = np.searchsorted(t_cross, t_inst) - 1
     if n_last.min() < 0 or n_last.max() + 2 > len(t_cross):
         raise Unreadable("an edge falls outside the recorded crossings")
-    frac = (t_inst - t_cross[n_last]) / (t_cross[n_last + 1] - t_cross[n_last])
+    phase = ring_phase(t, [w[f"d{j}"] for j in range(8)], t_cross, n_last, t_inst)
+    phase_lin = 16 * (t_inst - t_cross[n_last]) / (t_cross[n_last + 1] - t_cross[n_last])
+    frac = phase / 16
     count = count_after[n_last]
-    phi_true = 16 * count + 16 * frac
+    phi_true = 16 * count + phase
     phi_dec = decode_phi(edges)
     errors, count_err = code_errors(phi_dec, phi_true)
 
@@ -295,6 +324,7 @@ def analyse(run_dir):
         "count_code_errors": count_err,
         "sa_instant_ps": d_sa * ps,
         "sa_disagreements": sa_bad,
+        "phase_off_period_lsb": float(np.abs(phase_lin - phase).max()),
         "t_d_min_ps": td.min() * ps,
         "t_d_max_ps": td.max() * ps,
         "t_d_rise_minus_fall_ps": td_skew * ps,
@@ -313,6 +343,7 @@ def analyse(run_dir):
         "margin_tdc_db_ps": m[2] * ps,
         "margin_p_tdc_tg_ps": m[3] * ps,
         "sec_margin_at_1g26_ps": min(m_norm) * ps,
+        "decode_off_lsb": decode_off(phi_dec, phi_true),
         "code_errors": errors,
     }
     if carries == 0:

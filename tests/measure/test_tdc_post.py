@@ -30,8 +30,10 @@ def ramp(t, t_edges, new_levels, start, rise=20e-12):
 
 
 def synthetic(folder, count0=1, sa_flip=None, dphi_error=None, swap_samplers=False,
-              t_ref=None, edges=64, q0_rise_late=0.0):
-    """A run folder as the deck and the decoder would leave it."""
+              t_ref=None, edges=64, q0_rise_late=0.0, kick=0.0):
+    """A run folder as the deck and the decoder would leave it. kick delays
+    the ring's phase by that time at each SA decision, in a 300 ps wide
+    raised cosine, as the SA flops' clock edge does."""
     t_ref = 4 * P + P / 64 if t_ref is None else t_ref
     n1 = (3 - count0) % 4 + 8                     # count after crossing n1 is 3 mod 4
     t_first = n1 * P + 0.5 * P - SA_DELAY
@@ -47,8 +49,18 @@ def synthetic(folder, count0=1, sa_flip=None, dphi_error=None, swap_samplers=Fal
         ch = np.nonzero(np.diff(bits))[0] + 1
         late = q0_rise_late * (bits[ch] == 1) if b == 0 else 0
         cols[f"q{b}"] = ramp(t, cross[ch] + T_D + b * BIT_STEP + late, bits[ch], bits[0])
+    inst = t_sa + SA_DELAY
+
+    def ring_turns(when):
+        lag = np.zeros(len(when))
+        for ti in inst:
+            x = np.clip((when - ti) / 150e-12, -1, 1)
+            lag += 0.5 * kick * (1 + np.cos(math.pi * x))
+        return (when - lag) / P
+
+    turns = ring_turns(t)
     for j in range(8):
-        cols[f"d{j}"] = 0.3 * np.sin(2 * math.pi * (t / P - j / 16))
+        cols[f"d{j}"] = 0.3 * np.sin(2 * math.pi * (turns - j / 16))
     cols["ck"] = cols["d0"]
     def clock(rises):
         times = np.sort(np.concatenate([rises, rises + 0.6 * t_ref]))
@@ -65,9 +77,9 @@ def synthetic(folder, count0=1, sa_flip=None, dphi_error=None, swap_samplers=Fal
         return sum(((np.interp(when, t, cols[f"q{b}"]) > VDD / 2).astype(int)) << b
                    for b in range(5))
 
-    inst = t_sa + SA_DELAY
-    n_last = np.searchsorted(cross, inst) - 1
-    frac = (inst - cross[n_last]) / P
+    turns_inst = ring_turns(inst)
+    n_last = np.floor(turns_inst).astype(int)
+    frac = turns_inst - n_last
     phi = (16 * count[n_last] + np.floor(16 * frac).astype(int)) % 512
     dphi = np.diff(np.concatenate([[0], phi])) % 512
     if dphi_error is not None:
@@ -161,6 +173,68 @@ def test_one_wrong_edge_is_one_error(tmp_path):
 def test_phase_error_counts(tmp_path):
     got = tdc_post.analyse(str(synthetic(tmp_path, dphi_error=(40, 2))))
     assert got["code_errors"] == 1 and got["count_code_errors"] == 0
+
+
+def test_kick_at_the_decision_is_no_error(tmp_path):
+    # taps 18 ps late at the decision, the SA flops reading them as they are,
+    # on the deck's walk of 1.75 periods
+    got = tdc_post.analyse(str(synthetic(tmp_path, kick=18e-12, t_ref=4 * P + 1.75 * P / 64)))
+    assert got["code_errors"] == 0 and got["decode_off_lsb"] < 0.05
+    assert 0.25 < got["phase_off_period_lsb"] < 0.4
+    assert abs(got["sa_instant_ps"] - SA_DELAY * 1e12) < 7
+
+
+def test_one_lsb_off_mid_code_is_an_error(tmp_path):
+    # edges 6 and 10 sit near the middle of a code: one LSB either way is wrong
+    (tmp_path / "up").mkdir()
+    (tmp_path / "down").mkdir()
+    up = tdc_post.analyse(str(synthetic(tmp_path / "up", dphi_error=(6, 1))))
+    down = tdc_post.analyse(str(synthetic(tmp_path / "down", dphi_error=(10, -1))))
+    assert up["code_errors"] == 1 and up["count_code_errors"] == 0
+    assert down["code_errors"] == 1 and down["count_code_errors"] == 0
+    assert 0.4 < up["decode_off_lsb"] < 0.7 and 0.3 < down["decode_off_lsb"] < 0.6
+
+
+def period_taps(bounds_lsb, order=range(8), flat=None):
+    """Taps whose 16 crossings sit at bounds_lsb (17 times in LSB of P, 0 to
+    16) in every period, the phase linear in time between them."""
+    t = np.arange(-0.2 * P, 1.2 * P, 0.1e-12)
+    bounds_lsb = np.asarray(bounds_lsb, float)
+    knots = np.concatenate([bounds_lsb[:-1] - 16, bounds_lsb, bounds_lsb[1:] + 16])
+    lsb = np.interp(16 * t / P, knots, np.arange(-16, 33))
+    taps = [0.3 * np.sin(2 * math.pi * (lsb - j) / 16) for j in order]
+    if flat is not None:
+        taps[flat] = np.full(len(t), -0.3)
+    return t, taps
+
+
+def test_ring_phase_reads_the_period_taps():
+    # the first LSB stretched to 1.4, the other 15 shortened to fit
+    bounds = np.concatenate([[0.0], 1.4 + np.arange(16) * 14.6 / 15])
+    t, taps = period_taps(bounds)
+    t_cross = tdc_post.crossings(t, taps[0], 0.0, True)
+    assert len(t_cross) == 2
+    when = t_cross[0] + np.array([0.7, 1.4 + 0.5 * 14.6 / 15, 8.0]) * P / 16
+    got = tdc_post.ring_phase(t, taps, t_cross, np.zeros(3, int), when)
+    expect = [0.5, 1.5, 7 + (8.0 - bounds[7]) / (bounds[8] - bounds[7])]
+    assert got == pytest.approx(expect, abs=0.01)
+
+
+def test_ring_phase_swapped_or_dead_tap_fails():
+    t, taps = period_taps(np.arange(17.0), order=[0, 2, 1, 3, 4, 5, 6, 7])
+    t_cross = tdc_post.crossings(t, taps[0], 0.0, True)
+    with pytest.raises(tdc_post.Unreadable):
+        tdc_post.ring_phase(t, taps, t_cross, [0], [t_cross[0] + P / 2])
+    t, taps = period_taps(np.arange(17.0), flat=5)
+    with pytest.raises(tdc_post.Unreadable):
+        tdc_post.ring_phase(t, taps, t_cross, [0], [t_cross[0] + P / 2])
+
+
+def test_decode_off_picks_the_worst_in_both_orders():
+    true = np.array([16.5, 32.5])
+    for dec, worst in (([16.6, 31.45], 0.1), ([15.2, 32.52], 0.3), ([16, 32], -0.5)):
+        assert tdc_post.decode_off(np.array(dec), true) == pytest.approx(worst)
+        assert tdc_post.decode_off(np.array(dec[::-1]), true[::-1]) == pytest.approx(worst)
 
 
 def test_code_errors_boundaries():
