@@ -26,13 +26,13 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - alpha = 32 kp K T_ref = 0.18, ki = kp/24; gain_norm sets kp and ki from the measured K
      - model bench: bw_mhz, peaking_db over N = 8, 10, 12 and 10/50/90 % of span
-     - met at typ and slow: 4.03-4.15 MHz, 1.51 dB (typ) and 4.18-4.32 MHz, 1.58 dB (slow) (sign-off rehearsal of 2026-12-20 19:09-20:37); fast gives no figures (the noise deck's first section is NaN)
+     - met: 4.03-4.15 MHz, 1.51 dB (typ, model run of 2026-12-20 23:01-23:13), 4.20-4.31 MHz, 1.58 dB (slow, 23:22-23:37), 4.03-4.13 MHz, 1.46 dB (fast, 22:36-22:55; its noise deck now reads spot densities)
    * - R2
      - corrector margins shrink at the corners; the fourth condition was missing
      - high
      - four margins measured on the transistors; replica buffers
      - tdc bench at each corner
-     - open: 22.9 ps at typ, -6.0 ps at slow, fast aborts in the ring
+     - met: sec_margin 56.87 / 46.40 / 38.35 ps, code_errors 0 / 0 / 0 at typ / slow / fast (tdc bench runs of 2026-12-20 22:29-23:55, the truth read from the taps)
    * - R3
      - P path cannot reach the DAC by ref + 2 ns
      - high

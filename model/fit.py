@@ -148,27 +148,34 @@ def _flicker(kind):
 
 
 def read_noise(text, section):
-    """{device: (thermal, flicker) output noise in V, integrated over the
-    band} and (onoise_total, inoise_total) of one section of the noise log."""
+    """{device: (white, flicker) output noise density, V/rtHz} and
+    (onoise_spectrum, inoise_spectrum) of one section of the noise file: a
+    noise analysis at a single frequency, so spot densities, not band
+    integrals."""
     parts = re.split(r"(?m)^@section (\w+)\s*$", text)
     found = {parts[k]: parts[k + 1] for k in range(1, len(parts) - 1, 2)}
     if section not in found:
-        raise ValueError(f"noise log has no section {section}")
-    body = found[section]
+        raise ValueError(f"noise file has no section {section}")
     values = {}
-    for line in body.split("\n"):
+    for line in found[section].split("\n"):
         if " = " not in line:
             continue
         name, number = line.rsplit(" = ", 1)
+        name = name.strip().lower()
         try:
-            values[name.strip().lower()] = float(number)
+            v = float(number)
         except ValueError:
+            if name.startswith(("onoise_", "inoise_")):
+                raise ValueError(f"noise section {section}: garbled line {line.strip()!r}") from None
             continue
-    if "onoise_total" not in values or "inoise_total" not in values:
-        raise ValueError(f"noise section {section} has no totals")
-    # per device: onoise_total_DEV and its parts onoise_total_DEV_KIND; a
-    # part named 1overf is flicker, every other (thermal, shot) is white
-    names = {n[len("onoise_total_"):]: v for n, v in values.items() if n.startswith("onoise_total_")}
+        # a model may name two sources alike (psp: two flicker parts)
+        values[name] = math.hypot(values[name], v) if name in values else v
+    if "onoise_spectrum" not in values or "inoise_spectrum" not in values:
+        raise ValueError(f"noise section {section} has no spectra")
+    # per device: onoise_DEV and its parts onoise_DEV_KIND; a part named
+    # 1overf or flicker is flicker, every other (thermal, shot) is white
+    names = {n[len("onoise_"):]: v for n, v in values.items()
+             if n.startswith("onoise_") and n != "onoise_spectrum"}
     parts = {}
     for name, v in names.items():
         if "_" in name:
@@ -177,24 +184,26 @@ def read_noise(text, section):
                 parts.setdefault(dev, {})[kind] = v
     devices = {}
     for dev, kinds in parts.items():
+        if not all(math.isfinite(v) for v in kinds.values()):
+            raise ValueError(f"noise section {section}: {dev} is not finite")
         flick = sum(v * v for k, v in kinds.items() if _flicker(k))
         white = sum(v * v for k, v in kinds.items() if not _flicker(k))
         devices[dev] = (math.sqrt(white), math.sqrt(flick))
     if not devices:
         raise ValueError(f"noise section {section} lists no device")
-    return devices, (values["onoise_total"], values["inoise_total"])
+    return devices, (values["onoise_spectrum"], values["inoise_spectrum"])
 
 
-def spot_density(devices, totals, band_hz, select, kind):
+def spot_density(devices, spectra, select, kind):
     """Current density (A^2/Hz) at the test source from the devices that
-    select() accepts, of one kind (0 thermal, 1 flicker); the source's
+    select() accepts, of one kind (0 white, 1 flicker); the source's
     transimpedance is onoise/inoise."""
-    onoise, inoise = totals
+    onoise, inoise = spectra
     if not inoise > 0 or not onoise > 0:
-        raise ValueError("noise totals are not positive")
+        raise ValueError("noise spectra are not positive")
     z2 = (onoise / inoise) ** 2
     power = sum(v[kind] ** 2 for name, v in devices.items() if select(name))
-    return power / band_hz / z2
+    return power / z2
 
 
 def ring_nodes(netlist_text, ring="ring_core"):

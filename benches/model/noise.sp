@@ -23,23 +23,24 @@ Inode @KICKP@ @KICKN@ dc 0 ac 1
 Ictl xpll.pfine 0 dc 0 ac 1
 
 * The ring rests at its balanced point, the crossing where its impulse
-* sensitivity peaks. Narrow bands give spot densities: white at 10 MHz,
-* flicker at 10 kHz (per device, split by kind).
+* sensitivity peaks. Spot densities, per device and kind, at one frequency
+* each (white 10 MHz, flicker 10 kHz): a band integral's power-law fit goes
+* NaN where a gain is rounding residue. To a file, clear of stderr.
 .control
 set num_threads=1
 op
 print v(xpll.pfine)
-noise v(@KICKP@, @KICKN@) Inode lin 2 10meg 10.01meg 1
-echo "@section node_white"
-print all
-noise v(@KICKP@, @KICKN@) Inode lin 2 10k 10.01k 1
-echo "@section node_flicker"
-print all
-noise v(xpll.pfine) Ictl lin 2 10meg 10.01meg 1
-echo "@section ctl_white"
-print all
-noise v(xpll.pfine) Ictl lin 2 10k 10.01k 1
-echo "@section ctl_flicker"
-print all
+noise v(@KICKP@, @KICKN@) Inode lin 1 10meg 10meg 1
+echo "@section node_white" > noise.txt
+print all >> noise.txt
+noise v(@KICKP@, @KICKN@) Inode lin 1 10k 10k 1
+echo "@section node_flicker" >> noise.txt
+print all >> noise.txt
+noise v(xpll.pfine) Ictl lin 1 10meg 10meg 1
+echo "@section ctl_white" >> noise.txt
+print all >> noise.txt
+noise v(xpll.pfine) Ictl lin 1 10k 10k 1
+echo "@section ctl_flicker" >> noise.txt
+print all >> noise.txt
 .endc
 .end

@@ -42,6 +42,10 @@ JITTER_EDGES = 1 << 16
 JITTER_SEGMENT = 1 << 14
 RIPPLE_V, RIPPLE_HZ = 5e-3, 1e6
 PROCESSES = 2
+REF_PERIOD = 10e-9                # the reference's period (100 MHz)
+REF_RUN_S = 2 * REF_PERIOD        # the supply deck reads the running ring over two periods
+RUN = "run"
+SEG = {"nom": 0, "run": 1, "p_lo": 2, "p_hi": 3, "i_lo": 4, "i_hi": 5, "hi": 6, "lo": 7}
 LEAD_CODES = (2304, 1792, 1024)   # operating points to start from: the first, then the deck's own
 LEAD_T = 1e-9
 STEPS = ("10p", "7p")             # maximum time step, and the one a deck falls back to
@@ -123,23 +127,30 @@ class Bench:
         return path
 
     def run(self, jobs):
-        """Run jobs (name, build, (band, code)[, after]), two at a time.
+        """Run jobs (name, build, (band, code)[, after[, own_first]]), two at a time.
         build(lead) writes the deck, started from the operating point at a
         lead (band, code), or at its own codes (lead None), and returns
         (path, plan). Where the operating point fails, the next lead is
         tried; a job with after = NAME waits for that job and tries its lead
-        first. Returns {name: (log text, plan)}."""
+        first, and one with own_first tries its own codes before any lead.
+        Returns {name: (log text, plan)}."""
         done_leads, events = {}, {job[0]: threading.Event() for job in jobs}
+        known = list(self.good)     # fixed for the whole call: leads and steps do not hang
+        for job in jobs:            # on which deck ends first
+            self.tmax.setdefault(job[0], self.step)
 
         def one(job):
             name, build, (band, first) = job[:3]
             if len(job) > 3:
                 events[job[3]].wait()
-            # operating points that converged in this run first, then codes of
-            # the deck's own band, then the deck's own start
-            leads = [*self.good[::-1], *((band, c) for c in LEAD_CODES if c != first), None]
+            # operating points that converged in earlier calls, nearest first,
+            # then codes of the deck's own band, then the deck's own start
+            near = sorted(known, key=lambda g: (abs(g[0] - band), abs(g[1] - first), g))
+            leads = [*near, *((band, c) for c in LEAD_CODES if c != first), None]
             if len(job) > 3 and done_leads.get(job[3]) is not None:
                 leads.insert(0, done_leads[job[3]])
+            if len(job) > 4 and job[4]:
+                leads.insert(0, None)
             leads = list(dict.fromkeys(leads))
             try:
                 for lead in leads:
@@ -171,14 +182,16 @@ class Bench:
                     sys.stderr.write(f"{name}: {time.time() - began:.0f} s, lead {lead}\n")
                     done_leads[name] = lead
                     start = lead if lead is not None else (band, first)
-                    if plan is not None and start not in self.good:
-                        self.good.append(start)
-                    return name, (text, plan)
+                    return name, (text, plan), start if plan is not None else None
                 raise RuntimeError(f"deck {name}: no operating point from any lead")
             finally:
                 events[name].set()
         with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
-            return dict(pool.map(one, jobs))
+            results = list(pool.map(one, jobs))
+        for _, _, start in results:             # in the jobs' order
+            if start is not None and start not in self.good:
+                self.good.append(start)
+        return {name: out for name, out, _ in results}
 
 
 # the decks
@@ -235,9 +248,11 @@ def table_of(points):
 
 def supply_plan(band, code):
     """Segments of the supply deck: (band, i, p, seconds, supply offset,
-    reference pulse at this offset into the segment or None)."""
+    reference pulse at this offset into the segment, RUN for the reference
+    running through it, or None), in the order of SEG."""
     up = min(code + 256, CODES - 1)
-    return [(band, code, 0, 20e-9, 0.0, 9e-9), (band, code, -64, 5e-9, 0.0, None),
+    return [(band, code, 0, 20e-9, 0.0, 9e-9), (band, code, 0, REF_RUN_S + 5e-9, 0.0, RUN),
+            (band, code, -64, 5e-9, 0.0, None),
             (band, code, 63, 5e-9, 0.0, None), (band, code, 0, 4e-9, 0.0, None),
             (band, up, 0, 10e-9, 0.0, None), (band, up, 0, 17e-9, +DV, 6e-9),
             (band, up, 0, 17e-9, -DV, 6e-9)]
@@ -255,12 +270,20 @@ def supply_pwl(plan, starts, base):
 
 
 def reference_pwl(plan, starts, width=2e-9, edge=40e-12):
+    """One pulse of width at a segment's offset; for RUN, the reference at
+    half duty from the segment's start to its end."""
     pts = ["0 0"]
     for seg, t0 in zip(plan, starts):
-        if seg[5] is not None:
-            t = t0 + seg[5]
-            pts += [f"{t:.4e} 0", f"{t + edge:.4e} {VDD:.4f}", f"{t + width:.4e} {VDD:.4f}",
-                    f"{t + width + edge:.4e} 0"]
+        if seg[5] == RUN:
+            rises = [t0 + k * REF_PERIOD for k in range(math.ceil(seg[3] / REF_PERIOD - 1e-6))]
+            high = REF_PERIOD / 2
+        elif seg[5] is not None:
+            rises, high = [t0 + seg[5]], width
+        else:
+            continue
+        for t in rises:
+            pts += [f"{t:.4e} 0", f"{t + edge:.4e} {VDD:.4f}", f"{t + high:.4e} {VDD:.4f}",
+                    f"{t + high + edge:.4e} 0"]
     return " ".join(pts)
 
 
@@ -312,6 +335,9 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
         # no transient: a lead is the band and code the noise is taken at
         noise_at["at"] = lead if lead is not None else (band, code)
         lines, _, _ = code_stimulus([(*noise_at["at"], 0, 1.0)])
+        stale = os.path.join(bench.workdir, "noise.txt")
+        if os.path.exists(stale):
+            os.remove(stale)
         return bench.deck("noise", "noise.sp", lines), None
 
     if lean:
@@ -320,7 +346,7 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
     half = len(points) // 2
     jobs = [("supply", supply, (band, code)), ("isf", isf, (band, code)),
             tune_job(bench, "tune2", points[:half]), tune_job(bench, "tune3", points[half:]),
-            ("noise", noise_deck, (band, code), "supply")]
+            ("noise", noise_deck, (band, code), "supply", True)]
     runs = bench.run(jobs)
     runs["noise"] = (runs["noise"][0], noise_at["at"])
     return runs
@@ -345,24 +371,28 @@ def fit_supply(bench, plan, starts, params):
     def late(k, span):
         return ends[k] - span, ends[k]
 
-    f_nom, f_hi, f_lo = (fit.window_freq(ck, *late(k, 4e-9)) for k in (0, 5, 6))
+    f_nom, f_hi, f_lo = (fit.window_freq(ck, *late(k, 4e-9)) for k in (SEG["nom"], SEG["hi"], SEG["lo"]))
     kvdd = (f_hi - f_lo) / (0.5 * (f_hi + f_lo)) / (2 * DV)
-    d_hi, d_lo = (fit.edge_delays(lat, fs, *late(k, 4e-9)) for k in (5, 6))
+    d_hi, d_lo = (fit.edge_delays(lat, fs, *late(k, 4e-9)) for k in (SEG["hi"], SEG["lo"]))
+    # the SA flops load the taps more while latched: the ring with the
+    # reference running, over whole reference periods, against it held low
+    f_run = fit.window_freq(ck, *late(SEG["run"], REF_RUN_S))
     latch_ps_per_mv = (d_hi - d_lo) / (2 * DV * 1e3) * 1e12
 
     def ref_delay(k):
         lo, hi = starts[k], ends[k]
         return fit.edge_delays(rin[(rin >= lo) & (rin <= hi)], cksa, lo, hi)
-    ref_ps_per_mv = (ref_delay(5) - ref_delay(6)) / (2 * DV * 1e3) * 1e12
-    t_upd = fit.edge_delays(rin, upd, starts[0], ends[0])
+    ref_ps_per_mv = (ref_delay(SEG["hi"]) - ref_delay(SEG["lo"])) / (2 * DV * 1e3) * 1e12
+    t_upd = fit.edge_delays(rin, upd, starts[SEG["nom"]], ends[SEG["nom"]])
 
-    f_m, f_p, f_i0, f_i1 = (fit.window_freq(ck, *late(k, 3e-9)) for k in (1, 2, 3, 4))
-    k_here = (f_i1 - f_i0) / (plan[4][1] - plan[3][1])
+    f_m, f_p, f_i0, f_i1 = (fit.window_freq(ck, *late(SEG[k], 3e-9)) for k in ("p_lo", "p_hi", "i_lo", "i_hi"))
+    k_here = (f_i1 - f_i0) / (plan[SEG["i_hi"]][1] - plan[SEG["i_lo"]][1])
     g = (f_p - f_m) / 127.0 / k_here
-    t_p = fit.step_latency(ck, starts[2], f_m, f_p)
-    t_i = fit.step_latency(ck, starts[4], f_i0, f_i1)
+    t_p = fit.step_latency(ck, starts[SEG["p_hi"]], f_m, f_p)
+    t_i = fit.step_latency(ck, starts[SEG["i_hi"]], f_i0, f_i1)
     return {"kvdd": kvdd, "latch_ps_per_mv": latch_ps_per_mv, "ref_ps_per_mv": ref_ps_per_mv,
             "t_upd": t_upd, "g": g, "t_dac_p": t_p, "t_dac_i": t_i, "k_supply": k_here, "f_nom": f_nom,
+            "f_up": f_i1, "ref_running": f_run / f_nom,
             "latch_delay": 0.5 * (d_hi + d_lo)}
 
 
@@ -379,7 +409,7 @@ def ring_own(device):
     return len(rest) == 2 and rest[1].count(".") == 1
 
 
-def fit_noise(bench, log, isf_x, isf_g, kv_hz_per_v):
+def fit_noise(bench, spectra, isf_x, isf_g, kv_hz_per_v):
     """Frequency noise densities (Hz^2/Hz) of the ring and of the DACs.
 
     Stage noise: the current density across stage 0's outputs from stage 0's
@@ -390,15 +420,15 @@ def fit_noise(bench, log, isf_x, isf_g, kv_hz_per_v):
     the voltage density on the control node from the DAC and the bias cell
     that feeds it, and from the ring core's own dividers, times (df/dV)^2."""
     out = {}
-    for part, band in (("white", 1e4), ("flicker", 10.0)):
+    for part in ("white", "flicker"):
         kind = 0 if part == "white" else 1
-        devices, totals = fit.read_noise(log, f"node_{part}")
-        s_i = fit.spot_density(devices, totals, band, lambda d: bench.stage in d, kind)
+        devices, at_node = fit.read_noise(spectra, f"node_{part}")
+        s_i = fit.spot_density(devices, at_node, lambda d: bench.stage in d, kind)
         weight = fit.periodic_mean(isf_x, isf_g ** 2) if part == "white" else fit.periodic_mean(isf_x, isf_g) ** 2
         s_nu = 8 * weight * s_i
-        devices, _ = fit.read_noise(log, f"ctl_{part}")
-        s_dac = sum(v[kind] ** 2 for d, v in devices.items() if "xpll.xdac." in d or "xpll.xbias." in d) / band
-        s_own = sum(v[kind] ** 2 for d, v in devices.items() if ring_own(d)) / band
+        devices, _ = fit.read_noise(spectra, f"ctl_{part}")
+        s_dac = sum(v[kind] ** 2 for d, v in devices.items() if "xpll.xdac." in d or "xpll.xbias." in d)
+        s_own = sum(v[kind] ** 2 for d, v in devices.items() if ring_own(d))
         scale = 1.0 if part == "white" else 1e4          # flicker: the density at 1 Hz
         out[f"ring_{part}"] = (s_nu + kv_hz_per_v ** 2 * s_own) * scale
         out[f"dac_{part}"] = kv_hz_per_v ** 2 * s_dac * scale
@@ -514,7 +544,7 @@ def linear_ripple(params, kp, ki, band, code):
     k = loop.local_k(params, band, code)
     f0 = freq_hz(band, code, 0, params)
     h = loop.closed_loop(np.array([RIPPLE_HZ]), k, kp, ki, params.p_per_i, d_p, d_i, params.f_ref_hz)[0]
-    open_pp = 2 * f0 * params.kvdd_per_v * RIPPLE_V / (2 * math.pi * RIPPLE_HZ) / f0
+    open_pp = 2 * f0 * abs(params.kvdd_per_v) * RIPPLE_V / (2 * math.pi * RIPPLE_HZ) / f0
     return abs(1 - h) * open_pp
 
 
@@ -574,15 +604,25 @@ def fit_params(bench, lean=False):
         freq.update(f)
         vctl.update(v)
         drift = max(drift, d)
+    say("tune_drift_max_pct", 100 * drift)
+
+    sup = fit_supply(bench, *runs["supply"][1], params)
+    # the supply deck's settled points at the lock code and 256 above it:
+    # the loop works there, over 1000 codes from the nearest tuning point
+    params.tuning = table_of(freq)
+    say("lock_code_table_error_pct", 100 * (freq_hz(band, code, 0, params) / sup["f_nom"] - 1))
+    freq[(band, code)] = sup["f_nom"]
+    freq[(band, min(code + 256, CODES - 1))] = sup["f_up"]
+    # every point was read with the reference held low; in the loop it runs
+    say("ref_running_pct", 100 * (sup["ref_running"] - 1))
+    freq = {point: f * sup["ref_running"] for point, f in freq.items()}
     params.tuning = table_of(freq)
     vctl_pts = table_of(vctl)
     for b in range(BANDS):
         f = [p[1] for p in params.tuning[b]]
         if any(f1 <= f0 for f0, f1 in zip(f[:-1], f[1:])):
             raise RuntimeError(f"band {b}: frequency not monotonic in code: {f}")
-    say("tune_drift_max_pct", 100 * drift)
 
-    sup = fit_supply(bench, *runs["supply"][1], params)
     params.kvdd_per_v = sup["kvdd"]
     params.latch_ps_per_mv = sup["latch_ps_per_mv"]
     params.ref_ps_per_mv = sup["ref_ps_per_mv"]
@@ -601,8 +641,9 @@ def fit_params(bench, lean=False):
     pairs = list(zip(vctl_pts[band][:-1], vctl_pts[band][1:]))
     (c0, v0), (c1, v1) = min(pairs, key=lambda pr: abs(0.5 * (pr[0][0] + pr[1][0]) - code))
     kv = (freq_hz(band, c1, 0, params) - freq_hz(band, c0, 0, params)) / (v1 - v0)
-    noise_log, noise_code = runs["noise"]
-    dens = fit_noise(bench, noise_log, xs, gs, kv)
+    noise_code = runs["noise"][1]
+    with open(os.path.join(bench.workdir, "noise.txt")) as handle:
+        dens = fit_noise(bench, handle.read(), xs, gs, kv)
     params.ring_fm_white, params.ring_fm_flicker_1hz = dens["ring_white"], dens["ring_flicker"]
     params.dac_fm_white, params.dac_fm_flicker_1hz = dens["dac_white"], dens["dac_flicker"]
     say("node_noise_pa_per_rthz", math.sqrt(dens["node_white_a2_per_hz"]) * 1e12)

@@ -1,12 +1,15 @@
 import os
 import sys
+import types
 
 import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 from model import fit  # noqa: E402
+import run  # noqa: E402
 
 
 def sine(freq, stop=20e-9, dt=5e-12, phase=0.0):
@@ -147,52 +150,114 @@ def test_isf_kick_at_record_end_fails():
         fit.isf_from_kicks(edges, [8.5e-9], 1e-15)
 
 
-# ---- noise logs ---------------------------------------------------------------------
+# ---- noise spectra ------------------------------------------------------------------
 
-NOISE_LOG = """
-@section node_white
-inoise_total = 2.0e-9
-onoise_total = 4.0e-6
-onoise_total_xpll.xring.xs0.q1 = 3.0e-6
-onoise_total_xpll.xring.xs0.q1_1overf = 1.0e-7
-onoise_total_xpll.xring.xs0.q1_ic = 2.4e-6
-onoise_total_xpll.xring.xs0.q1_rb = 1.8e-6
-onoise_total_xpll.xring.xs1.q1 = 2.0e-6
-onoise_total_xpll.xring.xs1.q1_thermal = 2.0e-6
-onoise_total_xpll.xdac.m1 = 1.0e-6
-onoise_total_xpll.xdac.m1_thermal = 1.0e-6
+NOISE_FILE = """@section node_white
+frequency = 1.0e+07
+inoise_spectrum = 2.0e-13
+onoise_q.xpll.xring.xs0.q1 = 3.0e-10
+onoise_q.xpll.xring.xs0.q1_1overf = 1.0e-11
+onoise_q.xpll.xring.xs0.q1_ic = 2.4e-10
+onoise_q.xpll.xring.xs0.q1_rb = 1.8e-10
+onoise_n.xpll.xring.xs0.m1.nsg13_lv_nmos = 5.0e-11
+onoise_n.xpll.xring.xs0.m1.nsg13_lv_nmos_flicker = 0.0
+onoise_n.xpll.xring.xs0.m1.nsg13_lv_nmos_flicker = 4.0e-11
+onoise_n.xpll.xring.xs0.m1.nsg13_lv_nmos_idid = 3.0e-11
+onoise_r.xpll.xring.xs1.r1 = 2.0e-10
+onoise_r.xpll.xring.xs1.r1_thermal = 2.0e-10
+onoise_n.xpll.xdac.m1.nsg13_lv_nmos = 1.0e-10
+onoise_n.xpll.xdac.m1.nsg13_lv_nmos_idid = 1.0e-10
+onoise_spectrum = 4.0e-10
 @section ctl_white
-inoise_total = 1.0e-9
-onoise_total = 1.0e-6
-onoise_total_xpll.xdac.m1 = 1.0e-6
-onoise_total_xpll.xdac.m1_thermal = 1.0e-6
+frequency = 1.0e+07
+inoise_spectrum = 1.0e-11
+onoise_n.xpll.xdac.m1.nsg13_lv_nmos = 1.0e-8
+onoise_n.xpll.xdac.m1.nsg13_lv_nmos_idid = 1.0e-8
+onoise_spectrum = 1.0e-8
 """
 
 
 def test_read_noise_sections():
-    devices, totals = fit.read_noise(NOISE_LOG, "node_white")
-    assert totals == (4.0e-6, 2.0e-9)
-    # shot and resistor parts are white, 1overf is flicker
-    assert devices["xpll.xring.xs0.q1"] == pytest.approx((3.0e-6, 1.0e-7))
-    devices, _ = fit.read_noise(NOISE_LOG, "ctl_white")
-    assert list(devices) == ["xpll.xdac.m1"]
+    devices, spectra = fit.read_noise(NOISE_FILE, "node_white")
+    assert spectra == (4.0e-10, 2.0e-13)
+    # shot and resistor parts are white, 1overf and flicker are flicker
+    assert devices["q.xpll.xring.xs0.q1"] == pytest.approx((3.0e-10, 1.0e-11))
+    assert devices["n.xpll.xring.xs0.m1.nsg13_lv_nmos"] == pytest.approx((3.0e-11, 4.0e-11))
+    assert len(devices) == 4
+    devices, _ = fit.read_noise(NOISE_FILE, "ctl_white")
+    assert list(devices) == ["n.xpll.xdac.m1.nsg13_lv_nmos"]
+
+
+def test_read_noise_sources_named_alike_add():
+    # psp names two flicker sources alike: either order, powers add
+    psp = "onoise_n.xpll.xring.xs0.m1.nsg13_lv_nmos_flicker"
+    swapped = NOISE_FILE.replace(f"{psp} = 0.0\n{psp} = 4.0e-11", f"{psp} = 4.0e-11\n{psp} = 0.0")
+    both = NOISE_FILE.replace(f"{psp} = 0.0\n", f"{psp} = 3.0e-11\n")
+    key = "n.xpll.xring.xs0.m1.nsg13_lv_nmos"
+    assert fit.read_noise(swapped, "node_white")[0][key][1] == pytest.approx(4.0e-11)
+    assert fit.read_noise(both, "node_white")[0][key][1] == pytest.approx(5.0e-11)
 
 
 def test_spot_density_refers_to_input():
-    devices, totals = fit.read_noise(NOISE_LOG, "node_white")
-    s = fit.spot_density(devices, totals, 1e4, lambda d: "xs0." in d, 0)
-    # (3 uV)^2 over 10 kHz, through |Z| = 4 uV / 2 nA = 2 kohm
-    assert s == pytest.approx((3e-6) ** 2 / 1e4 / 2000.0 ** 2)
+    devices, spectra = fit.read_noise(NOISE_FILE, "node_white")
+    s = fit.spot_density(devices, spectra, lambda d: "xs0." in d, 0)
+    # (3.0 and 0.3 x 0.1 nV)^2 per Hz through |Z| = 0.4 nV / 0.2 pA = 2 kohm
+    assert s == pytest.approx(((3e-10) ** 2 + (3e-11) ** 2) / 2000.0 ** 2)
+    flick = fit.spot_density(devices, spectra, lambda d: "xs0." in d, 1)
+    assert flick == pytest.approx(((1e-11) ** 2 + (4e-11) ** 2) / 2000.0 ** 2)
+
+
+def test_spot_density_nan_spectrum_fails():
+    devices, _ = fit.read_noise(NOISE_FILE, "node_white")
+    with pytest.raises(ValueError):
+        fit.spot_density(devices, (float("nan"), 2.0e-13), lambda d: "xs0." in d, 0)
+    with pytest.raises(ValueError):
+        fit.spot_density(devices, (4.0e-10, 0.0), lambda d: "xs0." in d, 0)
+
+
+def test_read_noise_nan_device_fails():
+    bad = NOISE_FILE.replace("nsg13_lv_nmos_idid = 3.0e-11", "nsg13_lv_nmos_idid = -nan")
+    with pytest.raises(ValueError):
+        fit.read_noise(bad, "node_white")
+
+
+def test_read_noise_garbled_line_fails():
+    # stderr broken into a value: the device must not drop out unseen
+    bad = NOISE_FILE.replace("xs1.r1 = 2.0e-10", "xs1.r1 = 2.0Note: Starting dynamic gmin stepping")
+    with pytest.raises(ValueError):
+        fit.read_noise(bad, "node_white")
 
 
 def test_read_noise_missing_section():
     with pytest.raises(ValueError):
-        fit.read_noise(NOISE_LOG, "ctl_flicker")
+        fit.read_noise(NOISE_FILE, "ctl_flicker")
 
 
-def test_read_noise_without_totals():
+def test_read_noise_truncated_fails():
+    # cut before the output spectrum, which is printed last
+    cut = NOISE_FILE[:NOISE_FILE.index("onoise_spectrum = 4.0e-10")]
     with pytest.raises(ValueError):
-        fit.read_noise("@section node_white\nonoise_total_x = 1e-6\nonoise_total_x_thermal = 1e-6\n", "node_white")
+        fit.read_noise(cut, "node_white")
+    with pytest.raises(ValueError):
+        fit.read_noise("@section node_white\nonoise_x = 1e-9\nonoise_x_thermal = 1e-9\n", "node_white")
+
+
+def test_fit_noise_scales(monkeypatch):
+    monkeypatch.setattr(run, "VDD", 1.2)
+    # flicker sections: the white ones' numbers again
+    text = NOISE_FILE + NOISE_FILE.replace("node_white", "node_flicker").replace("ctl_white", "ctl_flicker")
+    bench = types.SimpleNamespace(stage="xpll.xring.xs0.")
+    xs = np.array([0.0, 0.25, 0.5, 0.75])
+    gs = np.array([2.0, 2.0, 2.0, 2.0])                 # isf 2: weight 4 either way
+    out = run.fit_noise(bench, text, xs, gs, 1e9)
+    s_white = ((3e-10) ** 2 + (3e-11) ** 2) / 2000.0 ** 2
+    s_flick = ((1e-11) ** 2 + (4e-11) ** 2) / 2000.0 ** 2
+    assert out["node_white_a2_per_hz"] == pytest.approx(s_white)
+    assert out["ring_white"] == pytest.approx(8 * 4 * s_white)
+    assert out["ring_flicker"] == pytest.approx(8 * 4 * s_flick * 1e4)
+    # the dac's 10 nV/rtHz on the control node at 1 GHz/V
+    assert out["dac_white"] == pytest.approx((1e9 * 1e-8) ** 2)
+    assert out["dac_flicker"] == 0.0
 
 
 # ---- ring nodes from the netlist ---------------------------------------------------------

@@ -47,3 +47,42 @@ def test_unfilled_placeholder_fails(tmp_path, monkeypatch):
     assert "@" not in run.fill("t.sp", HEADER="h", STIM="s")
     with pytest.raises(ValueError):
         run.fill("t.sp", HEADER="h")
+
+
+def test_supply_plan_segments():
+    plan = run.supply_plan(5, 1393)
+    seg = run.SEG
+    assert len(plan) == len(seg)
+    assert plan[seg["run"]][5] == run.RUN and plan[seg["run"]][2] == 0
+    assert plan[seg["run"]][3] >= run.REF_RUN_S + 2e-9          # settles before its window
+    assert (plan[seg["p_lo"]][2], plan[seg["p_hi"]][2]) == (-64, 63)
+    assert plan[seg["i_hi"]][1] - plan[seg["i_lo"]][1] == 256
+    assert (plan[seg["hi"]][4], plan[seg["lo"]][4]) == (run.DV, -run.DV)
+    assert run.supply_plan(5, 4000)[seg["i_hi"]][1] == run.CODES - 1
+
+
+def rises(pwl, level):
+    pts = [tuple(map(float, pair)) for pair in zip(pwl.split()[0::2], pwl.split()[1::2])]
+    mid = level / 2
+
+    def at(t0, v0, t, v):
+        return t0 + (mid - v0) * (t - t0) / (v - v0)
+    up = [at(t0, v0, t, v) for (t0, v0), (t, v) in zip(pts, pts[1:]) if v0 < mid <= v]
+    down = [at(t0, v0, t, v) for (t0, v0), (t, v) in zip(pts, pts[1:]) if v0 >= mid > v]
+    return up, down
+
+
+def test_reference_runs_whole_periods(monkeypatch):
+    monkeypatch.setattr(run, "VDD", 1.2)
+    plan = [(0, 0, 0, 20e-9, 0.0, 9e-9), (0, 0, 0, 25e-9, 0.0, run.RUN), (0, 0, 0, 5e-9, 0.0, None)]
+    starts = [1e-9, 21e-9, 46e-9]
+    up, down = rises(run.reference_pwl(plan, starts), 1.2)
+    # the pulse: one, 2 ns wide; the run: every 10 ns from its start, half high
+    assert up[0] == pytest.approx(10.02e-9) and down[0] == pytest.approx(12.02e-9)
+    assert up[1:] == pytest.approx([21.02e-9, 31.02e-9, 41.02e-9])
+    assert [d - u for u, d in zip(up[1:], down[1:])] == pytest.approx([5e-9] * 3, abs=1e-12)
+    # low again by the next segment's start (but for the edge), and the read
+    # window holds two whole periods
+    assert down[-1] <= starts[2] + 40e-12
+    lo, hi = starts[2] - run.REF_RUN_S, starts[2]
+    assert sum(lo <= u < hi for u in up) == 2 and sum(lo <= d < hi for d in down) == 2

@@ -29,3 +29,9 @@ point). The CML blocks now hold their self-heating as a fixed rise, and the
 ring needs the same; even so a 20 ps step stopped once at typ (16 ns) on a
 NaN of another source, so the 10 ps step stays. This deck has not been run
 since.
+
+**Tried again** with every HBT at a fixed temperature rise (`signoff sim
+signoff/pll.toml loop --corner typ` with the loop deck's maximum step at
+20 ps, scratch work tree, 2026-12-20, 23:17-23:18): "timestep too small"
+at 5.2 ns on stage 0's switching transistor (xs0.xqsa), the step down to
+2.5e-23 s. The 10 ps step stays.
