@@ -1,5 +1,6 @@
 # SG13G2 sampling-clock ADPLL: build, simulate and sign off.
-#   make sim [CORNER=typ|slow|fast] [N=8..12]   the whole transistor loop (lock and power)
+#   make sim [CORNER=typ|slow|fast] [N=8..12]   the loop bench: settling run and ten transistor edges
+#   make sim-whole [CORNER=..] [N=..]            the whole loop in transistors, 400 ns from lock
 #   make test                                   what CI runs: lint, sign-off, the pending list
 SHELL   := /bin/bash
 CORNER  ?= typ
@@ -9,7 +10,7 @@ RTL     := rtl/udiv.sv rtl/pdc_decode.sv rtl/loop_filter.sv rtl/band_search.sv r
 CORNERS := typ slow fast
 export TMPDIR ?= /tmp
 
-.PHONY: sim test lint measure signoff pending logic-bench check-args help
+.PHONY: sim sim-whole test lint measure signoff pending logic-bench check-args help
 
 help:
 	@sed -n '2,4p' Makefile
@@ -23,6 +24,9 @@ check-args:
 # The loop bench at one corner; N reaches it (and the co-simulated logic) as the parameter n.
 sim: check-args
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
+
+sim-whole: check-args
+	signoff sim $(CONFIG) loop_whole --corner $(CORNER) --at n=$(N)
 
 # What CI runs. SIGNOFF OPEN (every failure on the pending list) passes; FAIL or ERROR fails.
 test: lint measure signoff pending

@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""Command of the loop bench: the whole loop at one corner, by the
-specification's two runs (the whole transistor loop takes about an hour a
-simulated microsecond, notes/loop-deck-speed.md).
-
-settling run   behavioural DCO and dividers fitted at the corner, every other
-               block in transistors (benches/settle): started from the
-               presets with the I code 48 codes above lock and a 4 LSB phase
-               lead on the edge after entry, run until 32 judged edges have
-               settled: locked, e_first and the judge's other figures.
-transistor run every block in transistors, started in lock at the presets
-               with the same 4 LSB lead, ten edges (benches/model/agree.sp):
-               power_mw, count_right, correction_sign, spur_dbc.
-"""
 import os
 import sys
 import threading
@@ -27,40 +14,51 @@ import settle  # noqa: E402
 from model import loop  # noqa: E402
 
 F_REF = 100e6
-I_OFFSET = 48            # codes above lock at the start (at least 40)
-STEP_LSB = 4             # phase lead on the edge after entry (at least 3 LSB)
+STEP_LSB = 4             # transistor run: phase lead on the edge after entry
 STEP_EDGE = agree.ENTRY_EDGE + 1   # the edge after entry
-SETTLE_EDGES = 88        # edges from the step to the end
+SETTLE_LSB = -4          # settling run: a lag, at least 3 LSB
+SETTLE_EDGES = 96        # edges from the step to the end: the model settles in about 80
 
 # Band index, I code that gives N f_ref and K there (Hz per I code), read off
-# the osc bench's sweep at each corner (band nearest mid-code); the I code is
-# the fit's starting guess.
+# the osc bench's sweep at each corner (band nearest mid-code), and at N = 10
+# from fits of the present ring at the corner; the I code is the fit's
+# starting guess.
 PRESETS = {
-    "typ": {8: (2, 2138, 72.0e3), 9: (3, 2494, 73.3e3), 10: (4, 2628, 75.7e3),
+    "typ": {8: (2, 2138, 72.0e3), 9: (3, 2494, 73.3e3), 10: (4, 2827, 71.8e3),
             11: (5, 2466, 86.5e3), 12: (6, 2067, 93.8e3)},
-    "slow": {8: (4, 2195, 62.8e3), 9: (5, 2374, 72.2e3), 10: (6, 2254, 76.4e3),
+    "slow": {8: (4, 2195, 62.8e3), 9: (5, 2374, 72.2e3), 10: (6, 2550, 68.2e3),
              11: (7, 1833, 91.1e3), 12: (7, 3046, 73.3e3)},
-    "fast": {8: (0, 2046, 74.7e3), 9: (1, 2594, 87.6e3), 10: (3, 1609, 67.6e3),
+    "fast": {8: (0, 2046, 74.7e3), 9: (1, 2594, 87.6e3), 10: (3, 1644, 64.7e3),
              11: (4, 1596, 75.7e3), 12: (4, 2831, 85.7e3)},
 }
 
-# the DCO's P-to-I ratio (osc bench at typ) and the DACs' settling (model
-# bench's supply deck)
-DCO = {"tuning": None, "p_per_i": 1.01, "tau_i": 1.8e-9, "tau_p": 0.6e-9}
+# tuning and P gain from the fit at the corner; the DACs' settling from the
+# model bench's supply deck at typ
+DCO = {"tuning": None, "p_per_i": None, "tau_i": 1.8e-9, "tau_p": 0.6e-9}
 
 
 def presets(corner, n, workdir):
     """Band from the osc bench's table; I code and K from a fit of that band
-    in transistors at the corner (settle.fit_taps_and_dividers), and kp, ki
-    as gain_norm sets them (alpha = 0.18)."""
+    in transistors at the corner (settle.fit_taps_and_dividers), fitted
+    again about the code found where it lies beyond the first fit's
+    reach, and kp, ki as gain_norm sets them (alpha = 0.18)."""
     try:
         band, guess, _ = PRESETS[corner][n]
     except KeyError:
         raise SystemExit(f"loop_run: no presets for corner {corner}, N = {n}")
-    taps = settle.fit_taps_and_dividers(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                        band, guess)
-    code, k_hz = settle.lock_point(taps["tuning"], n * F_REF)
-    kp, ki = loop.gain_norm(k_hz, DCO["p_per_i"], F_REF)
+
+    def fit(folder, code):
+        return settle.fit_taps_and_dividers(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                            band, code)
+
+    taps = fit(workdir, guess)
+    try:
+        code, k_hz = settle.lock_point(taps["tuning"], n * F_REF)
+    except settle.SettleError:
+        code, _ = settle.lock_point(taps["tuning"], n * F_REF, reach=4096)
+        taps = fit(Path(workdir) / "again", int(np.clip(round(code), 256, 3839)))
+        code, k_hz = settle.lock_point(taps["tuning"], n * F_REF)
+    kp, ki = loop.gain_norm(k_hz, taps["p_per_i"], F_REF)
     return {"n": n, "band": band, "i_code": int(round(code)), "k_hz": k_hz, "kp": kp, "ki": ki}, taps
 
 
@@ -88,9 +86,9 @@ def short_run(workdir, pre):
 
 
 def settling_run(workdir, pre, taps):
-    shift = -STEP_LSB / (16 * pre["n"] * F_REF)
+    shift = -SETTLE_LSB / (16 * pre["n"] * F_REF)
     return settle.run(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], DCO,
-                      pre["n"], pre["band"], pre["i_code"] + I_OFFSET, pre["kp"], pre["ki"],
+                      pre["n"], pre["band"], pre["i_code"], pre["kp"], pre["ki"],
                       shift, STEP_EDGE, SETTLE_EDGES, taps=taps)
 
 
@@ -133,8 +131,10 @@ def main():
         print(f"{name} = {value}")
     for name, value in results["transistor run"].items():
         print(f"{name} = {value}")
-    print(f"note: locked and e_first come from the settling run (behavioural DCO and dividers fitted at {corner}, "
-          f"the other blocks in transistors), started {I_OFFSET} codes above lock with a {STEP_LSB} LSB lead")
+    side, kind = ("above", "lag") if SETTLE_LSB < 0 else ("below", "lead")
+    print(f"note: locked and e_first come from the settling run (behavioural DCO and dividers fitted at {corner}; "
+          f"reference path, SA flops, counter converters and bits, samplers in transistors; bias, latch and buffer "
+          f"left out), started {settle.I_OFFSET} codes {side} lock with a {abs(SETTLE_LSB)} LSB {kind}")
     print("note: power_mw, spur_dbc, count_right and correction_sign come from ten reference edges on transistors "
           "alone, started in lock; spur_dbc spans the step's response; logic_mw is the architecture's 2 mW budget")
     return 0

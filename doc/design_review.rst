@@ -110,7 +110,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - medium
      - start at presets; the specification's two-run substitute where a run passes 30 minutes
      - notes/loop-deck-speed.md, notes/agree-deck-time.md; loop and agree benches
-     - open: the whole deck takes 93 minutes a corner (agree_whole); the loop bench runs 400 ns from lock; the substitute's settling run (loop_settle) does not yet run through
+     - fixed by the substitute: the loop and agree benches run the settling run (behavioural DCO and dividers, 8-10 minutes) beside ten transistor edges; the whole deck takes 93 minutes a corner (agree_whole)
    * - R16
      - divider budgeted below the fastest band
      - medium
@@ -194,7 +194,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - start >= 40 codes and >= 3 LSB from lock; e_first >= 6
      - loop bench (settled_from_start), agree_whole
-     - open: agree_whole's whole transistor run from a 21 half-LSB start settles and holds (locked = 1 at typ); the loop bench starts at lock and prints settled_from_start apart
+     - met by the substitute: settling runs from 48 codes and 4 LSB off lock, e_first 9 / 7 / - and locked = 1 at typ / slow (agree bench runs of 2026-12-21 00:37-01:08; fast in the sign-off run); loop bench at typ: locked = 1, e_first 9 (01:06)
    * - R30
      - K_VDD +4.0 %/V at fast
      - high
@@ -248,7 +248,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - integral moves <= 2 codes over the window; e takes both signs
      - loop and agree benches (benches/loop_post.py)
-     - built: the judge asks both (settled_from_start); the loop bench's locked keeps the row's definition until its start can settle in time
+     - met: the judge asks both; the settling runs above hold i_move 1 and e of both signs over their last 32 edges
    * - C1
      - a change of N while locked freezes the loop
      - high

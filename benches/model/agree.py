@@ -32,16 +32,22 @@ STEP_LSB = 10
 # edge after entry is also the start's phase error. The whole run ends with
 # 32 judged edges once the integral has unwound from the step (about 80
 # edges in the model) and takes some 90 minutes a corner
-# (notes/agree-deck-time.md), so the bench runs its first ten edges.
-# AGREE_LENGTH=whole (bench agree_whole) runs the whole transistor loop;
-# AGREE_LENGTH=substitute (bench agree_settle) adds the settling run of
-# benches/settle, which gives locked.
+# (notes/agree-deck-time.md), so the bench runs the specification's
+# substitute: the first ten edges on transistors, and beside them the
+# settling run of benches/settle, which gives locked. AGREE_LENGTH=whole
+# (bench agree_whole) runs the whole transistor loop; AGREE_LENGTH=short,
+# the ten edges alone.
 LENGTHS = {
     "whole": (1, 96),
     "short": (1, 9),
     "substitute": (1, 9),
 }
-LENGTH = "short"
+LENGTH = "substitute"
+# The settling run starts with a lag, the review's start (at least 3 LSB and
+# 40 codes from lock, the codes on the side the lag winds back from): a
+# 10 LSB lead rails p for eight edges and the acquire re-alignment, not the
+# loop, takes the error out.
+SETTLE_STEP_LSB = -4
 
 FIRST_EDGES = 4             # e_first: largest |e| over the first edges
 COUNT_SLIP_LSB = 2          # a lost or extra count is 16 LSB; quantisation gives under 1.5
@@ -238,7 +244,7 @@ def run(params, workdir, length=None, step_lsb=STEP_LSB):
     settled = {}
     if length == "substitute":
         # the ten transistor edges and, beside them, the settling run
-        thread = threading.Thread(target=settling_run, args=(params, workdir, pre, step_lsb, settled))
+        thread = threading.Thread(target=settling_run, args=(params, workdir, pre, settled))
         thread.start()
     minutes = simulate(workdir)
     figures = {"preset_band": pre["band"], "preset_i": pre["i_code"], "kp": pre["kp"], "ki": pre["ki"],
@@ -252,12 +258,13 @@ def run(params, workdir, length=None, step_lsb=STEP_LSB):
     return figures
 
 
-def settling_run(params, workdir, pre, step_lsb, out):
+def settling_run(params, workdir, pre, out):
     """The whole loop with the behavioural DCO and dividers fitted at the
-    corner (benches/settle), the same presets and step, 96 edges after it."""
+    corner (benches/settle), the same presets and gains, a lag of
+    SETTLE_STEP_LSB, 96 edges after it."""
     import settle
     dco = {"tuning": params.tuning, "p_per_i": params.p_per_i, "tau_i": params.t_dac_i_s, "tau_p": params.t_dac_p_s}
-    step_edge, shift, _ = timeline(pre["n"], params.f_ref_hz, "whole", step_lsb)
+    step_edge, shift, _ = timeline(pre["n"], params.f_ref_hz, "whole", SETTLE_STEP_LSB)
     try:
         out["figures"] = settle.run(Path(workdir) / "settle", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                     dco, pre["n"], pre["band"], pre["i_code"], pre["kp"], pre["ki"], shift, step_edge,

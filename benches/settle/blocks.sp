@@ -1,6 +1,5 @@
-* behavioural DCO (ring core and fine DAC) and dividers for the settling run;
-* the other blocks stay transistors. Parameters come from the fit at the
-* corner (benches/settle/settle.py writes them).
+* the dco's phase beyond dco_fc*time, which the dividers read too
+.global dco_th
 
 .subckt fine_dac vdd vss iref i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6 ifine pfine
 .param hb={vdd/2}
@@ -15,40 +14,41 @@ Bp pfine vss I = 100n*((v(p0)>hb) + 2*(v(p1)>hb) + 4*(v(p2)>hb) + 8*(v(p3)>hb)
 .subckt ring_core vcc vss vbn ifine pfine band0 band1 band2
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ckp ckn lp ln
 .param hb={vdd/2}
-* DAC currents sensed at the pins, in codes
+.param tw={6.283185307179586} kt={1/tanh(dco_g)}
+
+* dac currents sensed at the pins, in codes
 Vsi ifine nsi 0.9
 Vgi nsi vss 0
 Vsp pfine nsp 0.9
 Vgp nsp vss 0
 Bci ci vss V = -i(Vgi)/100n
 Bcp cp vss V = -i(Vgp)/100n - 64
-* the DACs' settling as first-order lags
+
+* dac settling
 Rci ci cil 1k
 Cci cil vss {dco_tau_i/1k}
 Rcp cp cpl 1k
 Ccp cpl vss {dco_tau_p/1k}
-* control: 8192 per band index (0 slowest, band = 7 - index) plus the code
+
+* control: 8192 a band index (0 slowest, band = 7 - index) plus the code
 Bctl ctl vss V = 8192*(7 - ((v(band0)>hb) + 2*(v(band1)>hb) + 4*(v(band2)>hb)))
 + + v(cil) + dco_p_per_i*v(cpl)
-* an oscillator at 16 f keeps its phase exactly; a twisted ring of eight
-* flops divides it into the 16 taps, ph[k] lagging ph0 by k/16 of a period
-Aosc ctl clk16 dco_osc
-.model dco_osc d_osc(cntl_array=[{dco_cntl}] freq_array=[{dco_freq}] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-13 fall_delay=1e-13)
-Aj0 q7b clk16 null null q0 q0b dco_ff
-Aj1 q0 clk16 null null q1 q1b dco_ff
-Aj2 q1 clk16 null null q2 q2b dco_ff
-Aj3 q2 clk16 null null q3 q3b dco_ff
-Aj4 q3 clk16 null null q4 q4b dco_ff
-Aj5 q4 clk16 null null q5 q5b dco_ff
-Aj6 q5 clk16 null null q6 q6b dco_ff
-Aj7 q6 clk16 null null q7 q7b dco_ff
-.model dco_ff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-13 fall_delay=1e-13)
-Ataps [q0 q1 q2 q3 q4 q5 q6 q7] [t0 t1 t2 t3 t4 t5 t6 t7] dco_tap
-.model dco_tap dac_bridge(out_low={dco_vcm - dco_amp} out_high={dco_vcm + dco_amp}
-+ t_rise={dco_edge} t_fall={dco_edge})
-* complements follow without events of their own; each tap leaves through
-* about an emitter follower's output resistance
+
+* dco_th in cycles: a volt a cycle stays within a few volts, where reltol
+* keeps it to a few thousandths of a cycle
+Bth vss dco_th I = 1p*(pwl(v(ctl), @DCO_TABLE@) - dco_fc)
+Cth dco_th vss 1p
+
+* taps: ph[k] lags ph0 by k/16 of a cycle; a tanh of the sine gives the
+* fitted edge with no breakpoint
+Bt0 t0 vss V = dco_vcm + dco_amp*kt*tanh(dco_g*sin(tw*(dco_fc*time + v(dco_th))))
+Bt1 t1 vss V = dco_vcm + dco_amp*kt*tanh(dco_g*sin(tw*(dco_fc*time + v(dco_th) - 1/16)))
+Bt2 t2 vss V = dco_vcm + dco_amp*kt*tanh(dco_g*sin(tw*(dco_fc*time + v(dco_th) - 2/16)))
+Bt3 t3 vss V = dco_vcm + dco_amp*kt*tanh(dco_g*sin(tw*(dco_fc*time + v(dco_th) - 3/16)))
+Bt4 t4 vss V = dco_vcm + dco_amp*kt*tanh(dco_g*sin(tw*(dco_fc*time + v(dco_th) - 4/16)))
+Bt5 t5 vss V = dco_vcm + dco_amp*kt*tanh(dco_g*sin(tw*(dco_fc*time + v(dco_th) - 5/16)))
+Bt6 t6 vss V = dco_vcm + dco_amp*kt*tanh(dco_g*sin(tw*(dco_fc*time + v(dco_th) - 6/16)))
+Bt7 t7 vss V = dco_vcm + dco_amp*kt*tanh(dco_g*sin(tw*(dco_fc*time + v(dco_th) - 7/16)))
 Bt8 t8 vss V = 2*dco_vcm - v(t0)
 Bt9 t9 vss V = 2*dco_vcm - v(t1)
 Bt10 t10 vss V = 2*dco_vcm - v(t2)
@@ -57,6 +57,8 @@ Bt12 t12 vss V = 2*dco_vcm - v(t4)
 Bt13 t13 vss V = 2*dco_vcm - v(t5)
 Bt14 t14 vss V = 2*dco_vcm - v(t6)
 Bt15 t15 vss V = 2*dco_vcm - v(t7)
+
+* an emitter follower's output resistance
 R0 t0 ph0 150
 R1 t1 ph1 150
 R2 t2 ph2 150
@@ -79,23 +81,17 @@ Rlp t6 lp 150
 Rln t14 ln 150
 .ends ring_core
 
-* toggles on each rising crossing of ckp over ckn after the fitted delay;
-* CML levels below vcc, edges rounded by a first-order lag
-.subckt cml_div2 vcc vss vbn ckp ckn qp qn
-Bc c vss V = 0.6 + 0.6*tanh(50*(v(ckp) - v(ckn)))
-Aad [c] [dc] div_in
-Aone one div_one
-Atf one dc null null dq dqb div_tff
-Ada [dq] [q1] div_out
-Rq q1 q2 1k
-Cq q2 vss {div_edge/2.2/1k}
-Bp op vss V = vcc - div_swing*(1 - v(q2))
-Bn on vss V = vcc - div_swing*v(q2)
-* about a CML stage's load resistance
+* stage 0 toggles div_delay after each rising crossing of ckp over ckn,
+* stage 1 after each falling one of stage 0; the output is a function of
+* the ring's phase, so it has no breakpoint either
+.subckt cml_div2 vcc vss vbn ckp ckn qp qn stage=0
+.param kd={1/tanh(div_g)} lag={dco_fc*div_delay}
+.param offset={stage == 0 ? lag : 2*lag + 1} ratio={stage == 0 ? 2 : 4}
+Bx x vss V = kd*tanh(div_g*sin(6.283185307179586/ratio*(dco_fc*time + v(dco_th) - offset)))
+Bp op vss V = v(vcc) - div_swing*(1 - v(x))/2
+Bn on vss V = v(vcc) - div_swing*(1 + v(x))/2
+
+* a cml stage's load resistance
 Rop op qp 300
 Ron on qn 300
-.model div_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
-.model div_one d_pullup
-.model div_tff d_tff(clk_delay={div_delay} set_delay={div_delay} reset_delay={div_delay} ic=0 rise_delay=1p fall_delay=1p)
-.model div_out dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
 .ends cml_div2

@@ -1,20 +1,7 @@
-"""The settling run: the whole loop with a behavioural DCO (ring core and
-fine DAC) and dividers fitted at the corner, every other block in
-transistors, pll_ctrl in d_cosim.
-
-The whole transistor loop runs at about an hour per simulated microsecond
-(notes/loop-deck-speed.md, notes/agree-deck-time.md), while a loop started
-40 codes and a few LSB from lock needs some 90 reference edges to settle
-and hold 32 judged ones. The specification lets two runs serve in its place:
-this settling run, and ten reference edges on transistors alone started in
-lock. The DCO reads the DAC codes through the fitted tuning table of its
-band, with the I-DAC's and P-DAC's settling as first-order lags; the
-dividers and the ring's tap levels come from a short transistor run at the
-same corner and codes (fit_taps_and_dividers).
-"""
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -22,9 +9,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 BEHAVIOURAL = ("ring_core", "fine_dac", "cml_div2")
+# out of the loop: the bias feeds only the behavioural blocks, the latch and
+# buffer only the IP's output (their loads are in the fit)
+LEFT_OUT = ("xbias", "xlat", "xbuf")
 T_FIRST_EDGE = 2e-9          # the reference's first rising edge (benches/loop_stim.inc)
-T_RESET = 15e-9              # the logic leaves reset (benches/loop_stim.inc)
-MAX_STEP = 25e-12            # the behavioural ring sets no step; the CML buffer failed at 40 ps
+F_REF = 100e6
+# the review's start: I at least 40 codes from lock, on the side the step's
+# error winds it back from (above lock for a lag), which settles soonest
+I_OFFSET = 48
+MAX_STEP = 50e-12
+# ngspice's own truncation tolerance, which the logic's bridges lower to 1
+TRTOL = 7
 TAP_FIT_HOLD = 12e-9          # start-up (first code) or I-DAC settling, then counted
 TAP_FIT_COUNT = 5e-9
 
@@ -57,12 +52,12 @@ def without_cells(netlist, names=BEHAVIOURAL):
 
 
 def oscillator_table(tuning, pad=256):
-    """d_osc arrays: control 8192 x band index + code, frequency 16 f (the
-    taps divide by 16). Each band's table is extended linearly by `pad`
-    codes at both ends for the P code's reach."""
+    """The frequency against control pairs of the oscillator's pwl: control
+    8192 x band index + code, in Hz. Each band's points are extended
+    linearly by `pad` codes at both ends for the P code's reach."""
     if len(tuning) != 8:
         raise SettleError(f"the fit gives {len(tuning)} bands, not 8")
-    cntl, freq = [], []
+    pairs = []
     for band, points in enumerate(tuning):
         codes = [c for c, _ in points]
         if len(points) < 2 or any(b <= a for a, b in zip(codes[:-1], codes[1:])):
@@ -70,42 +65,70 @@ def oscillator_table(tuning, pad=256):
         (c0, f0), (c1, f1) = points[0], points[1]
         (c8, f8), (c9, f9) = points[-2], points[-1]
         ext = [(c0 - pad, f0 - (f1 - f0) / (c1 - c0) * pad), *points, (c9 + pad, f9 + (f9 - f8) / (c9 - c8) * pad)]
-        for code, f in ext:
-            cntl.append(8192 * band + code)
-            freq.append(16 * f)
-    return " ".join(f"{c:g}" for c in cntl), " ".join(f"{f:.9e}" for f in freq)
+        pairs += [(8192 * band + code, f) for code, f in ext]
+    return ", ".join(f"{c:g}, {f:.9e}" for c, f in pairs)
 
 
-def behavioural_blocks(dco, taps):
-    """The behavioural DCO and dividers with their fitted values. dco holds
-    tuning (8 bands of (code, Hz) points), p_per_i, tau_i and tau_p."""
-    text = (HERE / "blocks.sp").read_text()
+def tanh_gain(ratio):
+    """g with tanh(g) / g = ratio: the steepness of a tanh of a sine whose
+    steepest slope is 1 / ratio times the sine's."""
+    if not 0 < ratio < 1:
+        raise SettleError(f"a fitted edge gives tanh(g)/g = {ratio:.3g}, outside (0, 1)")
+    low, high = 1e-6, 1e3
+    for _ in range(100):
+        mid = (low * high) ** 0.5
+        low, high = (mid, high) if np.tanh(mid) / mid > ratio else (low, mid)
+    return (low * high) ** 0.5
+
+
+def behavioural_blocks(dco, taps, f_c):
+    """The behavioural DCO and dividers with their fitted values, about
+    f_c. dco holds tuning (8 bands of (code, Hz) points), p_per_i, tau_i
+    and tau_p. The taps' edge (4 amp over the steepest slope of ph0 - ph8)
+    and the divider's (10-90 %, 1.6 swing over its steepest slope) set the
+    tanh gains."""
     values = {
-        "dco_tau_i": dco["tau_i"], "dco_tau_p": dco["tau_p"], "dco_p_per_i": dco["p_per_i"],
-        "dco_vcm": taps["vcm"], "dco_amp": taps["amp"], "dco_edge": taps["tap_edge"],
-        # the output lag adds 0.69 of its time constant to the toggle's delay
-        "div_delay": max(taps["div_delay"] - 0.69 * taps["div_edge"] / 2.2, 1e-12),
-        "div_swing": taps["div_swing"], "div_edge": taps["div_edge"],
+        "dco_fc": f_c, "dco_tau_i": dco["tau_i"], "dco_tau_p": dco["tau_p"], "dco_p_per_i": dco["p_per_i"],
+        "dco_vcm": taps["vcm"], "dco_amp": taps["amp"], "dco_g": tanh_gain(taps["tap_edge"] * np.pi * f_c),
+        "div_delay": taps["div_delay"], "div_swing": taps["div_swing"],
+        "div_g": tanh_gain(taps["div_edge"] * np.pi * f_c / 1.6),
     }
-    lines = [".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items())]
-    cntl, freq = oscillator_table(dco["tuning"])
-    return "\n".join(lines) + "\n" + text.replace("{dco_cntl}", cntl).replace("{dco_freq}", freq)
+    lines = [".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items())]
+    text = (HERE / "blocks.sp").read_text().replace("@DCO_TABLE@", oscillator_table(dco["tuning"]))
+    return "\n".join(lines) + "\n" + text
 
 
-def code_sources(band, codes, hold):
-    """Logic levels for one band index and I codes held `hold` seconds each
-    (50 ps edges), p = 0."""
+def top_level():
+    """pll_top with the second divider as stage 1 of the behavioural pair
+    and the blocks of LEFT_OUT left out."""
+    lines = (ROOT / "analog/pll_top.sp").read_text().split("\n")
+    first = [line.split()[0].lower() if line.split() else "" for line in lines]
+    for name in ("xdiv1", *LEFT_OUT):
+        at = [k for k, word in enumerate(first) if word == name]
+        if len(at) != 1 or continued(lines, at[0]):
+            raise SettleError(f"pll_top has no single one-line instance {name}")
+    lines[first.index("xdiv1")] += " stage=1"
+    if lines[first.index("xdiv1")].split()[-2] != "cml_div2":
+        raise SettleError("pll_top's xdiv1 is not a cml_div2")
+    return "\n".join(line for line, word in zip(lines, first) if word not in LEFT_OUT)
+
+
+def continued(lines, k):
+    return k + 1 < len(lines) and lines[k + 1].lstrip().startswith("+")
+
+
+def code_sources(band, points, hold):
+    """Logic levels for one band index and (I, P) codes held `hold` seconds
+    each (50 ps edges); P in two's complement, as pll_ctrl drives it."""
     lines = []
-    for bit in range(12):
-        points, level = ["0", "{vdd}" if (codes[0] >> bit) & 1 else "0"], None
-        for k, code in enumerate(codes[1:], start=1):
-            new = "{vdd}" if (code >> bit) & 1 else "0"
-            old = "{vdd}" if (codes[k - 1] >> bit) & 1 else "0"
-            points += [f"{k * hold:.6g}", old, f"{k * hold + 50e-12:.6g}", new]
-        lines.append(f"Vi{bit} i{bit} 0 pwl({' '.join(points)})")
-    for bit in range(6):
-        lines.append(f"Vp{bit} p{bit} 0 0")
-    lines.append("Vp6 p6 0 {vdd}")
+    words = [(i, p & 0x7f) for i, p in points]
+    for name, width, index in (("i", 12, 0), ("p", 7, 1)):
+        for bit in range(width):
+            levels = ["{vdd}" if (word[index] >> bit) & 1 else "0" for word in words]
+            pwl = ["0", levels[0]]
+            for k in range(1, len(levels)):
+                pwl += [f"{k * hold:.6g}", levels[k - 1], f"{k * hold + 50e-12:.6g}", levels[k]]
+            lines.append(f"V{name}{bit} {name}{bit} 0 pwl({' '.join(pwl)})")
     pins = 7 - band
     for bit in range(3):
         lines.append(f"Vb{bit} band{bit} 0 {{{'vdd' if (pins >> bit) & 1 else 0}}}")
@@ -134,21 +157,32 @@ def run_ngspice(deck, workdir, name):
     return text
 
 
-def fit_taps_and_dividers(workdir, header, netlist, band, i_code, span=256):
+def fit_points(i_code, span=256):
+    """(I, P) codes of the fit: a start at code 0 (the whole IP has no
+    operating point at some codes, notes/model-operating-point.md) and the
+    lock guess, to take the I-DAC's long tail after that step, then the
+    measured points: span below and above the guess, the guess, and the
+    guess at P = +63 (only the P-DAC moves into it)."""
+    return [(0, 0), (i_code, 0), (i_code - span, 0), (i_code + span, 0), (i_code, 0), (i_code, 63)]
+
+
+FIT_WARM = 2                 # fit_points not measured
+
+
+def fit_taps_and_dividers(workdir, header, netlist, band, i_code):
     """From the transistor ring, DAC and dividers at the corner: the tap
     common mode and amplitude, the first divider's delay, swing and edge
-    (at i_code), and the band's frequency at i_code, i_code - span and
-    i_code + span. The deck starts at code 0, since the whole IP has no
-    operating point at some codes (notes/model-operating-point.md)."""
-    codes = [0, i_code, i_code - span, i_code + span]
+    (at i_code), the band's frequency at i_code and 256 codes either side,
+    and the P gain in I codes."""
+    points = fit_points(i_code)
     hold = TAP_FIT_HOLD
     Path(workdir).mkdir(parents=True, exist_ok=True)
-    stop = len(codes) * hold
+    stop = len(points) * hold
     deck = "\n".join([
         "fit of the settling run's DCO and dividers, every block in transistors",
         f".include {header}", f".include {netlist}", f".include {ROOT}/analog/pll_top.sp",
         "VCC vcc 0 {vcc}", "VDD vdd 0 {vdd}", "VDDR vddr 0 {vdd}", "Ven en 0 {vdd}",
-        "Vref refin 0 0", PLL, code_sources(band, codes, hold),
+        "Vref refin 0 0", PLL, code_sources(band, points, hold),
         "Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)",
         ".control", "set num_threads=1",
         "save v(xpll.ph0) v(xpll.ph8) v(xpll.ckp) v(xpll.ckn) v(xpll.b0p) v(xpll.b0n)",
@@ -156,20 +190,53 @@ def fit_taps_and_dividers(workdir, header, netlist, band, i_code, span=256):
         "wrdata taps.txt v(xpll.ph0) v(xpll.ph8) v(xpll.ckp) v(xpll.ckn) v(xpll.b0p) v(xpll.b0n)",
         ".endc", ".end", ""])
     run_ngspice(deck, workdir, "taps_fit")
+    return read_fit(workdir, points)
+
+
+def read_fit(workdir, points):
+    """The tap fit's figures from its waveforms in workdir (taps.txt), for
+    the (I, P) points of fit_points: taps and divider at the guess, the
+    frequency of each point over the last TAP_FIT_COUNT of its hold, from
+    the rising and falling crossings of the counter tap pair."""
+    hold = TAP_FIT_HOLD
     data = np.loadtxt(Path(workdir) / "taps.txt", ndmin=2)
     t = data[:, 0]
     ph0, ph8, ck, b0p, b0n = data[:, 1], data[:, 3], data[:, 5] - data[:, 7], data[:, 9], data[:, 11]
-    at = (t >= hold) & (t < 2 * hold)
+    guess = points.index((points[-1][0], 0), FIT_WARM)
+    at = (t >= guess * hold) & (t < (guess + 1) * hold)
     taps = taps_from_waves(t[at], ph0[at], ph8[at], ck[at], b0p[at], b0n[at])
-    up = crossings(t, ck)
-    points = []
-    for k, code in enumerate(codes[1:], start=1):
-        window = up[(up > (k + 1) * hold - TAP_FIT_COUNT) & (up <= (k + 1) * hold)]
-        if len(window) < 4:
-            raise SettleError(f"the ring does not run at code {code} in the fit")
-        points.append((code, (len(window) - 1) / (window[-1] - window[0])))
-    taps["tuning"] = sorted(points)
+    both = np.sort(np.r_[crossings(t, ck), crossings(t, ck, rising=False)])
+    freq = {}
+    for k in range(FIT_WARM, len(points)):
+        window = both[(both > (k + 1) * hold - TAP_FIT_COUNT) & (both <= (k + 1) * hold)]
+        freq[points[k]] = window_freq(window, points[k])
+    taps["tuning"] = sorted((i, f) for (i, p), f in freq.items() if p == 0)
+    taps["p_per_i"] = p_gain(taps["tuning"], freq[points[-1]], points[-1])
     return taps
+
+
+def window_freq(both, point):
+    """Frequency from a window's rising and falling crossings: the least
+    squares slope of their times against their count, two a cycle."""
+    if len(both) < 8:
+        raise SettleError(f"the ring does not run at (I, P) = {point} in the fit")
+    return float(1 / (2 * np.polyfit(np.arange(len(both)), both, 1)[0]))
+
+
+def p_gain(tuning, f_p, point):
+    """One P code's frequency step in I codes, at point (I, P) whose
+    frequency is f_p, against the P = 0 tuning points."""
+    i_code, p_code = point
+    codes, freqs = np.array([c for c, _ in tuning], float), np.array([f for _, f in tuning])
+    if i_code not in codes or p_code == 0:
+        raise SettleError(f"no P = 0 point at I = {i_code} for the P gain")
+    k = int(np.flatnonzero(codes == i_code)[0])
+    low, high = max(k - 1, 0), min(k + 1, len(codes) - 1)
+    slope = (freqs[high] - freqs[low]) / (codes[high] - codes[low])
+    gain = (f_p - freqs[codes == i_code][0]) / (p_code * slope)
+    if not 0.2 < gain < 5:
+        raise SettleError(f"the fitted P gain is {gain:.3g} I codes a P code")
+    return float(gain)
 
 
 def crossings(t, v, rising=True):
@@ -195,7 +262,8 @@ def taps_from_waves(t, ph0, ph8, ck, b0p, b0n):
     # 10-90% edge of the divider output, from its steepest slope
     slope = np.abs(np.gradient(div, t[late]))
     edge = float(0.8 * 2 * swing / np.max(slope))
-    if not (0 < delay < 1e-9 and 0.05 < swing < 0.6):
+    # the behavioural pair toggles on rising input crossings
+    if not (0 < delay < 0.5 * np.median(np.diff(up)) and 0.05 < swing < 0.6):
         raise SettleError(f"divider fit out of range: delay {delay:.3g} s, swing {swing:.3g} V")
     # the taps' differential as a linear ramp of the same steepest slope
     tap_edge = float(4 * amp / np.max(np.abs(np.gradient(ck[late], t[late]))))
@@ -210,38 +278,51 @@ def logic_build(n, band, i_code, kp, ki):
 
 
 def settle_deck(header, netlist_rest, blocks, n, band, i_code, kp, ki, ref_step, ref_edge, edges):
-    t_stop = T_FIRST_EDGE + (ref_edge + edges + 0.55) * 10e-9
+    t_stop = T_FIRST_EDGE + (ref_edge + edges + 0.55) / F_REF
     stim = (ROOT / "benches/loop_stim.inc").read_text()
     return "\n".join([
-        "settling run: behavioural DCO and dividers fitted at the corner, other blocks in transistors",
-        f".include {header}", f".include {netlist_rest}", blocks, f".include {ROOT}/analog/pll_top.sp",
+        "settling run: behavioural DCO and dividers fitted at the corner, the loop's other blocks in transistors",
+        f".include {header}", f".include {netlist_rest}", blocks, top_level(),
         f".param n={n} ref_step={ref_step:.6g} ref_edge={ref_edge}",
         stim,
-        ".control", "set num_threads=1",
+        ".ic v(dco_th)=0",
+        ".control", "set num_threads=1", f"set xtrtol={TRTOL}",
         logic_build(n, band, i_code, kp, ki),
         "save v(xpll.ckp) v(xpll.ckn)",
         f"tran 10p {t_stop:.6g} 0 {MAX_STEP:g} uic",
+        "rusage all",
         "wrdata ring.txt v(xpll.ckp)-v(xpll.ckn)",
         ".endc", ".end", ""]), t_stop
 
 
-def lock_point(points, f_target):
-    """I code for f_target and K there, from a band's rising (code, Hz) points."""
+def lock_point(points, f_target, reach=64):
+    """I code for f_target and K there, from a band's rising (code, Hz)
+    points; up to `reach` codes beyond the fitted ones, on the end segment's K."""
     codes, freqs = np.array([c for c, _ in points], float), np.array([f for _, f in points])
-    if np.any(np.diff(freqs) <= 0):
+    if len(codes) < 2 or np.any(np.diff(codes) <= 0) or np.any(np.diff(freqs) <= 0):
         raise SettleError(f"the fitted frequencies do not rise with the code: {points}")
-    if not freqs[0] <= f_target <= freqs[-1]:
-        raise SettleError(f"{f_target / 1e9:.4f} GHz lies outside the fitted {freqs[0] / 1e9:.4f}-{freqs[-1] / 1e9:.4f} GHz")
-    code = float(np.interp(f_target, freqs, codes))
-    k = int(np.clip(np.searchsorted(codes, code) - 1, 0, len(codes) - 2))
-    return code, (freqs[k + 1] - freqs[k]) / (codes[k + 1] - codes[k])
+    k = int(np.clip(np.searchsorted(freqs, f_target) - 1, 0, len(codes) - 2))
+    slope = (freqs[k + 1] - freqs[k]) / (codes[k + 1] - codes[k])
+    code = codes[k] + (f_target - freqs[k]) / slope
+    if not codes[0] - reach <= code <= codes[-1] + reach:
+        raise SettleError(f"{f_target / 1e9:.4f} GHz lies at code {code:.0f}, beyond the fitted "
+                          f"{codes[0]:.0f}-{codes[-1]:.0f}")
+    return code, slope
+
+
+def start_code(i_code, ref_step):
+    """I at the start: I_OFFSET above the lock code i_code for a lag
+    (ref_step > 0, the reference late), below it for a lead."""
+    return i_code + (I_OFFSET if ref_step >= 0 else -I_OFFSET)
 
 
 def run(workdir, header, netlist, dco, n, band, i_code, kp, ki, ref_step, ref_edge, edges, taps=None):
-    """Fit (unless taps is given), run and judge; returns the lock judge's
-    figures (benches/loop_post.py). With dco["tuning"] None, the preset
-    band's tuning is the fit's three points, and the other bands take the
-    same table: the run never leaves its band."""
+    """Fit (unless taps is given), run from I_OFFSET codes off the lock
+    code i_code with the reference ref_step seconds late (a lag) from
+    edge ref_edge on, and judge; returns the lock judge's figures
+    (benches/loop_post.py) and the run's wall time. With dco["tuning"]
+    None, the preset band's tuning is the fit's three points, and the
+    other bands take the same table: the run never leaves its band."""
     import sys
     sys.path.insert(0, str(ROOT / "benches"))
     import loop_post
@@ -253,16 +334,25 @@ def run(workdir, header, netlist, dco, n, band, i_code, kp, ki, ref_step, ref_ed
     dco = dict(dco)
     if dco.get("tuning") is None:
         dco["tuning"] = [taps["tuning"]] * 8
+    if dco.get("p_per_i") is None:
+        dco["p_per_i"] = taps["p_per_i"]
     rest = workdir / "cells_settle.spice"
     rest.write_text(without_cells(Path(netlist).read_text()))
-    deck, _ = settle_deck(header, rest, behavioural_blocks(dco, taps), n, band, i_code, kp, ki,
+    start = start_code(i_code, ref_step)
+    deck, _ = settle_deck(header, rest, behavioural_blocks(dco, taps, n * F_REF), n, band, start, kp, ki,
                           ref_step, ref_edge, edges)
+    began = time.monotonic()
     run_ngspice(deck, workdir, "settle")
+    wall = time.monotonic() - began
     try:
         n_log, fref, rows = loop_post.read_ctrl(workdir / "ctrl.log")
         data = np.loadtxt(workdir / "ring.txt", ndmin=2)
         figures = loop_post.judge(n_log, fref, rows, data[:, 0], data[:, 1])
     except (OSError, ValueError, loop_post.Unreadable) as error:
         raise SettleError(f"settling run unreadable: {error}") from None
+    figures["settle_spur_dbc"] = figures.pop("spur_dbc")
+    figures.update({"settle_i_start": start, "settle_edges": len(rows), "settle_minutes": round(wall / 60, 2),
+                    "settle_s_per_edge": round(wall / len(rows), 2)})
     figures.update({f"fit_{name}": value for name, value in taps.items() if name != "tuning"})
+    figures["dco_p_per_i"] = dco["p_per_i"]
     return figures

@@ -54,17 +54,71 @@ def test_sine_taps_edge():
     assert abs(got["tap_edge"] - 1 / (math.pi * 1e9)) < 10e-12
 
 
+def table_pairs(text):
+    values = [float(x) for x in text.split(",")]
+    return values[0::2], values[1::2]
+
+
 def test_oscillator_table_bands_and_pads():
     tuning = [[(0, (0.7 + 0.05 * b) * 1e9), (4095, (0.9 + 0.05 * b) * 1e9)] for b in range(8)]
-    cntl, freq = settle.oscillator_table(tuning)
-    cntl = [float(c) for c in cntl.split()]
-    freq = [float(f) for f in freq.split()]
+    cntl, freq = table_pairs(settle.oscillator_table(tuning))
     assert len(cntl) == len(freq) == 32 and all(b > a for a, b in zip(cntl[:-1], cntl[1:]))
-    # band 7 at code 0 is 0.7 + 0.35 GHz, sixteen times over
-    assert abs(freq[cntl.index(8192 * 7)] - 16 * 1.05e9) < 1e3
+    # band 7 at code 0 is 0.7 + 0.35 GHz
+    assert abs(freq[cntl.index(8192 * 7)] - 1.05e9) < 1e3
     # the pad below code 0 continues the slope
     slope = 0.2e9 / 4095
-    assert abs(freq[0] - 16 * (0.7e9 - 256 * slope)) < 1e3
+    assert abs(freq[0] - (0.7e9 - 256 * slope)) < 1e3
+
+
+def test_tanh_gain_known_answers():
+    assert abs(settle.tanh_gain(math.tanh(2.0) / 2.0) - 2.0) < 1e-6
+    assert abs(settle.tanh_gain(math.tanh(8.5) / 8.5) - 8.5) < 1e-5
+    # a steeper edge asks a larger gain
+    assert settle.tanh_gain(0.2) > settle.tanh_gain(0.4)
+
+
+@pytest.mark.parametrize("ratio", [0.0, 1.0, 1.5, -0.3])
+def test_tanh_gain_refuses_edges_beyond_a_sine(ratio):
+    with pytest.raises(settle.SettleError):
+        settle.tanh_gain(ratio)
+
+
+def fitted(tap_edge=157e-12, div_edge=60e-12):
+    return {"vcm": 0.55, "amp": 0.16, "tap_edge": tap_edge, "div_delay": 40e-12, "div_swing": 0.28,
+            "div_edge": div_edge, "tuning": [(2372, 0.96e9), (2628, 0.98e9), (2884, 1.0e9)]}
+
+
+def test_blocks_filled_with_the_fit():
+    dco = {"tuning": [fitted()["tuning"]] * 8, "p_per_i": 1.01, "tau_i": 1.8e-9, "tau_p": 0.6e-9}
+    text = settle.behavioural_blocks(dco, fitted(), 1e9)
+    assert "@" not in text and "dco_fc=1e+09" in text
+    gains = dict(item.split("=") for item in text.split("\n")[0].split()[1:])
+    # tanh(g)/g = tap_edge pi f for the taps, div_edge pi f / 1.6 for the dividers
+    g = float(gains["dco_g"])
+    assert abs(math.tanh(g) / g - 157e-12 * math.pi * 1e9) < 1e-6
+    d = float(gains["div_g"])
+    assert abs(math.tanh(d) / d - 60e-12 * math.pi * 1e9 / 1.6) < 1e-6
+    # twice the edge, a smaller gain
+    slow = settle.behavioural_blocks(dco, fitted(div_edge=120e-12), 1e9)
+    assert float(dict(item.split("=") for item in slow.split("\n")[0].split()[1:])["div_g"]) < d / 1.5
+
+
+def test_top_level_stages_and_left_out():
+    text = settle.top_level()
+    words = [line.split() for line in text.split("\n") if line.split()]
+    div1 = [w for w in words if w[0] == "xdiv1"]
+    div0 = [w for w in words if w[0] == "xdiv0"]
+    assert div1 and div1[0][-1] == "stage=1" and div0[0][-1] == "cml_div2"
+    assert not any(w[0] in settle.LEFT_OUT for w in words)
+    assert any(w[0] == "xsa7" for w in words) and any(w[0] == "xcnt" for w in words)
+
+
+def test_top_level_fails_without_the_instances(tmp_path, monkeypatch):
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog" / "pll_top.sp").write_text(".subckt pll_top a b\nxdiv0 a b cml_div2\n.ends pll_top\n")
+    monkeypatch.setattr(settle, "ROOT", tmp_path)
+    with pytest.raises(settle.SettleError):
+        settle.top_level()
 
 
 def test_table_refuses_bad_fits():
@@ -93,6 +147,14 @@ def test_lock_point_known_answer():
     assert abs(code - 2756) < 0.5 and abs(k - 0.03e9 / 256) < 1
 
 
+def test_lock_point_within_reach():
+    # 17 codes above the table, on its last segment's K
+    code, k = settle.lock_point([(2372, 0.98e9), (2628, 1.0e9), (2884, 1.03e9)], 1.032e9)
+    assert abs(code - (2884 + 0.002e9 / (0.03e9 / 256))) < 0.5 and abs(k - 0.03e9 / 256) < 1
+    code, _ = settle.lock_point([(2372, 0.98e9), (2628, 1.0e9), (2884, 1.03e9)], 0.979e9)
+    assert abs(code - (2372 - 0.001e9 / (0.02e9 / 256))) < 0.5
+
+
 @pytest.mark.parametrize("f", [0.97e9, 1.04e9])
 def test_lock_point_outside_fails(f):
     with pytest.raises(settle.SettleError):
@@ -102,3 +164,104 @@ def test_lock_point_outside_fails(f):
 def test_lock_point_falling_table_fails():
     with pytest.raises(settle.SettleError):
         settle.lock_point([(2372, 1.02e9), (2628, 1.0e9), (2884, 1.03e9)], 1.01e9)
+
+
+def pwl_levels(line):
+    words = line.split("pwl(")[1].rstrip(")").split()
+    return words[1::2]
+
+
+def test_code_sources_p_in_twos_complement():
+    lines = settle.code_sources(4, [(0, 0), (5, 63), (5, -64)], 10e-9).split("\n")
+    p6 = next(ln for ln in lines if ln.startswith("Vp6 "))
+    p0 = next(ln for ln in lines if ln.startswith("Vp0 "))
+    i0 = next(ln for ln in lines if ln.startswith("Vi0 "))
+    # levels: start, then (before, after) at each change
+    assert pwl_levels(p6)[0] == "0" and pwl_levels(p6)[-1] == "{vdd}"
+    assert pwl_levels(p0)[0] == "0" and pwl_levels(p0)[2] == "{vdd}" and pwl_levels(p0)[-1] == "0"
+    assert pwl_levels(i0)[0] == "0" and pwl_levels(i0)[-1] == "{vdd}"
+    # band 4 is pins 3 = 0b011
+    assert "Vb0 band0 0 {vdd}" in lines and "Vb2 band2 0 {0}" in lines
+
+
+TUNING = [(2372, 0.98e9), (2628, 1.0e9), (2884, 1.02e9)]
+
+
+def test_p_gain_known_answer():
+    k = 0.04e9 / 512
+    assert abs(settle.p_gain(TUNING, 1.0e9 + 63 * 1.01 * k, (2628, 63)) - 1.01) < 1e-6
+    assert abs(settle.p_gain(TUNING, 1.0e9 + 63 * 0.5 * k, (2628, 63)) - 0.5) < 1e-6
+
+
+def test_p_gain_refuses_a_wrong_sign_or_point():
+    with pytest.raises(settle.SettleError):
+        settle.p_gain(TUNING, 1.0e9 - 63 * 78e3, (2628, 63))
+    with pytest.raises(settle.SettleError):
+        settle.p_gain(TUNING, 1.005e9, (2600, 63))
+
+
+def test_fit_points_hold_the_p_step_last():
+    points = settle.fit_points(2894)
+    assert points[0] == (0, 0) and points[-1] == (2894, 63) and points[-2] == (2894, 0)
+    assert (2894 - 256, 0) in points[settle.FIT_WARM:] and (2894 + 256, 0) in points[settle.FIT_WARM:]
+
+
+def test_window_freq_known_answer():
+    t = np.arange(0, 5e-9, 1e-12)
+    for f in (0.9e9, 1.8e9):
+        v = np.sin(2 * math.pi * f * t + 0.3)
+        both = np.sort(np.r_[settle.crossings(t, v), settle.crossings(t, v, rising=False)])
+        assert abs(settle.window_freq(both, (0, 0)) / f - 1) < 1e-5
+
+
+def test_window_freq_too_few_crossings_fails():
+    with pytest.raises(settle.SettleError):
+        settle.window_freq(np.array([1e-9, 1.5e-9, 2e-9]), (5, 0))
+
+
+def fit_waves(path, points, k=70e3, gain=0.95, i_lock=2827, step=2e-12):
+    """taps.txt of a ring settled at each (I, P) point, and a divider."""
+    hold = settle.TAP_FIT_HOLD
+    t = np.arange(0, len(points) * hold, step)
+    seg = np.minimum((t // hold).astype(int), len(points) - 1)
+    f = np.array([1e9 + (i - i_lock) * k + p * gain * k for i, p in points])[seg]
+    phase = np.cumsum(f) * step
+    s = np.sin(2 * math.pi * phase)
+    div = 0.28 * np.tanh(8 * np.sin(math.pi * (phase - 0.04)))
+    cols = [0.55 + 0.16 * s, 0.55 - 0.16 * s, 0.55 + 0.16 * s, 0.55 - 0.16 * s, 1.36 + div / 2, 1.36 - div / 2]
+    np.savetxt(path / "taps.txt", np.column_stack([x for col in cols for x in (t, col)]))
+
+
+def test_read_fit_known_answer(tmp_path):
+    points = settle.fit_points(2827)
+    fit_waves(tmp_path, points)
+    got = settle.read_fit(tmp_path, points)
+    codes = [c for c, _ in got["tuning"]]
+    assert codes == [2571, 2827, 3083]
+    for code, f in got["tuning"]:
+        assert abs(f - (1e9 + (code - 2827) * 70e3)) < 5e3
+    assert abs(got["p_per_i"] - 0.95) < 0.01
+    assert abs(got["div_delay"] - 40e-12) < 3e-12
+
+
+def test_read_fit_p_gain_doubled(tmp_path):
+    points = settle.fit_points(2827)
+    fit_waves(tmp_path, points, gain=1.9)
+    assert abs(settle.read_fit(tmp_path, points)["p_per_i"] - 1.9) < 0.02
+
+
+def test_read_fit_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        settle.read_fit(tmp_path, settle.fit_points(2827))
+
+
+def test_divider_on_falling_crossings_fails():
+    # 600 ps after a rising crossing of a 1 GHz clock is 100 ps after its falling one
+    with pytest.raises(settle.SettleError):
+        settle.taps_from_waves(*waves(delay=600e-12))
+
+
+def test_start_on_the_side_the_step_winds_back():
+    assert settle.start_code(2832, 25e-12) == 2832 + settle.I_OFFSET
+    assert settle.start_code(2832, -25e-12) == 2832 - settle.I_OFFSET
+    assert settle.I_OFFSET >= 40

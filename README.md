@@ -73,15 +73,19 @@ make test     # what CI runs: lint, measurement tests, the sign-off run, the pen
 
 `make sim CORNER=slow N=12` runs another corner or divide ratio (corners
 typ, slow, fast; N from 8 to 12; anything else is refused with a message).
-The loop bench runs the whole loop in transistors for 400 ns from a start at
-lock, about 30 minutes on one thread. A start 40 codes and a few LSB from
-lock needs some 90 reference edges to settle, which take about 90 minutes a
-corner in transistors (notes/agree-deck-time.md); the specification's
-two-run substitute for it, a settling run with a behavioural DCO and
-dividers fitted at the corner (benches/settle) beside ten edges on
-transistors, is the bench `loop_settle`, which does not yet run through
-(notes/settle-behavioural-dco.md). The whole transistor loop with a phase
-step and settling is the bench `agree_whole`.
+A start 48 codes and 4 LSB from lock needs some 90 reference edges to
+settle, which take about 90 minutes a corner with every block in
+transistors (notes/agree-deck-time.md), so the loop bench is the
+specification's two-run substitute: a settling run with a behavioural DCO
+and dividers fitted at the corner, the reference path, SA flops, counter
+and samplers in transistors and pll_ctrl co-simulated (benches/settle,
+notes/settle-behavioural-dco.md), which gives locked and e_first, beside
+ten reference edges on transistors alone, started in lock, which give the
+power, the count and the correction's sign. The agree bench runs the same
+pair at every corner. `make sim-whole` runs the whole loop in transistors
+for 400 ns from a start at lock (about 30 minutes on one thread), and the
+bench `agree_whole` the whole transistor loop from a phase step until it
+settles.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command; its last line is the verdict, and only SIGNOFF PASS is signed off),
