@@ -194,7 +194,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - start >= 40 codes and >= 3 LSB from lock; e_first >= 6
      - loop bench (settled_from_start), agree_whole
-     - met by the substitute: settling runs from 48 codes and 4 LSB off lock, e_first 9 / 7 / - and locked = 1 at typ / slow (agree bench runs of 2026-12-21 00:37-01:08; fast in the sign-off run); loop bench at typ: locked = 1, e_first 9 (01:06)
+     - met by the substitute: settling runs from 48 codes and 4 LSB off lock, e_first 9 / 7 / 9 and locked = 1 at typ / slow / fast (agree bench runs of 2026-12-21 00:37-01:19); loop bench at typ: locked = 1, e_first 9 (01:06)
    * - R30
      - K_VDD +4.0 %/V at fast
      - high

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-"""Draws doc/loop_lock.png, the lock transient of the whole transistor loop,
-from one run folder of the loop bench (ctrl.log and ring.txt, as written by
-benches/loop.sp and benches/loop_ctrl.sv).
+"""Draws doc/loop_lock.png, a lock transient, from one run folder that holds
+ctrl.log and ring.txt (benches/loop_ctrl.sv and the loop decks write them).
 
-    python3 doc/plots/loop_lock.py RUN_FOLDER [OUT.png]
+    python3 doc/plots/loop_lock.py RUN_FOLDER [OUT.png [TITLE]]
 
-RUN_FOLDER is e.g. build/signoff/pll.sim.loop/spec/loop/typ after
-`signoff sim signoff/pll.toml loop --corner typ`. The PNG names the run.
+RUN_FOLDER is e.g. build/signoff/pll/spec/loop/typ/settle, the loop bench's
+settling run. The title names the run.
 """
 import sys
 
@@ -51,7 +50,7 @@ def main():
     ax[2].set_ylabel(f"f / {n} f_ref - 1 (ppm)")
     ax[2].set_xlabel("time (ns)")
     ax[2].set_ylim(-3000, 3000)
-    ax[0].set_title(f"Whole transistor loop at typ, N = {n}: {label}", fontsize=8)
+    ax[0].set_title(f"{label}, N = {n}", fontsize=8)
     for a in ax:
         a.grid(alpha=0.3)
     fig.tight_layout()

@@ -23,41 +23,42 @@ search, gain normalisation, lock detection, holdover and register block. The
 
 ## Results
 
-Figures from two runs on 2026-12-20, every block on the schematic: a
-sign-off rehearsal (`bash .ci/run`, empty HOME) on a clean clone of commit
-504fb46, 19:09-20:37 ("R"), and the loop bench with the presets of the
-present ring, `signoff sim signoff/pll.toml loop --corner typ`, 20:18-21:00 (out folder
-build/work/main/loop_typ_p3, "L"). Verdict of R: SIGNOFF FAIL on loop_lock alone, whose deck still held
-the presets of the ring before its vref change (notes/loop-deck-presets.md;
-run L is the same deck with the new presets); every other miss is on the
-pending list. Figures are typ / slow / fast.
+Figures from the sign-off rehearsal on 2026-12-21 (`bash .ci/run`, empty
+HOME, on a clean clone of commit eed8d15, 01:14-02:46, "R3"), every block
+on the schematic. Verdict of R3: SIGNOFF OPEN (exit 0), 16 of 19 rows met;
+the three open rows are the logic's flow, not built yet, on the pending
+list. Figures are typ / slow / fast.
 
-| row | requirement | limit | result | status |
+| row | requirement | limit | result (R3) | status |
 |---|---|---|---|---|
-| range_low | lowest frequency of the bands | at most 0.8 GHz | 0.563 / 0.457 / 0.696 GHz (R) | met on the schematic |
-| range_high | highest frequency of the bands | at least 1.2 GHz | 1.538 / 1.228 / 1.850 GHz (R) | met on the schematic |
-| band_overlap | least overlap of adjacent bands | at least 5 % | 51.1 / 53.0 / 55.9 % (R) | met on the schematic |
-| code_errors | code errors over 64 walked edges | at most 0 | 0 / 0 / 1 (R) | pending: fast |
-| sec_margin | least of the corrector's four margins | at least 15 ps | 56.9 / 46.4 / 38.4 ps (R) | met on the schematic |
-| phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.6 % over 30 samples at typ (R) | met on the schematic |
-| bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 4.03-4.15 / 4.18-4.32 MHz / none (R) | pending: fast |
-| peaking | closed-loop peaking | at most 2 dB | 1.51 / 1.58 dB / none (R) | pending: fast |
-| lock_time | power-up to lock, band search included | at most 15 us | 7.6 / 7.6 us / none (R) | pending: fast |
-| jitter | integrated jitter at slow, N = 10 (estimate) | at most 10 ps | 5.04 ps at slow (R) | met on the model |
-| ripple | sample-clock edge error, 5 mV at 1 MHz | at most 40 ps | 11.8 / 23.7 ps / none (R) | pending: fast |
-| power | power while locked, typ | at most 40 mW | 27.2 mW, of which 2 mW is the logic's budget (L) | met on the schematic |
-| loop_lock | whole transistor loop locked, typ | at least 1 | 1 from a start at lock (L); 0 in R with the earlier presets | met on the schematic |
-| loop_lock_corners | locked at every corner | at least 1 | not printed (R) | pending |
-| model_agreement | model against transistors on a phase step | at most 20 % | 20 / 20 / 10 % (R) | met |
-| logic_failures | failed cases of the logic's bench | at most 0 | 0, with 5 listed misses (R) | met |
+| range_low | lowest frequency of the bands | at most 0.8 GHz | 0.563 / 0.457 / 0.696 GHz | met on the schematic |
+| range_high | highest frequency of the bands | at least 1.2 GHz | 1.538 / 1.228 / 1.850 GHz | met on the schematic |
+| band_overlap | least overlap of adjacent bands | at least 5 % | 51.1 / 53.0 / 55.9 % | met on the schematic |
+| code_errors | code errors over 64 walked edges | at most 0 | 0 / 0 / 0 | met on the schematic |
+| sec_margin | least of the corrector's four margins | at least 15 ps | 56.9 / 46.4 / 38.4 ps | met on the schematic |
+| phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.6 % over 30 samples at typ | met on the schematic |
+| bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 4.03-4.15 / 4.19-4.32 / 4.01-4.09 MHz | met on the model |
+| peaking | closed-loop peaking | at most 2 dB | 1.51 / 1.57 / 1.48 dB | met on the model |
+| lock_time | power-up to lock, band search included | at most 15 us | 7.6 / 7.6 / 7.6 us | met on the model |
+| jitter | integrated jitter at slow, N = 10 (estimate) | at most 10 ps | 5.10 ps at slow | met on the model |
+| ripple | sample-clock edge error, 5 mV at 1 MHz | at most 40 ps | 12.2 / 22.3 / 12.3 ps | met on the model |
+| power | power while locked, typ | at most 40 mW | 27.3 mW, of which 2 mW is the logic's budget (ten transistor edges) | met on the schematic |
+| loop_lock | loop locked at typ, from 48 codes and 4 LSB off lock | at least 1 | 1 (settling run; e_first 9) | met (substitute) |
+| loop_lock_corners | locked at every corner | at least 1 | 1 / 1 / 1 (settling runs; e_first 9 / 7 / 9) | met (substitute) |
+| model_agreement | model against transistors on a phase step | at most 20 % | 10 / 10 / 10 % | met |
+| logic_failures | failed cases of the logic's bench | at most 0 | 0, with 5 listed misses | met |
 | logic_setup, logic_hold, logic_drc | routed logic | slack >= 0, no violation | - | pending: not built |
-| jitter_typ | jitter at typ (stretch) | at most 7 ps | 5.51 ps (R) | met on the model |
-| ref_spur | reference spur (stretch) | at most -35 dBc | -44.0 dBc (L) | met on the schematic |
+| jitter_typ | jitter at typ (stretch) | at most 7 ps | 5.29 ps | met on the model |
+| ref_spur | reference spur (stretch) | at most -35 dBc | -46.1 dBc over ten transistor edges | met on the schematic |
 | logic_area, ring_area | areas (stretch, reported) | - | - | not built |
 
-The lock transient of run L is `doc/loop_lock.png`; the ring core's tuning
-curves at the three corners are `doc/ring_core_tuning.png`; the model's
-phase noise by source is `doc/model_noise.png`.
+The loop and agree benches are the specification's two-run substitute
+(see Set-up): locked comes from the settling run, with a behavioural DCO
+and dividers fitted at the corner, and power and spur from ten reference
+edges on transistors alone. The settling run of the loop bench is
+`doc/loop_lock.png`; the ring core's tuning curves at the three corners are
+`doc/ring_core_tuning.png`; the model's phase noise by source is
+`doc/model_noise.png`.
 
 Only `SIGNOFF PASS` is signed off. Rows marked pending are listed, with
 their reasons, in `signoff/pending`, which `make test` prints. Every figure

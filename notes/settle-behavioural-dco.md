@@ -103,6 +103,8 @@ build/work/s3/agree_sub_typ` (2026-12-21, 00:37-01:08, with eight other
 runs on the machine) gave locked = 1, e_first 9, i_move 1, the settling
 run 9.5 minutes, step_error_pct 10; at slow (`--out
 build/work/s3/agree_sub_slow`, 00:37-01:05) locked = 1, e_first 7, i_move
-1, 8.0 minutes, step_error_pct 10. The loop bench at typ (`--out
+1, 8.0 minutes, step_error_pct 10; at fast (`--out
+build/work/s3/agree_sub_fast`, 00:37-01:19) locked = 1, e_first 9, i_move 1,
+10.3 minutes, step_error_pct 10. The loop bench at typ (`--out
 build/work/s3/loop_sub_typ`, 00:48-01:06): locked = 1, e_first 9, power_mw
 27.26, spur_dbc -46.1.
