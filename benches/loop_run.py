@@ -16,7 +16,7 @@ from model import loop  # noqa: E402
 F_REF = 100e6
 STEP_LSB = 4             # transistor run: phase lead on the edge after entry
 STEP_EDGE = agree.ENTRY_EDGE + 1   # the edge after entry
-SETTLE_LSB = -4          # settling run: a lag, at least 3 LSB
+SETTLE_LSB = agree.SETTLE_STEP_LSB   # settling run: the agree bench's lag
 SETTLE_EDGES = 96        # edges from the step to the end: the model settles in about 80
 
 # Band index, I code that gives N f_ref and K there (Hz per I code), read off
