@@ -255,22 +255,37 @@ def run(params, workdir, length=None, step_lsb=STEP_LSB):
         if "error" in settled:
             raise AgreeError(f"settling run: {settled['error']}")
         figures.update(settled["figures"])
+        figures["note"] = f"settling run made in {settled['made_in']}"
     return figures
 
 
 def settling_run(params, workdir, pre, out):
     """The whole loop with the behavioural DCO and dividers fitted at the
     corner (benches/settle), the same presets and gains, a lag of
-    SETTLE_STEP_LSB, 96 edges after it."""
+    SETTLE_STEP_LSB, 96 edges after it. The loop bench runs the same at
+    typ: the first of the two to come runs it, the other reads it."""
     import settle
+    from shared import Shared
     dco = {"tuning": params.tuning, "p_per_i": params.p_per_i, "tau_i": params.t_dac_i_s, "tau_p": params.t_dac_p_s}
     step_edge, shift, _ = timeline(pre["n"], params.f_ref_hz, "whole", SETTLE_STEP_LSB)
+    edges = LENGTHS["whole"][1]
+    store = Shared("settle", {"dco": dco, "presets": pre, "shift": shift, "step_edge": step_edge, "edges": edges})
     try:
-        out["figures"] = settle.run(Path(workdir) / "settle", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                    dco, pre["n"], pre["band"], pre["i_code"], pre["kp"], pre["ki"], shift, step_edge,
-                                    LENGTHS["whole"][1])
+        store.take()
+        saved = store.read()
+        if saved is not None:
+            out["figures"], out["made_in"] = saved["value"], saved["made_in"]
+            return
+        folder = Path(workdir) / "settle"
+        out["figures"] = settle.run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], dco,
+                                    pre["n"], pre["band"], pre["i_code"], pre["kp"], pre["ki"], shift, step_edge,
+                                    edges)
+        out["made_in"] = str(folder)
+        store.write(folder, out["figures"])
     except Exception as error:      # noqa: BLE001  (reported by the caller)
         out["error"] = str(error)
+    finally:
+        store.give()
 
 
 def main(argv):

@@ -20,10 +20,12 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from model import fit, loop, noise  # noqa: E402
 from model.dco import freq_hz  # noqa: E402
 from model.params import BANDS, CODES, Params  # noqa: E402
+from shared import Shared  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
 EDGE = 50e-12                 # logic edges on the code pins
@@ -50,6 +52,7 @@ LEAD_CODES = (2304, 1792, 1024)   # operating points to start from: the first, t
 LEAD_T = 1e-9
 STEPS = ("10p", "7p")             # maximum time step, and the one a deck falls back to
 OP_LIMIT = 150                    # s: the noise deck, else the next lead
+LEAN_DECKS = ("supply", "tune2", "tune3")   # all that the loop's presets and step response need
 VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
 VCC = float(os.environ.get("SIGNOFF_VCC", "nan"))
 
@@ -126,13 +129,15 @@ class Bench:
                               TMAX=self.tmax.get(name, self.step), **items))
         return path
 
-    def run(self, jobs):
+    def run(self, jobs, ready=None):
         """Run jobs (name, build, (band, code)[, after[, own_first]]), two at a time.
         build(lead) writes the deck, started from the operating point at a
         lead (band, code), or at its own codes (lead None), and returns
         (path, plan). Where the operating point fails, the next lead is
         tried; a job with after = NAME waits for that job and tries its lead
         first, and one with own_first tries its own codes before any lead.
+        ready = (names, call): call({name: (log text, plan)}) as soon as
+        those jobs have run, while the others go on.
         Returns {name: (log text, plan)}."""
         done_leads, events = {}, {job[0]: threading.Event() for job in jobs}
         known = list(self.good)     # fixed for the whole call: leads and steps do not hang
@@ -186,8 +191,19 @@ class Bench:
                 raise RuntimeError(f"deck {name}: no operating point from any lead")
             finally:
                 events[name].set()
+        finished, lock = {}, threading.Lock()
+
+        def one_then_ready(job):
+            result = one(job)
+            if ready is not None:
+                with lock:
+                    first = set(ready[0]) - set(finished) == {result[0]}
+                    finished[result[0]] = result[1]
+                if first:
+                    ready[1]({name: finished[name] for name in ready[0]})
+            return result
         with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
-            results = list(pool.map(one, jobs))
+            results = list(pool.map(one_then_ready, jobs))
         for _, _, start in results:             # in the jobs' order
             if start is not None and start not in self.good:
                 self.good.append(start)
@@ -307,10 +323,12 @@ def isf_pwl(t_first, period):
     return " ".join(pts), times
 
 
-def second_stage(bench, params, band, code, side_bands, lean=False):
+def second_stage(bench, params, band, code, side_bands, lean=False, ready=None):
     """The supply, kick and noise decks at the N = 10 lock point, and the
     outer codes of the bands that N = 8, 10, 12 use, two decks at a time.
-    Lean (the comparison bench): the supply deck and the N = 10 band only."""
+    Lean (the comparison bench): the supply and tuning decks alone. The
+    supply and tuning decks go first; ready(runs) is called once they have
+    run, while the kick and noise decks go on."""
     plan = supply_plan(band, code)
 
     def supply(lead):
@@ -340,20 +358,20 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
             os.remove(stale)
         return bench.deck("noise", "noise.sp", lines), None
 
-    if lean:
-        return bench.run([("supply", supply, (band, code)), tune_job(bench, "tune2", snake([band], SIDE_CODES))])
     points = snake(side_bands, SIDE_CODES)
     half = len(points) // 2
-    jobs = [("supply", supply, (band, code)), ("isf", isf, (band, code)),
-            tune_job(bench, "tune2", points[:half]), tune_job(bench, "tune3", points[half:]),
-            ("noise", noise_deck, (band, code), "supply", True)]
-    runs = bench.run(jobs)
+    jobs = [("supply", supply, (band, code)),
+            tune_job(bench, "tune2", points[:half]), tune_job(bench, "tune3", points[half:])]
+    if lean:
+        return bench.run(jobs)
+    jobs += [("isf", isf, (band, code)), ("noise", noise_deck, (band, code), "supply", True)]
+    runs = bench.run(jobs, ready=(LEAN_DECKS, ready) if ready else None)
     runs["noise"] = (runs["noise"][0], noise_at["at"])
     return runs
 
 
 # fits
-def fit_supply(bench, plan, starts, params):
+def fit_supply(bench, plan, starts):
     """Supply pushing, the retiming's and the reference path's delay per mV,
     the P gain, the DAC latencies and ck_upd's delay. Frequencies come from
     windows that close each segment, after its reference pulse."""
@@ -581,9 +599,48 @@ def lock_figures(params, workdir):
 
 
 # main
-def fit_params(bench, lean=False):
+def lean_fit(bench, first, band, code, runs):
+    """Params from the tuning decks and the supply deck: the tuning table
+    (with the supply deck's settled points at the lock code and 256 above
+    it, and every point scaled to the reference running), supply pushing,
+    delays, DAC latencies and P gain; with the figures to print."""
+    freq, vctl, drift = (dict(first[0]), dict(first[1]), first[2])
+    for name in ("tune2", "tune3"):
+        f, v, d = read_tune(bench, name, runs[name][1])
+        freq.update(f)
+        vctl.update(v)
+        drift = max(drift, d)
+    sup = fit_supply(bench, *runs["supply"][1])
     params = Params(corner=os.environ.get("SIGNOFF_CORNER", "typ"))
+    # the supply deck's settled points at the lock code and 256 above it:
+    # the loop works there, over 1000 codes from the nearest tuning point
+    params.tuning = table_of(freq)
+    table_error = 100 * (freq_hz(band, code, 0, params) / sup["f_nom"] - 1)
+    freq[(band, code)] = sup["f_nom"]
+    freq[(band, min(code + 256, CODES - 1))] = sup["f_up"]
+    # every point was read with the reference held low; in the loop it runs
+    freq = {point: f * sup["ref_running"] for point, f in freq.items()}
+    params.tuning = table_of(freq)
+    for b in range(BANDS):
+        f = [p[1] for p in params.tuning[b]]
+        if any(f1 <= f0 for f0, f1 in zip(f[:-1], f[1:])):
+            raise RuntimeError(f"band {b}: frequency not monotonic in code: {f}")
+    params.kvdd_per_v = sup["kvdd"]
+    params.latch_ps_per_mv = sup["latch_ps_per_mv"]
+    params.ref_ps_per_mv = sup["ref_ps_per_mv"]
+    params.t_upd_s = sup["t_upd"]
+    params.t_dac_p_s = sup["t_dac_p"]
+    params.t_dac_i_s = sup["t_dac_i"]
+    params.p_per_i = sup["g"]
+    figures = {"tune_drift_max_pct": 100 * drift, "lock_code_table_error_pct": table_error,
+               "ref_running_pct": 100 * (sup["ref_running"] - 1)}
+    return params, sup, table_of(vctl), figures
 
+
+def fit_params(bench, lean=False, publish=None):
+    """The model's parameters from the block decks at the corner. Lean: the
+    tuning and supply decks alone. publish(params) gets the lean part as
+    soon as it is known, while the kick and noise decks still run."""
     # every band at mid code, then the lock point of N = 10
     jobs = [tune_job(bench, f"tune{h}", snake(bands, MID_CODES))
             for h, bands in enumerate((tuple(range(BANDS // 2)), tuple(range(BANDS // 2, BANDS))))]
@@ -593,43 +650,22 @@ def fit_params(bench, lean=False):
         freq.update(f)
         vctl.update(v)
         drift = max(drift, d)
-    params.tuning = table_of(freq)
-    band = loop.search_band(params, N_JITTER)
-    code = int(round(loop.lock_code(params, band, N_JITTER)))
-    side_bands = sorted({loop.search_band(params, n) for n in N_SET})
+    first = Params(corner=os.environ.get("SIGNOFF_CORNER", "typ"))
+    first.tuning = table_of(freq)
+    band = loop.search_band(first, N_JITTER)
+    code = int(round(loop.lock_code(first, band, N_JITTER)))
+    side_bands = sorted({loop.search_band(first, n) for n in N_SET})
 
-    runs = second_stage(bench, params, band, code, side_bands, lean)
-    for name in ("tune2",) if lean else ("tune2", "tune3"):
-        f, v, d = read_tune(bench, name, runs[name][1])
-        freq.update(f)
-        vctl.update(v)
-        drift = max(drift, d)
-    say("tune_drift_max_pct", 100 * drift)
+    def ready(runs):
+        try:
+            publish(lean_fit(bench, (freq, vctl, drift), band, code, runs)[0])
+        except Exception as error:       # noqa: BLE001  (the bench goes on; the others fit for themselves)
+            sys.stderr.write(f"lean fit not shared: {error}\n")
 
-    sup = fit_supply(bench, *runs["supply"][1], params)
-    # the supply deck's settled points at the lock code and 256 above it:
-    # the loop works there, over 1000 codes from the nearest tuning point
-    params.tuning = table_of(freq)
-    say("lock_code_table_error_pct", 100 * (freq_hz(band, code, 0, params) / sup["f_nom"] - 1))
-    freq[(band, code)] = sup["f_nom"]
-    freq[(band, min(code + 256, CODES - 1))] = sup["f_up"]
-    # every point was read with the reference held low; in the loop it runs
-    say("ref_running_pct", 100 * (sup["ref_running"] - 1))
-    freq = {point: f * sup["ref_running"] for point, f in freq.items()}
-    params.tuning = table_of(freq)
-    vctl_pts = table_of(vctl)
-    for b in range(BANDS):
-        f = [p[1] for p in params.tuning[b]]
-        if any(f1 <= f0 for f0, f1 in zip(f[:-1], f[1:])):
-            raise RuntimeError(f"band {b}: frequency not monotonic in code: {f}")
-
-    params.kvdd_per_v = sup["kvdd"]
-    params.latch_ps_per_mv = sup["latch_ps_per_mv"]
-    params.ref_ps_per_mv = sup["ref_ps_per_mv"]
-    params.t_upd_s = sup["t_upd"]
-    params.t_dac_p_s = sup["t_dac_p"]
-    params.t_dac_i_s = sup["t_dac_i"]
-    params.p_per_i = sup["g"]
+    runs = second_stage(bench, first, band, code, side_bands, lean, ready if publish else None)
+    params, sup, vctl_pts, figures = lean_fit(bench, (freq, vctl, drift), band, code, runs)
+    for name, value in figures.items():
+        say(name, value)
     if lean:
         say("lock_band_n10", band)
         say("lock_code_n10", code)
@@ -683,6 +719,29 @@ def fit_params(bench, lean=False):
     return params
 
 
+def share_fit(store, params, made_in):
+    path = store.path.with_name(store.path.stem + "-params.json")
+    params.to_json(path)
+    store.write(made_in, str(path))
+
+
+def shared_fit(bench):
+    """The corner's lean fit: the one this run's model bench made, where it
+    made one, else one made here and shared."""
+    store = Shared("fit")
+    store.take()
+    try:
+        saved = store.read()
+        if saved is not None:
+            print(f"note: fit made in {saved['made_in']}", flush=True)
+            return Params.from_json(saved["value"])
+        params = fit_params(bench, lean=True)
+        share_fit(store, params, bench.workdir)
+        return params
+    finally:
+        store.give()
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "agree"):
         sys.stderr.write("usage: run.py model|agree\n")
@@ -693,7 +752,20 @@ def main():
         sys.stderr.write("run.py: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VCC must be set\n")
         return 2
     bench = Bench(workdir, header, netlist)
-    params = fit_params(bench, lean=sys.argv[1] == "agree")
+    if sys.argv[1] == "agree":
+        params = shared_fit(bench)
+    else:
+        # the lean part goes to the agree and loop benches as soon as it is known
+        store = Shared("fit")
+        mine = store.take(wait=False)
+
+        def publish(lean):
+            share_fit(store, lean, workdir)
+            store.give()
+        try:
+            params = fit_params(bench, publish=publish if mine else None)
+        finally:
+            store.give()
     params.to_json(os.path.join(workdir, "params.json"))
 
     if sys.argv[1] == "agree":
@@ -702,7 +774,10 @@ def main():
         result = agree.run(params, workdir)
         if isinstance(result, dict):
             for name, value in result.items():
-                say(name, value)
+                if isinstance(value, str):
+                    print(f"{name}: {value}", flush=True)
+                else:
+                    say(name, value)
         else:
             print(result, flush=True)
         return 0

@@ -157,24 +157,27 @@ def run_ngspice(deck, workdir, name):
     return text
 
 
-def fit_points(i_code, span=256):
+def fit_points(i_code, span=256, tuning=True):
     """(I, P) codes of the fit: a start at code 0 (the whole IP has no
     operating point at some codes, notes/model-operating-point.md) and the
     lock guess, to take the I-DAC's long tail after that step, then the
     measured points: span below and above the guess, the guess, and the
-    guess at P = +63 (only the P-DAC moves into it)."""
+    guess at P = +63 (only the P-DAC moves into it). Without tuning (the
+    DCO's table and P gain come from the model's fit), the guess alone."""
+    if not tuning:
+        return [(0, 0), (i_code, 0), (i_code, 0)]
     return [(0, 0), (i_code, 0), (i_code - span, 0), (i_code + span, 0), (i_code, 0), (i_code, 63)]
 
 
 FIT_WARM = 2                 # fit_points not measured
 
 
-def fit_taps_and_dividers(workdir, header, netlist, band, i_code):
+def fit_taps_and_dividers(workdir, header, netlist, band, i_code, tuning=True):
     """From the transistor ring, DAC and dividers at the corner: the tap
     common mode and amplitude, the first divider's delay, swing and edge
-    (at i_code), the band's frequency at i_code and 256 codes either side,
-    and the P gain in I codes."""
-    points = fit_points(i_code)
+    (at i_code), and with tuning, the band's frequency at i_code and 256
+    codes either side, and the P gain in I codes."""
+    points = fit_points(i_code, tuning=tuning)
     hold = TAP_FIT_HOLD
     Path(workdir).mkdir(parents=True, exist_ok=True)
     stop = len(points) * hold
@@ -190,10 +193,10 @@ def fit_taps_and_dividers(workdir, header, netlist, band, i_code):
         "wrdata taps.txt v(xpll.ph0) v(xpll.ph8) v(xpll.ckp) v(xpll.ckn) v(xpll.b0p) v(xpll.b0n)",
         ".endc", ".end", ""])
     run_ngspice(deck, workdir, "taps_fit")
-    return read_fit(workdir, points)
+    return read_fit(workdir, points, tuning)
 
 
-def read_fit(workdir, points):
+def read_fit(workdir, points, tuning=True):
     """The tap fit's figures from its waveforms in workdir (taps.txt), for
     the (I, P) points of fit_points: taps and divider at the guess, the
     frequency of each point over the last TAP_FIT_COUNT of its hold, from
@@ -205,6 +208,8 @@ def read_fit(workdir, points):
     guess = points.index((points[-1][0], 0), FIT_WARM)
     at = (t >= guess * hold) & (t < (guess + 1) * hold)
     taps = taps_from_waves(t[at], ph0[at], ph8[at], ck[at], b0p[at], b0n[at])
+    if not tuning:
+        return taps
     both = np.sort(np.r_[crossings(t, ck), crossings(t, ck, rising=False)])
     freq = {}
     for k in range(FIT_WARM, len(points)):
@@ -330,7 +335,8 @@ def run(workdir, header, netlist, dco, n, band, i_code, kp, ki, ref_step, ref_ed
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     if taps is None:
-        taps = fit_taps_and_dividers(workdir, header, netlist, band, i_code)
+        table = dco.get("tuning") is None or dco.get("p_per_i") is None
+        taps = fit_taps_and_dividers(workdir, header, netlist, band, i_code, tuning=table)
     dco = dict(dco)
     if dco.get("tuning") is None:
         dco["tuning"] = [taps["tuning"]] * 8

@@ -86,3 +86,36 @@ def test_reference_runs_whole_periods(monkeypatch):
     assert down[-1] <= starts[2] + 40e-12
     lo, hi = starts[2] - run.REF_RUN_S, starts[2]
     assert sum(lo <= u < hi for u in up) == 2 and sum(lo <= d < hi for d in down) == 2
+
+
+def fake_bench(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+
+    def ngspice(cmd, cwd, stdout, stderr, timeout):
+        stdout.write("ok\n")
+        return Done()
+    monkeypatch.setattr(run.subprocess, "run", ngspice)
+    bench = object.__new__(run.Bench)
+    bench.workdir, bench.good, bench.tmax, bench.step = str(tmp_path), [], {}, run.STEPS[0]
+    return bench
+
+
+def test_ready_once_with_its_jobs(tmp_path, monkeypatch):
+    bench = fake_bench(tmp_path, monkeypatch)
+    jobs = [(name, (lambda lead, name=name: (str(tmp_path / f"{name}.sp"), name)), (4, 2048))
+            for name in ("supply", "tune2", "tune3", "isf", "noise")]
+    calls = []
+    runs = bench.run(jobs, ready=(("supply", "tune3"), calls.append))
+    assert len(calls) == 1
+    assert sorted(calls[0]) == ["supply", "tune3"]
+    assert calls[0]["tune3"][1] == "tune3"
+    assert sorted(runs) == ["isf", "noise", "supply", "tune2", "tune3"]
+
+
+def test_ready_never_without_its_jobs(tmp_path, monkeypatch):
+    bench = fake_bench(tmp_path, monkeypatch)
+    jobs = [("tune2", lambda lead: (str(tmp_path / "t.sp"), "t"), (4, 2048))]
+    calls = []
+    bench.run(jobs, ready=(("supply",), calls.append))
+    assert calls == []

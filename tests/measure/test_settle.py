@@ -244,6 +244,16 @@ def test_read_fit_known_answer(tmp_path):
     assert abs(got["div_delay"] - 40e-12) < 3e-12
 
 
+def test_read_fit_taps_alone(tmp_path):
+    points = settle.fit_points(2827, tuning=False)
+    assert points == [(0, 0), (2827, 0), (2827, 0)]
+    fit_waves(tmp_path, points)
+    got = settle.read_fit(tmp_path, points, tuning=False)
+    assert "tuning" not in got and "p_per_i" not in got
+    assert abs(got["div_delay"] - 40e-12) < 3e-12
+    assert abs(got["vcm"] - 0.55) < 0.01
+
+
 def test_read_fit_p_gain_doubled(tmp_path):
     points = settle.fit_points(2827)
     fit_waves(tmp_path, points, gain=1.9)

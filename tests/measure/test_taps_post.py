@@ -12,6 +12,7 @@ import taps_post  # noqa: E402
 
 PERIOD = 1e-9
 STEP = PERIOD / 16
+SETTLE = 0.5e-9     # the deck's stop leans on it
 
 
 def taps(positions, period=PERIOD, stop=16e-9, dt=1e-12):
@@ -110,6 +111,52 @@ def test_period_scales(tmp_path):
     assert code == 0
     assert figures["freq_ghz"] == pytest.approx(0.8, rel=1e-3)
     assert figures["step_error_pct"] == pytest.approx(10.0, abs=0.5)
+
+
+def after_settling(offset):
+    """Even steps with phase 0 rising offset past the settling time."""
+    start = SETTLE + offset
+    return [start + k * STEP for k in range(16)]
+
+
+def test_start_up_is_left_out(tmp_path):
+    # phase 0 at 0.3 ns, phase 2 late before settling
+    even = after_settling(-0.2e-9)
+    late = list(even)
+    late[2] += 0.4 * STEP
+    even = taps(even)
+    data = np.where((even[:, 0] < SETTLE)[:, None], taps(late), even)
+    write(tmp_path, data)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["step_error_pct"] < 0.5
+
+
+def test_error_after_settling_counts(tmp_path):
+    late = ideal()
+    late[5] += 0.4 * STEP
+    even = taps(ideal())
+    data = np.where((even[:, 0] < SETTLE)[:, None], even, taps(late))
+    write(tmp_path, data)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["step_error_pct"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_two_periods_right_after_settling_read(tmp_path):
+    stop = SETTLE + 0.1e-9 + 2 * PERIOD + 0.05e-9
+    write(tmp_path, taps(after_settling(0.1e-9), stop=stop))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["step_error_pct"] < 0.5
+
+
+def test_one_period_after_settling_fails(tmp_path):
+    stop = SETTLE + 0.1e-9 + 1 * PERIOD + 0.05e-9
+    write(tmp_path, taps(after_settling(0.1e-9), stop=stop))
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert "step_error_pct" not in figures
 
 
 def test_missing_file_fails(tmp_path):

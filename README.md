@@ -83,7 +83,10 @@ and samplers in transistors and pll_ctrl co-simulated (benches/settle,
 notes/settle-behavioural-dco.md), which gives locked and e_first, beside
 ten reference edges on transistors alone, started in lock, which give the
 power, the count and the correction's sign. The agree bench runs the same
-pair at every corner. `make sim-whole` runs the whole loop in transistors
+pair at every corner. Both take their presets, and the settling run its
+DCO's tuning and DAC lags, from the model bench's fit at the corner, made
+once in a sign-off run and shared (notes/ci-time-shared-fit.md); at typ the
+two benches share one settling run. `make sim-whole` runs the whole loop in transistors
 for 400 ns from a start at lock (about 30 minutes on one thread), and the
 bench `agree_whole` the whole transistor loop from a phase step until it
 settles.

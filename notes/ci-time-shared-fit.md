@@ -1,0 +1,39 @@
+# Sign-off run: three fits of the same ring at typ
+
+**What failed.** The sign-off run took 88 minutes on 8 cores (CI of
+d743dde, 5303 s in all) against the 60 that the specification asks for.
+In rehearsal R3 (clean clone of eed8d15, 2026-12-21 01:14-02:46) the agree
+bench at fast started 48 minutes in and ran 41 minutes, and the rows'
+order (osc, tdc, the 30 taps samples, model, loop, agree) keeps the model,
+loop and agree benches waiting for slots.
+
+**Cause.** The same transistor fits ran more than once in one run:
+
+- the model bench fitted its tuning, supply, kick and noise decks at each
+  corner (24-36 minutes);
+- the agree bench fitted the tuning and supply decks again at each corner
+  (11-21 minutes: 01:52-02:03 at typ, 02:03-02:24 at fast);
+- the loop bench fitted the preset band's taps and dividers (11 minutes at
+  typ) and then ran the same settling run that the agree bench ran at typ:
+  same N, lag, start offset and 96 edges; both read locked 1 and e_first 9.
+
+**Fix.**
+
+- The model bench runs the supply and tuning decks first. As soon as they
+  are read, it hands the lean part of its fit (tuning table, supply
+  pushing, delays, DAC lags, P gain) to the other benches of the run
+  (benches/model/shared.py), while its kick and noise decks go on.
+- The agree bench at that corner and the loop bench at typ wait for that
+  part rather than fitting again. Where no model bench ran (a bench run
+  alone), they make the same lean fit themselves: the same decks, batches
+  and leads.
+- The loop bench now takes its presets from that fit, as the agree bench
+  does, rather than from a fit of its own around the osc bench's band
+  table. Its settling run thus has the same inputs as the agree bench's at
+  typ (presets, gains, the fit's tuning and DAC lags), and is run once:
+  whichever bench comes first runs it and the other reads it.
+- A shared result holds the inputs it was made from. A reader with other
+  inputs (for example the loop bench at another N) makes its own.
+- The shared folder lies beside the bench folders of the run, which
+  signoff empties at every run, so nothing carries over from one run to
+  the next.
