@@ -1,18 +1,13 @@
 #!/usr/bin/env python3
-"""Figures of the osc bench from the frequencies that benches/osc.sp prints.
-
-Reads run.log in $SIGNOFF_DIR (else the current folder, or the file named
-on the command line) and prints "name = number" lines. Exits non-zero when
-a figure the deck must print is missing or is not a number.
-"""
+# usage: osc_post.py [run.log], else $SIGNOFF_DIR/run.log
 import math
 import os
 import sys
 
 from deck_values import read_values
+from osc_sweep import CODES
 
 BANDS = range(8)
-CODES = [256 * k for k in range(16)] + [4095]
 F_LO, F_HI = 0.8, 1.2            # GHz, the range every corner must cover
 GUARD_PCT = 4.0                  # fine-span rule: band step + 5 % + 2 drift + 4 %
 OVERLAP_PCT = 5.0
@@ -45,7 +40,7 @@ def table(values):
 
 
 def slopes(row):
-    """K of each code step, in Hz per I code."""
+    """K of each 1024-code step, in Hz per I code."""
     return [(row[j + 1] - row[j]) * 1e9 / (CODES[j + 1] - CODES[j]) for j in range(len(row) - 1)]
 
 
@@ -78,6 +73,9 @@ def band_for(f, target):
 
 
 def figures(values):
+    late = need(values, "late_windows")
+    if late != 0:
+        raise Unreadable(f"{late:g} sweep windows closed before their half period")
     f = table(values)
     out = {}
     flat = [x for row in f for x in row]
@@ -126,7 +124,8 @@ def figures(values):
     lo, hi = need(values, "fv_dv-0.05"), need(values, "fv_dv0.05")
     out["kvdd_pct_per_v"] = 100.0 * (hi - lo) / fm / DVCC
     p_gain = (need(values, "fp_s1") - need(values, "fp_s0")) * 1e9 / P_UNITS
-    j0, j1 = CODES.index(1792), CODES.index(2304)
+    # i gain about 2048: the chord from 1024 to 3072
+    j0, j1 = CODES.index(1024), CODES.index(3072)
     i_gain = (f[kb][j1] - f[kb][j0]) * 1e9 / (CODES[j1] - CODES[j0])
     out["p_gain_khz"] = p_gain / 1e3
     out["i_gain_khz"] = i_gain / 1e3

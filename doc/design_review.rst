@@ -49,8 +49,8 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - tail current alone tunes a CML ring about 10 %
      - high
      - interpolating stage, DACs set the cross-coupled share
-     - osc bench: fine span, monotonic flag, K max/min
-     - built: span 29-35 %; monotonic and local K not shown at typ and slow, fast bands 0-2 fail
+     - osc bench: fine span, f rising over the code steps, K max/min (five codes a band)
+     - built: span 28-33 %; f rises over every 1024-code step at every corner, K max/min 1.22-1.61 (osc runs of 2026-12-21); local K over 512 codes not read
    * - R6
      - gain_norm measures K far from lock
      - medium

@@ -1,14 +1,5 @@
-"""Tuning curves of ring_core from osc bench logs, one panel a corner.
-
-Reads the f_b<band>_c<code> lines that benches/osc.sp prints and draws f
-against the I code for the eight bands, with the 0.8 and 1.2 GHz limits
-(SVG, turned into PNG by ImageMagick, so no plotting package is needed).
-
-    python3 benches/blocks/ring_core_plot.py doc/ring_core_tuning.png \
-        typ=build/work/ring/osc_t/spec/osc/typ/run.log \
-        slow=build/work/ring/osc_s/spec/osc/slow/run.log \
-        fast=build/work/ring/osc_f/spec/osc/fast/run.log
-"""
+# usage: ring_core_plot.py OUT.png typ=RUN.log slow=RUN.log fast=RUN.log
+# (svg through imagemagick: no plotting package)
 import os
 import re
 import subprocess
@@ -17,11 +8,11 @@ import tempfile
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from deck_values import read_values  # noqa: E402
+from osc_sweep import CODES  # noqa: E402
 
 PW, PH = 300, 300                           # one panel
 X0, X1, Y0, Y1 = 50, 285, 255, 30           # plot box inside a panel
 FMIN, FMAX = 0.4, 2.4                       # GHz
-CODES = [256 * k for k in range(16)] + [4095]
 NAME = re.compile(r"f_b(\d)_c(\d+)$")
 
 

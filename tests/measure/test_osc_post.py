@@ -9,6 +9,7 @@ HERE = os.path.dirname(__file__)
 sys.path.insert(0, os.path.join(HERE, "..", "..", "benches"))
 import deck_values  # noqa: E402
 import osc_post  # noqa: E402
+import osc_sweep  # noqa: E402
 
 POST = os.path.join(HERE, "..", "..", "benches", "osc_post.py")
 CODES = osc_post.CODES
@@ -39,6 +40,7 @@ def log_lines(f=ring, drift=(-1.0, 2.0), kvdd=(1.0, 1.001), p=(0.99, 1.01), div=
     out.append(f"fp_s0 = {fmid * p[0]:.9g}")
     out.append(f"fp_s1 = {fmid * p[1]:.9g}")
     out.append(f"div_ratio = {div}")
+    out.append("late_windows = 0")
     for t in ("-40", "125"):
         out.append(f"x1v425_t{t}_steer = 0.31")
         out.append(f"x1v425_t{t}_emitter = 0.5")
@@ -116,6 +118,40 @@ def test_gain_slopes_and_factor_two():
     assert double["p_to_i"] == pytest.approx(2 * out["p_to_i"], rel=1e-6)
 
 
+def test_i_gain_is_the_chord_about_mid_code():
+    # f = f0 + a c + q c^2: the chord 1024-3072 has slope a + q (1024 + 3072)
+    a, q = 70e3 / 1e9, 4e-6 / 1e9
+
+    def curved(b, c):
+        return ring(b, 0) + a * c + q * c * c
+    out = figures(log_lines(f=curved))
+    assert out["i_gain_khz"] == pytest.approx((a + q * 4096) * 1e9 / 1e3, rel=1e-6)
+    # k per step rises with code: the first step is the least
+    assert out["k_min_khz"] == pytest.approx((a + q * 1024) * 1e9 / 1e3, rel=1e-6)
+    assert out["k_max_khz"] == pytest.approx((a + q * (3072 + 4095)) * 1e9 / 1e3, rel=1e-6)
+
+
+def test_deck_holds_the_generated_sweep():
+    r = subprocess.run([sys.executable, os.path.join(HERE, "..", "..", "benches", "osc_sweep.py"),
+                        "--check"], capture_output=True)
+    assert r.returncode == 0
+    assert CODES == osc_sweep.CODES == [0, 1024, 2048, 3072, 4095]
+
+
+def test_sweep_waits_the_dac_rule_after_a_code_step():
+    _, windows, _ = osc_sweep.plan()
+    first = {code: t for t, code, b in windows if b == 0}
+    # code 0: band 0 after tb; 1024: (1 + 768/1024) tc after band 7's window,
+    # code 0's eight windows 4.3108 tp
+    assert first[0] == (0, 1, 0)
+    assert first[1024] == (1.75, 8, pytest.approx(4.3108))
+    assert first[2048][0] == pytest.approx(1.75 + 1.375, abs=1e-3)
+    # 4095 joins the eight empty row nodes: (1 + 8 x 768/4095) tc
+    assert first[4095][0] - first[3072][0] == pytest.approx(2.5, abs=1e-3)
+    starts = [t[0] * 3 + t[1] * 0.25 + t[2] * 1.5 for t, _, _ in windows]
+    assert starts == sorted(starts) and len(windows) == 8 * len(CODES)
+
+
 def test_kvdd_sign_and_size():
     up = figures(log_lines(kvdd=(1.0, 1.001)))
     down = figures(log_lines(kvdd=(1.001, 1.0)))
@@ -127,7 +163,8 @@ def test_kvdd_sign_and_size():
 def test_non_monotonic_and_local_k():
     def bent(b, c):
         x = ring(b, c)
-        return x - 0.02 if (b == 4 and c == 2304) else x
+        # a 1024-code step rises by ~0.08 GHz in band 4
+        return x - 0.1 if (b == 4 and c == 3072) else x
     out = figures(log_lines(f=bent))
     assert out["monotonic"] == 0
     assert out["klocal_max_pct"] > 100
@@ -185,4 +222,9 @@ def test_garbled_input_fails(tmp_path):
     assert run_post(tmp_path, "\n".join(lines)).returncode != 0
     assert run_post(tmp_path, "garbage\n\x00\x01 = =\n").returncode != 0
     lines = [("kv_band = 9" if l.startswith("kv_band") else l) for l in log_lines()]
+    assert run_post(tmp_path, "\n".join(lines)).returncode != 0
+    # a window that closed before the second crossing: its frequency is wrong
+    lines = [("late_windows = 1" if l.startswith("late_windows") else l) for l in log_lines()]
+    assert run_post(tmp_path, "\n".join(lines)).returncode != 0
+    lines = [l for l in log_lines() if not l.startswith("late_windows")]
     assert run_post(tmp_path, "\n".join(lines)).returncode != 0

@@ -36,42 +36,37 @@ reference vbn, flat over temperature, which holds the swing.
 
 Schematic with estimated wire capacitance, on the real bias and fine_dac,
 SA flops on the 16 taps (clock held low), both dividers on the counter
-pair and cml_latch on the latch pair. Command:
-`signoff sim signoff/pll.toml osc --corner CORNER -j 1 --out build/work/ring/RUN`.
-Typ and slow come from the runs started 2026-12-20 18:23 (`--out
-build/work/kvdd/osc_t2`, `osc_s2`, done 18:53 and 18:58). The fast column is
-the ring before its latch sink and vref ratio: the run of 12:48 (`osc_f7`,
-stopped on "timestep too small") and the sweep of `osc_f8` (started 12:58);
-the present ring was not run on the osc bench at fast. Its scratch deck
-(the osc deck's pieces at one band and two supplies, `build/work/kvdd/s`)
-reads at fast, band 3: K_VDD +0.14 %/V, drift 2.3 % (band 0) and 3.2 %
-(band 7), ring current about 10.8 mA, and at 1.425 V the steering node
-0.312 V at -40 C and Vbc 0.345 V at 125 C.
+pair and cml_latch on the latch pair; five fine codes a band (0, 1024,
+2048, 3072, 4095). Command:
+`signoff sim signoff/pll.toml osc --corner CORNER -j 1 --out build/work/osc/RUN`,
+runs of 2026-12-21: typ3 (05:21-05:41), slow1 (05:41-06:02), fast4
+(05:19-05:47).
 
-| figure | typ | slow | fast (earlier ring) | limit or budget |
+| figure | typ | slow | fast | limit or budget |
 |---|---|---|---|---|
-| f_low_ghz, band 0 code 0 | 0.563 | 0.457 | 0.695 | <= 0.8 |
-| f_high_ghz, band 7 code 4095 | 1.538 | 1.229 | 1.864 | >= 1.2 |
-| overlap_pct, least inside 0.8-1.2 GHz | 50.8 | 53.1 | 57.8 | >= 5 |
-| fine span, least band (%) | 32.28 | 33.62 | 29.17 | |
-| largest band step at code 2048 (%) | 14.39 | 13.84 | 14.51 | |
-| drift at code 2048, -40..125 C, worst band (%) | 3.54 | 4.58 | - | |
-| fine-span rule margin (%) | +1.82 | +1.62 | - | >= 0 |
-| K_VDD, band nearest 1 GHz, vcc +-50 mV (%/V) | -0.23 (band 5) | +1.22 (band 6) | - | <= 1.5 |
-| P unit over I code at that band | 0.989 | 1.020 | - | 1 |
-| swing (mV) | 334-382 | 296-298 | 369-394 | 250-400 |
-| Vbc at the corner, largest (V) | 0.333 | 0.297 | - | |
-| steering node at the corner (V) | 0.358 | 0.291 | 0.402 | |
-| steering node, 1.425 V, -40 C (V) | 0.304 | 0.289 | - | >= 0.3 |
-| Vbc, 1.425 V, 125 C (V) | 0.316 | 0.296 | - | <= 0.3 |
-| ring current (mA) | 8.73 | 7.36 | 10.65 | <= 10 |
-| monotonic in code | yes | no | - | yes |
+| f_low_ghz, band 0 code 0 | 0.563 | 0.457 | 0.696 | <= 0.8 |
+| f_high_ghz, band 7 code 4095 | 1.538 | 1.227 | 1.850 | >= 1.2 |
+| overlap_pct, least inside 0.8-1.2 GHz | 51.0 | 53.1 | 55.9 | >= 5 |
+| fine span, least band (%) | 32.51 | 33.30 | 28.11 | |
+| largest band step at code 2048 (%) | 14.37 | 13.85 | 14.61 | |
+| drift at code 2048, -40..125 C, worst band (%) | 3.50 | 4.53 | 3.06 | |
+| fine-span rule margin (%) | +2.14 | +1.38 | -1.61 | >= 0 |
+| K_VDD, band nearest 1 GHz, vcc +-50 mV (%/V) | -0.24 (band 5) | +1.18 (band 6) | +0.16 (band 3) | <= 1.5 |
+| P unit over I code at that band (I over 1024-3072) | 1.009 | 1.028 | 1.011 | 1 |
+| K max/min over the 1024-code steps | 1.22 | 1.61 | 1.35 | |
+| swing at code 2048 (mV) | 329-385 | 293-354 | 387-449 | 250-400 |
+| Vbc at the corner, largest (V) | 0.335 | 0.300 | 0.389 | |
+| steering node at the corner (V) | 0.360 | 0.291 | 0.414 | |
+| steering node, 1.425 V, -40 C (V) | 0.304 | 0.289 | 0.313 | >= 0.3 |
+| Vbc, 1.425 V, 125 C (V) | 0.316 | 0.296 | 0.344 | <= 0.3 |
+| ring current (mA) | 8.72 | 7.35 | 10.87 | <= 10 |
+| f rising over every code step | yes | yes | yes | yes |
 
-The slow run reads f falling with code somewhere in the sweep (least K
--52.7 kHz a code); local K over 512 codes is not met at either corner (K
-max/min 3.5 at typ). The latch sink adds about 20 uA a stage, which is why
-the swing and Vbc hot rose by about 5 % from the earlier ring (0.301 V at tt
-then).
+The largest swing at each corner is band 7's, whose reading runs into the
+next code step (notes/ring_core-osc-code-cut.md). The earlier 17-code
+sweep read K max/min 3.6 at typ and f falling at slow and fast; both came
+from the DAC's settling after steps that join empty row nodes, not from the
+ring (same note). Local K over 512 codes is not read by five codes a band.
 
 Bias (`signoff sim signoff/pll.toml blk_bias --corner CORNER`, 12:49):
 
@@ -92,24 +87,15 @@ slow and to 3.5 GHz (the top of the sweep) at fast, against 1.2 x f_high
 
 ## Loop presets
 
-From the sweeps above, band nearest mid-code, I code interpolated
-linearly, K per I code there (from the runs named above):
-
-| N | typ band / I code / K (kHz) | slow | fast |
-|---|---|---|---|
-| 8 | 2 / 2138 / 72.0 | 4 / 2195 / 62.8 | 0 / 2046 / 74.7 |
-| 9 | 3 / 2494 / 73.3 | 5 / 2374 / 72.2 | 1 / 2594 / 87.6 |
-| 10 | 4 / 2628 / 75.7 | 6 / 2254 / 76.4 | 3 / 1609 / 67.6 |
-| 11 | 5 / 2466 / 86.5 | 7 / 1833 / 91.1 | 4 / 1596 / 75.7 |
-| 12 | 6 / 2067 / 93.8 | 7 / 3046 / 73.3 | 4 / 2831 / 85.7 |
+The loop and agree benches take their presets from the model bench's fit
+at the corner (band search and lock code as the logic sets them), not from
+this sweep (notes/ci-time-shared-fit.md).
 
 ## Not met or not simulated
 
-- K_VDD at fast on the osc bench (scratch +0.14 %/V); typ and slow meet
-  1.5 %/V (notes/ring_core-kvdd.md, attempt 12).
+- Fine-span rule at fast: margin -1.61 % (osc run fast4 above).
 - Steering node at 1.425 V and -40 C: 0.289 V at ss against 0.3 V
   (notes/ring_core-headroom-cold.md); Vbc at 1.425 V and 125 C is 0.316 V
-  at tt and 0.345 V at ff (scratch).
-- Ring current at fast against 10 mA: 10.65 mA (earlier ring), about
-  10.8 mA with the sink (scratch).
+  at tt and 0.344 V at ff (osc runs above).
+- Ring current at fast: 10.87 mA against 10 mA.
 - Mismatch, noise and the drawn ring are not simulated.
