@@ -59,6 +59,9 @@ adec [dref dsa7 dsa6 dsa5 dsa4 dsa3 dsa2 dsa1 dsa0 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0
 
 .control
 set num_threads=1
+* the analog steps as in every other bench: ngspice cuts trtol to 1 for
+* the decoder's xspice devices, which read settled levels
+set xtrtol=7
 shell iverilog -g2012 -o tdc_ctrl.vvp $ROOT/benches/tdc_ctrl.sv $ROOT/rtl/pdc_decode.sv
 let ftarget = 1.2e9
 * band ratio and fine span for the first guess only
@@ -80,6 +83,12 @@ let tstep[3] = 34e-9
 let nstep = 0
 let done = 0
 let fmeas = 0
+* only the nodes read here and by benches/tdc_post.py
+save v(vdd) v(xpll.ck_sa) v(xpll.s1) v(xpll.s2) v(xpll.s3)
+save v(xpll.q0) v(xpll.q1) v(xpll.q2) v(xpll.q3) v(xpll.q4c)
+save v(xpll.ckp) v(xpll.ckn) v(xpll.ph0) v(xpll.ph1) v(xpll.ph2) v(xpll.ph3)
+save v(xpll.ph4) v(xpll.ph5) v(xpll.ph6) v(xpll.ph7) v(xpll.ph8) v(xpll.ph9)
+save v(xpll.ph10) v(xpll.ph11) v(xpll.ph12) v(xpll.ph13) v(xpll.ph14) v(xpll.ph15)
 stop when time > 50p
 tran 5p 400n 0 10p
 let vddv = v(vdd)[0]
