@@ -44,15 +44,18 @@ JITTER_EDGES = 1 << 16
 JITTER_SEGMENT = 1 << 14
 RIPPLE_V, RIPPLE_HZ = 5e-3, 1e6
 PROCESSES = 2
+MID_PROCESSES = 4                 # the first stage's four decks at once
+SIDE_PROCESSES = 3                # the supply and the two side decks at once
 REF_PERIOD = 10e-9                # the reference's period (100 MHz)
 REF_RUN_S = 2 * REF_PERIOD        # the supply deck reads the running ring over two periods
 RUN = "run"
-SEG = {"nom": 0, "run": 1, "p_lo": 2, "p_hi": 3, "i_lo": 4, "i_hi": 5, "hi": 6, "lo": 7}
+SEG = {"nom": 0, "run": 1, "p_lo": 2, "p_hi": 3, "i_lo": 4, "i_hi": 5}
+PUSH = {"hold": 0, "hi": 1, "lo": 2}
 LEAD_CODES = (2304, 1792, 1024)   # operating points to start from: the first, then the deck's own
 LEAD_T = 1e-9
 STEPS = ("10p", "7p")             # maximum time step, and the one a deck falls back to
 OP_LIMIT = 150                    # s: the noise deck, else the next lead
-LEAN_DECKS = ("supply", "tune2", "tune3")   # all that the loop's presets and step response need
+LEAN_DECKS = ("supply", "side0", "side1")   # all that the loop's presets and step response need
 VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
 VCC = float(os.environ.get("SIGNOFF_VCC", "nan"))
 
@@ -129,8 +132,9 @@ class Bench:
                               TMAX=self.tmax.get(name, self.step), **items))
         return path
 
-    def run(self, jobs, ready=None):
-        """Run jobs (name, build, (band, code)[, after[, own_first]]), two at a time.
+    def run(self, jobs, ready=None, processes=PROCESSES):
+        """Run jobs (name, build, (band, code)[, after[, own_first]]), two at a time
+        (or processes at a time).
         build(lead) writes the deck, started from the operating point at a
         lead (band, code), or at its own codes (lead None), and returns
         (path, plan). Where the operating point fails, the next lead is
@@ -202,7 +206,7 @@ class Bench:
                 if first:
                     ready[1]({name: finished[name] for name in ready[0]})
             return result
-        with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+        with concurrent.futures.ThreadPoolExecutor(processes) as pool:
             results = list(pool.map(one_then_ready, jobs))
         for _, _, start in results:             # in the jobs' order
             if start is not None and start not in self.good:
@@ -270,7 +274,15 @@ def supply_plan(band, code):
     return [(band, code, 0, 20e-9, 0.0, 9e-9), (band, code, 0, REF_RUN_S + 5e-9, 0.0, RUN),
             (band, code, -64, 5e-9, 0.0, None),
             (band, code, 63, 5e-9, 0.0, None), (band, code, 0, 4e-9, 0.0, None),
-            (band, up, 0, 10e-9, 0.0, None), (band, up, 0, 17e-9, +DV, 6e-9),
+            (band, up, 0, 10e-9, 0.0, None)]
+
+
+def pushing_plan(band, code):
+    """Segments of the pushing deck, as supply_plan's, in the order of PUSH:
+    the start at 256 codes above the lock code, then the supply 50 mV up
+    and 50 mV down about the corner's own."""
+    up = min(code + 256, CODES - 1)
+    return [(band, up, 0, START + 4e-9, 0.0, None), (band, up, 0, 17e-9, +DV, 6e-9),
             (band, up, 0, 17e-9, -DV, 6e-9)]
 
 
@@ -324,19 +336,19 @@ def isf_pwl(t_first, period):
 
 
 def second_stage(bench, params, band, code, side_bands, lean=False, ready=None):
-    """The supply, kick and noise decks at the N = 10 lock point, and the
-    outer codes of the bands that N = 8, 10, 12 use, two decks at a time.
-    Lean (the comparison bench): the supply and tuning decks alone. The
-    supply and tuning decks go first; ready(runs) is called once they have
-    run, while the kick and noise decks go on."""
-    plan = supply_plan(band, code)
-
-    def supply(lead):
-        lines, starts, stop = code_stimulus([s[:4] for s in plan], lead)
-        path = bench.deck("supply", "supply.sp", lines, TSTOP=f"{stop:.4e}",
-                          VCC_PWL=supply_pwl(plan, starts, VCC), VDDR_PWL=supply_pwl(plan, starts, VDD),
-                          REF_PWL=reference_pwl(plan, starts))
-        return path, (plan, starts)
+    """The supply, pushing, kick and noise decks at the N = 10 lock point,
+    and the outer codes of the bands that N = 8, 10, 12 use, three decks at
+    a time. Lean (the comparison bench): the supply and tuning decks alone.
+    These go first; ready(runs) is called once they have run, while the
+    pushing, kick and noise decks go on."""
+    def supply_job(name, plan):
+        def build(lead):
+            lines, starts, stop = code_stimulus([s[:4] for s in plan], lead)
+            path = bench.deck(name, "supply.sp", lines, TSTOP=f"{stop:.4e}",
+                              VCC_PWL=supply_pwl(plan, starts, VCC), VDDR_PWL=supply_pwl(plan, starts, VDD),
+                              REF_PWL=reference_pwl(plan, starts), OUT=f"{name}.txt")
+            return path, (plan, starts)
+        return name, build, (band, code)
 
     period = 1.0 / freq_hz(band, code, 0, params)
 
@@ -360,57 +372,74 @@ def second_stage(bench, params, band, code, side_bands, lean=False, ready=None):
 
     points = snake(side_bands, SIDE_CODES)
     half = len(points) // 2
-    jobs = [("supply", supply, (band, code)),
-            tune_job(bench, "tune2", points[:half]), tune_job(bench, "tune3", points[half:])]
+    jobs = [supply_job("supply", supply_plan(band, code)),
+            tune_job(bench, "side0", points[:half]), tune_job(bench, "side1", points[half:])]
     if lean:
-        return bench.run(jobs)
-    jobs += [("isf", isf, (band, code)), ("noise", noise_deck, (band, code), "supply", True)]
-    runs = bench.run(jobs, ready=(LEAN_DECKS, ready) if ready else None)
+        return bench.run(jobs, processes=SIDE_PROCESSES)
+    jobs += [supply_job("pushing", pushing_plan(band, code)), ("isf", isf, (band, code)),
+             ("noise", noise_deck, (band, code), "supply", True)]
+    runs = bench.run(jobs, ready=(LEAN_DECKS, ready) if ready else None, processes=SIDE_PROCESSES)
     runs["noise"] = (runs["noise"][0], noise_at["at"])
     return runs
 
 
 # fits
-def fit_supply(bench, plan, starts):
-    """Supply pushing, the retiming's and the reference path's delay per mV,
-    the P gain, the DAC latencies and ck_upd's delay. Frequencies come from
-    windows that close each segment, after its reference pulse."""
-    w = fit.read_table(os.path.join(bench.workdir, "supply.txt"), ("ck", "lat", "fs", "rin", "cksa", "upd"))
+def supply_waves(bench, name, plan, starts):
+    """Crossings of the supply and pushing decks' waves, and each segment's end."""
+    w = fit.read_table(os.path.join(bench.workdir, f"{name}.txt"), ("ck", "lat", "fs", "rin", "cksa", "upd"))
     t = w["time"]
-    ck = fit.crossings(t, w["ck"])
     both = (lambda v: np.sort(np.concatenate([fit.crossings(t, v), fit.crossings(t, v, rising=False)])))
-    lat, fs = both(w["lat"]), both(w["fs"])
     half = 0.5 * VDD
-    rin = fit.crossings(t, w["rin"], half)
-    cksa = fit.crossings(t, w["cksa"], half)
-    upd = fit.crossings(t, w["upd"], half)
-    ends = [s + seg[3] for s, seg in zip(starts, plan)]
+    x = {"ck": fit.crossings(t, w["ck"]), "lat": both(w["lat"]), "fs": both(w["fs"]),
+         "rin": fit.crossings(t, w["rin"], half), "cksa": fit.crossings(t, w["cksa"], half),
+         "upd": fit.crossings(t, w["upd"], half)}
+    return x, [s + seg[3] for s, seg in zip(starts, plan)]
+
+
+def fit_supply(bench, plan, starts):
+    """The P gain, the DAC latencies, ck_upd's delay and the ring with the
+    reference running. Frequencies come from windows that close each
+    segment, after its reference pulse."""
+    x, ends = supply_waves(bench, "supply", plan, starts)
+    ck = x["ck"]
 
     def late(k, span):
         return ends[k] - span, ends[k]
 
-    f_nom, f_hi, f_lo = (fit.window_freq(ck, *late(k, 4e-9)) for k in (SEG["nom"], SEG["hi"], SEG["lo"]))
-    kvdd = (f_hi - f_lo) / (0.5 * (f_hi + f_lo)) / (2 * DV)
-    d_hi, d_lo = (fit.edge_delays(lat, fs, *late(k, 4e-9)) for k in (SEG["hi"], SEG["lo"]))
+    f_nom = fit.window_freq(ck, *late(SEG["nom"], 4e-9))
     # the SA flops load the taps more while latched: the ring with the
     # reference running, over whole reference periods, against it held low
     f_run = fit.window_freq(ck, *late(SEG["run"], REF_RUN_S))
-    latch_ps_per_mv = (d_hi - d_lo) / (2 * DV * 1e3) * 1e12
-
-    def ref_delay(k):
-        lo, hi = starts[k], ends[k]
-        return fit.edge_delays(rin[(rin >= lo) & (rin <= hi)], cksa, lo, hi)
-    ref_ps_per_mv = (ref_delay(SEG["hi"]) - ref_delay(SEG["lo"])) / (2 * DV * 1e3) * 1e12
-    t_upd = fit.edge_delays(rin, upd, starts[SEG["nom"]], ends[SEG["nom"]])
+    t_upd = fit.edge_delays(x["rin"], x["upd"], starts[SEG["nom"]], ends[SEG["nom"]])
 
     f_m, f_p, f_i0, f_i1 = (fit.window_freq(ck, *late(SEG[k], 3e-9)) for k in ("p_lo", "p_hi", "i_lo", "i_hi"))
     k_here = (f_i1 - f_i0) / (plan[SEG["i_hi"]][1] - plan[SEG["i_lo"]][1])
     g = (f_p - f_m) / 127.0 / k_here
     t_p = fit.step_latency(ck, starts[SEG["p_hi"]], f_m, f_p)
     t_i = fit.step_latency(ck, starts[SEG["i_hi"]], f_i0, f_i1)
+    return {"t_upd": t_upd, "g": g, "t_dac_p": t_p, "t_dac_i": t_i, "k_supply": k_here, "f_nom": f_nom,
+            "f_up": f_i1, "ref_running": f_run / f_nom}
+
+
+def fit_pushing(bench, plan, starts):
+    """Supply pushing, and the retiming's and the reference path's delay
+    per mV, from windows that close the two stepped segments."""
+    x, ends = supply_waves(bench, "pushing", plan, starts)
+
+    def late(k, span):
+        return ends[k] - span, ends[k]
+
+    f_hi, f_lo = (fit.window_freq(x["ck"], *late(PUSH[k], 4e-9)) for k in ("hi", "lo"))
+    kvdd = (f_hi - f_lo) / (0.5 * (f_hi + f_lo)) / (2 * DV)
+    d_hi, d_lo = (fit.edge_delays(x["lat"], x["fs"], *late(PUSH[k], 4e-9)) for k in ("hi", "lo"))
+    latch_ps_per_mv = (d_hi - d_lo) / (2 * DV * 1e3) * 1e12
+
+    def ref_delay(k):
+        lo, hi = starts[k], ends[k]
+        rin = x["rin"]
+        return fit.edge_delays(rin[(rin >= lo) & (rin <= hi)], x["cksa"], lo, hi)
+    ref_ps_per_mv = (ref_delay(PUSH["hi"]) - ref_delay(PUSH["lo"])) / (2 * DV * 1e3) * 1e12
     return {"kvdd": kvdd, "latch_ps_per_mv": latch_ps_per_mv, "ref_ps_per_mv": ref_ps_per_mv,
-            "t_upd": t_upd, "g": g, "t_dac_p": t_p, "t_dac_i": t_i, "k_supply": k_here, "f_nom": f_nom,
-            "f_up": f_i1, "ref_running": f_run / f_nom,
             "latch_delay": 0.5 * (d_hi + d_lo)}
 
 
@@ -605,7 +634,7 @@ def lean_fit(bench, first, band, code, runs):
     it, and every point scaled to the reference running), supply pushing,
     delays, DAC latencies and P gain; with the figures to print."""
     freq, vctl, drift = (dict(first[0]), dict(first[1]), first[2])
-    for name in ("tune2", "tune3"):
+    for name in ("side0", "side1"):
         f, v, d = read_tune(bench, name, runs[name][1])
         freq.update(f)
         vctl.update(v)
@@ -625,9 +654,8 @@ def lean_fit(bench, first, band, code, runs):
         f = [p[1] for p in params.tuning[b]]
         if any(f1 <= f0 for f0, f1 in zip(f[:-1], f[1:])):
             raise RuntimeError(f"band {b}: frequency not monotonic in code: {f}")
-    params.kvdd_per_v = sup["kvdd"]
-    params.latch_ps_per_mv = sup["latch_ps_per_mv"]
-    params.ref_ps_per_mv = sup["ref_ps_per_mv"]
+    # supply pushing comes from the pushing deck, after the lean part
+    params.kvdd_per_v = params.latch_ps_per_mv = params.ref_ps_per_mv = float("nan")
     params.t_upd_s = sup["t_upd"]
     params.t_dac_p_s = sup["t_dac_p"]
     params.t_dac_i_s = sup["t_dac_i"]
@@ -641,11 +669,11 @@ def fit_params(bench, lean=False, publish=None):
     """The model's parameters from the block decks at the corner. Lean: the
     tuning and supply decks alone. publish(params) gets the lean part as
     soon as it is known, while the kick and noise decks still run."""
-    # every band at mid code, then the lock point of N = 10
-    jobs = [tune_job(bench, f"tune{h}", snake(bands, MID_CODES))
-            for h, bands in enumerate((tuple(range(BANDS // 2)), tuple(range(BANDS // 2, BANDS))))]
+    # every band at mid code, two bands a deck, then the lock point of N = 10:
+    # the other benches of the run wait for this stage
+    jobs = [tune_job(bench, f"mid{h}", snake((2 * h, 2 * h + 1), MID_CODES)) for h in range(BANDS // 2)]
     freq, vctl, drift = {}, {}, 0.0
-    for name, (_, plan) in bench.run(jobs).items():
+    for name, (_, plan) in bench.run(jobs, processes=MID_PROCESSES).items():
         f, v, d = read_tune(bench, name, plan)
         freq.update(f)
         vctl.update(v)
@@ -671,6 +699,10 @@ def fit_params(bench, lean=False, publish=None):
         say("lock_code_n10", code)
         say("p_gain_i_codes", params.p_per_i)
         return params
+    push = fit_pushing(bench, *runs["pushing"][1])
+    params.kvdd_per_v = push["kvdd"]
+    params.latch_ps_per_mv = push["latch_ps_per_mv"]
+    params.ref_ps_per_mv = push["ref_ps_per_mv"]
     xs, gs = fit_isf(bench, runs["isf"][1])
 
     # df/dV of the control node about the lock code, from the tuning points
@@ -702,7 +734,7 @@ def fit_params(bench, lean=False, publish=None):
     say("p_gain_i_codes", params.p_per_i)
     say("k_vdd_pct_per_v", 100 * params.kvdd_per_v)
     say("latch_ps_per_mv", params.latch_ps_per_mv)
-    say("latch_delay_ps", sup["latch_delay"] * 1e12)
+    say("latch_delay_ps", push["latch_delay"] * 1e12)
     say("ref_ps_per_mv", params.ref_ps_per_mv)
     say("t_upd_ns", params.t_upd_s * 1e9)
     say("t_dac_p_ns", params.t_dac_p_s * 1e9)

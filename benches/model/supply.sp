@@ -1,4 +1,4 @@
-model supply: supply pushing, retiming and reference-path delay, DAC steps
+model supply: DAC steps, reference running; supply pushing, retiming and reference-path delay
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/model/ip.sp
@@ -36,6 +36,6 @@ let fs = v(fsp) - v(fsn)
 let rin = v(refin)
 let cksa = v(xpll.ck_sa)
 let upd = v(ck_upd)
-wrdata supply.txt ck lat fs rin cksa upd
+wrdata @OUT@ ck lat fs rin cksa upd
 .endc
 .end

@@ -57,8 +57,18 @@ def test_supply_plan_segments():
     assert plan[seg["run"]][3] >= run.REF_RUN_S + 2e-9          # settles before its window
     assert (plan[seg["p_lo"]][2], plan[seg["p_hi"]][2]) == (-64, 63)
     assert plan[seg["i_hi"]][1] - plan[seg["i_lo"]][1] == 256
-    assert (plan[seg["hi"]][4], plan[seg["lo"]][4]) == (run.DV, -run.DV)
+    assert all(step[4] == 0 for step in plan)
     assert run.supply_plan(5, 4000)[seg["i_hi"]][1] == run.CODES - 1
+
+
+def test_pushing_plan_segments():
+    plan = run.pushing_plan(5, 1393)
+    push = run.PUSH
+    assert len(plan) == len(push)
+    assert (plan[push["hi"]][4], plan[push["lo"]][4]) == (run.DV, -run.DV)
+    assert {step[1] for step in plan} == {1393 + 256}
+    assert plan[push["hold"]][3] >= run.START
+    assert run.pushing_plan(5, 4000)[push["hi"]][1] == run.CODES - 1
 
 
 def rises(pwl, level):
@@ -104,13 +114,13 @@ def fake_bench(tmp_path, monkeypatch):
 def test_ready_once_with_its_jobs(tmp_path, monkeypatch):
     bench = fake_bench(tmp_path, monkeypatch)
     jobs = [(name, (lambda lead, name=name: (str(tmp_path / f"{name}.sp"), name)), (4, 2048))
-            for name in ("supply", "tune2", "tune3", "isf", "noise")]
+            for name in ("supply", "side0", "side1", "isf", "noise")]
     calls = []
-    runs = bench.run(jobs, ready=(("supply", "tune3"), calls.append))
+    runs = bench.run(jobs, ready=(("supply", "side1"), calls.append))
     assert len(calls) == 1
-    assert sorted(calls[0]) == ["supply", "tune3"]
-    assert calls[0]["tune3"][1] == "tune3"
-    assert sorted(runs) == ["isf", "noise", "supply", "tune2", "tune3"]
+    assert sorted(calls[0]) == ["side1", "supply"]
+    assert calls[0]["side1"][1] == "side1"
+    assert sorted(runs) == ["isf", "noise", "side0", "side1", "supply"]
 
 
 def test_ready_never_without_its_jobs(tmp_path, monkeypatch):

@@ -37,3 +37,26 @@ loop and agree benches waiting for slots.
 - The shared folder lies beside the bench folders of the run, which
   signoff empties at every run, so nothing carries over from one run to
   the next.
+
+**Then the fit's own chain.** Rehearsal R4 (clean clone of 4b0aa2b,
+2026-12-21 06:05-07:11, 66 minutes, the sign-off stage 3836 s) ran with
+the shared fit. Its last job was the agree bench at fast: the model bench
+at fast started 22 minutes in, when the first slot freed, and its lean part
+took 24 minutes (mid-code decks 10.2, supply deck 13.2); the agree bench's
+ten transistor edges then took about 18 more. Three changes shorten that
+chain:
+
+- The first stage runs four mid-code decks of two bands each, four at a
+  time, instead of two decks of four bands: 2.4-2.9 minutes at typ instead
+  of 5.5-6.5 (model runs build/work/me/share3 and share4, 06:56 and 07:08).
+- The supply deck's two stepped-supply segments go to a deck of their own
+  (pushing), which runs after the lean part. The supply deck and the two
+  side-code decks run three at a time: the lean part was ready 9.0 minutes
+  after the start at typ in share4 (11.5 in the first shared run, share2).
+  bw, peaking, lock time, P gain, DAC lags and the lock code read as in R4;
+  K_VDD 1.29 against 1.30 %/V, ripple 12.12 against 12.16 ps.
+- The agree deck sets xtrtol=7, as the tdc and settling decks do (ngspice
+  cuts trtol to 1 for pll_ctrl's XSPICE devices, whose inputs have settled
+  long before they are read): the ten edges at typ took 11.5 minutes
+  against 16.9, with the same presets, step_error_pct 10, count right,
+  spur -42.7 dBc and power 27.32 mW (share3).
