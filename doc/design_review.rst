@@ -194,7 +194,7 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - high
      - start >= 40 codes and >= 3 LSB from lock; e_first >= 6
      - loop bench (settled_from_start), agree_whole
-     - met by the substitute: settling runs from 48 codes and 4 LSB off lock, e_first 9 / 7 / 9 and locked = 1 at typ / slow / fast (agree bench runs of 2026-12-21 00:37-01:19); loop bench at typ: locked = 1, e_first 9 (01:06)
+     - met by the substitute: settling runs from 48 codes and 4 LSB off lock, e_first 9 / 7 / 9 and locked = 1 at typ / slow / fast, the loop bench's at typ shared with the agree bench (rehearsal R5, clean clone of cb1ba67, 2026-12-21 07:22-08:25)
    * - R30
      - K_VDD +4.0 %/V at fast
      - high

@@ -24,24 +24,24 @@ search, gain normalisation, lock detection, holdover and register block. The
 ## Results
 
 Figures from the sign-off rehearsal on 2026-12-21 (`bash .ci/run`, empty
-HOME, on a clean clone of commit eed8d15, 01:14-02:46, "R3"), every block
-on the schematic. Verdict of R3: SIGNOFF OPEN (exit 0), 16 of 19 rows met;
+HOME, on a clean clone of commit cb1ba67, 07:22-08:25, "R5"), every block
+on the schematic. Verdict of R5: SIGNOFF OPEN (exit 0), 16 of 19 rows met;
 the three open rows are the logic's flow, not built yet, on the pending
 list. Figures are typ / slow / fast.
 
-| row | requirement | limit | result (R3) | status |
+| row | requirement | limit | result (R5) | status |
 |---|---|---|---|---|
 | range_low | lowest frequency of the bands | at most 0.8 GHz | 0.563 / 0.457 / 0.696 GHz | met on the schematic |
-| range_high | highest frequency of the bands | at least 1.2 GHz | 1.538 / 1.228 / 1.850 GHz | met on the schematic |
-| band_overlap | least overlap of adjacent bands | at least 5 % | 51.1 / 53.0 / 55.9 % | met on the schematic |
+| range_high | highest frequency of the bands | at least 1.2 GHz | 1.538 / 1.227 / 1.850 GHz | met on the schematic |
+| band_overlap | least overlap of adjacent bands | at least 5 % | 51.0 / 53.1 / 55.9 % | met on the schematic |
 | code_errors | code errors over 64 walked edges | at most 0 | 0 / 0 / 0 | met on the schematic |
-| sec_margin | least of the corrector's four margins | at least 15 ps | 56.9 / 46.4 / 38.4 ps | met on the schematic |
-| phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.6 % over 30 samples at typ | met on the schematic |
-| bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 4.03-4.15 / 4.19-4.32 / 4.01-4.09 MHz | met on the model |
-| peaking | closed-loop peaking | at most 2 dB | 1.51 / 1.57 / 1.48 dB | met on the model |
+| sec_margin | least of the corrector's four margins | at least 15 ps | 57.3 / 59.6 / 40.2 ps | met on the schematic |
+| phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.4 % over 30 samples at typ | met on the schematic |
+| bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 4.03-4.15 / 4.19-4.30 / 4.01-4.12 MHz | met on the model |
+| peaking | closed-loop peaking | at most 2 dB | 1.51 / 1.58 / 1.46 dB | met on the model |
 | lock_time | power-up to lock, band search included | at most 15 us | 7.6 / 7.6 / 7.6 us | met on the model |
-| jitter | integrated jitter at slow, N = 10 (estimate) | at most 10 ps | 5.10 ps at slow | met on the model |
-| ripple | sample-clock edge error, 5 mV at 1 MHz | at most 40 ps | 12.2 / 22.3 / 12.3 ps | met on the model |
+| jitter | integrated jitter at slow, N = 10 (estimate) | at most 10 ps | 5.24 ps at slow | met on the model |
+| ripple | sample-clock edge error, 5 mV at 1 MHz | at most 40 ps | 12.1 / 22.5 / 12.0 ps | met on the model |
 | power | power while locked, typ | at most 40 mW | 27.3 mW, of which 2 mW is the logic's budget (ten transistor edges) | met on the schematic |
 | loop_lock | loop locked at typ, from 48 codes and 4 LSB off lock | at least 1 | 1 (settling run; e_first 9) | met (substitute) |
 | loop_lock_corners | locked at every corner | at least 1 | 1 / 1 / 1 (settling runs; e_first 9 / 7 / 9) | met (substitute) |
@@ -49,8 +49,13 @@ list. Figures are typ / slow / fast.
 | logic_failures | failed cases of the logic's bench | at most 0 | 0, with 5 listed misses | met |
 | logic_setup, logic_hold, logic_drc | routed logic | slack >= 0, no violation | - | pending: not built |
 | jitter_typ | jitter at typ (stretch) | at most 7 ps | 5.29 ps | met on the model |
-| ref_spur | reference spur (stretch) | at most -35 dBc | -46.1 dBc over ten transistor edges | met on the schematic |
+| ref_spur | reference spur (stretch) | at most -35 dBc | -42.7 dBc over ten transistor edges | met on the schematic |
 | logic_area, ring_area | areas (stretch, reported) | - | - | not built |
+
+R5 took 63.5 minutes in all on 8 cores, over the 60 asked for (pending
+row ci_time). The sec_margin at slow reads 59.6 ps where the deck without
+xtrtol read 46.4 ps (R4): the change lies in the samplers' aperture,
+which the walk resolves to its 12-14 ps gap (notes/tdc-bench-time.md).
 
 The loop and agree benches are the specification's two-run substitute
 (see Set-up): locked comes from the settling run, with a behavioural DCO

@@ -79,3 +79,12 @@ edge still taken and the earliest missed, and each sampler's bounds from
 both runs overlap, so these moves lie within the walk's own resolution.
 code_errors stayed 0. The slow corner with xtrtol was not run before the
 sign-off run.
+
+**In rehearsal R5** (clean clone of cb1ba67, 2026-12-21 07:22-08:25) the
+slow corner, first run with xtrtol, read sec_margin 59.6 ps against 46.4 in
+R4 (without it). T_D, T_G's bits and the SA instant moved by at most 0.3
+ps; the sampler window read 5.0 ps against 11.0, the aperture -67.5 against
+-76.0 ps, and with them T_G 177.8 against 183.7 and T_DC at most 179.3
+against 186.6, so that P/2 - T_DC - T_G rose by 13 ps. These figures come
+from the taken/missed bounds of the walk, 12-14 ps apart, as at fast. The
+least margin over the corners stays at fast (40.2 ps).
