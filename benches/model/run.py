@@ -133,8 +133,8 @@ class Bench:
         return path
 
     def run(self, jobs, ready=None, processes=PROCESSES):
-        """Run jobs (name, build, (band, code)[, after[, own_first]]), two at a time
-        (or processes at a time).
+        """Run jobs (name, build, (band, code)[, after[, own_first]]), `processes`
+        at a time.
         build(lead) writes the deck, started from the operating point at a
         lead (band, code), or at its own codes (lead None), and returns
         (path, plan). Where the operating point fails, the next lead is
@@ -631,8 +631,9 @@ def lock_figures(params, workdir):
 def lean_fit(bench, first, band, code, runs):
     """Params from the tuning decks and the supply deck: the tuning table
     (with the supply deck's settled points at the lock code and 256 above
-    it, and every point scaled to the reference running), supply pushing,
-    delays, DAC latencies and P gain; with the figures to print."""
+    it, and every point scaled to the reference running), delays, DAC
+    latencies and P gain; with the figures to print. Supply pushing comes
+    later, from the pushing deck."""
     freq, vctl, drift = (dict(first[0]), dict(first[1]), first[2])
     for name in ("side0", "side1"):
         f, v, d = read_tune(bench, name, runs[name][1])
@@ -684,14 +685,17 @@ def fit_params(bench, lean=False, publish=None):
     code = int(round(loop.lock_code(first, band, N_JITTER)))
     side_bands = sorted({loop.search_band(first, n) for n in N_SET})
 
+    made = {}
+
     def ready(runs):
+        made["lean"] = lean_fit(bench, (freq, vctl, drift), band, code, runs)
         try:
-            publish(lean_fit(bench, (freq, vctl, drift), band, code, runs)[0])
-        except Exception as error:       # noqa: BLE001  (the bench goes on; the others fit for themselves)
+            publish(made["lean"][0])
+        except OSError as error:         # the bench goes on; the others fit for themselves
             sys.stderr.write(f"lean fit not shared: {error}\n")
 
     runs = second_stage(bench, first, band, code, side_bands, lean, ready if publish else None)
-    params, sup, vctl_pts, figures = lean_fit(bench, (freq, vctl, drift), band, code, runs)
+    params, sup, vctl_pts, figures = made.get("lean") or lean_fit(bench, (freq, vctl, drift), band, code, runs)
     for name, value in figures.items():
         say(name, value)
     if lean:

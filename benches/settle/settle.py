@@ -20,8 +20,7 @@ I_OFFSET = 48
 MAX_STEP = 50e-12
 # ngspice's own truncation tolerance, which the logic's bridges lower to 1
 TRTOL = 7
-TAP_FIT_HOLD = 12e-9          # start-up (first code) or I-DAC settling, then counted
-TAP_FIT_COUNT = 5e-9
+TAP_FIT_HOLD = 12e-9          # start-up (first code) or I-DAC settling
 
 
 class SettleError(Exception):
@@ -157,27 +156,19 @@ def run_ngspice(deck, workdir, name):
     return text
 
 
-def fit_points(i_code, span=256, tuning=True):
-    """(I, P) codes of the fit: a start at code 0 (the whole IP has no
-    operating point at some codes, notes/model-operating-point.md) and the
-    lock guess, to take the I-DAC's long tail after that step, then the
-    measured points: span below and above the guess, the guess, and the
-    guess at P = +63 (only the P-DAC moves into it). Without tuning (the
-    DCO's table and P gain come from the model's fit), the guess alone."""
-    if not tuning:
-        return [(0, 0), (i_code, 0), (i_code, 0)]
-    return [(0, 0), (i_code, 0), (i_code - span, 0), (i_code + span, 0), (i_code, 0), (i_code, 63)]
+def fit_points(i_code):
+    """I codes of the tap fit: a start at code 0 (the whole IP has no
+    operating point at some codes, notes/model-operating-point.md), then
+    the lock code held twice: the I-DAC's long tail after that step, then
+    the hold whose end the taps are read in."""
+    return [0, i_code, i_code]
 
 
-FIT_WARM = 2                 # fit_points not measured
-
-
-def fit_taps_and_dividers(workdir, header, netlist, band, i_code, tuning=True):
-    """From the transistor ring, DAC and dividers at the corner: the tap
-    common mode and amplitude, the first divider's delay, swing and edge
-    (at i_code), and with tuning, the band's frequency at i_code and 256
-    codes either side, and the P gain in I codes."""
-    points = fit_points(i_code, tuning=tuning)
+def fit_taps_and_dividers(workdir, header, netlist, band, i_code):
+    """From the transistor ring, DAC and dividers at the corner, at i_code:
+    the tap common mode and amplitude, the first divider's delay, swing and
+    edge."""
+    points = [(code, 0) for code in fit_points(i_code)]
     hold = TAP_FIT_HOLD
     Path(workdir).mkdir(parents=True, exist_ok=True)
     stop = len(points) * hold
@@ -193,55 +184,18 @@ def fit_taps_and_dividers(workdir, header, netlist, band, i_code, tuning=True):
         "wrdata taps.txt v(xpll.ph0) v(xpll.ph8) v(xpll.ckp) v(xpll.ckn) v(xpll.b0p) v(xpll.b0n)",
         ".endc", ".end", ""])
     run_ngspice(deck, workdir, "taps_fit")
-    return read_fit(workdir, points, tuning)
+    return read_fit(workdir, len(points))
 
 
-def read_fit(workdir, points, tuning=True):
-    """The tap fit's figures from its waveforms in workdir (taps.txt), for
-    the (I, P) points of fit_points: taps and divider at the guess, the
-    frequency of each point over the last TAP_FIT_COUNT of its hold, from
-    the rising and falling crossings of the counter tap pair."""
+def read_fit(workdir, holds):
+    """The tap fit's figures from its waveforms in workdir (taps.txt): taps
+    and divider in the last of its holds."""
     hold = TAP_FIT_HOLD
     data = np.loadtxt(Path(workdir) / "taps.txt", ndmin=2)
     t = data[:, 0]
     ph0, ph8, ck, b0p, b0n = data[:, 1], data[:, 3], data[:, 5] - data[:, 7], data[:, 9], data[:, 11]
-    guess = points.index((points[-1][0], 0), FIT_WARM)
-    at = (t >= guess * hold) & (t < (guess + 1) * hold)
-    taps = taps_from_waves(t[at], ph0[at], ph8[at], ck[at], b0p[at], b0n[at])
-    if not tuning:
-        return taps
-    both = np.sort(np.r_[crossings(t, ck), crossings(t, ck, rising=False)])
-    freq = {}
-    for k in range(FIT_WARM, len(points)):
-        window = both[(both > (k + 1) * hold - TAP_FIT_COUNT) & (both <= (k + 1) * hold)]
-        freq[points[k]] = window_freq(window, points[k])
-    taps["tuning"] = sorted((i, f) for (i, p), f in freq.items() if p == 0)
-    taps["p_per_i"] = p_gain(taps["tuning"], freq[points[-1]], points[-1])
-    return taps
-
-
-def window_freq(both, point):
-    """Frequency from a window's rising and falling crossings: the least
-    squares slope of their times against their count, two a cycle."""
-    if len(both) < 8:
-        raise SettleError(f"the ring does not run at (I, P) = {point} in the fit")
-    return float(1 / (2 * np.polyfit(np.arange(len(both)), both, 1)[0]))
-
-
-def p_gain(tuning, f_p, point):
-    """One P code's frequency step in I codes, at point (I, P) whose
-    frequency is f_p, against the P = 0 tuning points."""
-    i_code, p_code = point
-    codes, freqs = np.array([c for c, _ in tuning], float), np.array([f for _, f in tuning])
-    if i_code not in codes or p_code == 0:
-        raise SettleError(f"no P = 0 point at I = {i_code} for the P gain")
-    k = int(np.flatnonzero(codes == i_code)[0])
-    low, high = max(k - 1, 0), min(k + 1, len(codes) - 1)
-    slope = (freqs[high] - freqs[low]) / (codes[high] - codes[low])
-    gain = (f_p - freqs[codes == i_code][0]) / (p_code * slope)
-    if not 0.2 < gain < 5:
-        raise SettleError(f"the fitted P gain is {gain:.3g} I codes a P code")
-    return float(gain)
+    at = (t >= (holds - 1) * hold) & (t < holds * hold)
+    return taps_from_waves(t[at], ph0[at], ph8[at], ck[at], b0p[at], b0n[at])
 
 
 def crossings(t, v, rising=True):
@@ -300,48 +254,25 @@ def settle_deck(header, netlist_rest, blocks, n, band, i_code, kp, ki, ref_step,
         ".endc", ".end", ""]), t_stop
 
 
-def lock_point(points, f_target, reach=64):
-    """I code for f_target and K there, from a band's rising (code, Hz)
-    points; up to `reach` codes beyond the fitted ones, on the end segment's K."""
-    codes, freqs = np.array([c for c, _ in points], float), np.array([f for _, f in points])
-    if len(codes) < 2 or np.any(np.diff(codes) <= 0) or np.any(np.diff(freqs) <= 0):
-        raise SettleError(f"the fitted frequencies do not rise with the code: {points}")
-    k = int(np.clip(np.searchsorted(freqs, f_target) - 1, 0, len(codes) - 2))
-    slope = (freqs[k + 1] - freqs[k]) / (codes[k + 1] - codes[k])
-    code = codes[k] + (f_target - freqs[k]) / slope
-    if not codes[0] - reach <= code <= codes[-1] + reach:
-        raise SettleError(f"{f_target / 1e9:.4f} GHz lies at code {code:.0f}, beyond the fitted "
-                          f"{codes[0]:.0f}-{codes[-1]:.0f}")
-    return code, slope
-
-
 def start_code(i_code, ref_step):
     """I at the start: I_OFFSET above the lock code i_code for a lag
     (ref_step > 0, the reference late), below it for a lead."""
     return i_code + (I_OFFSET if ref_step >= 0 else -I_OFFSET)
 
 
-def run(workdir, header, netlist, dco, n, band, i_code, kp, ki, ref_step, ref_edge, edges, taps=None):
-    """Fit (unless taps is given), run from I_OFFSET codes off the lock
-    code i_code with the reference ref_step seconds late (a lag) from
-    edge ref_edge on, and judge; returns the lock judge's figures
-    (benches/loop_post.py) and the run's wall time. With dco["tuning"]
-    None, the preset band's tuning is the fit's three points, and the
-    other bands take the same table: the run never leaves its band."""
+def run(workdir, header, netlist, dco, n, band, i_code, kp, ki, ref_step, ref_edge, edges):
+    """Fit the taps and dividers, run from I_OFFSET codes off the lock code
+    i_code with the reference ref_step seconds late (a lag) from edge
+    ref_edge on, and judge; returns the lock judge's figures
+    (benches/loop_post.py) and the run's wall time. dco holds the model
+    fit's tuning table, P gain and DAC lags."""
     import sys
     sys.path.insert(0, str(ROOT / "benches"))
     import loop_post
 
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    if taps is None:
-        table = dco.get("tuning") is None or dco.get("p_per_i") is None
-        taps = fit_taps_and_dividers(workdir, header, netlist, band, i_code, tuning=table)
-    dco = dict(dco)
-    if dco.get("tuning") is None:
-        dco["tuning"] = [taps["tuning"]] * 8
-    if dco.get("p_per_i") is None:
-        dco["p_per_i"] = taps["p_per_i"]
+    taps = fit_taps_and_dividers(workdir, header, netlist, band, i_code)
     rest = workdir / "cells_settle.spice"
     rest.write_text(without_cells(Path(netlist).read_text()))
     start = start_code(i_code, ref_step)
@@ -359,6 +290,6 @@ def run(workdir, header, netlist, dco, n, band, i_code, kp, ki, ref_step, ref_ed
     figures["settle_spur_dbc"] = figures.pop("spur_dbc")
     figures.update({"settle_i_start": start, "settle_edges": len(rows), "settle_minutes": round(wall / 60, 2),
                     "settle_s_per_edge": round(wall / len(rows), 2)})
-    figures.update({f"fit_{name}": value for name, value in taps.items() if name != "tuning"})
+    figures.update({f"fit_{name}": value for name, value in taps.items()})
     figures["dco_p_per_i"] = dco["p_per_i"]
     return figures

@@ -141,31 +141,6 @@ def test_unbalanced_cells_fail():
         settle.without_cells(".subckt ring_core a\nR1 a 0 1\n")
 
 
-def test_lock_point_known_answer():
-    points = [(2372, 0.98e9), (2628, 1.0e9), (2884, 1.03e9)]
-    code, k = settle.lock_point(points, 1.015e9)
-    assert abs(code - 2756) < 0.5 and abs(k - 0.03e9 / 256) < 1
-
-
-def test_lock_point_within_reach():
-    # 17 codes above the table, on its last segment's K
-    code, k = settle.lock_point([(2372, 0.98e9), (2628, 1.0e9), (2884, 1.03e9)], 1.032e9)
-    assert abs(code - (2884 + 0.002e9 / (0.03e9 / 256))) < 0.5 and abs(k - 0.03e9 / 256) < 1
-    code, _ = settle.lock_point([(2372, 0.98e9), (2628, 1.0e9), (2884, 1.03e9)], 0.979e9)
-    assert abs(code - (2372 - 0.001e9 / (0.02e9 / 256))) < 0.5
-
-
-@pytest.mark.parametrize("f", [0.97e9, 1.04e9])
-def test_lock_point_outside_fails(f):
-    with pytest.raises(settle.SettleError):
-        settle.lock_point([(2372, 0.98e9), (2628, 1.0e9), (2884, 1.03e9)], f)
-
-
-def test_lock_point_falling_table_fails():
-    with pytest.raises(settle.SettleError):
-        settle.lock_point([(2372, 1.02e9), (2628, 1.0e9), (2884, 1.03e9)], 1.01e9)
-
-
 def pwl_levels(line):
     words = line.split("pwl(")[1].rstrip(")").split()
     return words[1::2]
@@ -184,85 +159,34 @@ def test_code_sources_p_in_twos_complement():
     assert "Vb0 band0 0 {vdd}" in lines and "Vb2 band2 0 {0}" in lines
 
 
-TUNING = [(2372, 0.98e9), (2628, 1.0e9), (2884, 1.02e9)]
-
-
-def test_p_gain_known_answer():
-    k = 0.04e9 / 512
-    assert abs(settle.p_gain(TUNING, 1.0e9 + 63 * 1.01 * k, (2628, 63)) - 1.01) < 1e-6
-    assert abs(settle.p_gain(TUNING, 1.0e9 + 63 * 0.5 * k, (2628, 63)) - 0.5) < 1e-6
-
-
-def test_p_gain_refuses_a_wrong_sign_or_point():
-    with pytest.raises(settle.SettleError):
-        settle.p_gain(TUNING, 1.0e9 - 63 * 78e3, (2628, 63))
-    with pytest.raises(settle.SettleError):
-        settle.p_gain(TUNING, 1.005e9, (2600, 63))
-
-
-def test_fit_points_hold_the_p_step_last():
-    points = settle.fit_points(2894)
-    assert points[0] == (0, 0) and points[-1] == (2894, 63) and points[-2] == (2894, 0)
-    assert (2894 - 256, 0) in points[settle.FIT_WARM:] and (2894 + 256, 0) in points[settle.FIT_WARM:]
-
-
-def test_window_freq_known_answer():
-    t = np.arange(0, 5e-9, 1e-12)
-    for f in (0.9e9, 1.8e9):
-        v = np.sin(2 * math.pi * f * t + 0.3)
-        both = np.sort(np.r_[settle.crossings(t, v), settle.crossings(t, v, rising=False)])
-        assert abs(settle.window_freq(both, (0, 0)) / f - 1) < 1e-5
-
-
-def test_window_freq_too_few_crossings_fails():
-    with pytest.raises(settle.SettleError):
-        settle.window_freq(np.array([1e-9, 1.5e-9, 2e-9]), (5, 0))
-
-
-def fit_waves(path, points, k=70e3, gain=0.95, i_lock=2827, step=2e-12):
-    """taps.txt of a ring settled at each (I, P) point, and a divider."""
+def fit_waves(path, holds, amp=(0.05, 0.10, 0.16), step=2e-12):
+    """taps.txt of a 1 GHz ring whose tap amplitude differs from hold to
+    hold, and a divider 40 ps after each rising crossing."""
     hold = settle.TAP_FIT_HOLD
-    t = np.arange(0, len(points) * hold, step)
-    seg = np.minimum((t // hold).astype(int), len(points) - 1)
-    f = np.array([1e9 + (i - i_lock) * k + p * gain * k for i, p in points])[seg]
-    phase = np.cumsum(f) * step
-    s = np.sin(2 * math.pi * phase)
+    t = np.arange(0, holds * hold, step)
+    seg = np.minimum((t // hold).astype(int), holds - 1)
+    phase = 1e9 * t
+    s = np.array(amp)[seg] * np.sin(2 * math.pi * phase)
     div = 0.28 * np.tanh(8 * np.sin(math.pi * (phase - 0.04)))
-    cols = [0.55 + 0.16 * s, 0.55 - 0.16 * s, 0.55 + 0.16 * s, 0.55 - 0.16 * s, 1.36 + div / 2, 1.36 - div / 2]
+    cols = [0.55 + s, 0.55 - s, 0.55 + s, 0.55 - s, 1.36 + div / 2, 1.36 - div / 2]
     np.savetxt(path / "taps.txt", np.column_stack([x for col in cols for x in (t, col)]))
 
 
-def test_read_fit_known_answer(tmp_path):
-    points = settle.fit_points(2827)
-    fit_waves(tmp_path, points)
-    got = settle.read_fit(tmp_path, points)
-    codes = [c for c, _ in got["tuning"]]
-    assert codes == [2571, 2827, 3083]
-    for code, f in got["tuning"]:
-        assert abs(f - (1e9 + (code - 2827) * 70e3)) < 5e3
-    assert abs(got["p_per_i"] - 0.95) < 0.01
-    assert abs(got["div_delay"] - 40e-12) < 3e-12
+def test_fit_points_start_at_zero_then_the_lock_code_twice():
+    assert settle.fit_points(2827) == [0, 2827, 2827]
 
 
-def test_read_fit_taps_alone(tmp_path):
-    points = settle.fit_points(2827, tuning=False)
-    assert points == [(0, 0), (2827, 0), (2827, 0)]
-    fit_waves(tmp_path, points)
-    got = settle.read_fit(tmp_path, points, tuning=False)
-    assert "tuning" not in got and "p_per_i" not in got
-    assert abs(got["div_delay"] - 40e-12) < 3e-12
+def test_read_fit_reads_the_last_hold(tmp_path):
+    fit_waves(tmp_path, 3)
+    got = settle.read_fit(tmp_path, 3)
+    assert abs(got["amp"] - 0.16) < 0.01
     assert abs(got["vcm"] - 0.55) < 0.01
-
-
-def test_read_fit_p_gain_doubled(tmp_path):
-    points = settle.fit_points(2827)
-    fit_waves(tmp_path, points, gain=1.9)
-    assert abs(settle.read_fit(tmp_path, points)["p_per_i"] - 1.9) < 0.02
+    assert abs(got["div_delay"] - 40e-12) < 3e-12
 
 
 def test_read_fit_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
-        settle.read_fit(tmp_path, settle.fit_points(2827))
+        settle.read_fit(tmp_path, 3)
 
 
 def test_divider_on_falling_crossings_fails():

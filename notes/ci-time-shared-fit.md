@@ -32,6 +32,14 @@ loop and agree benches waiting for slots.
   table. Its settling run thus has the same inputs as the agree bench's at
   typ (presets, gains, the fit's tuning and DAC lags), and is run once:
   whichever bench comes first runs it and the other reads it.
+- The settling run's DCO takes its tuning table and P gain from that fit,
+  so its own tap fit now holds the start and the lock code alone (36 ns
+  instead of 72 ns of transistor run) and reads the taps and the first
+  divider in the last hold. Its fitted values at typ, band 5, code 1406
+  are the same to the last digit as those of the six-point fit's
+  taps-only reading (build/work/me/lite_typ, 2026-12-21 05:34, and
+  build/work/me/tapfit_smoke, 08:31). The six-point fit, with the table,
+  P gain and lock point it gave for the loop bench's own presets, is gone.
 - A shared result holds the inputs it was made from. A reader with other
   inputs (for example the loop bench at another N) makes its own.
 - The shared folder lies beside the bench folders of the run, which
