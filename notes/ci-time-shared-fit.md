@@ -35,10 +35,11 @@ loop and agree benches waiting for slots.
 - The settling run's DCO takes its tuning table and P gain from that fit,
   so its own tap fit now holds the start and the lock code alone (36 ns
   instead of 72 ns of transistor run) and reads the taps and the first
-  divider in the last hold. Its fitted values at typ, band 5, code 1406
-  are the same to the last digit as those of the six-point fit's
-  taps-only reading (build/work/me/lite_typ, 2026-12-21 05:34, and
-  build/work/me/tapfit_smoke, 08:31). The six-point fit, with the table,
+  divider in the last hold. At typ, band 5, code 1406 its fitted values
+  read the same to the last digit before and after the dead code went
+  (build/work/me/lite_typ, 2026-12-21 05:34, and build/work/me/tapfit_smoke,
+  08:31); the six-point fit there read vcm 0.5457 V, div_delay 38.80 ps
+  against 0.5455 V and 38.95 ps (build/work/me/share2, 05:08). The six-point fit, with the table,
   P gain and lock point it gave for the loop bench's own presets, is gone.
 - A shared result holds the inputs it was made from. A reader with other
   inputs (for example the loop bench at another N) makes its own.
