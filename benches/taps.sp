@@ -66,7 +66,7 @@ Ikick xring.o0p 0 pwl(0 0.25m 0.1n 0.25m 0.11n 0)   ; half a tail, one side: no 
 * two periods from phase 0 (0.75 ns typ, 0.95 ns slow) to 0.76 GHz
 .control
 set num_threads=1
-tran 2p 3.6n 0 5p
+tran 2p 3.6n 0 10p
 linearize
 let d0 = v(ph0) - v(ph8)
 let d1 = v(ph1) - v(ph9)

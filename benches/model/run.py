@@ -54,7 +54,9 @@ PUSH = {"hold": 0, "hi": 1, "lo": 2}
 LEAD_CODES = (2304, 1792, 1024)   # operating points to start from: the first, then the deck's own
 LEAD_T = 1e-9
 STEPS = ("10p", "7p")             # maximum time step, and the one a deck falls back to
-OP_LIMIT = 150                    # s: the noise deck, else the next lead
+# decks that no other deck or bench waits for run at a lower priority, so
+# that the lean part, which the comparison bench needs, keeps the cores
+BACKGROUND = ("pushing", "isf", "noise")
 LEAN_DECKS = ("supply", "side0", "side1")   # all that the loop's presets and step response need
 VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
 VCC = float(os.environ.get("SIGNOFF_VCC", "nan"))
@@ -133,13 +135,15 @@ class Bench:
         return path
 
     def run(self, jobs, ready=None, processes=PROCESSES):
-        """Run jobs (name, build, (band, code)[, after[, own_first]]), `processes`
+        """Run jobs (name, build, (band, code)[, after[, own]]), `processes`
         at a time.
         build(lead) writes the deck, started from the operating point at a
         lead (band, code), or at its own codes (lead None), and returns
         (path, plan). Where the operating point fails, the next lead is
         tried; a job with after = NAME waits for that job and tries its lead
-        first, and one with own_first tries its own codes before any lead.
+        first; one with own True tries its own codes before any lead, and
+        one with own "only" its own codes alone, so that its operating point
+        fails the bench rather than moving to another band or code.
         ready = (names, call): call({name: (log text, plan)}) as soon as
         those jobs have run, while the others go on.
         Returns {name: (log text, plan)}."""
@@ -150,7 +154,7 @@ class Bench:
 
         def one(job):
             name, build, (band, first) = job[:3]
-            if len(job) > 3:
+            if len(job) > 3 and job[3] is not None:
                 events[job[3]].wait()
             # operating points that converged in earlier calls, nearest first,
             # then codes of the deck's own band, then the deck's own start
@@ -158,7 +162,9 @@ class Bench:
             leads = [*near, *((band, c) for c in LEAD_CODES if c != first), None]
             if len(job) > 3 and done_leads.get(job[3]) is not None:
                 leads.insert(0, done_leads[job[3]])
-            if len(job) > 4 and job[4]:
+            if len(job) > 4 and job[4] == "only":
+                leads = [None]
+            elif len(job) > 4 and job[4]:
                 leads.insert(0, None)
             leads = list(dict.fromkeys(leads))
             try:
@@ -166,14 +172,13 @@ class Bench:
                     path, plan = build(lead)
                     log = os.path.join(self.workdir, f"{name}.log")
                     began = time.time()
+                    command = ["ngspice", "-b", path]
+                    if name in BACKGROUND:
+                        command = ["nice", "-n", "10", *command]
                     with open(log, "w") as handle:
-                        try:
-                            done = subprocess.run(["ngspice", "-b", path], cwd=self.workdir, stdout=handle,
-                                                  stderr=subprocess.STDOUT, timeout=OP_LIMIT if plan is None else None)
-                        except subprocess.TimeoutExpired:
-                            done = None
+                        done = subprocess.run(command, cwd=self.workdir, stdout=handle, stderr=subprocess.STDOUT)
                     text = open(log).read()
-                    if done is None or "could not be simulated" in text or "stepping failed" in text:
+                    if "could not be simulated" in text or "stepping failed" in text:
                         os.replace(log, os.path.join(self.workdir, f"{name}.op_failed_{lead}.log".replace(" ", "")))
                         sys.stderr.write(f"{name}: no operating point from lead {lead} ({time.time() - began:.0f} s)\n")
                         continue
@@ -359,12 +364,9 @@ def second_stage(bench, params, band, code, side_bands, lean=False, ready=None):
         path = bench.deck("isf", "isf.sp", lines, TSTOP=f"{t_isf:.4e}", ISF_PWL=kick_pwl)
         return path, kick_times
 
-    noise_at = {}
-
     def noise_deck(lead):
-        # no transient: a lead is the band and code the noise is taken at
-        noise_at["at"] = lead if lead is not None else (band, code)
-        lines, _, _ = code_stimulus([(*noise_at["at"], 0, 1.0)])
+        # no transient and no lead: the noise is taken at the lock point
+        lines, _, _ = code_stimulus([(band, code, 0, 1.0)])
         stale = os.path.join(bench.workdir, "noise.txt")
         if os.path.exists(stale):
             os.remove(stale)
@@ -377,9 +379,9 @@ def second_stage(bench, params, band, code, side_bands, lean=False, ready=None):
     if lean:
         return bench.run(jobs, processes=SIDE_PROCESSES)
     jobs += [supply_job("pushing", pushing_plan(band, code)), ("isf", isf, (band, code)),
-             ("noise", noise_deck, (band, code), "supply", True)]
+             ("noise", noise_deck, (band, code), "supply", "only")]
     runs = bench.run(jobs, ready=(LEAN_DECKS, ready) if ready else None, processes=SIDE_PROCESSES)
-    runs["noise"] = (runs["noise"][0], noise_at["at"])
+    runs["noise"] = (runs["noise"][0], (band, code))
     return runs
 
 

@@ -98,12 +98,14 @@ def test_reference_runs_whole_periods(monkeypatch):
     assert sum(lo <= u < hi for u in up) == 2 and sum(lo <= d < hi for d in down) == 2
 
 
-def fake_bench(tmp_path, monkeypatch):
+def fake_bench(tmp_path, monkeypatch, log="ok\n", commands=None):
     class Done:
         returncode = 0
 
-    def ngspice(cmd, cwd, stdout, stderr, timeout):
-        stdout.write("ok\n")
+    def ngspice(cmd, cwd, stdout, stderr):
+        if commands is not None:
+            commands.append(cmd)
+        stdout.write(log)
         return Done()
     monkeypatch.setattr(run.subprocess, "run", ngspice)
     bench = object.__new__(run.Bench)
@@ -129,3 +131,39 @@ def test_ready_never_without_its_jobs(tmp_path, monkeypatch):
     calls = []
     bench.run(jobs, ready=(("supply",), calls.append))
     assert calls == []
+
+
+def test_lock_point_alone_or_the_bench_fails(tmp_path, monkeypatch):
+    bench = fake_bench(tmp_path, monkeypatch, log="op: stepping failed\n")
+    bench.good = [(4, 2304), (3, 1792)]
+    leads = []
+
+    def build(lead):
+        leads.append(lead)
+        return str(tmp_path / "noise.sp"), None
+    with pytest.raises(RuntimeError, match="no operating point"):
+        bench.run([("noise", build, (4, 1393), None, "only")], processes=1)
+    assert leads == [None]
+
+
+def test_other_leads_after_own_codes(tmp_path, monkeypatch):
+    bench = fake_bench(tmp_path, monkeypatch, log="op: stepping failed\n")
+    bench.good = [(4, 2304)]
+    leads = []
+
+    def build(lead):
+        leads.append(lead)
+        return str(tmp_path / "isf.sp"), None
+    with pytest.raises(RuntimeError, match="no operating point"):
+        bench.run([("isf", build, (4, 1393), None, True)], processes=1)
+    assert leads[0] is None and (4, 2304) in leads and len(leads) > 2
+
+
+def test_background_decks_run_below_the_others(tmp_path, monkeypatch):
+    commands = []
+    bench = fake_bench(tmp_path, monkeypatch, commands=commands)
+    jobs = [(name, (lambda lead, name=name: (str(tmp_path / f"{name}.sp"), name)), (4, 2048))
+            for name in ("supply", "pushing", "isf")]
+    bench.run(jobs, processes=1)
+    niced = {cmd[-1].rsplit("/", 1)[-1]: cmd[0] == "nice" for cmd in commands}
+    assert niced == {"supply.sp": False, "pushing.sp": True, "isf.sp": True}
