@@ -1,15 +1,16 @@
 Design review
 =============
 
-The plan was reviewed three times: R1-R16 on the first plan, R17-R31 and
+The plan was reviewed four times: R1-R16 on the first plan, R17-R31 and
 R38 on the first transistor loop, R32-R37 on the second revision of the
-plan. A second review of the plan added five cases (C1-C5, C5 being R28).
-Each row gives the failing case in short, its severity, the fix taken into
-the design, the run that covers it and where it stands. Status words: *fixed*
-(built and shown by the named run), *built* (in the design, its run still
-missing or failing somewhere), *open* (not built, or its run fails; listed
-in signoff/pending with the reason). Figures are schematic figures from the
-named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
+plan, R39-R58 on the corners work. A second review of the plan added five
+cases (C1-C5, C5 being R28). Each row gives the failing case in short, its
+severity, the fix taken into the design, the run that covers it and where
+it stands. Status words: *fixed* (built and shown by the named run),
+*built* (in the design, its run still missing or failing somewhere), *open*
+(not built, or its run fails; listed in signoff/pending with the reason).
+Figures are schematic figures from the named runs of 2026-12-20 and 21;
+"logic bench" is ``make logic-bench``.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +274,123 @@ named runs of 2026-12-20; "logic bench" is ``make logic-bench``.
      - the walk starts at a count of 3 mod 4 and fails if no carry was sampled
      - tdc bench
      - fixed
+   * - R39
+     - band 7 tops out at 1.227 GHz at slow, 2.2 % above 1.2 GHz, before the drawn ring's slowdown
+     - high
+     - re-centre the ring: band 7 at full code >= 1.26 GHz at slow and band 0 at code 0 <= 0.76 GHz at fast, on the schematic with its reserve
+     - osc at every corner; then the extracted ring
+     - open: 1.226 GHz at slow, 0.696 GHz at fast (rehearsal R6)
+   * - R40
+     - the steering node at 1.425 V and -40 C is lowest at full code and p = +63, where the osc bench does not read it
+     - high
+     - steering pair out of the stack or a Vbe-tracking vref; osc prints the minimum over codes 0 and 4095 and p = +-63
+     - osc at every corner
+     - open: 0.289 V at slow at code 2048 (rehearsal R6), full code not read
+   * - R41
+     - swing spreads 0.29-0.39 V over process, which sets Vbc hot and the ring current at fast
+     - medium
+     - tail current from a replica of the load resistor
+     - osc swing, Vbc and current at every corner
+     - open: Vbc 0.344 V hot at fast, 10.87 mA at fast (rehearsal R6)
+   * - R42
+     - decks without a DC operating point at some codes converge to the ring's one balanced point
+     - medium
+     - every deck that starts the ring sets it by .ic or .nodeset
+     - every deck that starts the ring
+     - open
+   * - R43
+     - benches break the rules on sources and loads: ideal reference and code-pin sources, unloaded outputs in tdc, missing next stages in osc, ideal capacitors in taps, a non-kit source resistor in the model decks
+     - high
+     - reference through a kit resistor into ref_buf, code pins from the kit's standard cells, every output loaded by its real next stage
+     - osc, tdc, taps, model and agree decks
+     - open
+   * - R44
+     - the SA flop's regeneration at slow leaves about 9 % of lock edges past the p path's 1 ns
+     - high
+     - retime sa[7:0] about 2.6 ns after ck_sa, or a faster latch; MTBF printed at slow
+     - sa_flop bench at slow
+     - open
+   * - R45
+     - no row reads the transistor run's count and correction sign
+     - high
+     - locked = settled (settling run) and count_right and correction_sign (transistor run)
+     - loop and agree benches; measurement tests
+     - open: both are printed, locked is the settling run's alone
+   * - R46
+     - the model, agree and loop benches share a fit and a settling run
+     - high
+     - each bench makes the fit it needs; the loop bench's settling run a different case from agree's
+     - sign-off run without the shared results
+     - open: benches/model/shared.py still shares them
+   * - R47
+     - the agreement cannot see the filter: the 10 LSB step rails p and one code is 10 %
+     - high
+     - a step of at most 7 LSB and the per-edge phase advance compared over at least 16 edges, with no quantum
+     - measurement tests with kp x2, ki x2, ki = 0 and K x2
+     - open
+   * - R48
+     - jitter_ps is the edge model's total, below the model's own linear ring part
+     - high
+     - print the linear budget beside the edge total and judge the row on the larger
+     - model bench
+     - open
+   * - R49
+     - noise of vref and vbn left out; the reference path's noise assumed
+     - medium
+     - vref and vbn noise through their frequency gains; ref_buf's own .noise
+     - model bench's noise parts
+     - open
+   * - R50
+     - K_VDD read 13-17 ns after a supply step while the bias and DAC still settle; the pushed part summed with the wrong sign
+     - high
+     - K_VDD at 1 MHz from a 5 mV sine over at least 3 us at the lock code; one figure; ripple the larger of linear and edge model
+     - model bench; osc
+     - open: 1.29 / 6.42 / -0.35 %/V in the model against -0.28 / +1.26 / +0.16 in osc (rehearsal R6)
+   * - R51
+     - figures from constants: the logic's 2 mW, the counter timing's defaults, a fixed clock-to-output
+     - medium
+     - each from a deck the bench runs at the corner, or printed as a budget with its source
+     - model and loop benches
+     - open
+   * - R52
+     - holdover comes 3.78-3.85 q4 periods after the first missing edge; the stop-low case reads 10 ns short
+     - medium
+     - ref_watch on the Gray count at q3, five equal samples, registered
+     - logic bench hold cases
+     - open
+   * - R53
+     - the integral accumulator sits on the fast sa/c path (-1.20 ns at slow)
+     - high
+     - integrate e_k at edge k+1 from a registered flag of edge k
+     - flow setup slack with the input delays
+     - open
+   * - R54
+     - hold crosses into ck_upd unsynchronised; its asynchronous-load flop has no kit cell
+     - high
+     - two ck_upd flops for every ck_upd use; the kit's scan flop with set and reset
+     - flow mapping; logic bench hold cases
+     - open
+   * - R55
+     - kp and ki scaling after a band hop overflows
+     - medium
+     - saturate
+     - logic bench: a hop at the clamp
+     - open
+   * - R56
+     - the logic bench misses 3 of 12 planted bugs; its phase sweep is tracked out; X reads as 0 in RTL
+     - medium
+     - exact kp and ki checks, wider acquire and resume cases, phase swept through re-locks, X through a gate-level netlist
+     - logic bench; the planted bugs listed caught or missed
+     - open
+   * - R57
+     - status crosses to pclk on a toggle that holds only above 37.5 MHz; 1,173 flops against a 2 mW budget
+     - medium
+     - a handshake; idle modules clock-gated in lock; logic_mw from the routed logic
+     - regs cases; flow power
+     - open
+   * - R58
+     - CI depends on the machine's load: a clean-clone run with other processes failed (osc at slow past its limit), and the noise deck chose its operating point by a 150 s wall-clock limit
+     - high
+     - each bench's longest run under half its minutes, never more ngspice processes than cores, no limit by seconds, two clean-clone runs alike
+     - sign-off run
+     - built in part: no wall-clock limit, the noise at the lock point or the bench fails; 41.5 minutes in rehearsal R6 (notes/ci-time-warm-steps.md); osc at fast took 23.9 of its 45 minutes and the model benches run up to four decks at once, open

@@ -24,16 +24,16 @@ search, gain normalisation, lock detection, holdover and register block. The
 ## Results
 
 Figures from the sign-off rehearsal on 2026-12-21 (`bash .ci/run`, empty
-HOME, on a clean clone of commit cb1ba67, 07:22-08:25, "R5"), every block
-on the schematic. Verdict of R5: SIGNOFF OPEN (exit 0), 16 of 19 rows met;
+HOME, on a clean clone of commit 6f4b6e7, 13:13-13:55, "R6"), every block
+on the schematic. Verdict of R6: SIGNOFF OPEN (exit 0), 16 of 19 rows met;
 the three open rows are the logic's flow, not built yet, on the pending
 list. Figures are typ / slow / fast.
 
-| row | requirement | limit | result (R5) | status |
+| row | requirement | limit | result (R6) | status |
 |---|---|---|---|---|
 | range_low | lowest frequency of the bands | at most 0.8 GHz | 0.563 / 0.457 / 0.696 GHz | met on the schematic |
-| range_high | highest frequency of the bands | at least 1.2 GHz | 1.538 / 1.227 / 1.850 GHz | met on the schematic |
-| band_overlap | least overlap of adjacent bands | at least 5 % | 51.0 / 53.1 / 55.9 % | met on the schematic |
+| range_high | highest frequency of the bands | at least 1.2 GHz | 1.537 / 1.226 / 1.850 GHz | met on the schematic |
+| band_overlap | least overlap of adjacent bands | at least 5 % | 50.6 / 53.1 / 55.9 % | met on the schematic |
 | code_errors | code errors over 64 walked edges | at most 0 | 0 / 0 / 0 | met on the schematic |
 | sec_margin | least of the corrector's four margins | at least 15 ps | 57.3 / 59.6 / 40.2 ps | met on the schematic |
 | phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.4 % over 30 samples at typ | met on the schematic |
@@ -52,10 +52,12 @@ list. Figures are typ / slow / fast.
 | ref_spur | reference spur (stretch) | at most -35 dBc | -42.7 dBc over ten transistor edges | met on the schematic |
 | logic_area, ring_area | areas (stretch, reported) | - | - | not built |
 
-R5 took 63.5 minutes in all on 8 cores, over the 60 asked for (pending
-row ci_time). The sec_margin at slow reads 59.6 ps where the deck without
-xtrtol read 46.4 ps (R4): the change lies in the samplers' aperture,
-which the walk resolves to its 12-14 ps gap (notes/tdc-bench-time.md).
+R6 took 41.5 minutes in all on 8 cores, the sign-off stage 2404 s and the
+fault 62 s (63.5 minutes in the rehearsal before it, R5; the steps and
+priorities that changed are in notes/ci-time-warm-steps.md). The
+sec_margin at slow reads 59.6 ps where the deck without xtrtol read
+46.4 ps: the change lies in the samplers' aperture, which the walk
+resolves to its 12-14 ps gap (notes/tdc-bench-time.md).
 
 The loop and agree benches are the specification's two-run substitute
 (see Set-up): locked comes from the settling run, with a behavioural DCO

@@ -28,8 +28,14 @@ test; every deck has at least 6 ns of settling after that step. The leads
 are tried in order: those whose operating point already converged in this
 run, then codes 2304, 1792 and 1024 of the deck's own band, then the
 deck's own start. The noise deck, which has no transient, is taken at the
-first lead that converges, within 150 s, and the bench prints where
-(noise_band, noise_code). Each failed attempt stays in the run folder as
+N = 10 lock point alone, and the bench fails when that operating point
+fails; it prints where (noise_band, noise_code). Until 2026-12-21 it moved
+on to the next lead after 150 s of wall time, which made the figure
+depend on the machine's load (in one sign-off run under load it took
+band 4, code 2304 instead of the lock point); with the fixed rise of the
+HBTs' self-heating the lock point's operating point converged in 38 s at
+typ and 44 s at slow (model runs build/work/base/model and
+model_slow_new, 2026-12-21). Each failed attempt stays in the run folder as
 NAME.op_failed_LEAD.log. The bench's time-out is 40 minutes. The
 whole-loop and agree decks, which start from an operating point at their
 preset codes, can meet the same failure.
