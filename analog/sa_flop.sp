@@ -3,7 +3,7 @@
 * Drives Mt1 (8u) + 2 resets, ~22 fF, in ~25 ps.
 Mck_p  clkb clk  vdd  vdd sg13_lv_pmos w=3u   l=0.13u
 Mck_n  clkb clk  vss  vss sg13_lv_nmos w=1.5u l=0.13u
-* ---- preamp ----
+* preamp
 * tail: 8u, small drop at the ~150 uA the pair draws at the start
 Mt1    tail clkb vdd  vdd sg13_lv_pmos w=8u   l=0.13u
 * input pair: 10u x 0.2u (2 um^2): sigma(dVt) = sqrt(2)*2.2/1.41 = 2.2 mV,
@@ -13,7 +13,7 @@ Min2   din  inn  tail vdd sg13_lv_pmos w=10u  l=0.2u
 * resets: clear dip/din while clk is low (small: they load clkb)
 Mr1    dip  clkb vss  vss sg13_lv_nmos w=0.5u l=0.13u
 Mr2    din  clkb vss  vss sg13_lv_nmos w=0.5u l=0.13u
-* ---- latch ----
+* latch
 * latch tail, gated by the preamp outputs (parallel: symmetric loads on
 * dip/din); off in reset, so no static current through the held outputs
 Mt2a   lt   dip  vss  vss sg13_lv_nmos w=3u   l=0.13u
@@ -29,12 +29,12 @@ Mlp1   outp outn vdd  vdd sg13_lv_pmos w=4u   l=0.13u
 Mlp2   outn outp vdd  vdd sg13_lv_pmos w=4u   l=0.13u
 Mln1   outp outn lt   vss sg13_lv_nmos w=6u   l=0.3u
 Mln2   outn outp lt   vss sg13_lv_nmos w=6u   l=0.3u
-* ---- low-threshold buffers (below the latch's 0.6 V trip point) ----
+* low-threshold buffers (below the latch's 0.6 V trip point)
 Mbp1   rp   outp vdd  vdd sg13_lv_pmos w=0.5u l=0.13u
 Mbn1   rp   outp vss  vss sg13_lv_nmos w=1u   l=0.13u
 Mbp2   sn   outn vdd  vdd sg13_lv_pmos w=0.5u l=0.13u
 Mbn2   sn   outn vss  vss sg13_lv_nmos w=1u   l=0.13u
-* ---- NOR SR latch: q = NOR(rp, qb), qb = NOR(sn, q); both low = hold ----
+* NOR SR latch: q = NOR(rp, qb), qb = NOR(sn, q); both low = hold
 * input-gated PMOS at the vdd end (state-independent input load);
 * 2.5u series PMOS and 0.6u NMOS drive ~5 fF
 Mq_p1  q1   rp   vdd  vdd sg13_lv_pmos w=2.5u l=0.13u

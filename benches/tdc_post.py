@@ -24,7 +24,7 @@ class Unreadable(Exception):
     pass
 
 
-# ---- readers ----------------------------------------------------------------
+# readers
 
 def read_log(path):
     """Edges as dicts: t (s), sa (8 ints, sa[j] at index j), c1..c3, dphi."""
@@ -70,7 +70,7 @@ def read_wave(path):
     return data[:, 0], cols
 
 
-# ---- waveform measures ------------------------------------------------------
+# waveform measures
 
 def crossings(t, x, level, rising=True):
     """Linearly interpolated times where x crosses level (rising or falling)."""
@@ -134,7 +134,7 @@ def sampler_aperture(t_clk, sampled, bit_edges, bit_new):
     return 0.5 * (latest_taken + earliest_missed), abs(latest_taken - earliest_missed)
 
 
-# ---- truth and decode -------------------------------------------------------
+# truth and decode
 
 def count_truth(t, q, t_cross, vh, t_start):
     """Counter value after each stage-0 crossing, read at the next crossing
@@ -207,7 +207,7 @@ def margins(td_min, td_max, tg, da_min, da_max, db_min, db2_max, period):
     return m, tdc_min, tdc_max
 
 
-# ---- the run ----------------------------------------------------------------
+# the run
 
 def analyse(run_dir):
     figs = read_values(os.path.join(run_dir, "run.log"))

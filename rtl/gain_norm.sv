@@ -37,7 +37,7 @@ module gain_norm (
     step_t step;
     logic  pass2;                            // second pass at preset +- 256 (R6)
 
-    // ---- one measurement: Phi summed over 32 or 64 clean periods ---------
+    // one measurement: Phi summed over 32 or 64 clean periods
     logic        m_on, m_last;
     logic [6:0]  k;
     logic [15:0] acc, s_end;
@@ -46,7 +46,7 @@ module gain_norm (
     assign k_end  = (step == M_PP || step == M_PM) ? 7'(SETTLE + 63) : 7'(SETTLE + 31);
     assign m_last = m_on && (k == k_end);
 
-    // ---- divider ------------------------------------------------------------
+    // divider
     logic        dv_go, dv_busy, dv_done;
     logic [23:0] dv_num, dv_quo;
     logic [13:0] dv_den;
@@ -234,7 +234,7 @@ module gain_norm (
                         done <= 1'b1;
                     end
                 end
-                // ---- band hop (R37): kp, ki times K_old/K_new = s_old/s_new ----
+                // band hop (R37): kp, ki times K_old/K_new = s_old/s_new
                 H_R: if (dv_done) begin
                     r_scale <= (dv_quo > 24'd511) ? 9'd511 : 9'(dv_quo);
                     dv_num  <= (s_new > s_old ? 24'(s_new - s_old) : 24'(s_old - s_new)) << 10;

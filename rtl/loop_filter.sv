@@ -22,7 +22,7 @@ module loop_filter #(
     output logic              p_sat       // this edge's p is saturated (combinational)
 );
 
-    // ---- proportional path: p = sat7(round(kp*e)), |e| <= 15 ----------
+    // proportional path: p = sat7(round(kp*e)), |e| <= 15
     // tab[j] is the entry for D[3:0] = j (e = 2D+1, D = -8..7). It depends
     // on kp only, and its rotation by the expected phase (rot[m] =
     // tab[e_lo - m]) on registers only: both settle in the period before
@@ -67,7 +67,7 @@ module loop_filter #(
     assign p_next = aligned ? tab[0] :
                     !d_in   ? (d_neg ? -7'sd63 : 7'sd63) : by_mark[6:0];
 
-    // ---- integral path: I += ki*e_k at edge k+1 -------------------------
+    // integral path: I += ki*e_k at edge k+1
     logic [15:0]        i_acc;           // I, 12.4
     logic               int_q;           // the last edge may feed I
     logic signed [16:0] di;              // ki*e_prev, sixteenths of a code

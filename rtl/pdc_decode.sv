@@ -26,7 +26,7 @@ module pdc_decode (
     output logic [7:0]        bub_cnt     // non-Johnson codes seen, saturating (registered)
 );
 
-    // ---- 1. Johnson decode with bubble repair --------------------------
+    // 1. Johnson decode with bubble repair
     logic [7:0] sa_d;          // sa with unknown bits read as 0
     logic [4:0] c1_d, c2_d, c3_d;
     always_comb begin
@@ -66,7 +66,7 @@ module pdc_decode (
     end
     assign code_ok = (n_tr <= 3'd1);
 
-    // ---- 2. sampling-error corrector (Choi et al., "A Time-to-Digital Converter
+    // 2. sampling-error corrector (Choi et al., "A Time-to-Digital Converter
     // Based on a Multiphase Reference Clock and a Binary Counter With a Novel
     // Sampling Error Corrector", section III) ------------------------------
     // The rule for the first half depends on the counts only, so it is
@@ -79,7 +79,7 @@ module pdc_decode (
     assign c_a   = (sel_a == 2'd3) ? c3_d : (sel_a == 2'd2) ? c2_d : c1_d;
     assign c_sel = p4[3] ? c1_d : c_a;               // at least half a turn: C1
 
-    // ---- state (slow path) ---------------------------------------------
+    // state (slow path)
     logic [8:0]         phi_q;       // Phi_k of the last edge
     logic [8:0]         phi_prev;    // Phi_{k-1}
     logic signed [15:0] d_reg;       // D_{k-1}
@@ -100,7 +100,7 @@ module pdc_decode (
     assign e_prev  = d_small ? {d_now[6:0], 1'b1} :              // 2*D + 1
                      d_now[15] ? -8'sd127 : 8'sd127;
 
-    // ---- precomputed for the coming edge (registers only, shallow) ------
+    // precomputed for the coming edge (registers only, shallow)
     // R mod 512 is kept in its own register (R advances by exactly 16N an
     // edge, or is set to Phi_u), so the expected phase for the coming edge
     // is one 5-bit addition away from registers. r_mod holds R_{k-1} + 16N
@@ -118,7 +118,7 @@ module pdc_decode (
     assign big     = !al_q && ((d_reg > 16'sd216) || (d_reg < -16'sd216));
     assign big_neg = d_reg[15];
 
-    // ---- 3..6. fast path -------------------------------------------------
+    // 3..6. fast path
     // Candidate x: h_x = E[8:4] - C_x. With m = E - Phi = 16*h + (E[3:0] - p4),
     // borrow b = E[3:0] < p4, -8 <= m <= 7 needs h = 0 (or 31 / 1 with the
     // low part reaching across). Window: u = Phi - w_lo, plausible when

@@ -27,7 +27,7 @@ module pll_ctrl #(
     output logic        holdover
 );
 
-    // ---- registers ---------------------------------------------------------
+    // registers
     logic        enable, manual, gain_ovr, n_chg, ev_clr;
     logic [3:0]  n;
     logic [2:0]  man_band;
@@ -35,7 +35,7 @@ module pll_ctrl #(
     logic [6:0]  man_p;
     logic [8:0]  kp_ovr, ki_ovr;
 
-    // ---- decode --------------------------------------------------------------
+    // decode
     logic [15:0]       mark;
     logic [3:0]        e_lo;
     logic              d_in, d_neg, e_ok, aligned, code_ok, d_big;
@@ -59,7 +59,7 @@ module pll_ctrl #(
         .d_big(d_big), .hold_req(hold_req), .bub_cnt(bub_cnt));
     assign e = e_prev;
 
-    // ---- sequence ------------------------------------------------------------
+    // sequence
     logic [3:0]  state;
     logic        open_loop, run, load, err_ring, err_band, err_acq, ev_lost, ev_hop;
     logic [2:0]  ol_band, cl_band, hop_to, b_lo, b_hi, bs_band, bs_best;
@@ -109,7 +109,7 @@ module pll_ctrl #(
     assign kp = gain_ovr ? kp_ovr : gn_kp;
     assign ki = gain_ovr ? ki_ovr : gn_ki;
 
-    // ---- filter ---------------------------------------------------------------
+    // filter
     /* verilator lint_off UNUSEDSIGNAL */
     logic p_sat;
     /* verilator lint_on UNUSEDSIGNAL */
@@ -119,7 +119,7 @@ module pll_ctrl #(
         .aligned(aligned), .load(load), .i_preset(load_i), .kp(kp), .ki(ki),
         .p(lf_p), .i(lf_i), .p_sat(p_sat));
 
-    // ---- lock, holdover ------------------------------------------------------
+    // lock, holdover
     logic valid_q;                       // the last edge updated the loop
     always_ff @(posedge ck_upd or negedge rst_n) begin
         if (!rst_n) valid_q <= 1'b0;
@@ -142,14 +142,14 @@ module pll_ctrl #(
         .hold(hold), .resume(resume), .i_hold(i_hold));
     assign holdover = hold;
 
-    // ---- dac inputs: held integral, p = 0 in holdover (R7) -------------------
+    // dac inputs: held integral, p = 0 in holdover (R7)
     logic [2:0] band_idx;
     assign band_idx = open_loop ? ol_band : cl_band;
     assign band     = 3'd7 - band_idx;
     assign i        = hold ? i_hold : open_loop ? ol_i : lf_i;
     assign p        = hold ? 7'd0 : open_loop ? ol_p : lf_p;
 
-    // ---- event counts ----------------------------------------------------------
+    // event counts
     logic [7:0] n_hold, n_lost, n_hop;
     logic       hold_q;
     always_ff @(posedge ck_upd or negedge rst_n) begin

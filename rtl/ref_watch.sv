@@ -12,7 +12,7 @@ module ref_watch (
     output logic [11:0] i_hold      // I code 8 edges back
 );
 
-    // ---- reference edges as a 3-bit gray count (ck_upd) ----------------
+    // reference edges as a 3-bit gray count (ck_upd)
     logic [2:0] bin, gray;
     always_ff @(posedge ck_upd or negedge rst_n) begin
         if (!rst_n) bin <= '0;
@@ -23,7 +23,7 @@ module ref_watch (
         else        gray <= (bin + 3'd1) ^ ((bin + 3'd1) >> 1);   // registered, one bit moves
     end
 
-    // ---- q4 domain: two flops, then unchanged for 2 periods ------------
+    // q4 domain: two flops, then unchanged for 2 periods
     logic [2:0] g_s1, g_s2;
     logic       same1;          // g_s2 took the same value twice
     logic       dead;           // the same value three times: reference stopped
@@ -43,7 +43,7 @@ module ref_watch (
         end
     end
 
-    // ---- holdover: asserted by dead, released after 16 good edges -----
+    // holdover: asserted by dead, released after 16 good edges
     logic trip;
     assign trip = dead && arm;      // arm only moves on ck_upd, which is stopped
     logic [1:0] dead_s;             // dead, synchronised to ck_upd
@@ -68,7 +68,7 @@ module ref_watch (
         end
     end
 
-    // ---- integral history: 8 edges back, frozen in holdover ------------
+    // integral history: 8 edges back, frozen in holdover
     logic [7:0][11:0] hist;
     always_ff @(posedge ck_upd or negedge rst_n) begin
         if (!rst_n) hist <= '0;

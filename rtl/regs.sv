@@ -49,7 +49,7 @@ module regs #(
     //      8 status {state, err_acq, err_band, err_ring, holdover, locked}, 9 dsi, 10 dsp,
     //      11 {band, i}, 12 kp, 13 ki, 14 {holdovers, bubbles}, 15 {hops, losses}
 
-    // ---- pclk: written values; a shadow handed over by req/ack -----------
+    // pclk: written values; a shadow handed over by req/ack
     logic        w_en, w_man, w_ovr, w_clr;
     logic [3:0]  w_n;
     logic [2:0]  w_band;
@@ -104,7 +104,7 @@ module regs #(
         end
     end
 
-    // ---- ck_upd: req through two flops, copy, ack -------------------------
+    // ck_upd: req through two flops, copy, ack
     logic [1:0] req_s;
     always_ff @(posedge ck_upd or negedge rst_n) begin
         if (!rst_n) begin
@@ -136,7 +136,7 @@ module regs #(
         end
     end
 
-    // ---- status to pclk: bits through two flops, words by snapshot -------
+    // status to pclk: bits through two flops, words by snapshot
     logic [4:0] st_s1, st_s2;
     always_ff @(posedge pclk or negedge rst_n) begin
         if (!rst_n) begin

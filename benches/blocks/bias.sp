@@ -22,7 +22,7 @@ Rno nno 0 1k
 
 .control
 set num_threads=1
-* ---- operating point, vcc = {vcc}, en = 1 ----
+* operating point, vcc = {vcc}, en = 1
 op
 set vlo = $&v(nlo)
 set vhi = $&v(nhi)
@@ -55,7 +55,7 @@ op
 let r9 = i(vir)*1e6
 echo "iref_pin0v9_ua = $&r9"
 alter vpin dc=0.7
-* ---- vcc sensitivity: slope over vcc +-50 mV ----
+* vcc sensitivity: slope over vcc +-50 mV
 alter vcc dc=$vlo
 op
 set itl = $&i(vtd)
@@ -67,7 +67,7 @@ let siref = 100*(i(vir) - $irl)*1e6/0.1/$ir0
 echo "tail_vcc_pct_per_v = $&stail"
 echo "iref_vcc_pct_per_v = $&siref"
 alter vcc dc=$vno
-* ---- off: en = 0 ----
+* off: en = 0
 alter ven dc=0
 op
 let itoff = -i(vtd)*1e9
@@ -76,7 +76,7 @@ echo "tail_off_na = $&itoff"
 echo "supply_off_na = $&iccoff"
 echo "vbn_off_v = $&v(vbn)"
 
-* ---- transient: en rises at 100 ns (vcc on); at 2.5 us vcc falls, and
+* transient: en rises at 100 ns (vcc on); at 2.5 us vcc falls, and
 * ramps again 3-4 us with en high (start-up from the rail) ----
 tran 1n 6u 0 2n
 let itr = -i(vtd)
@@ -96,6 +96,6 @@ let ts2 = (vecmax(time * bad2) - 4u)*1e9
 echo "settle_vcc_ramp_1pct_ns = $&ts2"
 let iend = fin1*1e6
 echo "tail_end_ua = $&iend"
-wrdata /tmp/bias/en_step.txt itr v(vbn) i(vir)
+wrdata en_step.txt itr v(vbn) i(vir)
 .endc
 .end

@@ -2,7 +2,7 @@ blk_counter: tspc_count, cnt_sampler and sec_delay
 .param tper=1n
 .param tdat=0
 
-* ---- supplies: one per block so each current is seen ----
+* supplies: one per block so each current is seen
 Vcnt vcnt 0 {vdd}
 Vcnt2 vcnt2 0 {vdd} $ the second counter (part 2), kept out of i_counter
 Vsmp vsmp 0 {vdd}
@@ -10,7 +10,7 @@ Vsd vsd 0 {vdd}
 Vsd2 vsd2 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* ==== 1. the counter path as in the loop: q1 at 300 MHz (ring 1.2 GHz) ====
+* 1. the counter path as in the loop: q1 at 300 MHz (ring 1.2 GHz)
 * stand-in for cml2cmos's output stage: 6u/3u inverter from a 30 ps ramp
 Vq1r q1r 0 pulse(0 {vdd} 1n 30p 30p 1.63667n 3.33333n)
 XMq1p clk q1r vdrv vdrv sg13_lv_pmos w=6u l=0.13u
@@ -50,7 +50,7 @@ C34 c34 0 3f
 * known start {q4 q3 q2} = 011, masters agreeing (clk starts high, master open)
 .ic v(q2)=1.2 v(q3)=1.2 v(q4)=0
 
-* ==== 2. counter from an arbitrary state, clocked at 1/tper ====
+* 2. counter from an arbitrary state, clocked at 1/tper
 * start: slaves 101, masters set to disagree with them (clk starts high)
 Vckr ckr 0 pulse(0 {vdd} 0.3n 20p 20p {tper/2-20p} {tper})
 XMrp clkr ckr vdrv vdrv sg13_lv_pmos w=6u l=0.13u
@@ -61,7 +61,7 @@ Cr3 r3 0 5f
 Cr4 r4 0 5f
 .ic v(r2)=1.2 v(r3)=0 v(r4)=1.2 v(xr.xf2.m)=1.2 v(xr.xf3.m)=0 v(xr.xf4.m)=1.2
 
-* ==== 3. sampler aperture: data edges swept against ck_sec ====
+* 3. sampler aperture: data edges swept against ck_sec
 Vin2r in2r 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)
 XMi2p in2 in2r vdrv vdrv sg13_lv_pmos w=4u l=0.13u
 XMi2n in2 in2r 0 0 sg13_lv_nmos w=2u l=0.13u
@@ -91,7 +91,7 @@ Cu1 u1 0 3f
 .control
 set num_threads=1
 let vh = 0.6
-* ---------------- 1. counter in the loop's conditions ----------------
+* 1. counter in the loop's conditions
 tran 1p 16n 0 2p
 * clk falling edges (50%): edge k of q1
 let ed = vector(5)
@@ -163,7 +163,7 @@ echo "d_b2_ps = $&d_b2"
 * arbitrary start: the main counter must also count (checked in part 2)
 destroy all
 
-* ---------------- 2. arbitrary start and highest clock ----------------
+* 2. arbitrary start and highest clock
 let fl = vector(4)
 let fl[0] = 1e9
 let fl[1] = 2e9
@@ -215,7 +215,7 @@ echo "cnt_fmax_ghz = $&fmax_ghz"
 echo "cnt_arbitrary_start_ok = $&start_ok"
 alterparam tper = 1n
 
-* ---------------- 3. sampler setup/hold, clk->q ----------------
+* 3. sampler setup/hold, clk->q
 * far-early reference run for the nominal clk->q
 alterparam tdat = -300p
 reset
@@ -326,7 +326,7 @@ echo "smp_hold_ps = $&smp_hold"
 echo "smp_setup_plus_hold_ps = $&smp_window"
 echo "smp_aperture_vs_clk_ps = $&ap_mid"
 
-* ---------------- 4. sec_delay vs vdd (+-10 mV on its own rail) -----------
+* 4. sec_delay vs vdd (+-10 mV on its own rail)
 alterparam tdat = -300p
 reset
 tran 1p 0.2n 0 1p

@@ -149,7 +149,7 @@ let e = 0
 let epct = 0
 let estep = 0
 
-* ---- DC: pin voltages at codes 0 and full scale ----
+* DC: pin voltages at codes 0 and full scale
 alter ii dc = 0
 alter ip dc = 0
 op
@@ -166,7 +166,7 @@ echo "vpfine_fullscale = $&vpin_hi"
 echo "vifine_fullscale = $&vifine_fs"
 alter ip dc = 6.4u
 
-* ---- bands x codes ----
+* bands x codes
 setplot const
 let fb = vector(40)
 let codes = vector(5)
@@ -236,7 +236,7 @@ end
 echo "step_max_pct = $&stmax"
 echo "overlap_min_pct = $&ovmin"
 
-* ---- the 1.000 GHz point: band whose mid code is nearest, then secant ----
+* the 1.000 GHz point: band whose mid code is nearest, then secant
 let best = 100
 let bsel = 0
 let b = 0
@@ -312,7 +312,7 @@ let k1g = (fp - fm)/512/1e3
 echo "k_1g_khz = $&k1g"
 
 
-* ---- local K in this band: codes every 512 ----
+* local K in this band: codes every 512
 alter ip dc = 6.4u
 let j = 0
 while j < 9
@@ -348,7 +348,7 @@ end
 echo "kmax_kmin_1g_band = $&kwr"
 echo "klocal_max_pct = $&klmax"
 
-* ---- K_VDD at the 1 GHz point: vcc 1.45 and 1.55 V ----
+* K_VDD at the 1 GHz point: vcc 1.45 and 1.55 V
 * measured after 20 periods: the self-heating (tau ~ 5 ns) moves f by ~0.3 %/V
 * of apparent pushing if measured early
 let ci = code*100n
@@ -367,7 +367,7 @@ alter vcc dc = 1.5
 let kvdd = 100*(fv2 - fv1)/(0.5*(fv1 + fv2))/0.1
 echo "k_vdd_pct_per_v = $&kvdd"
 
-* ---- P against I at mid code (2048), this band ----
+* P against I at mid code (2048), this band
 alter ii dc = 204.8u
 alter ip dc = 0
 tran 5p 12n 0 5p
@@ -397,7 +397,7 @@ echo "dfp_mhz = $&dfp"
 echo "dfi_mhz = $&dfi"
 echo "dfp_dfi = $&dfr"
 
-* ---- at 1.000 GHz: f, swing, taps, current, phases, snapshot ----
+* at 1.000 GHz: f, swing, taps, current, phases, snapshot
 * 40 ns, measured after 30 periods: the HBT self-heating nodes (tau ~ 5 ns)
 * start from the frozen .ic state and must settle before the snapshot
 let ci = code*100n

@@ -1,6 +1,6 @@
 * blk_sa_flop: block bench of sa_flop (phase-sampling flop)
 *
-* Run: cd /work/main && signoff sim signoff/pll.toml blk_sa_flop --corner typ
+* Run: signoff sim signoff/pll.toml blk_sa_flop --corner typ
 *
 * The flop sees its taps through 200 ohm (the emitter-follower output
 * impedance), loads of 5 fF on q and qb (a few fF of wire and a converter
@@ -76,7 +76,7 @@ compose cmv values 0.55 0.55 0.55 0.55 0.55 0.55 0.45 0.65
 compose av values 0.15 0.15 0.125 0.2 0.15 0.15 0.15 0.15
 compose fv values 1e9 1e9 1e9 1e9 0.8e9 2.2e9 1e9 1e9
 compose dirv values 0 1 0 0 0 0 0 0
-* ---------- balance point: bisection on dv, previous state q = 0 then 1 -----
+* balance point: bisection on dv, previous state q = 0 then 1
 let k = 0
 foreach qprev 0 1.2
   alterparam qi = $qprev
@@ -118,7 +118,7 @@ let s_mc = 0.21*sqrt(2)*2.2/sqrt(4*0.13)
 let s_mc_l = 0.21*sqrt(2)*(2/130)*300
 let offset_sigma_est_mv = sqrt(s_in^2 + s_in_l^2 + s_ln^2 + s_ln_l^2 + s_lp^2 + s_lp_l^2 + s_mc^2 + s_mc_l^2)
 echo "offset_sigma_est_mv = $&offset_sigma_est_mv"
-* ---------- resolution time vs input, previous state q = 0 ------------------
+* resolution time vs input, previous state q = 0
 alterparam qi = 0
 let din[0] = 10u
 let din[1] = 100u
@@ -190,7 +190,7 @@ tran 0.5p 2.5n 0 1p
 meas tran tq10 when v(q)=0.6 rise=1
 let clkq_10mv_ps = 1e12*(tq10 - tclk)
 echo "clkq_10mv_ps = $&clkq_10mv_ps"
-* ---------- +-2 mV at tap common modes 0.45 and 0.65 V ------------------
+* +-2 mV at tap common modes 0.45 and 0.65 V
 foreach c 0.45 0.65
   alterparam cm = $c
   alterparam dv = 2m
@@ -207,7 +207,7 @@ foreach c 0.45 0.65
   let okc = (vqs gt 0.9)*(vqn lt 0.3)
   echo "ok_cm$c = $&okc"
 end
-* ---------- energy per decision and kickback: one full reference period ----
+* energy per decision and kickback: one full reference period
 alterparam cm = 0.55
 alterparam dv = 1m
 alterparam qi = 0
@@ -225,7 +225,7 @@ let kick_mv = 1000*kpm
 let kick_diff_mv = 1000*kdm
 echo "kick_mv = $&kick_mv"
 echo "kick_diff_mv = $&kick_diff_mv"
-* ---------- effective sampling instant (bisection on the crossing time) ----
+* effective sampling instant (bisection on the crossing time)
 * sine crossing upwards (inp - inn) at tc: phase = -360*f*tc; for inp falling
 * add 180 degrees. The decision flips where tc passes the sampling instant.
 let k = 0

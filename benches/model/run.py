@@ -135,15 +135,15 @@ class Bench:
         return path
 
     def run(self, jobs, ready=None, processes=PROCESSES):
-        """Run jobs (name, build, (band, code)[, after[, own]]), `processes`
-        at a time.
+        """Run jobs (name, build, (band, code)[, after[, own_only]]),
+        `processes` at a time.
         build(lead) writes the deck, started from the operating point at a
         lead (band, code), or at its own codes (lead None), and returns
         (path, plan). Where the operating point fails, the next lead is
         tried; a job with after = NAME waits for that job and tries its lead
-        first; one with own True tries its own codes before any lead, and
-        one with own "only" its own codes alone, so that its operating point
-        fails the bench rather than moving to another band or code.
+        first, and one with own_only tries its own codes alone, so that its
+        operating point fails the bench rather than moving to another band
+        or code.
         ready = (names, call): call({name: (log text, plan)}) as soon as
         those jobs have run, while the others go on.
         Returns {name: (log text, plan)}."""
@@ -162,10 +162,8 @@ class Bench:
             leads = [*near, *((band, c) for c in LEAD_CODES if c != first), None]
             if len(job) > 3 and done_leads.get(job[3]) is not None:
                 leads.insert(0, done_leads[job[3]])
-            if len(job) > 4 and job[4] == "only":
+            if len(job) > 4 and job[4]:
                 leads = [None]
-            elif len(job) > 4 and job[4]:
-                leads.insert(0, None)
             leads = list(dict.fromkeys(leads))
             try:
                 for lead in leads:
@@ -379,7 +377,7 @@ def second_stage(bench, params, band, code, side_bands, lean=False, ready=None):
     if lean:
         return bench.run(jobs, processes=SIDE_PROCESSES)
     jobs += [supply_job("pushing", pushing_plan(band, code)), ("isf", isf, (band, code)),
-             ("noise", noise_deck, (band, code), "supply", "only")]
+             ("noise", noise_deck, (band, code), None, True)]
     runs = bench.run(jobs, ready=(LEAN_DECKS, ready) if ready else None, processes=SIDE_PROCESSES)
     runs["noise"] = (runs["noise"][0], (band, code))
     return runs

@@ -30,7 +30,7 @@ async def comb(dut, sa, c1=0, c2=0, c3=0):
     return uval(dut.p4), uval(dut.c_sel), uval(dut.code_ok)
 
 
-# ---- Johnson decode --------------------------------------------------------
+# johnson decode
 
 @cocotb.test()
 async def johnson_codes_exact(dut):
@@ -69,7 +69,7 @@ async def single_bubble_codes(dut):
     assert cnt == min(events, 255), f"bub_cnt {cnt}, expected {min(events, 255)}"
 
 
-# ---- corrector selection rule ----------------------------------------------
+# corrector selection rule
 
 RULE_VECTORS = {
     # rule: [(p, c1, c2, c3, expected)]: half turn -> C1; C3 = C1+1 -> C3;
@@ -174,7 +174,7 @@ async def corrector_sweep(dut):
     assert bad == 0, f"{bad} count errors, first {first}"
 
 
-# ---- unwrap, error, alignment, plausibility ------------------------------
+# unwrap, error, alignment, plausibility
 
 def d_low(dut):
     """D[3:0] as the filter reads it: e_lo minus the marked phase."""

@@ -147,7 +147,7 @@ class Loop:
         return self.log[-count:]
 
 
-# ---- out of reset ------------------------------------------------------
+# out of reset
 
 
 # cases that need the converter's ratio; other builds do not collect them
@@ -164,7 +164,7 @@ async def outputs_out_of_reset(dut):
     assert got == want, f"(band, i, p, bias_en, locked, holdover, prdata) {got} != {want}"
 
 
-# ---- R9 ------------------------------------------------------------------
+# R9
 
 @cocotb.test()
 async def r9_entry_edge(dut):
@@ -187,7 +187,7 @@ async def r9_entry_edge(dut):
     assert not bad, f"(trial, (aligned, D1, e1, I1, D2, I2)): {bad}"
 
 
-# ---- R1 ------------------------------------------------------------------
+# R1
 
 @cocotb.test()
 async def r1_lsb_step_moves_p_by_2kp(dut):
@@ -213,7 +213,7 @@ async def r1_lsb_step_moves_p_by_2kp(dut):
     assert not bad, f"2kp = {2 * KP}; (step, e0, e1, p0, p1): {bad}"
 
 
-# ---- R12 -----------------------------------------------------------------
+# R12
 
 def with_bit(code, j, v):
     """8-char string of code with bit j set to v ('0', '1' or 'X')."""
@@ -281,7 +281,7 @@ async def r12_late_or_unknown_sa_bit(dut):
     assert not bad, f"kp = {KP}; failures: {bad[:6]} ({len(bad)} in all)"
 
 
-# ---- second review, case 2: missing reference edges -----------------------
+# second review, case 2: missing reference edges
 
 def settle_stats(log):
     es = [abs(x["e"]) for x in log]
@@ -350,7 +350,7 @@ async def missing_edges_separated(dut):
     await missing_edges_case(dut, {2: 1, 7: 1}, expect_hold_req=False)
 
 
-# ---- closed loop -------------------------------------------------------------
+# closed loop
 
 @cocotb.test()
 async def closed_loop_phase_offset(dut):
@@ -391,7 +391,7 @@ async def closed_loop_frequency_offset(dut):
         f"|e| max {e_t}; mean I {i_t:.2f}, lock code {i_want:.2f}")
 
 
-# ---- pull-in (R25) -------------------------------------------------------------
+# pull-in (R25)
 
 async def pull_in(dut, offset, kfac):
     """Entry with the lock code `offset` codes from the preset, the ring's
@@ -444,7 +444,7 @@ async def step_while_locked(dut, step, kfac):
         f"lock code {PRESET_I + 20 + step}; locked {log[-1]['locked']}")
 
 
-# ---- R31: X on the count bits ----------------------------------------------------
+# R31: X on the count bits
 
 @cocotb.test()
 async def x_on_every_count_bit(dut):

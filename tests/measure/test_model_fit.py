@@ -26,7 +26,7 @@ def write_table(folder, names, columns):
     return path
 
 
-# ---- waveform reading ------------------------------------------------------
+# waveform reading
 
 def test_read_table(tmp_path):
     t, v = sine(1e9)
@@ -63,7 +63,7 @@ def test_read_table_empty(tmp_path):
         fit.read_table(path, ("ck",))
 
 
-# ---- crossings and frequency ---------------------------------------------------
+# crossings and frequency
 
 def test_window_freq_known_sine():
     t, v = sine(1.234e9)
@@ -120,7 +120,7 @@ def test_edge_delays_sign():
     assert fit.edge_delays(b, a, 0.5e-9, 10e-9) == pytest.approx(970e-12)
 
 
-# ---- impulse sensitivity ----------------------------------------------------------------
+# impulse sensitivity
 
 def kicked_edges(period, kicks, shifts, stop):
     """Rising crossings of a ring whose phase jumps by shifts[k] cycles at kicks[k]."""
@@ -150,7 +150,7 @@ def test_isf_kick_at_record_end_fails():
         fit.isf_from_kicks(edges, [8.5e-9], 1e-15)
 
 
-# ---- noise spectra ------------------------------------------------------------------
+# noise spectra
 
 NOISE_FILE = """@section node_white
 frequency = 1.0e+07
@@ -260,7 +260,7 @@ def test_fit_noise_scales(monkeypatch):
     assert out["dac_flicker"] == 0.0
 
 
-# ---- ring nodes from the netlist ---------------------------------------------------------
+# ring nodes from the netlist
 
 NETLIST = """
 .subckt stage vcc o1 o2 ta tb

@@ -142,11 +142,11 @@ def test_lock_point_alone_or_the_bench_fails(tmp_path, monkeypatch):
         leads.append(lead)
         return str(tmp_path / "noise.sp"), None
     with pytest.raises(RuntimeError, match="no operating point"):
-        bench.run([("noise", build, (4, 1393), None, "only")], processes=1)
+        bench.run([("noise", build, (4, 1393), None, True)], processes=1)
     assert leads == [None]
 
 
-def test_other_leads_after_own_codes(tmp_path, monkeypatch):
+def test_other_leads_after_a_failed_start(tmp_path, monkeypatch):
     bench = fake_bench(tmp_path, monkeypatch, log="op: stepping failed\n")
     bench.good = [(4, 2304)]
     leads = []
@@ -155,8 +155,8 @@ def test_other_leads_after_own_codes(tmp_path, monkeypatch):
         leads.append(lead)
         return str(tmp_path / "isf.sp"), None
     with pytest.raises(RuntimeError, match="no operating point"):
-        bench.run([("isf", build, (4, 1393), None, True)], processes=1)
-    assert leads[0] is None and (4, 2304) in leads and len(leads) > 2
+        bench.run([("isf", build, (4, 1393))], processes=1)
+    assert leads[0] == (4, 2304) and leads[-1] is None and len(leads) > 2
 
 
 def test_background_decks_run_below_the_others(tmp_path, monkeypatch):

@@ -5,7 +5,7 @@ under both the track and the hold pair) and ~215 fF coupling caps. Clocked by
 ideal sines at the EF tap levels (cm 0.55 V, 300 mV pp a side), bit 0 had
 extra crossings: 30 crossings in 6 ns at 1.0 GHz where 6 belong, 28 at 1.2 GHz,
 and bit 1 was worse; from 2.7 GHz up it divided cleanly (scratch sweep of the
-cell with two dividers in a chain, /tmp/cml/t1d.sp, typ).
+cell with two dividers in a chain, a scratch deck at typ).
 
 **Cause.** After the coupling divider the gates see about +-0.25 V of
 differential clock, and an NMOS pair at ~100 uA/um needs ~0.2 V to steer
