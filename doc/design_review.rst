@@ -393,4 +393,4 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - each bench's longest run under half its minutes, never more ngspice processes than cores, no limit by seconds, two clean-clone runs alike
      - sign-off run
-     - built in part: no wall-clock limit, the noise at the lock point or the bench fails; 41.5 minutes in rehearsal R6 (notes/ci-time-warm-steps.md); osc at fast took 23.9 of its 45 minutes and the model benches run up to four decks at once, open
+     - built in part: no wall-clock limit, the noise at the lock point or the bench fails; 41.5 and 44.3 minutes in rehearsals R6 and R7, every row's value the same in both (notes/ci-time-warm-steps.md); osc at fast took 23.9 of its 45 minutes and the model benches run up to four decks at once, open

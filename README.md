@@ -54,7 +54,9 @@ list. Figures are typ / slow / fast.
 
 R6 took 41.5 minutes in all on 8 cores, the sign-off stage 2404 s and the
 fault 62 s (63.5 minutes in the rehearsal before it, R5; the steps and
-priorities that changed are in notes/ci-time-warm-steps.md). The
+priorities that changed are in notes/ci-time-warm-steps.md). A second
+clean-clone run, of commit 39948e3 (2026-12-21 14:04-14:48, "R7"), printed
+the same value for every row in 44.3 minutes. The
 sec_margin at slow reads 59.6 ps where the deck without xtrtol read
 46.4 ps: the change lies in the samplers' aperture, which the walk
 resolves to its 12-14 ps gap (notes/tdc-bench-time.md).

@@ -61,6 +61,11 @@ f_high 1.537 / 1.226 GHz at typ / slow against 1.538 / 1.227, overlap
 noise deck took the lock point at every corner (band 5 code 1393, band 6
 code 2529, band 3 code 1655).
 
+A second clean-clone run (`bash .ci/run` on 39948e3, after a comment and
+lead-order clean-up, 2026-12-21 14:04-14:48, "R7") took 44.3 minutes, the
+sign-off stage 2563 s and the fault 66 s, and printed the same value for
+every row as R6.
+
 **Still open.** The osc bench at fast took 23.9 of its 45 minutes; up to
 15 ngspice processes ran on the 8 cores, since the model benches run three
 or four decks at once; and the model bench still shares its lean fit with
