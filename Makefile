@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 CORNER  ?= typ
 N       ?= 10
 CONFIG  := signoff/pll.toml
-RTL     := rtl/udiv.sv rtl/pdc_decode.sv rtl/loop_filter.sv rtl/band_search.sv rtl/gain_norm.sv rtl/lock_detect.sv rtl/ref_watch.sv rtl/sequencer.sv rtl/regs.sv rtl/pll_ctrl.sv
+RTL     := rtl/clock_gate.sv rtl/set_reset_flop.sv rtl/udiv.sv rtl/pdc_decode.sv rtl/loop_filter.sv rtl/band_search.sv rtl/gain_norm.sv rtl/lock_detect.sv rtl/ref_watch.sv rtl/sequencer.sv rtl/regs.sv rtl/pll_ctrl.sv
 CORNERS := typ slow fast
 export TMPDIR ?= /tmp
 

@@ -24,7 +24,7 @@ Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)
 
 .control
 set num_threads=1
-shell iverilog -g2012 -o pll_ctrl.vvp -Ploop_ctrl.N=$&nn -Ploop_ctrl.PRESET_I=$&pre_i -Ploop_ctrl.PRESET_BAND=$&pre_b -Ploop_ctrl.KP=$&kpp -Ploop_ctrl.KI=$&kii $ROOT/benches/loop_ctrl.sv $ROOT/rtl/udiv.sv $ROOT/rtl/pdc_decode.sv $ROOT/rtl/loop_filter.sv $ROOT/rtl/band_search.sv $ROOT/rtl/gain_norm.sv $ROOT/rtl/lock_detect.sv $ROOT/rtl/ref_watch.sv $ROOT/rtl/sequencer.sv $ROOT/rtl/regs.sv $ROOT/rtl/pll_ctrl.sv
+shell iverilog -g2012 -o pll_ctrl.vvp -Ploop_ctrl.N=$&nn -Ploop_ctrl.PRESET_I=$&pre_i -Ploop_ctrl.PRESET_BAND=$&pre_b -Ploop_ctrl.KP=$&kpp -Ploop_ctrl.KI=$&kii $ROOT/benches/loop_ctrl.sv $ROOT/rtl/clock_gate.sv $ROOT/rtl/set_reset_flop.sv $ROOT/rtl/udiv.sv $ROOT/rtl/pdc_decode.sv $ROOT/rtl/loop_filter.sv $ROOT/rtl/band_search.sv $ROOT/rtl/gain_norm.sv $ROOT/rtl/lock_detect.sv $ROOT/rtl/ref_watch.sv $ROOT/rtl/sequencer.sv $ROOT/rtl/regs.sv $ROOT/rtl/pll_ctrl.sv
 save v(xpll.ckp) v(xpll.ckn) i(VCC) i(VDD) i(VDDR)
 tran 5p 400n 0 10p
 meas tran ivcc avg i(VCC) from=80n to=400n

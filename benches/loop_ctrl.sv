@@ -6,14 +6,14 @@ module loop_ctrl #(
   parameter int KP          = 45,
   parameter int KI          = 3
 ) (
-  // {ck_upd, rst_n, ck_dco, sa[7:0], c1[4:0], c2[4:0], c3[4:0]}
+  // {ck_upd, rst_n, ck_watch, sa[7:0], c1[4:0], c2[4:0], c3[4:0]}
   input  wire [25:0] din,
   // {i[11:0], p[6:0], band[2:0], bias_en, locked, holdover}
   output wire [24:0] dout
 );
   wire        ck_upd = din[25];
   wire        rst_n  = din[24];
-  wire        ck_dco = din[23];
+  wire        ck_watch = din[23];
   wire [7:0]  sa     = din[22:15];
   wire [4:0]  c1     = din[14:10];
   wire [4:0]  c2     = din[9:5];
@@ -27,7 +27,7 @@ module loop_ctrl #(
   // closed loop from reset at the presets: no ring check, search or gain_norm
   pll_ctrl #(.N(N), .PRESET_BAND(PRESET_BAND), .PRESET_I(PRESET_I), .KP(KP), .KI(KI),
              .START_ACQ(1'b1)) u_ctrl (
-    .ck_upd(ck_upd), .rst_n(rst_n), .ck_dco(ck_dco), .sa(sa), .c1(c1), .c2(c2), .c3(c3),
+    .ck_upd(ck_upd), .rst_n(rst_n), .ck_watch(ck_watch), .sa(sa), .c1(c1), .c2(c2), .c3(c3),
     .pclk(1'b0), .pwrite(1'b0), .paddr(4'd0), .pwdata(16'd0), .prdata(prdata),
     .i(i), .p(p), .band(band), .bias_en(bias_en), .locked(locked), .holdover(holdover));
 
@@ -40,7 +40,8 @@ module loop_ctrl #(
   end
   // time_ps e p i band ok sa c1 c2 c3 locked state; ok: plausible and updating
   reg ok;
-  always @(posedge ck_upd) if (rst_n) begin
+  // from the first edge after the logic's own reset synchroniser lets go
+  always @(posedge ck_upd) if (u_ctrl.rst_upd_n) begin
     ok = u_ctrl.e_ok && u_ctrl.run;
     #2;
     $fwrite(fd, "%0t %0d %0d %0d %0d %0d %b %0d %0d %0d %0d %0d\n", $time, $signed(u_ctrl.e),

@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CTRL = ["udiv.sv", "pdc_decode.sv", "loop_filter.sv", "band_search.sv", "gain_norm.sv",
+CTRL = ["clock_gate.sv", "set_reset_flop.sv", "udiv.sv", "pdc_decode.sv", "loop_filter.sv", "band_search.sv", "gain_norm.sv",
         "lock_detect.sv", "ref_watch.sv", "sequencer.sv", "regs.sv", "pll_ctrl.sv"]
 LIMIT = 3000          # 30 us
 

@@ -62,7 +62,7 @@ module gain_norm (
     logic signed [13:0] preset_s;
     logic [8:0]         r_scale;             // s_old/s_new, 1.8
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [17:0]        kp_h, ki_h;          // kp r / 256, rounded: bits 16:8
+    logic [17:0]        kp_h, ki_h;          // kp r / 256, rounded: bits 17:8
     /* verilator lint_on UNUSEDSIGNAL */
     logic [8:0]         kp_n, ki_n;          // scaled, applied with the hop
     logic [11:0]        c_clamp;             // a centre with room for +- 256
@@ -247,8 +247,8 @@ module gain_norm (
                     dv_num <= 24'(dsi * s_new);
                     dv_den <= s_old;
                     dv_go  <= 1'b1;
-                    kp_n   <= (kp_h[16:8] == 9'd0) ? 9'd1 : kp_h[16:8];
-                    ki_n   <= (ki_h[16:8] == 9'd0) ? 9'd1 : ki_h[16:8];
+                    kp_n   <= kp_h[17] ? 9'd511 : (kp_h[16:8] == 9'd0) ? 9'd1 : kp_h[16:8];   // saturate (R55)
+                    ki_n   <= ki_h[17] ? 9'd511 : (ki_h[16:8] == 9'd0) ? 9'd1 : ki_h[16:8];
                     step   <= H_DSI;
                 end
                 H_DSI: if (dv_done) begin

@@ -10,7 +10,7 @@ module loop_filter #(
     input  logic              d_neg,      // this edge: D < 0
     // (aligned overrides all three: D = 0)
     input  logic signed [7:0] e_prev,     // the last edge's e, half-LSBs (slow path)
-    input  logic              upd,        // edge plausible: update both paths
+    input  logic              upd,        // edge plausible: update p, integrate e at the next edge
     input  logic              code_ok,    // sa was a Johnson code: e may feed I
     input  logic              aligned,    // R re-aligned at this edge: D = 0, e not integrated
     input  logic              load,       // I := i_preset (entry to closed loop)
@@ -67,9 +67,9 @@ module loop_filter #(
     assign p_next = aligned ? tab[0] :
                     !d_in   ? (d_neg ? -7'sd63 : 7'sd63) : by_mark[6:0];
 
-    // integral path: I += ki*e_k at edge k+1
+    // integral path: I += ki*e_k at edge k+1, from registers only
     logic [15:0]        i_acc;           // I, 12.4
-    logic               int_q;           // the last edge may feed I
+    logic               int_q;           // edge k was plausible and may feed I
     logic signed [16:0] di;              // ki*e_prev, sixteenths of a code
     logic signed [17:0] i_sum;
     logic [15:0]        i_next;
@@ -91,12 +91,14 @@ module loop_filter #(
             p     <= p_next;
             i_acc <= {i_preset, 4'b0000};
             int_q <= 1'b0;
-        end else if (upd) begin
-            p     <= p_next;
-            i_acc <= i_next;
-            int_q <= code_ok && !aligned;        // no freeze while p rails (R25)
         end else begin
-            int_q <= 1'b0;                   // implausible edge: p, I hold
+            i_acc <= i_next;                     // edge k's e, whatever edge k+1 is
+            if (upd) begin
+                p     <= p_next;
+                int_q <= code_ok && !aligned;    // no freeze while p rails (R25)
+            end else begin
+                int_q <= 1'b0;                   // implausible edge: p holds, e not integrated
+            end
         end
     end
 

@@ -9,7 +9,7 @@ module pll_ctrl #(
 ) (
     input  logic        ck_upd,          // reference + ~4 ns
     input  logic        rst_n,           // asynchronous, active low
-    input  logic        ck_dco,          // q4, counter msb
+    input  logic        ck_watch,        // counter bit 3, buffered
     input  logic [7:0]  sa,
     input  logic [4:0]  c1,
     input  logic [4:0]  c2,
@@ -26,6 +26,25 @@ module pll_ctrl #(
     output logic        locked,
     output logic        holdover
 );
+
+    // reset: asserted at once, released through two flops in each domain
+    logic [1:0] rs_upd, rs_pclk, rs_watch;
+    logic       rst_upd_n, rst_pclk_n, rst_watch_n;
+    always_ff @(posedge ck_upd or negedge rst_n) begin
+        if (!rst_n) rs_upd <= '0;
+        else        rs_upd <= {rs_upd[0], 1'b1};
+    end
+    always_ff @(posedge pclk or negedge rst_n) begin
+        if (!rst_n) rs_pclk <= '0;
+        else        rs_pclk <= {rs_pclk[0], 1'b1};
+    end
+    always_ff @(posedge ck_watch or negedge rst_n) begin
+        if (!rst_n) rs_watch <= '0;
+        else        rs_watch <= {rs_watch[0], 1'b1};
+    end
+    assign rst_upd_n   = rs_upd[1];
+    assign rst_pclk_n  = rs_pclk[1];
+    assign rst_watch_n = rs_watch[1];
 
     // registers
     logic        enable, manual, gain_ovr, n_chg, ev_clr;
@@ -52,7 +71,7 @@ module pll_ctrl #(
     /* verilator lint_on UNUSEDSIGNAL */
 
     pdc_decode u_dec (
-        .ck_upd(ck_upd), .rst_n(rst_n), .sa(sa), .c1(c1), .c2(c2), .c3(c3), .n(n),
+        .ck_upd(ck_upd), .rst_n(rst_upd_n), .sa(sa), .c1(c1), .c2(c2), .c3(c3), .n(n),
         .align(align), .plaus_en(plaus_en), .bub_clr(ev_clr),
         .mark(mark), .e_lo(e_lo), .d_in(d_in), .d_neg(d_neg), .e_ok(e_ok),
         .aligned(aligned), .code_ok(code_ok), .e_prev(e_prev), .dphi(dphi),
@@ -72,11 +91,11 @@ module pll_ctrl #(
     logic [8:0]  gn_kp, gn_ki, kp, ki;
     logic [9:0]  dsi;
     logic [7:0]  dsp;
-    logic        ld_locked, ld_lost, ld_clr, hop_up, hop_dn, hold, resume;
+    logic        ld_locked, ld_lost, ld_clr, hop_up, hop_dn, hold, hold_s, resume;
     logic [7:0][13:0] s_tab;
 
     sequencer #(.START_ACQ(START_ACQ), .PRESET_BAND(PRESET_BAND), .PRESET_I(PRESET_I)) u_seq (
-        .ck_upd(ck_upd), .rst_n(rst_n),
+        .ck_upd(ck_upd), .rst_n(rst_upd_n),
         .enable(enable), .manual(manual), .n_chg(n_chg),
         .man_band(man_band), .man_i(man_i), .man_p(man_p),
         .dphi(dphi), .code_ok(code_ok), .e_prev(e_prev), .d_big(d_big),
@@ -86,7 +105,7 @@ module pll_ctrl #(
         .gn_done(gn_done), .gn_fail(gn_fail), .gn_hop_done(gn_hop_done), .gn_i(gn_i), .gn_p(gn_p),
         .gn_preset(gn_preset), .gn_di(gn_di),
         .ld_locked(ld_locked), .ld_lost(ld_lost), .hop_up(hop_up), .hop_dn(hop_dn),
-        .ld_clr(ld_clr), .hold(hold), .resume(resume), .i_hold(i_hold), .i_now(lf_i),
+        .ld_clr(ld_clr), .hold(hold_s), .resume(resume), .i_hold(i_hold), .i_now(lf_i),
         .state(state), .bias_en(bias_en), .open_loop(open_loop),
         .ol_band(ol_band), .ol_i(ol_i), .ol_p(ol_p), .band(cl_band), .hop_to(hop_to),
         .run(run), .locked(locked), .plaus_en(plaus_en), .align(align),
@@ -94,13 +113,20 @@ module pll_ctrl #(
         .err_ring(err_ring), .err_band(err_band), .err_acq(err_acq),
         .ev_lost(ev_lost), .ev_hop(ev_hop));
 
+    // band search and gain normalisation: clocked only while they work
+    logic ck_bs, ck_gn, bs_en, gn_en;
+    assign bs_en = bs_start || bs_abort || bs_busy || bs_done;
+    assign gn_en = gn_start || gn_hop || gn_abort || gn_busy || gn_done || gn_hop_done;
+    clock_gate u_cg_bs (.clk(ck_upd), .en(bs_en), .gclk(ck_bs));
+    clock_gate u_cg_gn (.clk(ck_upd), .en(gn_en), .gclk(ck_gn));
+
     band_search u_bs (
-        .ck_upd(ck_upd), .rst_n(rst_n), .start(bs_start), .abort(bs_abort),
+        .ck_upd(ck_bs), .rst_n(rst_upd_n), .start(bs_start), .abort(bs_abort),
         .b_lo(b_lo), .b_hi(b_hi), .n(n), .dphi(dphi),
         .busy(bs_busy), .done(bs_done), .band(bs_band), .best(bs_best), .s_tab(s_tab));
 
     gain_norm u_gn (
-        .ck_upd(ck_upd), .rst_n(rst_n), .start(gn_start), .hop(gn_hop), .abort(gn_abort),
+        .ck_upd(ck_gn), .rst_n(rst_upd_n), .start(gn_start), .hop(gn_hop), .abort(gn_abort),
         .n(n), .dphi(dphi), .s_old(s_tab[cl_band]), .s_new(s_tab[hop_to]),
         .busy(gn_busy), .done(gn_done), .fail(gn_fail), .hop_done(gn_hop_done),
         .i_drive(gn_i), .p_drive(gn_p), .preset(gn_preset),
@@ -114,20 +140,20 @@ module pll_ctrl #(
     logic p_sat;
     /* verilator lint_on UNUSEDSIGNAL */
     loop_filter #(.I_RST(12'(PRESET_I))) u_lf (
-        .ck_upd(ck_upd), .rst_n(rst_n), .mark(mark), .e_lo(e_lo), .d_in(d_in),
+        .ck_upd(ck_upd), .rst_n(rst_upd_n), .mark(mark), .e_lo(e_lo), .d_in(d_in),
         .d_neg(d_neg), .e_prev(e_prev), .upd(e_ok && run), .code_ok(code_ok),
         .aligned(aligned), .load(load), .i_preset(load_i), .kp(kp), .ki(ki),
         .p(lf_p), .i(lf_i), .p_sat(p_sat));
 
     // lock, holdover
     logic valid_q;                       // the last edge updated the loop
-    always_ff @(posedge ck_upd or negedge rst_n) begin
-        if (!rst_n) valid_q <= 1'b0;
+    always_ff @(posedge ck_upd or negedge rst_upd_n) begin
+        if (!rst_upd_n) valid_q <= 1'b0;
         else        valid_q <= run && e_ok && !aligned;
     end
 
     lock_detect u_ld (
-        .ck_upd(ck_upd), .rst_n(rst_n), .clr(ld_clr || n_chg), .run(run), .valid(valid_q),
+        .ck_upd(ck_upd), .rst_n(rst_upd_n), .clr(ld_clr || n_chg), .run(run), .valid(valid_q),
         .e(e_prev), .i(lf_i), .locked(ld_locked), .lost(ld_lost),
         .hop_up(hop_up), .hop_dn(hop_dn));
 
@@ -137,12 +163,13 @@ module pll_ctrl #(
     assign good = ($signed(dev) >= -10'sd16) && ($signed(dev) <= 10'sd16);
 
     ref_watch u_rw (
-        .ck_upd(ck_upd), .ck_q4(ck_dco), .rst_n(rst_n), .arm(locked),
-        .clr(n_chg || !locked), .good(good), .i_in(lf_i),
-        .hold(hold), .resume(resume), .i_hold(i_hold));
+        .ck_upd(ck_upd), .ck_watch(ck_watch), .rst_upd_n(rst_upd_n), .rst_watch_n(rst_watch_n),
+        .arm(locked), .clr(n_chg || !locked), .good(good), .i_in(lf_i),
+        .hold(hold), .hold_s(hold_s), .resume(resume), .i_hold(i_hold));
     assign holdover = hold;
 
-    // dac inputs: held integral, p = 0 in holdover (R7)
+    // dac inputs: held integral, p = 0 in holdover (R7); the raw flag
+    // drives this mux and nothing else
     logic [2:0] band_idx;
     assign band_idx = open_loop ? ol_band : cl_band;
     assign band     = 3'd7 - band_idx;
@@ -152,20 +179,20 @@ module pll_ctrl #(
     // event counts
     logic [7:0] n_hold, n_lost, n_hop;
     logic       hold_q;
-    always_ff @(posedge ck_upd or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ck_upd or negedge rst_upd_n) begin
+        if (!rst_upd_n) begin
             n_hold <= '0;
             n_lost <= '0;
             n_hop  <= '0;
             hold_q <= 1'b0;
         end else begin
-            hold_q <= hold;
+            hold_q <= hold_s;
             if (ev_clr) begin
                 n_hold <= '0;
                 n_lost <= '0;
                 n_hop  <= '0;
             end else begin
-                if (hold && !hold_q && n_hold != 8'hff) n_hold <= n_hold + 8'd1;
+                if (hold_s && !hold_q && n_hold != 8'hff) n_hold <= n_hold + 8'd1;
                 if (ev_lost && n_lost != 8'hff)         n_lost <= n_lost + 8'd1;
                 if (ev_hop && n_hop != 8'hff)           n_hop  <= n_hop + 8'd1;
             end
@@ -173,7 +200,7 @@ module pll_ctrl #(
     end
 
     regs #(.N_RST(4'(N)), .KP_RST(9'(KP)), .KI_RST(9'(KI)), .OVR_RST(START_ACQ)) u_regs (
-        .pclk(pclk), .ck_upd(ck_upd), .rst_n(rst_n), .pwrite(pwrite), .paddr(paddr),
+        .pclk(pclk), .ck_upd(ck_upd), .rst_pclk_n(rst_pclk_n), .rst_upd_n(rst_upd_n), .pwrite(pwrite), .paddr(paddr),
         .pwdata(pwdata), .prdata(prdata),
         .enable(enable), .manual(manual), .gain_ovr(gain_ovr), .n(n),
         .man_band(man_band), .man_i(man_i), .man_p(man_p), .kp_ovr(kp_ovr), .ki_ovr(ki_ovr),

@@ -7,7 +7,8 @@ module regs #(
 ) (
     input  logic        pclk,
     input  logic        ck_upd,
-    input  logic        rst_n,
+    input  logic        rst_pclk_n,           // reset released on pclk
+    input  logic        rst_upd_n,            // reset released on ck_upd
     input  logic        pwrite,
     input  logic [3:0]  paddr,
     /* verilator lint_off UNUSEDSIGNAL */
@@ -26,7 +27,7 @@ module regs #(
     output logic [8:0]  ki_ovr,
     output logic        n_chg,                // one edge: N changed
     output logic        ev_clr,               // one edge: clear the event counts
-    // status, ck_upd domain (holdover may come from the q4 domain)
+    // status, ck_upd domain (holdover comes raw from the ck_watch domain)
     input  logic        locked,
     input  logic        holdover,
     input  logic        err_ring,
@@ -59,8 +60,8 @@ module regs #(
     logic        pend, req, ack;
     logic [1:0]  ack_s;
     logic [47:0] shadow;                 // steady while req is high
-    always_ff @(posedge pclk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge pclk or negedge rst_pclk_n) begin
+        if (!rst_pclk_n) begin
             w_en   <= 1'b1;
             w_man  <= 1'b0;
             w_ovr  <= OVR_RST;
@@ -106,8 +107,8 @@ module regs #(
 
     // ck_upd: req through two flops, copy, ack
     logic [1:0] req_s;
-    always_ff @(posedge ck_upd or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ck_upd or negedge rst_upd_n) begin
+        if (!rst_upd_n) begin
             req_s    <= '0;
             ack      <= 1'b0;
             enable   <= 1'b1;
@@ -138,8 +139,8 @@ module regs #(
 
     // status to pclk: bits through two flops, words by snapshot
     logic [4:0] st_s1, st_s2;
-    always_ff @(posedge pclk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge pclk or negedge rst_pclk_n) begin
+        if (!rst_pclk_n) begin
             st_s1 <= '0;
             st_s2 <= '0;
         end else begin
@@ -148,42 +149,52 @@ module regs #(
         end
     end
 
-    logic [2:0]        snap_k;
-    logic              s_tog;
-    logic [7:0][15:0]  snap, shown;
-    always_ff @(posedge ck_upd or negedge rst_n) begin
-        if (!rst_n) begin
-            snap_k <= '0;
-            s_tog  <= 1'b0;
-            snap   <= '0;
+    // status words to pclk by a four-phase handshake: snap is loaded only
+    // while neither req nor ack is up and stays steady until ack returns,
+    // so any pclk reads a whole snapshot
+    logic             s_req, s_ack, snap_en, ck_snap;   // snap_en from registers: steady while ck_upd is low
+    logic [1:0]       s_ack_s, s_req_s;
+    logic [7:0][15:0] snap, shown;
+    assign snap_en = !s_req && !s_ack_s[1];
+    always_ff @(posedge ck_upd or negedge rst_upd_n) begin
+        if (!rst_upd_n) begin
+            s_ack_s <= '0;
+            s_req   <= 1'b0;
         end else begin
-            snap_k <= snap_k + 3'd1;
-            if (snap_k == 3'd0) begin                  // steady for 8 edges
-                s_tog   <= !s_tog;
-                snap[0] <= {4'd0, state, 8'd0};
-                snap[1] <= {6'd0, dsi};
-                snap[2] <= {8'd0, dsp};
-                snap[3] <= {1'b0, band, i};
-                snap[4] <= {7'd0, kp};
-                snap[5] <= {7'd0, ki};
-                snap[6] <= {n_hold, n_bub};
-                snap[7] <= {n_hop, n_lost};
-            end
+            s_ack_s <= {s_ack_s[0], s_ack};
+            if (snap_en)                 s_req <= 1'b1;
+            else if (s_req && s_ack_s[1]) s_req <= 1'b0;
         end
     end
-    logic [2:0] s_s;
-    always_ff @(posedge pclk or negedge rst_n) begin
-        if (!rst_n) begin
-            s_s   <= '0;
-            shown <= '0;
+    clock_gate u_cg_snap (.clk(ck_upd), .en(snap_en), .gclk(ck_snap));
+    always_ff @(posedge ck_snap or negedge rst_upd_n) begin
+        if (!rst_upd_n) begin
+            snap <= '0;
         end else begin
-            s_s <= {s_s[1:0], s_tog};
-            if (s_s[2] != s_s[1]) shown <= snap;
+            snap[0] <= {4'd0, state, 8'd0};
+            snap[1] <= {6'd0, dsi};
+            snap[2] <= {8'd0, dsp};
+            snap[3] <= {1'b0, band, i};
+            snap[4] <= {7'd0, kp};
+            snap[5] <= {7'd0, ki};
+            snap[6] <= {n_hold, n_bub};
+            snap[7] <= {n_hop, n_lost};
+        end
+    end
+    always_ff @(posedge pclk or negedge rst_pclk_n) begin
+        if (!rst_pclk_n) begin
+            s_req_s <= '0;
+            s_ack   <= 1'b0;
+            shown   <= '0;
+        end else begin
+            s_req_s <= {s_req_s[0], s_req};
+            s_ack   <= s_req_s[1];
+            if (s_req_s[1] && !s_ack) shown <= snap;
         end
     end
 
-    always_ff @(posedge pclk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge pclk or negedge rst_pclk_n) begin
+        if (!rst_pclk_n) begin
             prdata <= '0;
         end else begin
             case (paddr)

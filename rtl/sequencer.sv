@@ -44,7 +44,7 @@ module sequencer #(
     input  logic              hop_up,
     input  logic              hop_dn,
     output logic              ld_clr,
-    input  logic              hold,
+    input  logic              hold,          // holdover, through two ck_upd flops
     input  logic              resume,
     input  logic [11:0]       i_hold,
     input  logic [11:0]       i_now,         // loop filter's I code

@@ -62,7 +62,7 @@ def hold_in_reset(dut):
     dut.pwrite.value = 0
     dut.paddr.value = 0
     dut.pwdata.value = 0
-    dut.ck_dco.value = 0
+    dut.ck_watch.value = 0
     dut.ck_upd.value = 0
     dut.sa.value = 1
     dut.c1.value = dut.c2.value = dut.c3.value = 0
@@ -110,22 +110,23 @@ class Loop:
 
     The ring runs while bias_en is high and the 1.5 V rail is up (rail_ps);
     its codes follow i, p and band from READ_PS after each ck_upd edge.
-    q4 (ck_dco) toggles where the count's bit 4 does.
+    ck_watch toggles where the count's bit 3 does.
     """
 
-    def __init__(self, dut, params=None, seed=1, mode=1, rail_ps=0):
+    def __init__(self, dut, params=None, seed=1, mode=1, rail_ps=0, phase=None):
         self.dut = dut
         self.params = params or Params.nominal()
         self.rng = random.Random(seed)
+        start = self.rng.uniform(0.0, 32.0)
         self.dco = Dco(self.params, band=0, i=2048, p=0,
-                       phase=self.rng.uniform(0.0, 32.0), mode=mode)
+                       phase=start if phase is None else phase, mode=mode)
         self.mode = mode
         self.rail_ps = rail_ps
         self.t_ref_ps = 10000
         self.t_ps = 0                  # since the loop started
         self.now = 0                   # within the period
         self.bias = 0
-        self.q4 = 0
+        self.q3 = 0
         self.log = []
 
     def running(self):
@@ -140,22 +141,22 @@ class Loop:
         return encode(self.dco.phase, per, self.params.timing, self.rng, mode=self.mode)
 
     async def go(self, until):
-        """Advance the ring to offset `until` (ps), toggling q4 on the way."""
+        """Advance the ring to offset `until` (ps), toggling q3 on the way."""
         while self.now < until:
             f = self.freq()
             step = until - self.now
             if f > 0:
-                nxt = (math.floor(self.dco.phase / 16.0) + 1) * 16.0
+                nxt = (math.floor(self.dco.phase / 8.0) + 1) * 8.0
                 dt = math.ceil((nxt - self.dco.phase) / f * 1e12)
                 step = max(1, min(step, dt))
             await Timer(step, unit="ps")
             if f > 0:
                 self.dco.phase += f * step * 1e-12
             self.now += step
-            q4 = (int(math.floor(self.dco.phase)) >> 4) & 1
-            if q4 != self.q4:
-                self.q4 = q4
-                self.dut.ck_dco.value = q4
+            q3 = (int(math.floor(self.dco.phase)) >> 3) & 1
+            if q3 != self.q3:
+                self.q3 = q3
+                self.dut.ck_watch.value = q3
 
     def apply_codes(self):
         d = self.dut
@@ -166,11 +167,13 @@ class Loop:
             self.dco.set(7 - band, i, p)
 
     async def period(self, ref="pulse", inputs=None, runt_ps=None):
-        """One reference period; ref: 'pulse' (an edge), 'low' or 'high'
-        (no edge, ck_upd held). Returns this edge's record."""
+        """One reference period; ref: 'pulse' (an edge), 'rise' (an edge
+        after which ck_upd stays high), 'low' or 'high' (no edge, ck_upd
+        held). Returns this edge's record."""
         d = self.dut
         self.now = 0
-        if ref == "pulse":
+        edge = ref in ("pulse", "rise")
+        if edge:
             pins = inputs if inputs is not None else self.sample()
             await self.go(1000)
             drive_inputs(d, *pins)
@@ -180,7 +183,7 @@ class Loop:
             await self.go(UPD_PS)
             d.ck_upd.value = 1 if ref == "high" else 0
         await self.go(READ_PS)
-        rec = self.read() if ref == "pulse" else None
+        rec = self.read() if edge else None
         self.apply_codes()
         await self.go(FALL_PS)
         if ref == "pulse":
@@ -228,9 +231,12 @@ class Loop:
         return None
 
 
-async def pclk_write(dut, addr, data):
-    """One register write on pclk (the clock runs from cocotb's Clock)."""
+async def pclk_write(dut, addr, data, after_reset=False):
+    """One register write on pclk (the clock runs from cocotb's Clock);
+    after_reset: the write waits out the pclk reset synchroniser."""
     from cocotb.triggers import FallingEdge
+    for _ in range(3 if after_reset else 0):
+        await FallingEdge(dut.pclk)
     await FallingEdge(dut.pclk)
     dut.paddr.value = addr
     dut.pwdata.value = data

@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 RTL = ROOT / "rtl"
 
-CTRL = ["udiv.sv", "pdc_decode.sv", "loop_filter.sv", "band_search.sv", "gain_norm.sv",
+CTRL = ["clock_gate.sv", "set_reset_flop.sv", "udiv.sv", "pdc_decode.sv", "loop_filter.sv", "band_search.sv", "gain_norm.sv",
         "lock_detect.sv", "ref_watch.sv", "sequencer.sv", "regs.sv", "pll_ctrl.sv"]
 
 

@@ -142,16 +142,17 @@ async def integrand_clamped_no_freeze(dut):
 
 @cocotb.test()
 async def implausible_edge_holds(dut):
-    """upd = 0 holds p and I at that edge; the update pending from the edge
-    before it is dropped and the implausible edge's own e is never used."""
+    """upd = 0 holds p at that edge, and its own e is never integrated;
+    I still takes the e of the plausible edge before it (R53: nothing of the
+    integral depends on this edge's plausibility)."""
     await start(dut, kp16=150, ki16=9)
     _, i0, _ = await edge(dut, 1, load=1)
     p1, _, _ = await edge(dut, 3)
     p2, i2, _ = await edge(dut, 101, upd=0)
     p3, i3, _ = await edge(dut, 1)
     _, i4, _ = await edge(dut, 1)
-    assert (p2, i2) == (p1, i0), f"held edge: p {p2} (was {p1}), I {i2} (was {i0})"
-    assert i3 == i0 and i4 == i0 + 9 and p3 == 9, f"I {i3}, {i4} (from {i0}), p {p3}"
+    assert (p2, i2) == (p1, i0 + 9 * 3), f"held edge: p {p2} (was {p1}), I {i2} (want {i0 + 27})"
+    assert i3 == i2 and i4 == i2 + 9 and p3 == 9, f"I {i3}, {i4} (from {i2}), p {p3}"
 
 
 @cocotb.test()

@@ -106,7 +106,7 @@ async def period(dut, inputs=None, edge=True, late_sa=None):
 
 
 async def reset_pll(dut):
-    for sig in (dut.ck_dco, dut.pclk, dut.pwrite, dut.paddr, dut.pwdata):
+    for sig in (dut.ck_watch, dut.pclk, dut.pwrite, dut.paddr, dut.pwdata):
         sig.value = 0
     dut.ck_upd.value = 0
     dut.sa.value = 1
@@ -117,6 +117,8 @@ async def reset_pll(dut):
     await Timer(1, unit="ns")
     dut.rst_n.value = 1
     await Timer(9, unit="ns")
+    await period(dut)                  # the reset synchroniser's two edges
+    await period(dut)
 
 
 class Loop:
@@ -303,13 +305,15 @@ async def missing_edges_case(dut, gaps, expect_hold_req):
     after = await loop.run(100)
     e_a, i_a = settle_stats(after)
     problems = []
-    # the edge after each gap is implausible and holds both paths
+    # the edge after each gap is implausible: p holds, I takes the e of the
+    # edge before the gap (R53) and the next edge adds nothing
     for k, lost in gaps.items():
-        edge = ev[k + 1]
-        prev = ev[k]
-        if edge["e_ok"] != 0 or edge["p"] != prev["p"] or edge["I"] != prev["I"]:
-            problems.append(f"edge after gap {k}: e_ok {edge['e_ok']}, "
-                            f"p {prev['p']}->{edge['p']}, I {prev['I']}->{edge['I']}")
+        edge, prev, nxt = ev[k + 1], ev[k], ev[k + 2]
+        fed = prev["e_ok"] and not prev["aligned"]
+        taken = prev["I"] + KI16 * max(-15, min(15, prev["e"])) if fed else prev["I"]
+        if edge["e_ok"] != 0 or edge["p"] != prev["p"] or edge["I"] != taken or nxt["I"] != edge["I"]:
+            problems.append(f"edge after gap {k}: e_ok {edge['e_ok']}, p {prev['p']}->{edge['p']}, "
+                            f"I {prev['I']}->{edge['I']}->{nxt['I']} (want {taken}, {taken})")
     # the first plausible edge after an implausible one re-aligns
     for k in range(1, len(ev)):
         if ev[k - 1]["e_ok"] == 0 and ev[k]["e_ok"] == 1 and ev[k]["aligned"] != 1:

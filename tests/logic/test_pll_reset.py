@@ -6,7 +6,7 @@ from cocotb.triggers import Timer
 from cocotb.types import LogicArray
 
 OUTPUTS = ("prdata", "i", "p", "band", "bias_en", "locked", "holdover")
-INPUTS = {"ck_upd": 1, "ck_dco": 1, "sa": 8, "c1": 5, "c2": 5, "c3": 5,
+INPUTS = {"ck_upd": 1, "ck_watch": 1, "sa": 8, "c1": 5, "c2": 5, "c3": 5,
           "pclk": 1, "pwrite": 1, "paddr": 4, "pwdata": 16}
 
 
@@ -27,7 +27,7 @@ async def outputs_known_from_t0(dut):
         if t == 50:
             cocotb.start_soon(Clock(dut.pclk, 20, unit="ns").start())
             cocotb.start_soon(Clock(dut.ck_upd, 10, unit="ns").start())
-            cocotb.start_soon(Clock(dut.ck_dco, 32, unit="ns").start())
+            cocotb.start_soon(Clock(dut.ck_watch, 16, unit="ns").start())
         if t == 200:
             dut.rst_n.value = 1
         await Timer(1, unit="ns")

@@ -19,7 +19,7 @@ async def start(dut, n, seed, **kw):
     await loop.run(2, ref="low")
     d.rst_n.value = 1
     if n != 10:
-        cocotb.start_soon(pclk_write(dut, 1, n))
+        cocotb.start_soon(pclk_write(dut, 1, n, after_reset=True))
     return loop
 
 
