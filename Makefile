@@ -2,6 +2,7 @@
 #   make sim [CORNER=typ|slow|fast] [N=8..12]   the loop bench: settling run and ten transistor edges
 #   make sim-whole [CORNER=..] [N=..]            the whole loop in transistors, 400 ns from lock
 #   make test                                   what CI runs: lint, sign-off, the pending list
+#   make planted                                the logic's planted bugs, outside CI
 SHELL   := /bin/bash
 CORNER  ?= typ
 N       ?= 10
@@ -10,10 +11,10 @@ RTL     := rtl/clock_gate.sv rtl/set_reset_flop.sv rtl/udiv.sv rtl/pdc_decode.sv
 CORNERS := typ slow fast
 export TMPDIR ?= /tmp
 
-.PHONY: sim sim-whole test lint measure signoff pending logic-bench check-args help
+.PHONY: sim sim-whole test lint measure signoff pending logic-bench planted check-args help
 
 help:
-	@sed -n '2,4p' Makefile
+	@sed -n '2,5p' Makefile
 
 check-args:
 	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
@@ -46,6 +47,11 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-# The logic's cocotb bench (Icarus); prints failures = N.
+# The logic's cocotb bench (Icarus, RTL and the kit's cells); prints failures = N.
 logic-bench:
 	python3 tests/logic/run.py
+
+# Planted bugs, outside CI: each patch of tests/cases/planted (and the logic
+# fault) on a copy of the logic, the logic bench on the copy (about 30 minutes).
+planted:
+	python3 tests/logic/planted.py --out doc/logic_planted_bugs.md

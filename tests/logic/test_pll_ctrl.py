@@ -498,3 +498,26 @@ async def long_offset_realigns(dut):
     step = 3 * K_LSB * 2000
     assert d_max <= 216 + step and k is not None, \
         f"|D| up to {d_max} (bound {216 + step:.0f}); locked after {k} edges"
+
+
+@n10_test
+async def acquire_beyond_table_realigns(dut):
+    """R25, R56: the lock code 940 codes above the preset at twice the sized
+    gain (about 18 LSB a period, beyond the table's 16): the acquire state
+    re-aligns R after 8 edges beyond the table, long before D reaches the
+    216 of R27, so |D| stays under 200; the loop locks within the acquire
+    time-out."""
+    ring = Ring(N, 2 * K_LSB, i_lock=PRESET_I + 940, phi0=16 * 23 + 4.5)
+    loop = Loop(dut, ring)
+    await loop.start()
+    k = None
+    for n in range(800):
+        r = (await loop.run(1))[0]
+        if r["locked"]:
+            k = n + 1
+            break
+    d_max = max(abs(x["D"]) for x in loop.log)
+    rate = 2 * K_LSB * 940
+    dut._log.info("%.1f LSB a period: |D| up to %d, locked after %s edges", rate, d_max, k)
+    assert rate > 16 and d_max < 200 and k is not None, \
+        f"{rate:.1f} LSB a period: |D| up to {d_max}; locked after {k} edges"
