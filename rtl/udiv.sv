@@ -10,7 +10,7 @@ module udiv #(
     input  logic [DW-1:0] den,
     output logic          busy,
     output logic          done,             // one edge: quo valid (held until next start)
-    output logic [NW-1:0] quo
+    output logic [NW-1:0] quo              // the shift register itself once done
 );
 
     // restoring division, one quotient bit an edge
@@ -20,6 +20,7 @@ module udiv #(
     logic [$clog2(NW):0]  k;
     logic [DW:0]          trial;
     assign trial = {rem, q[NW-1]};
+    assign quo   = q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -29,7 +30,6 @@ module udiv #(
             k    <= '0;
             busy <= 1'b0;
             done <= 1'b0;
-            quo  <= '0;
         end else begin
             done <= 1'b0;
             if (start) begin
@@ -50,7 +50,6 @@ module udiv #(
                 if (k == ($clog2(NW)+1)'(NW - 1)) begin
                     busy <= 1'b0;
                     done <= 1'b1;
-                    quo  <= (trial >= {1'b0, d}) ? {q[NW-2:0], 1'b1} : {q[NW-2:0], 1'b0};
                 end
             end
         end
