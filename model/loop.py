@@ -212,20 +212,21 @@ class Loop:
             self.realign = not plausible
             e = max(-127, min(127, 2 * self.d + 1))
 
-            # filter (loop_filter): p this edge, I from the last edge's e
+            # filter (loop_filter): p this edge; I takes the last edge's e
+            # whatever this edge is, from registers only
+            i_new = self.i16
+            if self.e_prev is not None:
+                i_new += self.ki16 * max(-E_CLIP, min(E_CLIP, self.e_prev))
+                i_new = max(0, min(I_MAX16, i_new))
             if plausible:
                 if -8 <= self.d <= 7:
                     p_new, _ = kp_entry(self.kp16, 2 * self.d + 1)
                 else:
                     p_new = 63 if self.d > 0 else -63
-                i_new = self.i16
-                if self.e_prev is not None:
-                    i_new += self.ki16 * max(-E_CLIP, min(E_CLIP, self.e_prev))
-                    i_new = max(0, min(I_MAX16, i_new))
                 feed = johnson and not aligned
                 self.e_prev = e if feed else None
             else:
-                p_new, i_new = self.p, self.i16
+                p_new = self.p
                 self.e_prev = None
 
             # the codes reach the ring t_p and t_i after the edge
