@@ -30,6 +30,7 @@ RUNS = [
     ("loop_filter", "loop_filter", ["loop_filter.sv"], {"I_RST": 2048},
      "test_loop_filter", {}),
     ("gain_norm", "gain_norm", ["udiv.sv", "gain_norm.sv"], {}, "test_gain_norm", {}),
+    ("lock_detect", "lock_detect", ["lock_detect.sv"], {}, "test_lock_detect", {}),
 ] + [
     (f"pll_acq_n{n}_kp{kp}", "pll_ctrl", CTRL, *acq(n, 3, 2000, kp, ki)[:1], "test_pll_ctrl",
      acq(n, 3, 2000, kp, ki)[1])

@@ -249,7 +249,8 @@ async def replay(dut, phi0, p_target, j, v, late=False):
 async def r12_late_or_unknown_sa_bit(dut):
     """For phases 0, 3, 7, 8, 12, 15 and every sa bit: the edge is run with
     the bit 0, 1, X, and X-then-resolving-late. With the bit unknown, p and I
-    stay definite; p is one of the two resolutions, which lie one e step
+    stay definite (in RTL the decoder reads an unknown bit as 0, so this
+    shows one resolution; test_pll_gate runs X through the kit's cells); p is one of the two resolutions, which lie one e step
     (2kp) apart when the bit is the code boundary (so p is within kp of the
     boundary value), and at most 2kp+1 apart for a bubble bit; I afterwards
     equals I of one resolution and moved by at most one normal update."""
@@ -453,7 +454,7 @@ async def step_while_locked(dut, step, kfac):
 @cocotb.test()
 async def x_on_every_count_bit(dut):
     """Locked, then one edge with one of c1..c3's 15 bits unknown (each in
-    turn, four good edges apart): p and i stay known, I moves by at most
+    turn, four good edges apart; in RTL read as 0): p and i stay known, I moves by at most
     ki*15/16 + 1 codes, and the loop stays locked."""
     ring = Ring(N, K_LSB, i_lock=PRESET_I + 12, phi0=16 * 100 + 3.3)
     loop = Loop(dut, ring)

@@ -11,8 +11,8 @@ S_LOCK, S_ERR = 6, 7
 F_REF = 100e6
 
 
-async def start(dut, n, seed, **kw):
-    cocotb.start_soon(Clock(dut.pclk, 20, unit="ns").start())
+async def start(dut, n, seed, pclk_ns=20, **kw):
+    cocotb.start_soon(Clock(dut.pclk, pclk_ns, unit="ns").start())
     d = dut
     hold_in_reset(d)
     loop = Loop(dut, seed=seed, **kw)
@@ -229,3 +229,33 @@ async def lost_lock_searches_current_band(dut):
     searched = {7 - r["band"] for r in loop.log[first:] if r["state"] == 3}
     assert k is not None and k2 is not None and searched <= {b0 - 1, b0, b0 + 1}, \
         f"search after {k} edges, bands {sorted(searched)} from band {b0}, relocked after {k2}"
+
+
+@cocotb.test()
+async def status_at_slow_pclk(dut):
+    """R57: with pclk at 4 MHz (25 reference periods a pclk period), the
+    status words still arrive whole: kp, ki and {band, i} read on pclk
+    equal the loop's own values while locked."""
+    loop = await start(dut, 10, 81, pclk_ns=250)
+    assert await lock(loop) is not None, "no lock"
+    await loop.run(200)
+    got = {a: await pclk_read(dut, a) for a in (8, 11, 12, 13)}
+    r = loop.log[-1]
+    codes = got[11]
+    ok = (got[8] is not None and got[8] & 1 and got[12] == r["kp"] and got[13] == r["ki"]
+          and codes is not None and codes >> 12 == 7 - r["band"] and abs((codes & 0xfff) - r["i"]) <= 2)
+    assert ok, f"read {got}; loop band {7 - r['band']}, i {r['i']}, kp {r['kp']}, ki {r['ki']}"
+
+
+@cocotb.test()
+async def slow_ring_passes_check(dut):
+    """R34: a ring at 0.65 of the model's frequencies (band 0 at mid-scale
+    5.4 cycles a reference period, as the slow corner's band 0 runs about
+    5): the ring check (3 to 30 cycles) passes at once, and the loop locks
+    at N = 8 with no error bit."""
+    params = shift_freq(Params.nominal(), 0.65)
+    loop = await start(dut, 8, 25, params=params)
+    k = await lock(loop, limit=2500)
+    st = await pclk_read(dut, 8)
+    dut._log.info("slow ring: locked after %s edges, status %s", k, st)
+    assert k is not None and st is not None and st & 0x1c == 0, f"locked after {k} edges, status {st}"

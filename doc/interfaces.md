@@ -97,10 +97,45 @@ in its header comment and in a note (notes/).
   `cml_buf` drives the 250 MHz sample clock `fs` into 200 fF a side.
 
 ## Logic (pll_ctrl)
-- Inputs are sampled on the rising edge of `ck_upd`: `sa[7:0]`, `c1..c3`
-  are settled by then (they settle within 1 ns of the reference edge).
-- Outputs `i[11:0]`, `p[6:0]`, `band[2:0]` drive `fine_dac` and `ring_core`
-  directly as 1.2 V levels.
+Three clock domains meet in pll_ctrl: `ck_upd` (the loop), `pclk` (the
+registers) and `ck_watch` (the reference watch).
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| `ck_upd` | in | 1 | loop clock, about 4 ns after each reference edge; only its rising edge is used |
+| `rst_n` | in | 1 | asynchronous reset, active low; released in each domain through two flops of that domain |
+| `ck_watch` | in | 1 | counter bit 3, buffered (`q3`): the reference watch's clock |
+| `sa` | in | 8 | SA flop outputs, settled within 1 ns of the reference edge |
+| `c1`, `c2`, `c3` | in | 5 each | counter samples of the corrector |
+| `pclk`, `pwrite`, `paddr`, `pwdata` | in | 1, 1, 4, 16 | register port, sampled on the rising edge of `pclk` |
+| `prdata` | out | 16 | read data, registered on `pclk` |
+| `i`, `p`, `band` | out | 12, 7, 3 | DAC codes (`p` two's complement, `band` = 7 - band index), 1.2 V levels |
+| `bias_en`, `locked`, `holdover` | out | 1 each | bias cell enable and status |
+
+- Every output is known from the first nanosecond of reset. The loop acts
+  from the third `ck_upd` edge after `rst_n` rises, and the registers take
+  writes from the third `pclk` edge.
+- Only `p` and the `aligned` choice of its table depend on this edge's
+  `sa` and `c1..c3`. The integral adds the error of edge k at edge k+1 from
+  a registered flag of edge k, so nothing of its adder or accumulator is on
+  the input path.
+- Holdover is set asynchronously from the `ck_watch` domain when five
+  samples of the reference's Gray count in a row are equal while locked:
+  within 2.85 q4 periods of the first missing reference edge at every N,
+  never on four missing edges in a row (six at N = 8 and 9). The raw
+  flag selects the held I code (a snapshot taken every 8 edges, 8 to 15
+  edges old) and p = 0 at the DAC inputs and does nothing else. Every
+  `ck_upd` use of it goes through two `ck_upd` flops. The loop resumes,
+  with R := Phi_u and I := the held code, after 16 good edges.
+- Status words reach `pclk` by a four-phase handshake, so any `pclk`
+  serves. The status bits (locked, holdover and the error bits) pass two
+  `pclk` flops each.
+- Band search and gain normalisation are clocked through the kit's clock
+  gate (`sg13g2_slgcp_1`) only while they work, and the holdover snapshot
+  one edge in 8. The holdover flag is the kit's scan flop with set and
+  reset (`sg13g2_sdfbbp_1`, scan held off). In simulation both are
+  behavioural models of the same function (`clock_gate`,
+  `set_reset_flop`); synthesis (`SYNTHESIS` defined) places the cells.
 
 ## Registers (pll_ctrl, on pclk)
 Sixteen 16-bit registers, `paddr` 4 bits, `prdata` registered on `pclk`.

@@ -29,3 +29,20 @@ q4 period) or one synchroniser flop would change the architecture's
 Logic section. Until then no edge comes, so neither p nor I changes;
 only p stays applied for up to one extra q4 period (32 ns at N = 10).
 Open; the bench keeps the case as a listed failure at every N.
+
+**Resolution (revision 3 of the architecture, R52).** The rule changed:
+the Gray count is sampled on counter bit 3 (half a q4 period), and
+holdover comes after five equal samples in a row, registered on the next
+bit-3 edge. A sample is compared one watch period after it was taken, so
+the first flop still has a whole period to settle. Worst case: the first
+sample that surely reads the last count comes up to one watch period after
+the last edge, five samples and the registering edge follow, so 6 watch
+periods = 3 q4 periods after the last edge, 3 q4 periods less one
+reference period after the first missing edge (2.63 to 2.75 q4 periods
+over N = 8..12). The logic bench's latency case steps the last edge over
+a whole q4 period in sixteenths at every N, stops low and high in turn:
+worst 2.688 / 2.694 / 2.631 / 2.633 / 2.572 q4 periods at N = 8 / 9 / 10 /
+11 / 12 against 2.85 (make logic-bench, 2026-12-21 15:50 UTC, commit
+c24431f). Five equal samples need a constant count over four watch
+periods, so four missing edges in a row (six at N = 8 and 9) never trip
+it; the bench's longest_gap_no_holdover case runs eight such gaps at each N.

@@ -17,3 +17,11 @@ shadow two edges after req and acknowledges. Writes made meanwhile stay
 pending and follow in the next handshake, so the last value of every
 register always arrives. A write that changes N is found by comparing
 the copied N with the one in use.
+
+**The other direction (design review, R57).** Status words still crossed
+to pclk on a toggle: ck_upd refreshed a snapshot every 8 edges and pclk
+copied it when the toggle changed, which holds only while pclk samples
+the toggle well inside 8 reference periods (above 37.5 MHz). They now
+cross by the same kind of handshake: the snapshot is loaded only while
+neither req nor ack is up, stays steady until ack returns, and pclk copies
+it when req arrives, so any pclk serves.
