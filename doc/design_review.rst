@@ -355,39 +355,39 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
    * - R52
      - holdover comes 3.78-3.85 q4 periods after the first missing edge; the stop-low case reads 10 ns short
      - medium
-     - ref_watch on the Gray count at q3, five equal samples, registered
-     - logic bench hold cases
-     - open
+     - ref_watch samples the reference's Gray count on counter bit 3 (ck_watch) and sets holdover after five equal samples, on the next bit-3 edge; the bench times stops high and low from the first missing edge
+     - logic bench: pll_hold_nN.holdover_latency_every_phase (the last edge stepped over a q4 period in sixteenths, stops low and high) and longest_gap_no_holdover, N = 8..12
+     - fixed: worst 2.688 / 2.694 / 2.631 / 2.633 / 2.572 q4 periods at N = 8 / 9 / 10 / 11 / 12 against 2.85; four missing edges in a row (six at N = 8, 9) never set it (logic bench, make logic-bench, 2026-12-21 16:17 UTC, commit 284ffc1); the level patch (the logic fault) fails 35 cases (make planted, 2026-12-21 15:52-16:16 UTC)
    * - R53
      - the integral accumulator sits on the fast sa/c path (-1.20 ns at slow)
      - high
-     - integrate e_k at edge k+1 from a registered flag of edge k
-     - flow setup slack with the input delays
-     - open
+     - the integral adds e of edge k at edge k+1 whatever edge k+1 is, from a registered flag of edge k; only p and its int flag take this edge's sa and c
+     - logic bench: loop_filter.implausible_edge_holds, the missing-edge cases, gates.unknown_input_bits (i stays known at an edge with any sa or c bit unknown, kit cells); the flow's setup slack with input delays
+     - built: i known at the edge for all 31 unknown-bit cases (logic bench, make logic-bench, 2026-12-21 16:17 UTC, commit 284ffc1); the flow's slack not built (pll:spec:logic_setup in signoff/pending)
    * - R54
      - hold crosses into ck_upd unsynchronised; its asynchronous-load flop has no kit cell
      - high
-     - two ck_upd flops for every ck_upd use; the kit's scan flop with set and reset
-     - flow mapping; logic bench hold cases
-     - open
+     - the raw holdover flag drives only the DAC mux, every ck_upd use passes two ck_upd flops; the flag is the kit's scan flop with set and reset (sg13g2_sdfbbp_1, set gated by reset); rst_n released through two flops in each of the three domains
+     - logic bench: synthesis on the kit's typical library (no unmapped cell), the hold cases at N = 8..12, the reset test on every build and on the gate-level netlist
+     - fixed: every cell mapped, 1,089 flops of sg13g2_dfrbpq_1 and sg13g2_sdfbbp_1 beside 4 clock gates (logic bench, make logic-bench, 2026-12-21 16:17 UTC, commit 284ffc1)
    * - R55
      - kp and ki scaling after a band hop overflows
      - medium
-     - saturate
-     - logic bench: a hop at the clamp
-     - open
+     - kp and ki scaled by the band ratio saturate at 511
+     - logic bench: gain_norm.hop_scaling_exact (eight hops, among them kp = 484 on a 1.13 ratio) and pll_seq.band_hop_while_locked
+     - fixed: kp 484 gives 511 on the 1.13 hop, every hop exact (logic bench, make logic-bench, 2026-12-21 16:17 UTC, commit 284ffc1)
    * - R56
      - the logic bench misses 3 of 12 planted bugs; its phase sweep is tracked out; X reads as 0 in RTL
      - medium
-     - exact kp and ki checks, wider acquire and resume cases, phase swept through re-locks, X through a gate-level netlist
-     - logic bench; the planted bugs listed caught or missed
-     - open
+     - kp, ki and the hop scaling checked exactly; an acquisition at 18 LSB a period that needs the acquire re-alignment; a return whose first edge is plausible; locks entered from 16 counter starts a sixteenth of a q4 period apart; lock_detect's counts edge by edge; X on every sa and c bit through the yosys netlist of kit cells with the kit's cell models; the reset test on every build; twelve planted bugs as patches run by make planted
+     - logic bench; make planted (tests/cases/planted, doc/logic_planted_bugs.md)
+     - fixed: the twelve planted bugs and the logic fault all caught (make planted, 2026-12-21 15:52-16:16 UTC, commit fc2759a with the bench's later cases copied in part; the final run is in doc/logic_planted_bugs.md); at gate level an unknown bubble bit reaches the outputs one edge later through the bubble flag and an unknown C1 bit at once, both logged by the case
    * - R57
      - status crosses to pclk on a toggle that holds only above 37.5 MHz; 1,173 flops against a 2 mW budget
      - medium
-     - a handshake; idle modules clock-gated in lock; logic_mw from the routed logic
-     - regs cases; flow power
-     - open
+     - status words cross to pclk by a four-phase handshake; band search, gain normalisation and the holdover snapshot are clocked through the kit's clock gate (sg13g2_slgcp_1) only while they work; the holdover history is two 12-bit snapshots (96 flops before), the divider's quotient its shift register
+     - logic bench: pll_seq.status_at_slow_pclk (4 MHz), status_in_holdover, registers_manual_and_override; synth_flops and synth_area_um2; the flow's power report
+     - built: 1,089 flops, 130,696 um2 on the typical library (the review read 1,173 and 139,494; this synthesis gives 1,173 flops and 136,999 um2 on the RTL before the repairs) (logic bench, make logic-bench, 2026-12-21 16:17 UTC, commit 284ffc1); logic_mw from the routed logic not built (logic_power in signoff/pending)
    * - R58
      - CI depends on the machine's load: a clean-clone run with other processes failed (osc at slow past its limit), and the noise deck chose its operating point by a 150 s wall-clock limit
      - high
