@@ -209,14 +209,6 @@ class Loop:
                 "state": uval(d.u_seq.state), "kp": uval(d.kp), "ki": uval(d.ki),
                 "f_hz": self.freq(), "phase": self.dco.phase}
 
-    async def stop(self, periods, level=0):
-        """The reference stopped (ck_upd held at level) for whole periods."""
-        self.dut.ck_upd.value = level
-        self.now = 0
-        await self.go(periods * self.t_ref_ps)
-        self.apply_codes()
-        self.t_ps += periods * self.t_ref_ps
-
     async def run(self, count, **kw):
         for _ in range(count):
             await self.period(**kw)
