@@ -357,11 +357,11 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - medium
      - ref_watch samples the reference's Gray count on counter bit 3 (ck_watch) and sets holdover after five equal samples, on the next bit-3 edge; the bench times stops high and low from the first missing edge
      - logic bench: pll_hold_nN.holdover_latency_every_phase (the last edge stepped over a q4 period in sixteenths, stops low and high) and longest_gap_no_holdover, N = 8..12
-     - fixed: worst 2.688 / 2.694 / 2.631 / 2.633 / 2.572 q4 periods at N = 8 / 9 / 10 / 11 / 12 against 2.85; four missing edges in a row (six at N = 8, 9) never set it (logic bench, make logic-bench, 2026-12-21 16:17 UTC, commit 284ffc1); the level patch (the logic fault) fails 35 cases (make planted, 2026-12-21 15:52-16:16 UTC)
+     - fixed: worst 2.688 / 2.694 / 2.631 / 2.633 / 2.572 q4 periods at N = 8 / 9 / 10 / 11 / 12 against 2.85; four missing edges in a row (six at N = 8, 9) never set it (logic bench, make logic-bench, 2026-12-21 16:17 UTC, commit 284ffc1); the level patch (the logic fault) fails 35 cases (make planted, 2026-12-21 16:20-16:44 UTC, commit a4b3fe7)
    * - R53
      - the integral accumulator sits on the fast sa/c path (-1.20 ns at slow)
      - high
-     - the integral adds e of edge k at edge k+1 whatever edge k+1 is, from a registered flag of edge k; only p and its int flag take this edge's sa and c
+     - the integral adds e of edge k at edge k+1 whatever edge k+1 is, from a registered flag of edge k; of the filter's registers only p and that flag take this edge's sa and c
      - logic bench: loop_filter.implausible_edge_holds, the missing-edge cases, gates.unknown_input_bits (i stays known at an edge with any sa or c bit unknown, kit cells); the flow's setup slack with input delays
      - built: i known at the edge for all 31 unknown-bit cases (logic bench, make logic-bench, 2026-12-21 16:17 UTC, commit 284ffc1); the flow's slack not built (pll:spec:logic_setup in signoff/pending)
    * - R54
@@ -381,7 +381,7 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - medium
      - kp, ki and the hop scaling checked exactly; an acquisition at 18 LSB a period that needs the acquire re-alignment; a return whose first edge is plausible; locks entered from 16 counter starts a sixteenth of a q4 period apart; lock_detect's counts edge by edge; X on every sa and c bit through the yosys netlist of kit cells with the kit's cell models; the reset test on every build; twelve planted bugs as patches run by make planted
      - logic bench; make planted (tests/cases/planted, doc/logic_planted_bugs.md)
-     - fixed: the twelve planted bugs and the logic fault all caught (make planted, 2026-12-21 15:52-16:16 UTC, commit fc2759a with the bench's later cases copied in part; the final run is in doc/logic_planted_bugs.md); at gate level an unknown bubble bit reaches the outputs one edge later through the bubble flag and an unknown C1 bit at once, both logged by the case
+     - fixed: the twelve planted bugs and the logic fault all caught, 13 of 13 (make planted, 2026-12-21 16:20-16:44 UTC, commit a4b3fe7; table in doc/logic_planted_bugs.md); at gate level an unknown bubble bit reaches the outputs one edge later through the bubble flag and an unknown C1 bit at once, both logged by the case
    * - R57
      - status crosses to pclk on a toggle that holds only above 37.5 MHz; 1,173 flops against a 2 mW budget
      - medium
