@@ -363,7 +363,7 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - the integral adds e of edge k at edge k+1 whatever edge k+1 is, from a registered flag of edge k; of the filter's registers only p and that flag take this edge's sa and c
      - logic bench: loop_filter.implausible_edge_holds, the missing-edge cases, gates.unknown_input_bits (i stays known at an edge with any sa or c bit unknown, kit cells); the flow's setup slack with input delays
-     - built: i known at the edge for all 31 unknown-bit cases (logic bench, make logic-bench, 2026-12-21 16:17 UTC, commit 284ffc1); the flow's slack not built (pll:spec:logic_setup in signoff/pending)
+     - built: i known at the edge for all 31 unknown-bit cases (logic bench, make logic-bench, 2026-12-21 16:17 UTC, commit 284ffc1); unplaced, unsized OpenSTA at the slow library with 7.0 ns input delays: no path from sa or c1..c3 ends in i_acc (-0.50 ns before), worst p[0] -1.15 ns (notes/logic-short-path-timing.md, 2026-12-21 16:50 UTC); the flow's slack not built (pll:spec:logic_setup in signoff/pending)
    * - R54
      - hold crosses into ck_upd unsynchronised; its asynchronous-load flop has no kit cell
      - high

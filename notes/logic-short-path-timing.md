@@ -38,3 +38,20 @@ repair_timing` (sizing). The margin is thin: the OpenROAD flow (a later step),
 with placement and clock tree, is the judge. If it does not close,
 ck_upd at reference + 4.5 ns still applies p within 0.55 of a period with
 the P-DAC's 1 ns settling.
+
+**The integral on the input path (design review, R53).** With p
+registered on the short path, the integral still updated under
+`upd = e_ok && run`, decoded from this edge's sa and c, so the
+accumulator's enable sat behind the whole plausibility decode. The same
+unplaced, unsized check (yosys `synth -flatten`, `dfflibmap` and
+`abc -D 1500` on `sg13g2_stdcell_slow_1p08V_125C.lib`; OpenSTA with
+`create_clock -period 10 ck_upd`, the other clocks asynchronous,
+`set_input_delay 7.0` on sa and c1..c3, no wires) on the RTL before the
+repair: p[0] -0.98 ns, i_acc[13] -0.50 ns among the worst eight
+endpoints. Now the accumulator loads every edge from registers (e of the
+last edge and its registered flag) and only p and that flag take this
+edge's inputs: no path from sa or c1..c3 ends in i_acc; the worst are
+p[0] -1.15 ns and the flag -0.35 ns (2026-12-21 16:50 UTC, commit
+b895f7e). The p logic did not change; ABC maps it differently from run
+to run. Sizing, placement and the clock tree are the flow's, which is
+not built (pll:spec:logic_setup in signoff/pending).
