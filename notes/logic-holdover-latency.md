@@ -42,7 +42,7 @@ reference period after the first missing edge (2.63 to 2.75 q4 periods
 over N = 8..12). The logic bench's latency case steps the last edge over
 a whole q4 period in sixteenths at every N, stops low and high in turn:
 worst 2.688 / 2.694 / 2.631 / 2.633 / 2.572 q4 periods at N = 8 / 9 / 10 /
-11 / 12 against 2.85 (make logic-bench, 2026-12-21 15:50 UTC, commit
-c24431f). Five equal samples need a constant count over four watch
+11 / 12 against 2.85 (make logic-bench, 2026-12-21 16:17 UTC, commit
+284ffc1). Five equal samples need a constant count over four watch
 periods, so four missing edges in a row (six at N = 8 and 9) never trip
 it; the bench's longest_gap_no_holdover case runs eight such gaps at each N.
