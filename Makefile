@@ -39,8 +39,15 @@ lint:
 measure:
 	python3 -m pytest -q tests/measure
 
+# One ngspice process a core: signoff's pool runs SIGNOFF_JOBS benches at
+# once, one slot each; a command bench's further decks take cores from a
+# pool of the rest (benches/cores.py, notes/ci-time-cores.md).
+CORES        ?= 8
+SIGNOFF_JOBS ?= 6
 signoff:
-	signoff run $(CONFIG)
+	rm -rf build/cores
+	PLL_CORE_POOL=$(CURDIR)/build/cores PLL_EXTRA_CORES=$$(( $(CORES) - $(SIGNOFF_JOBS) )) \
+	  signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

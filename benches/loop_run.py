@@ -14,7 +14,10 @@ import loop_post  # noqa: E402
 import settle  # noqa: E402
 
 F_REF = 100e6
-STEP_LSB = 4             # transistor run: phase lead on the edge after entry
+STEP_LSB = agree.STEP_LSB   # transistor run: phase lead on the edge after entry
+# this bench's settling case, apart from the agree bench's lag with I above
+# lock: a reference phase lead with I 48 codes below lock
+SETTLE_STEP_LSB = 4
 
 
 def short_run(workdir, pre):
@@ -26,11 +29,8 @@ def short_run(workdir, pre):
     n, fref, rows = loop_post.read_ctrl(workdir / "ctrl.log")
     data = np.loadtxt(workdir / "ring.txt", ndmin=2)
     t, v = data[:, 0], data[:, 1]
+    figures = agree.transistor_figures(n, fref, rows, t, v, step_edge, STEP_LSB)
     after = agree.response(rows, fref, step_edge, STEP_LSB)
-    figures = agree.correction(n, fref, after, t, v, STEP_LSB)
-    count_error = agree.count_check(n, fref, rows, t, v)
-    figures["count_error_lsb"] = round(count_error, 2)
-    figures["count_right"] = int(count_error < agree.COUNT_SLIP_LSB)
     tc = loop_post.rising_crossings(t, v)
     tc = tc[(tc >= after[0, 0]) & (tc <= after[-1, 0])]
     figures["spur_dbc"] = round(loop_post.spur_dbc(tc, fref), 1)
@@ -47,13 +47,10 @@ def main():
         print("loop_run: SIGNOFF_DIR and SIGNOFF_CORNER must be set", file=sys.stderr)
         return 2
     n = int(float(os.environ.get("SIGNOFF_N", "10")))
-    # presets as the logic's calibration sets them, from the fit at the
-    # corner (the model bench's, where this run has one)
-    fit_dir = Path(run) / "fit"
-    fit_dir.mkdir(parents=True, exist_ok=True)
+    # presets as the logic's calibration sets them, from this bench's own
+    # fit at the corner for its N
     try:
-        params = model_run.shared_fit(model_run.Bench(str(fit_dir), os.environ["SIGNOFF_HEADER"],
-                                                      os.environ["SIGNOFF_NETLIST"]))
+        params = model_run.own_fit(str(Path(run) / "fit"), n)
         pre = agree.presets(params, n)
     except (RuntimeError, ValueError, agree.AgreeError) as error:
         print(f"loop_run: fit: {error}", file=sys.stderr)
@@ -66,7 +63,9 @@ def main():
         except Exception as error:        # noqa: BLE001  (a failed run fails the bench)
             errors.append(f"transistor run: {error}")
 
-    threads = [threading.Thread(target=agree.settling_run, args=(params, run, pre, settled)),
+    # two ngspice at once: the settling run (its tap fit, then the run) and the ten edges
+    threads = [threading.Thread(target=agree.settling_run,
+                                args=(params, Path(run) / "settle", pre, SETTLE_STEP_LSB, settled)),
                threading.Thread(target=short)]
     for thread in threads:
         thread.start()
@@ -85,17 +84,25 @@ def main():
     print(f"kp = {pre['kp']}")
     print(f"ki = {pre['ki']}")
     for name, value in results["settling run"].items():
-        print(f"{name} = {value}")
+        if name != "locked":
+            print(f"{name} = {value}")
     for name, value in results["transistor run"].items():
         print(f"{name} = {value}")
-    side, kind = ("above", "lag") if agree.SETTLE_STEP_LSB < 0 else ("below", "lead")
-    print(f"note: locked and e_first come from the settling run made in {settled['made_in']} (behavioural DCO "
-          f"and dividers fitted at {corner}; reference path, SA flops, counter converters and bits, samplers in "
+    for name, value in agree.lock_verdict(results["settling run"], results["transistor run"]).items():
+        print(f"{name} = {value}")
+    side = "below" if SETTLE_STEP_LSB > 0 else "above"
+    kind = "lead" if SETTLE_STEP_LSB > 0 else "lag"
+    print(f"note: settled and e_first come from the settling run in {settled['made_in']} (behavioural DCO and "
+          f"dividers fitted at {corner}; reference path, SA flops, counter converters and bits, samplers in "
           f"transistors; bias, latch and buffer left out), started {settle.I_OFFSET} codes {side} lock with a "
-          f"{abs(agree.SETTLE_STEP_LSB)} LSB {kind}; presets and the DCO's tuning and DAC lags from the fit at "
-          f"{corner}")
-    print("note: power_mw, spur_dbc, count_right and correction_sign come from ten reference edges on transistors "
-          "alone, started in lock; spur_dbc spans the step's response; logic_mw is the architecture's 2 mW budget")
+          f"{abs(SETTLE_STEP_LSB)} LSB {kind}; presets and the DCO's tuning and DAC lags from this bench's fit at "
+          f"{corner} in {Path(run) / 'fit'}")
+    print(f"note: count_right, correction_sign, power_mw and spur_dbc come from the transistor run in "
+          f"{Path(run) / 'short'}: ten reference edges on transistors alone, started in lock; spur_dbc spans the "
+          f"step's response; locked = settled and count_right and correction_sign")
+    print(f"note: logic_mw is a budget, not a measurement: the architecture's {loop_post.LOGIC_MW:g} mW for the "
+          f"logic (section Budgets, power) until the routed logic's power report with a locked run's activity "
+          f"replaces it")
     return 0
 
 

@@ -12,9 +12,11 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "settle"))
+import cores  # noqa: E402
 import loop_post  # noqa: E402
 from loop_post import Unreadable, read_ctrl, rising_crossings  # noqa: E402
 from model import loop  # noqa: E402
+from model.dco import freq_hz  # noqa: E402
 from model.params import Params  # noqa: E402
 
 N = 10
@@ -23,30 +25,31 @@ ENTRY_EDGE = 1              # first ck_upd after reset
 
 # A positive step is a reference phase lead: every edge from the step on
 # comes step_lsb / (16 N f_ref) earlier and e jumps by about +2 step_lsb.
-# The model's step_response enters closed loop one edge before its step.
-# 10 LSB stays inside the plausibility window (16 LSB), and one quantum of
-# difference (2 half-LSBs) is 10 % of it.
-STEP_LSB = 10
+# The step is the largest of at most STEP_MAX_LSB whose first p stays below
+# the table's rail of 63 at the corner's kp (step_for), so that the
+# response is the filter's and not its clamp's.
+STEP_MAX_LSB = 7
+STEP_LSB = 4                # the loop bench's ten edges: count and correction sign
 
-# Edges from entry to the step, from the step to the end. The step on the
-# edge after entry is also the start's phase error. The whole run ends with
-# 32 judged edges once the integral has unwound from the step (about 80
-# edges in the model) and takes some 90 minutes a corner
-# (notes/agree-deck-time.md), so the bench runs the specification's
-# substitute: the first ten edges on transistors, and beside them the
-# settling run of benches/settle, which gives locked. AGREE_LENGTH=whole
-# (bench agree_whole) runs the whole transistor loop; AGREE_LENGTH=short,
-# the ten edges alone.
+# Edges from entry to the step, from the step to the end. The whole run
+# ends with 32 judged edges once the integral has unwound from the step
+# and takes some 90 minutes a corner (notes/agree-deck-time.md), so the
+# bench runs the specification's substitute: two edges before the step
+# (the ring's own offset from the model at the presets) and 17 from it on
+# transistors, whose 16 phase advances the model must follow, and beside
+# them the settling run of benches/settle, which gives settled.
+# AGREE_LENGTH=whole (bench agree_whole) runs the whole transistor loop.
 LENGTHS = {
     "whole": (1, 96),
     "short": (1, 9),
-    "substitute": (1, 9),
+    "substitute": (2, 17),
 }
 LENGTH = "substitute"
-# The settling run starts with a lag, the review's start (at least 3 LSB and
-# 40 codes from lock, the codes on the side the lag winds back from): a
-# 10 LSB lead rails p for eight edges and the acquire re-alignment, not the
-# loop, takes the error out.
+JUDGED_ADVANCES = 16        # phase advances after the step that the model must follow
+BASE_FROM = 12e-9           # the ring's offset from the model: from here to the step's edge
+# The settling run of this bench starts with a lag and I above lock (the
+# review's start: at least 3 LSB and 40 codes from lock); the loop bench's
+# is a different case, a lead with I below lock (benches/loop_run.py).
 SETTLE_STEP_LSB = -4
 
 FIRST_EDGES = 4             # e_first: largest |e| over the first edges
@@ -112,7 +115,7 @@ def simulate(workdir):
     deck = Path(workdir, "agree.sp")
     deck.write_text((ROOT / "benches/model/agree.sp").read_text())
     start = time.monotonic()
-    with open(Path(workdir, "agree.log"), "w") as log:
+    with open(Path(workdir, "agree.log"), "w") as log, cores.core():
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
                               stdout=log, stderr=subprocess.STDOUT)
     minutes = (time.monotonic() - start) / 60
@@ -136,25 +139,33 @@ def edge_index(rows, f_ref):
 
 def judge_lock(n, f_ref, rows, t, v):
     """The loop bench's judge (benches/loop_post.py) on the last 32 edges:
-    locked = 1 when they are held and settled; e_first is printed apart."""
+    settled = 1 when they are held and settled; e_first is printed apart."""
     try:
         got = loop_post.judge(n, f_ref, rows, t, v)
     except loop_post.Unreadable as error:
         raise AgreeError(str(error)) from None
-    return {"locked": got["settled"], **{name: got[name] for name in
-                                        ("f_ppm", "e_abs_max", "i_move", "e_both_signs", "held_edges")}}
+    return {"settled": got["settled"], **{name: got[name] for name in
+                                         ("f_ppm", "e_abs_max", "i_move", "e_both_signs", "held_edges")}}
 
 
-def step_error_pct(e_transistor, e_model, step_lsb):
-    """Largest |difference| of two per-edge responses (half-LSBs), as a
-    share of the step (2 step_lsb half-LSBs), in percent."""
-    a = np.asarray(e_transistor, float)
-    b = np.asarray(e_model, float)
-    if a.ndim != 1 or a.shape != b.shape or len(a) == 0:
-        raise AgreeError(f"responses of {a.shape} and {b.shape} edges")
-    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))) or step_lsb == 0:
-        raise AgreeError("a response holds no number, or the step is zero")
-    return float(np.max(np.abs(a - b)) / (2 * abs(step_lsb)) * 100)
+def lock_verdict(settling, transistor):
+    """locked: the settling run settled from a start that showed a real
+    phase error (e_first), and the transistor run counted right and
+    corrected with the right sign (the specification's two-run substitute:
+    each part from its own run)."""
+    settled = settling["settled"] == 1 and settling["e_first"] >= loop_post.E_FIRST
+    parts = {"settled": int(settled), "count_right": int(transistor["count_right"]),
+             "correction_sign": int(transistor["correction_sign"])}
+    return {"locked": int(all(v == 1 for v in parts.values())), **parts}
+
+
+def step_for(kp16):
+    """The largest step of at most STEP_MAX_LSB whose first p, from lock
+    (e = 2 step + 1), stays below the table's rail at kp16."""
+    for step in range(STEP_MAX_LSB, 0, -1):
+        if not loop.kp_entry(kp16, 2 * step + 1)[1]:
+            return step
+    raise AgreeError(f"kp = {kp16}/16 rails p even for a 1 LSB step")
 
 
 def response(rows, f_ref, step_edge, step_lsb):
@@ -204,12 +215,91 @@ def count_check(n, f_ref, rows, t, v):
     return float(np.max(np.abs(ring - logic)))
 
 
-def model_response(params, pre, step_lsb, edges):
-    return loop.step_response(params, pre["n"], pre["kp"], pre["ki"], pre["band"], pre["i_code"], step_lsb, edges)
+def transistor_figures(n, f_ref, rows, t, v, step_edge, step_lsb):
+    """count_right and correction_sign of a transistor run, with their figures."""
+    after = response(rows, f_ref, step_edge, step_lsb)
+    figures = correction(n, f_ref, after, t, v, step_lsb)
+    count_error = count_check(n, f_ref, rows, t, v)
+    figures["count_error_lsb"] = round(float(count_error), 2)
+    figures["count_right"] = int(count_error < COUNT_SLIP_LSB)
+    return figures
 
 
-def evaluate(params, workdir, pre, step_edge, length, step_lsb=STEP_LSB):
-    """Figures from a finished run in workdir."""
+def code_times(params, rows):
+    """When each row's p and i reach the ring: ck_upd, the register's
+    clock to output and each DAC's latency."""
+    t_p = rows[:, 0] + params.t_clkq_s + params.t_dac_p_s
+    t_i = rows[:, 0] + params.t_clkq_s + params.t_dac_i_s
+    return t_p, t_i
+
+
+def model_cycles(params, band, i0, p_codes, i_codes, t_p, t_i, a, b):
+    """Ring cycles of the model's DCO from a to b, starting at (i0, p 0)
+    and taking p_codes[k] at t_p[k] and i_codes[k] at t_i[k]."""
+    events = sorted([(t, "p", int(c)) for t, c in zip(t_p, p_codes)] +
+                    [(t, "i", int(c)) for t, c in zip(t_i, i_codes)])
+    i_now, p_now, t_now, cycles = int(i0), 0, a, 0.0
+    for t_ev, what, code in events:
+        if t_ev > t_now:
+            end = min(t_ev, b)
+            if end > t_now:
+                cycles += freq_hz(band, i_now, p_now, params) * (end - t_now)
+                t_now = end
+        if t_ev >= b:
+            break
+        if what == "p":
+            p_now = code
+        else:
+            i_now = code
+    if b > t_now:
+        cycles += freq_hz(band, i_now, p_now, params) * (b - t_now)
+    return cycles
+
+
+def phase_agreement(params, pre, rows, t, v, step_edge, step_lsb):
+    """The ring's phase advance, from its crossings on the reference's
+    nominal grid, against the model's for the codes that the model's
+    filter gives for the logged e (the logged codes, when model and RTL
+    agree), summed from the step's edge on over every logged edge (at
+    least JUDGED_ADVANCES), after the ring's own offset from the model at
+    the presets before the step is taken out. Returns the largest
+    difference of the two phase responses as a share of the step (%), and
+    its parts. No quantiser enters: both phases are continuous."""
+    f_ref = params.f_ref_hz
+    j = edge_index(rows, f_ref)
+    if j[0] >= step_edge:
+        raise AgreeError("ctrl.log starts after the step")
+    grid = T_FIRST_EDGE + np.arange(step_edge, j[-1] + 1) / f_ref
+    if len(grid) - 1 < JUDGED_ADVANCES:
+        raise AgreeError(f"{len(grid) - 1} phase advances after the step; {JUDGED_ADVANCES} needed")
+    tc = rising_crossings(t, v)
+    if len(tc) < 2 or tc[0] > BASE_FROM or tc[-1] < grid[-1]:
+        raise AgreeError("the waveform does not cover the judged edges")
+    ring = 16 * np.interp(grid, tc, np.arange(len(tc)))
+    base_ring = 16 * np.interp([BASE_FROM], tc, np.arange(len(tc)))[0]
+    ok = rows[:, 5] == 1
+    p_m, i_m = loop.controller_codes(pre["kp"], pre["ki"], pre["i_code"], rows[:, 1].astype(int), ok)
+    t_p, t_i = code_times(params, rows)
+
+    def model(a, b):
+        return 16 * model_cycles(params, pre["band"], pre["i_code"], p_m, i_m, t_p, t_i, a, b)
+    span = grid[0] - BASE_FROM
+    if span <= 0:
+        raise AgreeError("no time before the step to read the ring's offset")
+    offset = (ring[0] - base_ring - model(BASE_FROM, grid[0])) / span      # LSB per second
+    phase_model = np.array([model(grid[0], g) for g in grid]) + offset * (grid - grid[0])
+    phase_ring = ring - ring[0]
+    diff = phase_ring - phase_model
+    return {"step_error_pct": round(float(np.max(np.abs(diff)) / abs(step_lsb) * 100), 1),
+            "agree_advances": len(grid) - 1,
+            "ring_phase_lsb": round(float(phase_ring[-1] - 16 * pre["n"] * (len(grid) - 1)), 3),
+            "model_phase_lsb": round(float(phase_model[-1] - 16 * pre["n"] * (len(grid) - 1)), 3),
+            "ring_offset_ppm": round(float(offset / (16 * pre["n"] * f_ref) * 1e6), 1),
+            "code_mismatch_edges": int(np.sum((p_m != rows[:, 2]) | (i_m != rows[:, 3])))}
+
+
+def evaluate(params, workdir, pre, step_edge, length, step_lsb):
+    """Figures from a finished transistor run in workdir."""
     n, f_ref, rows = read_ctrl(os.path.join(workdir, "ctrl.log"))
     data = np.loadtxt(os.path.join(workdir, "ring.txt"), ndmin=2)
     if data.shape[1] < 2:
@@ -220,22 +310,19 @@ def evaluate(params, workdir, pre, step_edge, length, step_lsb=STEP_LSB):
     after = response(rows, f_ref, step_edge, step_lsb)
     figures = {"e_first": int(np.max(np.abs(rows[:FIRST_EDGES, 1]))), "e_step": int(after[0, 1]),
                "response_edges": len(after)}
-    figures.update(correction(n, f_ref, after, t, v, step_lsb))
-    count_error = count_check(n, f_ref, rows, t, v)
-    figures["count_error_lsb"] = round(float(count_error), 2)
-    figures["count_right"] = int(count_error < COUNT_SLIP_LSB)
+    figures.update(transistor_figures(n, f_ref, rows, t, v, step_edge, step_lsb))
     if length == "whole":
         figures.update(judge_lock(n, f_ref, rows, t, v))
-    e_model = model_response(params, pre, step_lsb, len(after))
-    figures["step_error_pct"] = round(step_error_pct(after[:, 1], e_model, step_lsb), 1)
+    figures.update(phase_agreement(params, pre, rows, t, v, step_edge, step_lsb))
     return figures
 
 
-def run(params, workdir, length=None, step_lsb=STEP_LSB):
+def run(params, workdir, length=None):
     length = length or os.environ.get("AGREE_LENGTH", LENGTH)
     if length not in LENGTHS:
         raise AgreeError(f"no run length '{length}'; {', '.join(LENGTHS)}")
     pre = presets(params)
+    step_lsb = step_for(pre["kp"])
     step_edge, shift, t_stop = timeline(pre["n"], params.f_ref_hz, length, step_lsb)
     params.to_json(Path(workdir, "params.json"))
     Path(workdir, "agree.json").write_text(json.dumps({"presets": pre, "step_edge": step_edge, "length": length,
@@ -243,49 +330,45 @@ def run(params, workdir, length=None, step_lsb=STEP_LSB):
     write_inputs(workdir, pre, step_edge, shift, t_stop)
     settled = {}
     if length == "substitute":
-        # the ten transistor edges and, beside them, the settling run
-        thread = threading.Thread(target=settling_run, args=(params, workdir, pre, settled))
+        # the transistor run and, beside it, the settling run: two ngspice at once
+        thread = threading.Thread(target=settling_run, args=(params, Path(workdir) / "settle", pre,
+                                                             SETTLE_STEP_LSB, settled))
         thread.start()
     minutes = simulate(workdir)
     figures = {"preset_band": pre["band"], "preset_i": pre["i_code"], "kp": pre["kp"], "ki": pre["ki"],
-               "deck_minutes": round(minutes, 1)}
+               "step_lsb": step_lsb, "deck_minutes": round(minutes, 1)}
     figures.update(evaluate(params, workdir, pre, step_edge, length, step_lsb))
     if length == "substitute":
         thread.join()
         if "error" in settled:
             raise AgreeError(f"settling run: {settled['error']}")
         figures.update(settled["figures"])
-        figures["note"] = f"settling run made in {settled['made_in']}"
+        figures.update(lock_verdict(settled["figures"], figures))
+        figures["note"] = (f"settled and e_first from the settling run in {settled['made_in']}; count_right, "
+                           f"correction_sign and step_error_pct from the transistor run in {workdir}")
+    elif length == "whole":
+        figures.update(lock_verdict(figures, figures))
+        figures["note"] = f"every figure from the whole transistor run in {workdir}"
     return figures
 
 
-def settling_run(params, workdir, pre, out):
+def settling_run(params, folder, pre, step_lsb, out):
     """The whole loop with the behavioural DCO and dividers fitted at the
-    corner (benches/settle), the same presets and gains, a lag of
-    SETTLE_STEP_LSB, 96 edges after it. The loop bench runs the same at
-    typ: the first of the two to come runs it, the other reads it."""
+    corner (benches/settle), the presets and gains of the fit, a reference
+    step of step_lsb on the edge after entry and I 48 codes off lock on the
+    side the step winds back from, 96 edges after it; made here, for this
+    bench alone."""
     import settle
-    from shared import Shared
     dco = {"tuning": params.tuning, "p_per_i": params.p_per_i, "tau_i": params.t_dac_i_s, "tau_p": params.t_dac_p_s}
-    step_edge, shift, _ = timeline(pre["n"], params.f_ref_hz, "whole", SETTLE_STEP_LSB)
+    step_edge, shift, _ = timeline(pre["n"], params.f_ref_hz, "whole", step_lsb)
     edges = LENGTHS["whole"][1]
-    store = Shared("settle", {"dco": dco, "presets": pre, "shift": shift, "step_edge": step_edge, "edges": edges})
     try:
-        store.take()
-        saved = store.read()
-        if saved is not None:
-            out["figures"], out["made_in"] = saved["value"], saved["made_in"]
-            return
-        folder = Path(workdir) / "settle"
-        out["figures"] = settle.run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], dco,
-                                    pre["n"], pre["band"], pre["i_code"], pre["kp"], pre["ki"], shift, step_edge,
-                                    edges)
-        out["made_in"] = str(folder)
-        store.write(folder, out["figures"])
+        figures = settle.run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], dco,
+                             pre["n"], pre["band"], pre["i_code"], pre["kp"], pre["ki"], shift, step_edge, edges)
+        figures["settle_step_lsb"] = step_lsb
+        out["figures"], out["made_in"] = figures, str(folder)
     except Exception as error:      # noqa: BLE001  (reported by the caller)
         out["error"] = str(error)
-    finally:
-        store.give()
 
 
 def main(argv):
@@ -297,7 +380,7 @@ def main(argv):
         params = Params.from_json(Path(workdir, "params.json"))
         saved = json.loads(Path(workdir, "agree.json").read_text())
         figures = evaluate(params, workdir, saved["presets"], saved["step_edge"], saved["length"],
-                           saved.get("step_lsb", STEP_LSB))
+                           saved["step_lsb"])
     except (OSError, ValueError, KeyError, AgreeError, Unreadable) as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1

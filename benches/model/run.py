@@ -4,8 +4,11 @@
     python3 benches/model/run.py model|agree
 
 Runs from the project's root under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR set), at most two ngspice processes at once, and prints
-"name = number" figures. Exits non-zero when a deck or a fit fails.
+SIGNOFF_DIR set), at most four ngspice processes at once, and prints
+"name = number" figures. Exits non-zero when a deck or a fit fails. Each
+bench makes the fit it needs and reads no other bench's output: the model
+bench its whole fit, the agree bench (and the loop bench, through
+own_fit) the tuning and supply decks for its N alone.
 """
 
 import concurrent.futures
@@ -25,7 +28,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from model import fit, loop, noise  # noqa: E402
 from model.dco import freq_hz  # noqa: E402
 from model.params import BANDS, CODES, Params  # noqa: E402
-from shared import Shared  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import cores  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
 EDGE = 50e-12                 # logic edges on the code pins
@@ -54,10 +59,6 @@ PUSH = {"hold": 0, "hi": 1, "lo": 2}
 LEAD_CODES = (2304, 1792, 1024)   # operating points to start from: the first, then the deck's own
 LEAD_T = 1e-9
 STEPS = ("10p", "7p")             # maximum time step, and the one a deck falls back to
-# decks that no other deck or bench waits for run at a lower priority, so
-# that the lean part, which the comparison bench needs, keeps the cores
-BACKGROUND = ("pushing", "isf", "noise")
-LEAN_DECKS = ("supply", "side0", "side1")   # all that the loop's presets and step response need
 VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
 VCC = float(os.environ.get("SIGNOFF_VCC", "nan"))
 
@@ -134,7 +135,7 @@ class Bench:
                               TMAX=self.tmax.get(name, self.step), **items))
         return path
 
-    def run(self, jobs, ready=None, processes=PROCESSES):
+    def run(self, jobs, processes=PROCESSES):
         """Run jobs (name, build, (band, code)[, after[, own_only]]),
         `processes` at a time.
         build(lead) writes the deck, started from the operating point at a
@@ -144,8 +145,6 @@ class Bench:
         first, and one with own_only tries its own codes alone, so that its
         operating point fails the bench rather than moving to another band
         or code.
-        ready = (names, call): call({name: (log text, plan)}) as soon as
-        those jobs have run, while the others go on.
         Returns {name: (log text, plan)}."""
         done_leads, events = {}, {job[0]: threading.Event() for job in jobs}
         known = list(self.good)     # fixed for the whole call: leads and steps do not hang
@@ -171,9 +170,7 @@ class Bench:
                     log = os.path.join(self.workdir, f"{name}.log")
                     began = time.time()
                     command = ["ngspice", "-b", path]
-                    if name in BACKGROUND:
-                        command = ["nice", "-n", "10", *command]
-                    with open(log, "w") as handle:
+                    with open(log, "w") as handle, cores.core():
                         done = subprocess.run(command, cwd=self.workdir, stdout=handle, stderr=subprocess.STDOUT)
                     text = open(log).read()
                     if "could not be simulated" in text or "stepping failed" in text:
@@ -198,19 +195,8 @@ class Bench:
                 raise RuntimeError(f"deck {name}: no operating point from any lead")
             finally:
                 events[name].set()
-        finished, lock = {}, threading.Lock()
-
-        def one_then_ready(job):
-            result = one(job)
-            if ready is not None:
-                with lock:
-                    first = set(ready[0]) - set(finished) == {result[0]}
-                    finished[result[0]] = result[1]
-                if first:
-                    ready[1]({name: finished[name] for name in ready[0]})
-            return result
         with concurrent.futures.ThreadPoolExecutor(processes) as pool:
-            results = list(pool.map(one_then_ready, jobs))
+            results = list(pool.map(one, jobs))
         for _, _, start in results:             # in the jobs' order
             if start is not None and start not in self.good:
                 self.good.append(start)
@@ -338,12 +324,11 @@ def isf_pwl(t_first, period):
     return " ".join(pts), times
 
 
-def second_stage(bench, params, band, code, side_bands, lean=False, ready=None):
+def second_stage(bench, params, band, code, side_bands, lean=False):
     """The supply, pushing, kick and noise decks at the N = 10 lock point,
     and the outer codes of the bands that N = 8, 10, 12 use, three decks at
-    a time. Lean (the comparison bench): the supply and tuning decks alone.
-    These go first; ready(runs) is called once they have run, while the
-    pushing, kick and noise decks go on."""
+    a time. Lean (the agree and loop benches): the supply deck alone, at
+    the lock point of their N."""
     def supply_job(name, plan):
         def build(lead):
             lines, starts, stop = code_stimulus([s[:4] for s in plan], lead)
@@ -370,15 +355,15 @@ def second_stage(bench, params, band, code, side_bands, lean=False, ready=None):
             os.remove(stale)
         return bench.deck("noise", "noise.sp", lines), None
 
+    jobs = [supply_job("supply", supply_plan(band, code))]
+    if lean:
+        return bench.run(jobs, processes=1)
     points = snake(side_bands, SIDE_CODES)
     half = len(points) // 2
-    jobs = [supply_job("supply", supply_plan(band, code)),
-            tune_job(bench, "side0", points[:half]), tune_job(bench, "side1", points[half:])]
-    if lean:
-        return bench.run(jobs, processes=SIDE_PROCESSES)
-    jobs += [supply_job("pushing", pushing_plan(band, code)), ("isf", isf, (band, code)),
+    jobs += [tune_job(bench, "side0", points[:half]), tune_job(bench, "side1", points[half:]),
+             supply_job("pushing", pushing_plan(band, code)), ("isf", isf, (band, code)),
              ("noise", noise_deck, (band, code), None, True)]
-    runs = bench.run(jobs, ready=(LEAN_DECKS, ready) if ready else None, processes=SIDE_PROCESSES)
+    runs = bench.run(jobs, processes=SIDE_PROCESSES)
     runs["noise"] = (runs["noise"][0], (band, code))
     return runs
 
@@ -636,6 +621,8 @@ def lean_fit(bench, first, band, code, runs):
     later, from the pushing deck."""
     freq, vctl, drift = (dict(first[0]), dict(first[1]), first[2])
     for name in ("side0", "side1"):
+        if name not in runs:
+            continue
         f, v, d = read_tune(bench, name, runs[name][1])
         freq.update(f)
         vctl.update(v)
@@ -666,12 +653,11 @@ def lean_fit(bench, first, band, code, runs):
     return params, sup, table_of(vctl), figures
 
 
-def fit_params(bench, lean=False, publish=None):
-    """The model's parameters from the block decks at the corner. Lean: the
-    tuning and supply decks alone. publish(params) gets the lean part as
-    soon as it is known, while the kick and noise decks still run."""
-    # every band at mid code, two bands a deck, then the lock point of N = 10:
-    # the other benches of the run wait for this stage
+def fit_params(bench, lean=False, n=N_JITTER):
+    """The model's parameters from the block decks at the corner. Lean (the
+    agree and loop benches): every band at mid code and the supply deck at
+    the lock point of N = n, no side, pushing, kick or noise deck."""
+    # every band at mid code, two bands a deck, then the lock point of N = n
     jobs = [tune_job(bench, f"mid{h}", snake((2 * h, 2 * h + 1), MID_CODES)) for h in range(BANDS // 2)]
     freq, vctl, drift = {}, {}, 0.0
     for name, (_, plan) in bench.run(jobs, processes=MID_PROCESSES).items():
@@ -681,26 +667,16 @@ def fit_params(bench, lean=False, publish=None):
         drift = max(drift, d)
     first = Params(corner=os.environ.get("SIGNOFF_CORNER", "typ"))
     first.tuning = table_of(freq)
-    band = loop.search_band(first, N_JITTER)
-    code = int(round(loop.lock_code(first, band, N_JITTER)))
-    side_bands = sorted({loop.search_band(first, n) for n in N_SET})
-
-    made = {}
-
-    def ready(runs):
-        made["lean"] = lean_fit(bench, (freq, vctl, drift), band, code, runs)
-        try:
-            publish(made["lean"][0])
-        except OSError as error:         # the bench goes on; the others fit for themselves
-            sys.stderr.write(f"lean fit not shared: {error}\n")
-
-    runs = second_stage(bench, first, band, code, side_bands, lean, ready if publish else None)
-    params, sup, vctl_pts, figures = made.get("lean") or lean_fit(bench, (freq, vctl, drift), band, code, runs)
+    band = loop.search_band(first, n)
+    code = int(round(loop.lock_code(first, band, n)))
+    side_bands = sorted({loop.search_band(first, m) for m in N_SET})
+    runs = second_stage(bench, first, band, code, side_bands, lean)
+    params, sup, vctl_pts, figures = lean_fit(bench, (freq, vctl, drift), band, code, runs)
     for name, value in figures.items():
         say(name, value)
     if lean:
-        say("lock_band_n10", band)
-        say("lock_code_n10", code)
+        say(f"lock_band_n{n}", band)
+        say(f"lock_code_n{n}", code)
         say("p_gain_i_codes", params.p_per_i)
         return params
     push = fit_pushing(bench, *runs["pushing"][1])
@@ -755,27 +731,11 @@ def fit_params(bench, lean=False, publish=None):
     return params
 
 
-def share_fit(store, params, made_in):
-    path = store.path.with_name(store.path.stem + "-params.json")
-    params.to_json(path)
-    store.write(made_in, str(path))
-
-
-def shared_fit(bench):
-    """The corner's lean fit: the one this run's model bench made, where it
-    made one, else one made here and shared."""
-    store = Shared("fit")
-    store.take()
-    try:
-        saved = store.read()
-        if saved is not None:
-            print(f"note: fit made in {saved['made_in']}", flush=True)
-            return Params.from_json(saved["value"])
-        params = fit_params(bench, lean=True)
-        share_fit(store, params, bench.workdir)
-        return params
-    finally:
-        store.give()
+def own_fit(workdir, n=N_JITTER):
+    """The lean fit for N = n, made in workdir from this bench's own decks."""
+    os.makedirs(workdir, exist_ok=True)
+    bench = Bench(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    return fit_params(bench, lean=True, n=n)
 
 
 def main():
@@ -788,20 +748,7 @@ def main():
         sys.stderr.write("run.py: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VCC must be set\n")
         return 2
     bench = Bench(workdir, header, netlist)
-    if sys.argv[1] == "agree":
-        params = shared_fit(bench)
-    else:
-        # the lean part goes to the agree and loop benches as soon as it is known
-        store = Shared("fit")
-        mine = store.take(wait=False)
-
-        def publish(lean):
-            share_fit(store, lean, workdir)
-            store.give()
-        try:
-            params = fit_params(bench, publish=publish if mine else None)
-        finally:
-            store.give()
+    params = fit_params(bench, lean=sys.argv[1] == "agree")
     params.to_json(os.path.join(workdir, "params.json"))
 
     if sys.argv[1] == "agree":

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -8,6 +9,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT / "benches"))
+import cores  # noqa: E402
 BEHAVIOURAL = ("ring_core", "fine_dac", "cml_div2")
 # out of the loop: the bias feeds only the behavioural blocks, the latch and
 # buffer only the IP's output (their loads are in the fit)
@@ -147,7 +150,7 @@ def run_ngspice(deck, workdir, name):
     path = Path(workdir) / f"{name}.sp"
     path.write_text(deck)
     log = Path(workdir) / f"{name}.log"
-    with open(log, "w") as out:
+    with open(log, "w") as out, cores.core():
         done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")

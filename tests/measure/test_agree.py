@@ -10,6 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 import agree  # noqa: E402
+import loop_post  # noqa: E402
+from model import loop  # noqa: E402
+from model.dco import freq_hz  # noqa: E402
 from model.params import Params  # noqa: E402
 
 N, FREF = 10, 100e6
@@ -36,60 +39,19 @@ def settled(count=40):
     return [1 if k % 2 else -1 for k in range(count)]
 
 
-# step_error_pct
-
-def test_equal_responses_agree():
-    e = [21, 17, 13, 9, 5, 3, 1, -1]
-    assert agree.step_error_pct(e, e, STEP) == 0
-
-
-def test_known_difference():
-    model = [21, 17, 13, 9, 5, 3, 1, -1]
-    tr = [21, 17, 15, 9, 5, 3, 1, -1]                   # 2 half-LSBs of a 20 half-LSB step
-    assert agree.step_error_pct(tr, model, STEP) == pytest.approx(10.0)
-
-
-def test_worst_edge_in_both_orders():
-    model = [20, 16, 12, 8, 4, 2]
-    early = [26, 16, 12, 8, 4, 3]
-    late = [21, 16, 12, 8, 4, 8]
-    assert agree.step_error_pct(early, model, STEP) == pytest.approx(30.0)
-    assert agree.step_error_pct(late, model, STEP) == pytest.approx(30.0)
-    assert agree.step_error_pct(model, early, STEP) == pytest.approx(30.0)
-
-
-def test_factor_of_two_in_the_response():
-    model = np.array([20, 16, 12, 8, 4, 2])
-    assert agree.step_error_pct(2 * model, model, STEP) == pytest.approx(100.0)
-    assert agree.step_error_pct(model, model, 2 * STEP) == 0
-    assert agree.step_error_pct(model + 2, model, 2 * STEP) == pytest.approx(5.0)
-
-
-def test_swapped_sign():
-    model = np.array([20, 16, 12, 8, 4, 2])
-    assert agree.step_error_pct(-model, model, STEP) == pytest.approx(200.0)
-
-
-@pytest.mark.parametrize("a, b, step", [([], [], STEP), ([1, 2], [1], STEP), ([1, math.nan], [1, 2], STEP),
-                                        ([1, 2], [1, 2], 0), ([[1, 2]], [[1, 2]], STEP)])
-def test_garbled_responses_fail(a, b, step):
-    with pytest.raises(agree.AgreeError):
-        agree.step_error_pct(a, b, step)
-
-
 # the lock judge
 
 def test_locked_run():
     t, v = ring(N * FREF)
     got = agree.judge_lock(N, FREF, rows_of(settled()), t, v)
-    assert got["locked"] == 1 and abs(got["f_ppm"]) < 5 and got["i_move"] == 0
+    assert got["settled"] == 1 and abs(got["f_ppm"]) < 5 and got["i_move"] == 0
 
 
 @pytest.mark.parametrize("ppm, locked", [(400, 1), (-400, 1), (1000, 0), (-1000, 0)])
 def test_frequency_window(ppm, locked):
     t, v = ring(N * FREF * (1 + ppm * 1e-6))
     got = agree.judge_lock(N, FREF, rows_of(settled()), t, v)
-    assert got["locked"] == locked and got["f_ppm"] == pytest.approx(ppm, abs=20)
+    assert got["settled"] == locked and got["f_ppm"] == pytest.approx(ppm, abs=20)
 
 
 def test_one_large_error_anywhere_in_the_window():
@@ -98,10 +60,10 @@ def test_one_large_error_anywhere_in_the_window():
         e = settled()
         e[at] = 5
         got = agree.judge_lock(N, FREF, rows_of(e), t, v)
-        assert got["locked"] == 0 and got["e_abs_max"] == 5
+        assert got["settled"] == 0 and got["e_abs_max"] == 5
     e = settled()
     e[-33] = 9                                         # before the window
-    assert agree.judge_lock(N, FREF, rows_of(e), t, v)["locked"] == 1
+    assert agree.judge_lock(N, FREF, rows_of(e), t, v)["settled"] == 1
 
 
 def test_integral_still_moving():
@@ -109,17 +71,17 @@ def test_integral_still_moving():
     for sign in (1, -1):
         i_code = [2000 + sign * (k // 7) for k in range(40)]
         got = agree.judge_lock(N, FREF, rows_of(settled(), i_code=i_code), t, v)
-        assert got["i_move"] == 4 and got["locked"] == 0
+        assert got["i_move"] == 4 and got["settled"] == 0
         i_code = [2000 + sign * (k // 14) for k in range(40)]
         got = agree.judge_lock(N, FREF, rows_of(settled(), i_code=i_code), t, v)
-        assert got["i_move"] == 2 and got["locked"] == 1
+        assert got["i_move"] == 2 and got["settled"] == 1
 
 
 def test_one_signed_error_is_not_a_lock():
     t, v = ring(N * FREF)
     for sign in (1, -1):
         got = agree.judge_lock(N, FREF, rows_of([sign] * 40), t, v)
-        assert got["e_both_signs"] == 0 and got["locked"] == 0
+        assert got["e_both_signs"] == 0 and got["settled"] == 0
 
 
 def test_held_edge_is_not_a_lock():
@@ -127,7 +89,7 @@ def test_held_edge_is_not_a_lock():
     ok = [1] * 40
     ok[-5] = 0
     got = agree.judge_lock(N, FREF, rows_of(settled(), ok=ok), t, v)
-    assert got["held_edges"] == 1 and got["locked"] == 0
+    assert got["held_edges"] == 1 and got["settled"] == 0
 
 
 def test_short_records_and_waveforms_fail():
@@ -242,52 +204,8 @@ def test_logged_edges_are_numbered_from_the_reference(tmp_path):
     assert list(agree.edge_index(rows, f_ref)) == [1, 2]
 
 
-def synthetic_run(folder, df=5e6, lead_lsb=STEP):
-    """A short run folder: a 1 GHz ring that speeds up by df after the
-    step's ck_upd, e from its quantised phase at each reference edge."""
-    step_edge, last_edge = 3, 10
-    shift = -lead_lsb / (16 * N * FREF)
-    ref = [agree.T_FIRST_EDGE + j / FREF + (shift if j >= step_edge else 0) for j in range(1, last_edge + 1)]
-    t_fast = ref[step_edge - 1] + 4e-9 + 0.5e-9
-
-    def cycles(t):
-        return N * FREF * t + df * max(0.0, t - t_fast)
-
-    phi = [math.floor(16 * cycles(t)) for t in ref]
-    e = [2 * (16 * N * k + phi[0] - phi[k]) + 1 for k in range(len(ref))]
-    with open(folder / "ctrl.log", "w") as log:
-        log.write("# N 10 FREF_HZ 100e6\n")
-        for k, t in enumerate(ref):
-            p = max(-63, min(63, round(115 * e[k] / 16)))
-            log.write(f"{round((t + 4e-9) * 1e12)} {e[k]} {p} 1813 4 1 00011111 0 0 0\n")
-    t = np.arange(0, (last_edge + 0.6) / FREF, 2.5e-11)
-    v = np.sin(2 * math.pi * np.array([cycles(x) for x in t]))
-    np.savetxt(folder / "ring.txt", np.column_stack([t, v]))
-    return step_edge, e[step_edge - 1:]
-
-
-def test_short_run_end_to_end(tmp_path, monkeypatch):
-    step_edge, e_after = synthetic_run(tmp_path)
-    model = [x + 2 * (k == 3) for k, x in enumerate(e_after)]       # one edge 2 half-LSBs off
-    monkeypatch.setattr(agree, "model_response", lambda params, pre, step, edges: model[:edges])
-    pre = agree.presets(fit())
-    got = agree.evaluate(fit(), tmp_path, pre, step_edge, "short")
-    assert got["e_step"] == e_after[0] and got["e_step"] >= 2 * STEP
-    assert got["response_edges"] == 8 and got["e_first"] == e_after[0]
-    assert got["count_right"] == 1 and got["correction_sign"] == 1
-    assert got["step_error_pct"] == pytest.approx(10.0)
-    assert "locked" not in got
-
-
-def test_short_run_with_a_slow_correction(tmp_path, monkeypatch):
-    step_edge, e_after = synthetic_run(tmp_path, df=-5e6)
-    monkeypatch.setattr(agree, "model_response", lambda params, pre, step, edges: e_after[:edges])
-    got = agree.evaluate(fit(), tmp_path, agree.presets(fit()), step_edge, "short")
-    assert got["correction_sign"] == 0 and got["step_error_pct"] == 0
-
-
 def test_timeline_known_answer():
-    step_edge, shift, t_stop = agree.timeline(N, FREF, "short")
+    step_edge, shift, t_stop = agree.timeline(N, FREF, "short", step_lsb=10)
     assert (step_edge, shift, t_stop) == (2, pytest.approx(-625e-12), pytest.approx(107.5e-9))
     assert agree.timeline(N, FREF, "whole")[2] == pytest.approx(977.5e-9)
     assert agree.timeline(8, FREF, "short", step_lsb=-4)[1] == pytest.approx(312.5e-12)
@@ -303,3 +221,159 @@ def test_deck_without_header_or_netlist_fails(tmp_path, monkeypatch):
 def test_unknown_length_fails(tmp_path):
     with pytest.raises(agree.AgreeError):
         agree.run(fit(), tmp_path, length="long")
+
+
+# the agreement: a ring that follows the edge model with one part changed
+
+def corner_fit():
+    """A fit like the typ corner's: band 5 at 78.2 kHz a code through 1 GHz
+    at code 1406, P gain 1.003, the DAC and update latencies measured there."""
+    k, code = 78.19e3, 1406
+    bands = [1e9 * 1.11 ** (b - 5) for b in range(8)]
+    tuning = [[(c, s + k * s / 1e9 * (c - code)) for c in (0, 1024, 1792, 2304, 3072, 4095)] for s in bands]
+    return Params(tuning=tuning, p_per_i=1.0032, t_upd_s=3.899e-9, t_dac_i_s=3.36e-9, t_dac_p_s=0.383e-9)
+
+
+def scale_about(params, band, code, factor):
+    """The band's gain times factor about code, its frequency there kept."""
+    f0 = freq_hz(band, code, 0, params)
+    tuning = [list(b) for b in params.tuning]
+    tuning[band] = [(c, f0 + factor * (f - f0)) for c, f in params.tuning[band]]
+    return Params(**{**params.__dict__, "tuning": tuning})
+
+
+def ring_run(params, pre, kp, ki, step_edge, step_lsb, last_edge, dt=25e-12):
+    """ctrl.log rows and the waveform of a ring that follows the edge model
+    (params, kp, ki) from the entry edge (model edge 0, the bench's edge 1)."""
+    f_ref = params.f_ref_hz
+    lp = loop.Loop(params, pre["n"], kp, ki, pre["band"], pre["i_code"], seed=1)
+    segments = []
+    advance = lp._advance
+
+    def logged(t, ripple):
+        segments.append((lp.time, t, lp.dco.freq()))
+        advance(t, ripple)
+    lp._advance = logged
+    out = lp.run(last_edge, ref_step=(step_edge - 1, step_lsb))
+    t0 = agree.T_FIRST_EDGE + 1 / f_ref
+    rows = np.array([[t0 + k / f_ref + params.t_upd_s, out["e"][k], out["p"][k], out["i"][k], pre["band"], 1]
+                     for k in range(last_edge)], float)
+    t = np.arange(0, t0 + last_edge / f_ref, dt)
+    a, b, f = (np.array([s[j] for s in segments]) for j in range(3))
+    cum = np.concatenate([[0.0], np.cumsum(f * (b - a))])
+    f_start = freq_hz(pre["band"], pre["i_code"], 0, params)
+    k = np.clip(np.searchsorted(a, t - t0, side="right") - 1, 0, len(a) - 1)
+    phase = np.where(t < t0, 0.37 + f_start * (t - t0), 0.37 + cum[k] + f[k] * (t - t0 - a[k]))
+    return rows, t, np.sin(2 * math.pi * phase)
+
+
+def agreement(change):
+    params = corner_fit()
+    pre = agree.presets(params)
+    step = agree.step_for(pre["kp"])
+    step_edge, _, _ = agree.timeline(N, FREF, "substitute", step)
+    last_edge = step_edge + agree.LENGTHS["substitute"][1] - 1
+    ring_params, kp, ki = change(params, pre)
+    rows, t, v = ring_run(ring_params, pre, kp, ki, step_edge, step, last_edge)
+    return agree.phase_agreement(params, pre, rows, t, v, step_edge, step)
+
+
+def test_step_keeps_p_off_its_rail():
+    pre = agree.presets(corner_fit())
+    assert (pre["kp"], pre["ki"]) == (115, 5)
+    assert agree.step_for(115) == 3 and agree.step_for(56) == 7 and agree.step_for(300) == 1
+    for kp in (40, 80, 115, 160, 300):
+        step = agree.step_for(kp)
+        assert step <= agree.STEP_MAX_LSB and not loop.kp_entry(kp, 2 * step + 1)[1]
+
+
+def test_the_model_agrees_with_itself():
+    got = agreement(lambda params, pre: (params, pre["kp"], pre["ki"]))
+    assert got["step_error_pct"] < 1 and got["code_mismatch_edges"] == 0
+    assert got["agree_advances"] >= 16
+
+
+@pytest.mark.parametrize("name, change", [
+    ("kp x2", lambda params, pre: (params, 2 * pre["kp"], pre["ki"])),
+    ("ki x2", lambda params, pre: (params, pre["kp"], 2 * pre["ki"])),
+    ("ki = 0", lambda params, pre: (params, pre["kp"], 0)),
+    ("K x2", lambda params, pre: (scale_about(params, pre["band"], pre["i_code"], 2.0), pre["kp"], pre["ki"])),
+    ("K x0.5", lambda params, pre: (scale_about(params, pre["band"], pre["i_code"], 0.5), pre["kp"], pre["ki"])),
+    ("kp x0.5", lambda params, pre: (params, pre["kp"] // 2, pre["ki"]))])
+def test_a_changed_loop_reads_over_20_pct(name, change):
+    assert agreement(change)["step_error_pct"] > 20, name
+
+
+def test_a_small_gain_error_reads_small():
+    got = agreement(lambda params, pre: (scale_about(params, pre["band"], pre["i_code"], 1.05), pre["kp"], pre["ki"]))
+    assert 1 < got["step_error_pct"] < 10
+
+
+def test_too_few_advances_fail():
+    params = corner_fit()
+    pre = agree.presets(params)
+    rows, t, v = ring_run(params, pre, pre["kp"], pre["ki"], 3, 3, 12)
+    with pytest.raises(agree.AgreeError):
+        agree.phase_agreement(params, pre, rows, t, v, 3, 3)
+
+
+def test_controller_codes_follow_the_edge_model():
+    params = corner_fit()
+    out = loop.Loop(params, N, 115, 5, 5, 1406).run(40, ref_step=(2, 3))
+    p, i = loop.controller_codes(115, 5, 1406, out["e"], np.ones(40, bool))
+    assert list(p) == list(out["p"]) and list(i) == list(out["i"])
+
+
+# locked: settled (settling run) and count_right and correction_sign (transistor run)
+
+def transistor_run(df=5e6, slip_at=None, step=4):
+    """A short transistor run: a 1 GHz ring that speeds up by df after the
+    step's ck_upd, e from its quantised phase at each reference edge; with
+    slip_at, the logic's count loses one ring cycle from that edge on."""
+    step_edge, last_edge = 2, 10
+    shift = -step / (16 * N * FREF)
+    ref = [agree.T_FIRST_EDGE + j / FREF + (shift if j >= step_edge else 0) for j in range(1, last_edge + 1)]
+    t_fast = ref[step_edge - 1] + 4e-9 + 0.5e-9
+
+    def cycles(t):
+        return N * FREF * t + df * max(0.0, t - t_fast)
+    phi = [math.floor(16 * cycles(t)) - (16 if slip_at is not None and k >= slip_at else 0)
+           for k, t in enumerate(ref)]
+    e = [2 * (16 * N * k + phi[0] - phi[k]) + 1 for k in range(len(ref))]
+    rows = np.array([[t + 4e-9, e[k], max(-63, min(63, round(115 * e[k] / 16))), 1813, 4, 1]
+                     for k, t in enumerate(ref)], float)
+    t = np.arange(0, (last_edge + 1) / FREF, 2.5e-11)
+    v = np.sin(2 * math.pi * np.array([cycles(x) for x in t]))
+    return agree.transistor_figures(N, FREF, rows, t, v, step_edge, step)
+
+
+def settling_run(moving=False, first=9):
+    t, v = ring(N * FREF)
+    e = [first, min(first, 7)] + settled(38)
+    i_code = [2000 + (k // 7 if moving else 0) for k in range(40)]
+    return loop_post.judge(N, FREF, rows_of(e, i_code=i_code), t, v)
+
+
+def test_locked_when_all_three_hold():
+    got = agree.lock_verdict(settling_run(), transistor_run())
+    assert got == {"locked": 1, "settled": 1, "count_right": 1, "correction_sign": 1}
+
+
+def test_unsettled_run_alone_fails_lock():
+    got = agree.lock_verdict(settling_run(moving=True), transistor_run())
+    assert got == {"locked": 0, "settled": 0, "count_right": 1, "correction_sign": 1}
+
+
+def test_start_without_a_phase_error_fails_lock():
+    got = agree.lock_verdict(settling_run(first=3), transistor_run())
+    assert got["locked"] == 0 and got["settled"] == 0
+
+
+def test_lost_count_alone_fails_lock():
+    got = agree.lock_verdict(settling_run(), transistor_run(slip_at=6))
+    assert got == {"locked": 0, "settled": 1, "count_right": 0, "correction_sign": 1}
+
+
+def test_wrong_sign_correction_alone_fails_lock():
+    got = agree.lock_verdict(settling_run(), transistor_run(df=-5e6))
+    assert got == {"locked": 0, "settled": 1, "count_right": 1, "correction_sign": 0}

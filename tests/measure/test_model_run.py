@@ -6,7 +6,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
-import run  # noqa: E402
+import run
+from model.params import Params  # noqa: E402
 
 
 def test_code_levels_band_and_sign():
@@ -113,24 +114,27 @@ def fake_bench(tmp_path, monkeypatch, log="ok\n", commands=None):
     return bench
 
 
-def test_ready_once_with_its_jobs(tmp_path, monkeypatch):
+def test_every_job_runs_and_returns(tmp_path, monkeypatch):
     bench = fake_bench(tmp_path, monkeypatch)
     jobs = [(name, (lambda lead, name=name: (str(tmp_path / f"{name}.sp"), name)), (4, 2048))
             for name in ("supply", "side0", "side1", "isf", "noise")]
-    calls = []
-    runs = bench.run(jobs, ready=(("supply", "side1"), calls.append))
-    assert len(calls) == 1
-    assert sorted(calls[0]) == ["side1", "supply"]
-    assert calls[0]["side1"][1] == "side1"
+    runs = bench.run(jobs)
     assert sorted(runs) == ["isf", "noise", "side0", "side1", "supply"]
+    assert runs["side1"][1] == "side1"
 
 
-def test_ready_never_without_its_jobs(tmp_path, monkeypatch):
+def test_lean_fit_runs_the_supply_deck_alone(tmp_path, monkeypatch):
     bench = fake_bench(tmp_path, monkeypatch)
-    jobs = [("tune2", lambda lead: (str(tmp_path / "t.sp"), "t"), (4, 2048))]
-    calls = []
-    bench.run(jobs, ready=(("supply",), calls.append))
-    assert calls == []
+    seen = []
+    def fake_run(jobs, processes=2):
+        seen.append(([j[0] for j in jobs], processes))
+        return {j[0]: ("", None) for j in jobs}
+    monkeypatch.setattr(bench, "run", fake_run)
+    params = Params.nominal()
+    run.second_stage(bench, params, 5, 1400, [2, 5, 6], lean=True)
+    run.second_stage(bench, params, 5, 1400, [2, 5, 6], lean=False)
+    assert seen[0] == (["supply"], 1)
+    assert seen[1][0] == ["supply", "side0", "side1", "pushing", "isf", "noise"]
 
 
 def test_lock_point_alone_or_the_bench_fails(tmp_path, monkeypatch):
@@ -157,13 +161,3 @@ def test_other_leads_after_a_failed_start(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="no operating point"):
         bench.run([("isf", build, (4, 1393))], processes=1)
     assert leads[0] == (4, 2304) and leads[-1] is None and len(leads) > 2
-
-
-def test_background_decks_run_below_the_others(tmp_path, monkeypatch):
-    commands = []
-    bench = fake_bench(tmp_path, monkeypatch, commands=commands)
-    jobs = [(name, (lambda lead, name=name: (str(tmp_path / f"{name}.sp"), name)), (4, 2048))
-            for name in ("supply", "pushing", "isf")]
-    bench.run(jobs, processes=1)
-    niced = {cmd[-1].rsplit("/", 1)[-1]: cmd[0] == "nice" for cmd in commands}
-    assert niced == {"supply.sp": False, "pushing.sp": True, "isf.sp": True}
