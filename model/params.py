@@ -30,12 +30,13 @@ class Params:
     p_per_i: float = 1.0          # frequency moved by one P unit / one I unit
     t_upd_s: float = 4e-9         # reference edge to ck_upd (p and i applied)
     t_dac_i_s: float = 2.4e-9     # I-DAC settling after its register changes
-    kvdd_per_v: float = 0.0073    # ring frequency pushing, relative per volt of vcc
+    kvdd_per_v: float = 0.0073    # ring frequency pushing at 1 MHz, relative per volt of vcc
+    kvdd_1mhz_phase_deg: float = float("nan")   # its phase against vcc; nan: kvdd_per_v is real
     timing: CounterTiming = field(default_factory=CounterTiming)
     # noise, filled by the fit: ring phase noise as a flicker and a white part
     ring_white_dbc: float = float("nan")    # L(f) at 1 MHz offset, white part
     ring_corner_hz: float = float("nan")    # 1/f^3 corner
-    ref_path_ps_rms: float = float("nan")
+    ref_path_ps_rms: float = float("nan")  # ck_sa's edge jitter from ref_buf's own .noise
     dac_ps_rms: float = float("nan")
     # latencies after ck_upd
     t_clkq_s: float = 0.15e-9     # p and i registers, clock to output (estimate)
@@ -43,7 +44,6 @@ class Params:
     # supply sensitivities
     latch_ps_per_mv: float = 0.0  # sample clock edge (latch and buffer) per mV of vcc
     ref_ps_per_mv: float = 0.0    # ck_sa delay per mV of the reference branch
-    ref_noise_mv_rms: float = 20.0  # reference-branch supply noise, white to f_ref/2
     # frequency noise, one-sided, Hz^2/Hz: white + flicker_1hz / f
     ring_fm_white: float = 0.0
     ring_fm_flicker_1hz: float = 0.0

@@ -3,11 +3,11 @@ model noise: device noise at the ring's crossing point and on the fine control
 .include @NETLIST@
 .include @ROOT@/benches/model/ip.sp
 
-VCC vcc 0 {vcc}
+VCC vcc 0 dc {vcc} ac 1
 VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
 Ven en 0 {vdd}
-Vref refs 0 0
+Vref refs 0 dc 0 ac 1
 Rref refs refin 100
 
 Xpll vcc vdd vddr 0 refin en
@@ -19,8 +19,10 @@ Cupd ck_upd 0 20f
 
 .include @STIM@
 * test currents: across stage 0's outputs, and into the fine control node
+* (the steering pairs see vctl against vref, so its noise is read across the two)
 Inode @KICKP@ @KICKN@ dc 0 ac 1
 Ictl xpll.pfine 0 dc 0 ac 1
+Ibn xpll.vbn 0 dc 0 ac 1
 
 * The ring rests at its balanced point, the crossing where its impulse
 * sensitivity peaks. Spot densities, per device and kind, at one frequency
@@ -30,17 +32,50 @@ Ictl xpll.pfine 0 dc 0 ac 1
 set num_threads=1
 op
 print v(xpll.pfine)
+* vcc to the ring's control nodes at 1 Hz and 1 MHz, the test sources silent
+alter vref acmag = 0
+alter inode acmag = 0
+alter ictl acmag = 0
+alter ibn acmag = 0
+ac lin 1 1 1
+print real(v(xpll.vbn)) imag(v(xpll.vbn)) real(v(xpll.pfine)-v(xpll.xring.vref)) imag(v(xpll.pfine)-v(xpll.xring.vref)) > supply_ac_dc.txt
+ac lin 1 1meg 1meg
+print real(v(xpll.vbn)) imag(v(xpll.vbn)) real(v(xpll.pfine)-v(xpll.xring.vref)) imag(v(xpll.pfine)-v(xpll.xring.vref)) > supply_ac_1mhz.txt
+alter vref acmag = 1
+alter inode acmag = 1
+alter ictl acmag = 1
+alter ibn acmag = 1
 noise v(@KICKP@, @KICKN@) Inode lin 1 10meg 10meg 1
 echo "@section node_white" > noise.txt
 print all >> noise.txt
 noise v(@KICKP@, @KICKN@) Inode lin 1 10k 10k 1
 echo "@section node_flicker" >> noise.txt
 print all >> noise.txt
-noise v(xpll.pfine) Ictl lin 1 10meg 10meg 1
+noise v(xpll.pfine, xpll.xring.vref) Ictl lin 1 10meg 10meg 1
 echo "@section ctl_white" >> noise.txt
 print all >> noise.txt
-noise v(xpll.pfine) Ictl lin 1 10k 10k 1
+noise v(xpll.pfine, xpll.xring.vref) Ictl lin 1 10k 10k 1
 echo "@section ctl_flicker" >> noise.txt
 print all >> noise.txt
+noise v(xpll.vbn) Ibn lin 1 10meg 10meg 1
+echo "@section vbn_white" >> noise.txt
+print all >> noise.txt
+noise v(xpll.vbn) Ibn lin 1 10k 10k 1
+echo "@section vbn_flicker" >> noise.txt
+print all >> noise.txt
+* the reference path at ck_sa's trip point, found by two sweeps of the
+* reference: ref_buf's input-referred noise over the jitter band
+dc Vref 0 @VDDV@ 4m
+meas dc vtrip when v(xpll.ck_sa)=@HALF@ cross=1
+let lo = vtrip - 4m
+let hi = vtrip + 4m
+dc Vref $&lo $&hi 10u
+meas dc vtrip2 when v(xpll.ck_sa)=@HALF@ cross=1
+alter vref dc = $&vtrip2
+op
+noise v(xpll.ck_sa) Vref dec 20 10k 50meg
+echo "@section ref_path" >> noise.txt
+print v(xpll.ck_sa) >> noise.txt
+print inoise_total onoise_total >> noise.txt
 .endc
 .end

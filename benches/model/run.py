@@ -14,6 +14,7 @@ own_fit) the tuning and supply decks for its N alone.
 import concurrent.futures
 import math
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -55,7 +56,9 @@ REF_PERIOD = 10e-9                # the reference's period (100 MHz)
 REF_RUN_S = 2 * REF_PERIOD        # the supply deck reads the running ring over two periods
 RUN = "run"
 SEG = {"nom": 0, "run": 1, "p_lo": 2, "p_hi": 3, "i_lo": 4, "i_hi": 5}
-PUSH = {"hold": 0, "hi": 1, "lo": 2}
+PUSH = ("push_hi", "push_lo", "push_bn")   # vcc and vddr 50 mV up, down; a current into vbn
+BN_AMPS = 20e-6               # into the bias line: a few mV on vbn, the tails' gain
+PUSH_RUN = 14e-9              # after start-up: the reference pulse, then the windows
 LEAD_CODES = (2304, 1792, 1024)   # operating points to start from: the first, then the deck's own
 LEAD_T = 1e-9
 STEPS = ("10p", "7p")             # maximum time step, and the one a deck falls back to
@@ -266,13 +269,13 @@ def supply_plan(band, code):
             (band, up, 0, 10e-9, 0.0, None)]
 
 
-def pushing_plan(band, code):
-    """Segments of the pushing deck, as supply_plan's, in the order of PUSH:
-    the start at 256 codes above the lock code, then the supply 50 mV up
-    and 50 mV down about the corner's own."""
+def pushing_plan(band, code, offset):
+    """One segment, as supply_plan's: 256 codes above the lock code, the
+    supplies offset about the corner's own from the operating point on
+    (static pushing, as the osc bench reads it), a reference pulse after
+    the start."""
     up = min(code + 256, CODES - 1)
-    return [(band, up, 0, START + 4e-9, 0.0, None), (band, up, 0, 17e-9, +DV, 6e-9),
-            (band, up, 0, 17e-9, -DV, 6e-9)]
+    return [(band, up, 0, START + PUSH_RUN, offset, START + 3e-9)]
 
 
 def supply_pwl(plan, starts, base):
@@ -329,12 +332,12 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
     and the outer codes of the bands that N = 8, 10, 12 use, three decks at
     a time. Lean (the agree and loop benches): the supply deck alone, at
     the lock point of their N."""
-    def supply_job(name, plan):
+    def supply_job(name, plan, extra="* no test source"):
         def build(lead):
             lines, starts, stop = code_stimulus([s[:4] for s in plan], lead)
             path = bench.deck(name, "supply.sp", lines, TSTOP=f"{stop:.4e}",
                               VCC_PWL=supply_pwl(plan, starts, VCC), VDDR_PWL=supply_pwl(plan, starts, VDD),
-                              REF_PWL=reference_pwl(plan, starts), OUT=f"{name}.txt")
+                              REF_PWL=reference_pwl(plan, starts), OUT=f"{name}.txt", EXTRA=extra)
             return path, (plan, starts)
         return name, build, (band, code)
 
@@ -353,7 +356,7 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
         stale = os.path.join(bench.workdir, "noise.txt")
         if os.path.exists(stale):
             os.remove(stale)
-        return bench.deck("noise", "noise.sp", lines), None
+        return bench.deck("noise", "noise.sp", lines, VDDV=f"{VDD:.4f}", HALF=f"{0.5 * VDD:.4f}"), None
 
     jobs = [supply_job("supply", supply_plan(band, code))]
     if lean:
@@ -361,7 +364,10 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
     points = snake(side_bands, SIDE_CODES)
     half = len(points) // 2
     jobs += [tune_job(bench, "side0", points[:half]), tune_job(bench, "side1", points[half:]),
-             supply_job("pushing", pushing_plan(band, code)), ("isf", isf, (band, code)),
+             supply_job("push_hi", pushing_plan(band, code, +DV)),
+             supply_job("push_lo", pushing_plan(band, code, -DV)),
+             supply_job("push_bn", pushing_plan(band, code, 0.0), f"Ibn 0 xpll.vbn dc {BN_AMPS:g}"),
+             ("isf", isf, (band, code)),
              ("noise", noise_deck, (band, code), None, True)]
     runs = bench.run(jobs, processes=SIDE_PROCESSES)
     runs["noise"] = (runs["noise"][0], (band, code))
@@ -370,14 +376,16 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
 
 # fits
 def supply_waves(bench, name, plan, starts):
-    """Crossings of the supply and pushing decks' waves, and each segment's end."""
-    w = fit.read_table(os.path.join(bench.workdir, f"{name}.txt"), ("ck", "lat", "fs", "rin", "cksa", "upd"))
+    """Crossings of the supply and pushing decks' waves, each segment's
+    end, and the waves of vbn and of vctl - vref."""
+    w = fit.read_table(os.path.join(bench.workdir, f"{name}.txt"),
+                       ("ck", "lat", "fs", "rin", "cksa", "upd", "vbn", "vd"))
     t = w["time"]
     both = (lambda v: np.sort(np.concatenate([fit.crossings(t, v), fit.crossings(t, v, rising=False)])))
     half = 0.5 * VDD
     x = {"ck": fit.crossings(t, w["ck"]), "lat": both(w["lat"]), "fs": both(w["fs"]),
          "rin": fit.crossings(t, w["rin"], half), "cksa": fit.crossings(t, w["cksa"], half),
-         "upd": fit.crossings(t, w["upd"], half)}
+         "upd": fit.crossings(t, w["upd"], half), "wave": w}
     return x, [s + seg[3] for s, seg in zip(starts, plan)]
 
 
@@ -406,26 +414,96 @@ def fit_supply(bench, plan, starts):
             "f_up": f_i1, "ref_running": f_run / f_nom}
 
 
-def fit_pushing(bench, plan, starts):
-    """Supply pushing, and the retiming's and the reference path's delay
-    per mV, from windows that close the two stepped segments."""
-    x, ends = supply_waves(bench, "pushing", plan, starts)
-
-    def late(k, span):
-        return ends[k] - span, ends[k]
-
-    f_hi, f_lo = (fit.window_freq(x["ck"], *late(PUSH[k], 4e-9)) for k in ("hi", "lo"))
-    kvdd = (f_hi - f_lo) / (0.5 * (f_hi + f_lo)) / (2 * DV)
-    d_hi, d_lo = (fit.edge_delays(x["lat"], x["fs"], *late(PUSH[k], 4e-9)) for k in ("hi", "lo"))
-    latch_ps_per_mv = (d_hi - d_lo) / (2 * DV * 1e3) * 1e12
-
-    def ref_delay(k):
-        lo, hi = starts[k], ends[k]
+def fit_pushing(bench, runs):
+    """Static supply pushing from fresh operating points at vcc and vddr
+    50 mV up and down (the figure the osc bench reads), the retiming's and
+    the reference path's delay per mV, and the tails' gain df/dvbn from a
+    current into vbn, with each deck's mean vbn and vctl - vref over its
+    window, so that the 1 MHz figure can follow each path (kvdd_1mhz)."""
+    got = {}
+    for name in PUSH:
+        plan, starts = runs[name][1]
+        x, ends = supply_waves(bench, name, plan, starts)
+        lo, hi = ends[0] - 4e-9, ends[0]
+        w = x["wave"]
+        sel = (w["time"] >= lo) & (w["time"] <= hi)
+        t0 = starts[0] + plan[0][5] - 1e-9
         rin = x["rin"]
-        return fit.edge_delays(rin[(rin >= lo) & (rin <= hi)], x["cksa"], lo, hi)
-    ref_ps_per_mv = (ref_delay(PUSH["hi"]) - ref_delay(PUSH["lo"])) / (2 * DV * 1e3) * 1e12
-    return {"kvdd": kvdd, "latch_ps_per_mv": latch_ps_per_mv, "ref_ps_per_mv": ref_ps_per_mv,
-            "latch_delay": 0.5 * (d_hi + d_lo)}
+        got[name] = {"f": fit.window_freq(x["ck"], lo, hi), "latch": fit.edge_delays(x["lat"], x["fs"], lo, hi),
+                     "ref": fit.edge_delays(rin[rin >= t0], x["cksa"], t0, hi),
+                     "vbn": float(np.mean(w["vbn"][sel])), "vd": float(np.mean(w["vd"][sel]))}
+    hi, lo, bn = (got[name] for name in PUSH)
+    f_nom = 0.5 * (hi["f"] + lo["f"])
+    return {"f_nom": f_nom, "df_dvcc": (hi["f"] - lo["f"]) / (2 * DV),
+            "kvdd": (hi["f"] - lo["f"]) / f_nom / (2 * DV),
+            "latch_ps_per_mv": (hi["latch"] - lo["latch"]) / (2 * DV * 1e3) * 1e12,
+            "ref_ps_per_mv": (hi["ref"] - lo["ref"]) / (2 * DV * 1e3) * 1e12,
+            "latch_delay": 0.5 * (hi["latch"] + lo["latch"]),
+            "dvbn_dvcc": (hi["vbn"] - lo["vbn"]) / (2 * DV), "dvd_dvcc": (hi["vd"] - lo["vd"]) / (2 * DV),
+            "bn": bn, "vbn_nom": 0.5 * (hi["vbn"] + lo["vbn"]), "vd_nom": 0.5 * (hi["vd"] + lo["vd"])}
+
+
+def tails_gain(push, kv):
+    """df/dvbn with vctl - vref held: the vbn deck's frequency step less
+    what its vctl - vref step (through the reference's mirror) explains."""
+    bn = push["bn"]
+    dvbn = bn["vbn"] - push["vbn_nom"]
+    if not abs(dvbn) > 1e-4:
+        raise RuntimeError(f"the current into vbn moved it by {dvbn * 1e3:.3g} mV")
+    return (bn["f"] - push["f_nom"] - kv * (bn["vd"] - push["vd_nom"])) / dvbn
+
+
+def read_supply_ac(bench):
+    """vcc to vbn and to vctl - vref at 1 Hz and at 1 MHz, complex, from the
+    noise deck's AC analyses at the balanced point."""
+    out = {}
+    for key, name in (("dc", "supply_ac_dc.txt"), ("1mhz", "supply_ac_1mhz.txt")):
+        path = os.path.join(bench.workdir, name)
+        if not os.path.exists(path):
+            raise RuntimeError(f"noise deck: no {name}")
+        vals = re.findall(r"=\s*(\S+)", open(path).read())
+        if len(vals) != 4:
+            raise RuntimeError(f"noise deck: {name} holds {len(vals)} numbers, not 4")
+        v = [float(x) for x in vals]
+        out[key] = {"vbn": complex(v[0], v[1]), "vd": complex(v[2], v[3])}
+    return out
+
+
+def kvdd_1mhz(push, kv, f_bn, ac):
+    """K_VDD at 1 MHz: the static pushing less its paths through vbn and
+    vctl - vref as the static decks read them (the ring's own part, at
+    once), plus those paths scaled by their 1 MHz to 1 Hz ratio from the
+    AC analysis (the bias mirror's and the DAC reference's lag). Complex,
+    per volt, relative to f."""
+    direct = push["df_dvcc"] - kv * push["dvd_dvcc"] - f_bn * push["dvbn_dvcc"]
+    r_vd = ac["1mhz"]["vd"] / ac["dc"]["vd"]
+    r_bn = ac["1mhz"]["vbn"] / ac["dc"]["vbn"]
+    total = direct + kv * push["dvd_dvcc"] * r_vd + f_bn * push["dvbn_dvcc"] * r_bn
+    return total / push["f_nom"], direct / push["f_nom"]
+
+
+def ref_path_noise(bench, spectra, supply_plan_starts):
+    """ref_buf's input-referred noise over 10 kHz to 50 MHz at ck_sa's trip
+    point (the noise deck's ref_path section), and the reference's slope
+    at its mid-level crossings in the supply deck, where it runs into
+    ref_buf through its source resistance: the time jitter of ck_sa's edge
+    is their ratio."""
+    found = re.search(r"(?m)^@section ref_path\s*$(.*)", spectra, re.S)
+    value = re.search(r"(?m)^\s*inoise_total\s*=\s*(\S+)", found.group(1)) if found else None
+    if value is None:
+        raise RuntimeError("noise deck: no ref_path section with inoise_total")
+    v_in = float(value.group(1))
+    w = fit.read_table(os.path.join(bench.workdir, "supply.txt"), ("rin",))
+    t, rin = w["time"], w["rin"]
+    slope = np.gradient(rin, t)
+    ups = fit.crossings(t, rin, 0.5 * VDD)
+    if len(ups) < 2:
+        raise RuntimeError("supply deck: the reference does not cross mid-level")
+    slews = [float(np.max(slope[(t > u - 20e-12) & (t < u + 20e-12)])) for u in ups]
+    slew = float(np.median(slews))
+    if not (v_in > 0 and math.isfinite(v_in) and slew > 0):
+        raise RuntimeError(f"reference path: noise {v_in} V, slope {slew} V/s")
+    return v_in, slew
 
 
 def fit_isf(bench, kick_times):
@@ -441,7 +519,7 @@ def ring_own(device):
     return len(rest) == 2 and rest[1].count(".") == 1
 
 
-def fit_noise(bench, spectra, isf_x, isf_g, kv_hz_per_v):
+def fit_noise(bench, spectra, isf_x, isf_g, kv_hz_per_v, f_bn_hz_per_v):
     """Frequency noise densities (Hz^2/Hz) of the ring and of the DACs.
 
     Stage noise: the current density across stage 0's outputs from stage 0's
@@ -449,8 +527,11 @@ def fit_noise(bench, spectra, isf_x, isf_g, kv_hz_per_v):
     ring's loop gain at the balanced point, which the running ring does not
     have), times the cycle mean of the impulse sensitivity squared (white)
     or its mean squared (flicker), times eight stages. Fine-control noise:
-    the voltage density on the control node from the DAC and the bias cell
-    that feeds it, and from the ring core's own dividers, times (df/dV)^2."""
+    the voltage density across the control node and vref (the steering
+    pairs compare the two, df/dvref = -kv) from the DAC and the bias cell
+    that feeds it, and from the ring core's own dividers, times (df/dV)^2.
+    Tail noise: the voltage density on vbn from every device, times
+    (df/dvbn)^2 from the current step into vbn, in the ring's part."""
     out = {}
     for part in ("white", "flicker"):
         kind = 0 if part == "white" else 1
@@ -461,8 +542,11 @@ def fit_noise(bench, spectra, isf_x, isf_g, kv_hz_per_v):
         devices, _ = fit.read_noise(spectra, f"ctl_{part}")
         s_dac = sum(v[kind] ** 2 for d, v in devices.items() if "xpll.xdac." in d or "xpll.xbias." in d)
         s_own = sum(v[kind] ** 2 for d, v in devices.items() if ring_own(d))
+        devices, _ = fit.read_noise(spectra, f"vbn_{part}")
+        s_vbn = sum(v[kind] ** 2 for v in devices.values())
         scale = 1.0 if part == "white" else 1e4          # flicker: the density at 1 Hz
-        out[f"ring_{part}"] = (s_nu + kv_hz_per_v ** 2 * s_own) * scale
+        out[f"ring_{part}"] = (s_nu + kv_hz_per_v ** 2 * s_own + f_bn_hz_per_v ** 2 * s_vbn) * scale
+        out[f"vbn_{part}"] = f_bn_hz_per_v ** 2 * s_vbn * scale
         out[f"dac_{part}"] = kv_hz_per_v ** 2 * s_dac * scale
         out[f"node_{part}_a2_per_hz"] = s_i
     return out
@@ -502,11 +586,13 @@ def extremes(cases):
 
 def jitter_parts(params, seed=11, psd_path=None):
     """Integrated rms time error of the sample clock, 10 kHz to 50 MHz, N = 10,
-    locked. The total is the edge model with every seeded source and its
-    quantiser; the quantiser alone is a noiseless run (a deterministic
-    limit cycle, not random jitter); each random source's part is its
-    density through the linear loop (1 - H for the ring and the DACs, H
-    for the reference path's sampling delay)."""
+    locked, two ways. The edge model: every seeded source and the quantiser
+    in the edge loop ("all"); the quantiser alone is a noiseless run (a
+    deterministic limit cycle, not random jitter). The linear budget: the
+    quantiser as white noise of a sixteenth of the period over sqrt(12)
+    through the closed loop's H, the ring's and the DACs' frequency noise
+    through 1 - H, the reference path's sampling delay through H, summed in
+    power ("lin_*"). jitter_ps is the larger of the two totals."""
     n = N_JITTER
     band = loop.search_band(params, n)
     code = loop.lock_code(params, band, n)
@@ -515,7 +601,7 @@ def jitter_parts(params, seed=11, psd_path=None):
     m, skip = JITTER_EDGES, 2000
     ring = noise.fm_cycles(m, params.f_ref_hz, params.ring_fm_white, params.ring_fm_flicker_1hz, seed)
     dac = noise.fm_cycles(m, params.f_ref_hz, params.dac_fm_white, params.dac_fm_flicker_1hz, seed + 1)
-    ref_rms = params.ref_noise_mv_rms * params.ref_ps_per_mv * 1e-12
+    ref_rms = params.ref_path_ps_rms * 1e-12
     ref = noise.white(m, ref_rms, seed + 2)
     pad = np.zeros(skip)
     runs = {"quant": {}, "all": {"ring_cycles": np.concatenate([pad, ring + dac]),
@@ -532,23 +618,32 @@ def jitter_parts(params, seed=11, psd_path=None):
     f_out = n * params.f_ref_hz
     h = loop.closed_loop(freq[1:], k, kp, ki, params.p_per_i, d_p, d_i, params.f_ref_hz)
     w = (2 * np.pi * freq[1:]) ** 2 * f_out ** 2
-    lin = {"ring": np.abs(1 - h) ** 2 * (params.ring_fm_white + params.ring_fm_flicker_1hz / freq[1:]) / w,
-           "dac": np.abs(1 - h) ** 2 * (params.dac_fm_white + params.dac_fm_flicker_1hz / freq[1:]) / w,
-           "ref": np.abs(h) ** 2 * np.full(len(h), 2 * ref_rms ** 2 / params.f_ref_hz)}
+    q = 1.0 / (16 * freq_hz(band, code, 0, params))          # one phase step, seconds
+    lin = {"lin_quant": np.abs(h) ** 2 * np.full(len(h), 2 * q ** 2 / 12 / params.f_ref_hz),
+           "lin_ring": np.abs(1 - h) ** 2 * (params.ring_fm_white + params.ring_fm_flicker_1hz / freq[1:]) / w,
+           "lin_dac": np.abs(1 - h) ** 2 * (params.dac_fm_white + params.dac_fm_flicker_1hz / freq[1:]) / w,
+           "lin_ref": np.abs(h) ** 2 * np.full(len(h), 2 * ref_rms ** 2 / params.f_ref_hz)}
     inside = (freq[1:] >= 1e4) & (freq[1:] <= 5e7)
     df = freq[1] - freq[0]
     for name, dens in lin.items():
         out[name] = float(np.sqrt(np.sum(dens[inside]) * df))
         spectra[name] = np.concatenate([[0.0], dens])
+    out["lin"] = math.sqrt(sum(out[name] ** 2 for name in lin))
+    out["jitter"] = max(out["lin"], out["all"])
     if psd_path:
-        names = ["quant", "ring", "ref", "dac", "all"]
+        names = ["quant", "lin_quant", "lin_ring", "lin_ref", "lin_dac", "all"]
         np.savetxt(psd_path, np.column_stack([freq] + [spectra[k] for k in names]),
                    header="f_hz " + " ".join(f"s_{k}_s2_per_hz" for k in names), comments="")
     return out, (band, code, kp, ki)
 
 
 def ripple_parts(params, seed=11):
-    """Peak-to-peak sample-clock edge error with 5 mV, 1 MHz on vcc, N = 10."""
+    """Peak-to-peak sample-clock edge error with 5 mV, 1 MHz on vcc, N = 10,
+    two ways. Edge times: a ring ahead in phase gives early edges (-x), the
+    retiming's delay per mV late ones. The edge model: the quantiser, ring
+    pushing and the retiming together in the edge loop ("edge"). The linear
+    sum: the ring's pushing through 1 - H and the retiming as one 1 MHz
+    phasor, plus the quantiser's own peak-to-peak ("lin")."""
     n = N_JITTER
     band = loop.search_band(params, n)
     code = loop.lock_code(params, band, n)
@@ -560,24 +655,30 @@ def ripple_parts(params, seed=11):
     quiet = loop.Loop(params, n, kp, ki, band, int(round(code)), seed=seed).run(edges)["x"]
     pushed = loop.Loop(params, n, kp, ki, band, int(round(code)), seed=seed).run(
         edges, ripple=(RIPPLE_V, RIPPLE_HZ, params.kvdd_per_v))["x"]
-    linear = linear_ripple(params, kp, ki, band, code)
-    return {"quant": noise.peak_to_peak(quiet, skip),
-            "ring": linear,
-            "latch": noise.peak_to_peak(latch, skip),
-            "all": noise.peak_to_peak(pushed + latch, skip)}
+    ring, both = linear_ripple(params, kp, ki, band, code)
+    quant = noise.peak_to_peak(quiet, skip)
+    return {"quant": quant, "ring": ring, "latch": noise.peak_to_peak(latch, skip),
+            "lin": both + quant, "edge": noise.peak_to_peak(latch - pushed, skip)}
 
 
 def linear_ripple(params, kp, ki, band, code):
-    """Ring pushing through the loop, quantiser left out: pp of the phase
-    error from a 1 MHz frequency modulation, through 1 - H."""
+    """The 1 MHz edge error, quantiser left out: the ring's pushing through
+    1 - H (a ring ahead in phase gives early edges) alone, and with the
+    retiming's delay added as phasors; both peak to peak."""
     t = 1.0 / params.f_ref_hz
     d_p = (params.t_upd_s + params.t_clkq_s + params.t_dac_p_s) / t
     d_i = (params.t_upd_s + params.t_clkq_s + params.t_dac_i_s) / t
     k = loop.local_k(params, band, code)
-    f0 = freq_hz(band, code, 0, params)
     h = loop.closed_loop(np.array([RIPPLE_HZ]), k, kp, ki, params.p_per_i, d_p, d_i, params.f_ref_hz)[0]
-    open_pp = 2 * f0 * abs(params.kvdd_per_v) * RIPPLE_V / (2 * math.pi * RIPPLE_HZ) / f0
-    return abs(1 - h) * open_pp
+    w = 2 * math.pi * RIPPLE_HZ
+    # vcc = A sin(w t): the ring's phase error A K_VDD f0 / (j w) cycles, its edges -1/f0 of that
+    k = params.kvdd_per_v
+    if math.isfinite(params.kvdd_1mhz_phase_deg):
+        k = abs(k) * complex(math.cos(math.radians(params.kvdd_1mhz_phase_deg)),
+                             math.sin(math.radians(params.kvdd_1mhz_phase_deg)))
+    ring = -(1 - h) * k * RIPPLE_V / (1j * w)
+    latch = params.latch_ps_per_mv * 1e-12 * RIPPLE_V * 1e3
+    return 2 * abs(ring), 2 * abs(ring + latch)
 
 
 def lock_figures(params, workdir):
@@ -679,8 +780,7 @@ def fit_params(bench, lean=False, n=N_JITTER):
         say(f"lock_code_n{n}", code)
         say("p_gain_i_codes", params.p_per_i)
         return params
-    push = fit_pushing(bench, *runs["pushing"][1])
-    params.kvdd_per_v = push["kvdd"]
+    push = fit_pushing(bench, runs)
     params.latch_ps_per_mv = push["latch_ps_per_mv"]
     params.ref_ps_per_mv = push["ref_ps_per_mv"]
     xs, gs = fit_isf(bench, runs["isf"][1])
@@ -689,16 +789,22 @@ def fit_params(bench, lean=False, n=N_JITTER):
     pairs = list(zip(vctl_pts[band][:-1], vctl_pts[band][1:]))
     (c0, v0), (c1, v1) = min(pairs, key=lambda pr: abs(0.5 * (pr[0][0] + pr[1][0]) - code))
     kv = (freq_hz(band, c1, 0, params) - freq_hz(band, c0, 0, params)) / (v1 - v0)
+    f_bn = tails_gain(push, kv)
+    k1m, k_direct = kvdd_1mhz(push, kv, f_bn, read_supply_ac(bench))
+    # the edge model takes the 1 MHz magnitude with the sign of its real part
+    params.kvdd_per_v = math.copysign(abs(k1m), k1m.real)
+    params.kvdd_1mhz_phase_deg = math.degrees(math.atan2(k1m.imag, k1m.real))
     noise_code = runs["noise"][1]
     with open(os.path.join(bench.workdir, "noise.txt")) as handle:
-        dens = fit_noise(bench, handle.read(), xs, gs, kv)
+        dens = fit_noise(bench, handle.read(), xs, gs, kv, f_bn)
     params.ring_fm_white, params.ring_fm_flicker_1hz = dens["ring_white"], dens["ring_flicker"]
     params.dac_fm_white, params.dac_fm_flicker_1hz = dens["dac_white"], dens["dac_flicker"]
     say("node_noise_pa_per_rthz", math.sqrt(dens["node_white_a2_per_hz"]) * 1e12)
     # the free ring's white part as L(1 MHz), and its 1/f^3 corner
     params.ring_white_dbc = 10 * math.log10(params.ring_fm_white / (2 * 1e12))
     params.ring_corner_hz = params.ring_fm_flicker_1hz / params.ring_fm_white
-    params.ref_path_ps_rms = params.ref_ps_per_mv * params.ref_noise_mv_rms
+    ref_in, ref_slew = ref_path_noise(bench, open(os.path.join(bench.workdir, "noise.txt")).read(), runs["supply"][1])
+    params.ref_path_ps_rms = ref_in / ref_slew * 1e12
 
     f0 = freq_hz(band, code, 0, params)
     say("lock_band_n10", band)
@@ -712,10 +818,18 @@ def fit_params(bench, lean=False, n=N_JITTER):
     say("k_n10_khz", loop.local_k(params, band, code) / 1e3)
     say("k_supply_deck_khz", sup["k_supply"] / 1e3)
     say("p_gain_i_codes", params.p_per_i)
-    say("k_vdd_pct_per_v", 100 * params.kvdd_per_v)
+    say("k_vdd_static_pct_per_v", 100 * push["kvdd"])
+    say("k_vdd_ring_own_pct_per_v", 100 * k_direct)
+    say("k_vdd_1mhz_pct_per_v", 100 * params.kvdd_per_v)
+    say("k_vdd_1mhz_phase_deg", params.kvdd_1mhz_phase_deg)
+    say("df_dvbn_ghz_per_v", f_bn / 1e9)
+    say("dvbn_dvcc", push["dvbn_dvcc"])
     say("latch_ps_per_mv", params.latch_ps_per_mv)
     say("latch_delay_ps", push["latch_delay"] * 1e12)
     say("ref_ps_per_mv", params.ref_ps_per_mv)
+    say("ref_in_noise_uv_rms", ref_in * 1e6)
+    say("ref_in_slew_v_per_ns", ref_slew * 1e-9)
+    say("ref_path_ps_rms", params.ref_path_ps_rms)
     say("t_upd_ns", params.t_upd_s * 1e9)
     say("t_dac_p_ns", params.t_dac_p_s * 1e9)
     say("t_dac_i_ns", params.t_dac_i_s * 1e9)
@@ -728,6 +842,8 @@ def fit_params(bench, lean=False, n=N_JITTER):
     say("ring_l1mhz_dbc", params.ring_white_dbc)
     say("ring_flicker_corner_hz", params.ring_corner_hz)
     say("dac_fm_white_hz2_per_hz", params.dac_fm_white)
+    say("vbn_fm_white_hz2_per_hz", dens["vbn_white"])
+    say("vbn_fm_flicker_1hz_hz2", dens["vbn_flicker"])
     return params
 
 
@@ -779,11 +895,12 @@ def main():
     say("peaking_db", peak)
 
     jit, _ = jitter_parts(params, psd_path=os.path.join(workdir, "jitter_psd.txt"))
-    say("jitter_quant_ps", jit["quant"] * 1e12)
-    say("jitter_ring_ps", jit["ring"] * 1e12)
-    say("jitter_ref_ps", jit["ref"] * 1e12)
-    say("jitter_dac_ps", jit["dac"] * 1e12)
-    say("jitter_ps", jit["all"] * 1e12)
+    say("jitter_edge_quant_ps", jit["quant"] * 1e12)
+    say("jitter_edge_ps", jit["all"] * 1e12)
+    for part in ("quant", "ring", "dac", "ref"):
+        say(f"jitter_lin_{part}_ps", jit[f"lin_{part}"] * 1e12)
+    say("jitter_lin_ps", jit["lin"] * 1e12)
+    say("jitter_ps", jit["jitter"] * 1e12)
 
     lock_figures(params, workdir)
 
@@ -791,7 +908,9 @@ def main():
     say("ripple_quant_pp_ps", rip["quant"] * 1e12)
     say("ripple_ring_pp_ps", rip["ring"] * 1e12)
     say("ripple_latch_pp_ps", rip["latch"] * 1e12)
-    say("ripple_pp_ps", rip["all"] * 1e12)
+    say("ripple_lin_pp_ps", rip["lin"] * 1e12)
+    say("ripple_edge_pp_ps", rip["edge"] * 1e12)
+    say("ripple_pp_ps", max(rip["lin"], rip["edge"]) * 1e12)
     return 0
 
 

@@ -22,6 +22,7 @@ Cfsn fsn 0 200f
 Cupd ck_upd 0 20f
 
 .include @STIM@
+@EXTRA@
 Ikick @KICKP@ @KICKN@ pulse(0 1m 0.1n 10p 10p 100p 1)
 
 .control
@@ -36,6 +37,8 @@ let fs = v(fsp) - v(fsn)
 let rin = v(refin)
 let cksa = v(xpll.ck_sa)
 let upd = v(ck_upd)
-wrdata @OUT@ ck lat fs rin cksa upd
+let vbn = v(xpll.vbn)
+let vd = v(xpll.pfine) - v(xpll.xring.vref)
+wrdata @OUT@ ck lat fs rin cksa upd vbn vd
 .endc
 .end

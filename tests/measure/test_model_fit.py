@@ -246,10 +246,12 @@ def test_fit_noise_scales(monkeypatch):
     monkeypatch.setattr(run, "VDD", 1.2)
     # flicker sections: the white ones' numbers again
     text = NOISE_FILE + NOISE_FILE.replace("node_white", "node_flicker").replace("ctl_white", "ctl_flicker")
+    vbn = NOISE_FILE.split("@section ctl_white")[1]
+    text += "@section vbn_white" + vbn + "@section vbn_flicker" + vbn
     bench = types.SimpleNamespace(stage="xpll.xring.xs0.")
     xs = np.array([0.0, 0.25, 0.5, 0.75])
     gs = np.array([2.0, 2.0, 2.0, 2.0])                 # isf 2: weight 4 either way
-    out = run.fit_noise(bench, text, xs, gs, 1e9)
+    out = run.fit_noise(bench, text, xs, gs, 1e9, 0.0)
     s_white = ((3e-10) ** 2 + (3e-11) ** 2) / 2000.0 ** 2
     s_flick = ((1e-11) ** 2 + (4e-11) ** 2) / 2000.0 ** 2
     assert out["node_white_a2_per_hz"] == pytest.approx(s_white)
@@ -258,6 +260,10 @@ def test_fit_noise_scales(monkeypatch):
     # the dac's 10 nV/rtHz on the control node at 1 GHz/V
     assert out["dac_white"] == pytest.approx((1e9 * 1e-8) ** 2)
     assert out["dac_flicker"] == 0.0
+    # the tails: every device's density on vbn times (df/dvbn)^2, in the ring's part
+    with_bn = run.fit_noise(bench, text, xs, gs, 1e9, 2e9)
+    assert with_bn["vbn_white"] > 0
+    assert with_bn["ring_white"] == pytest.approx(out["ring_white"] + with_bn["vbn_white"])
 
 
 # ring nodes from the netlist

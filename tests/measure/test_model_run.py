@@ -63,13 +63,22 @@ def test_supply_plan_segments():
 
 
 def test_pushing_plan_segments():
-    plan = run.pushing_plan(5, 1393)
-    push = run.PUSH
-    assert len(plan) == len(push)
-    assert (plan[push["hi"]][4], plan[push["lo"]][4]) == (run.DV, -run.DV)
-    assert {step[1] for step in plan} == {1393 + 256}
-    assert plan[push["hold"]][3] >= run.START
-    assert run.pushing_plan(5, 4000)[push["hi"]][1] == run.CODES - 1
+    for offset in (run.DV, -run.DV, 0.0):
+        (seg,) = run.pushing_plan(5, 1393, offset)
+        assert seg[1] == 1393 + 256 and seg[4] == offset
+        assert seg[3] >= run.START and run.START < seg[5] < seg[3] - 4e-9
+    assert run.pushing_plan(5, 4000, run.DV)[0][1] == run.CODES - 1
+
+
+def test_kvdd_1mhz_paths():
+    push = {"df_dvcc": 10e6, "dvd_dvcc": 0.01, "dvbn_dvcc": 0.02, "f_nom": 1e9}
+    same = {"dc": {"vbn": 0.02 + 0j, "vd": 0.01 + 0j}, "1mhz": {"vbn": 0.02 + 0j, "vd": 0.01 + 0j}}
+    k, direct = run.kvdd_1mhz(push, -1e9, 5e8, same)
+    assert k == pytest.approx(0.01) and direct == pytest.approx((10e6 + 1e7 - 1e7) / 1e9)
+    # the bias path at 1 MHz lagging by 90 degrees at half its size
+    lag = {"dc": same["dc"], "1mhz": {"vbn": 0.01j, "vd": 0.01 + 0j}}
+    k, direct = run.kvdd_1mhz(push, -1e9, 5e8, lag)
+    assert k == pytest.approx((direct * 1e9 - 1e9 * 0.01 + 5e8 * 0.02 * 0.5j) / 1e9)
 
 
 def rises(pwl, level):
@@ -134,7 +143,7 @@ def test_lean_fit_runs_the_supply_deck_alone(tmp_path, monkeypatch):
     run.second_stage(bench, params, 5, 1400, [2, 5, 6], lean=True)
     run.second_stage(bench, params, 5, 1400, [2, 5, 6], lean=False)
     assert seen[0] == (["supply"], 1)
-    assert seen[1][0] == ["supply", "side0", "side1", "pushing", "isf", "noise"]
+    assert seen[1][0] == ["supply", "side0", "side1", "push_hi", "push_lo", "push_bn", "isf", "noise"]
 
 
 def test_lock_point_alone_or_the_bench_fails(tmp_path, monkeypatch):
