@@ -145,7 +145,8 @@ def judge_lock(n, f_ref, rows, t, v):
     except loop_post.Unreadable as error:
         raise AgreeError(str(error)) from None
     return {"settled": got["settled"], **{name: got[name] for name in
-                                         ("f_ppm", "e_abs_max", "i_move", "e_both_signs", "held_edges")}}
+                                         ("e_first", "f_ppm", "e_abs_max", "i_move", "e_both_signs",
+                                          "held_edges")}}
 
 
 def lock_verdict(settling, transistor):
@@ -308,7 +309,7 @@ def evaluate(params, workdir, pre, step_edge, length, step_lsb):
         raise AgreeError(f"ctrl.log is for N = {n}, the presets for N = {pre['n']}")
     t, v = data[:, 0], data[:, 1]
     after = response(rows, f_ref, step_edge, step_lsb)
-    figures = {"e_first": int(np.max(np.abs(rows[:FIRST_EDGES, 1]))), "e_step": int(after[0, 1]),
+    figures = {"e_first_step_run": int(np.max(np.abs(rows[:FIRST_EDGES, 1]))), "e_step": int(after[0, 1]),
                "response_edges": len(after)}
     figures.update(transistor_figures(n, f_ref, rows, t, v, step_edge, step_lsb))
     if length == "whole":

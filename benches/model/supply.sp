@@ -23,6 +23,12 @@ Cupd ck_upd 0 20f
 
 .include @STIM@
 @EXTRA@
+
+* the p and i registers' clock to output: a kit flop toggled by ck_upd,
+* loaded by a kit buffer's input as a code pin's driver loads it
+.include @STDCELL@
+Xff ffq ffqn ck_upd ffqn vdd vdd 0 sg13g2_dfrbp_1
+Xffl ffl ffq vdd 0 sg13g2_buf_1
 Ikick @KICKP@ @KICKN@ pulse(0 1m 0.1n 10p 10p 100p 1)
 
 .control
@@ -39,6 +45,11 @@ let cksa = v(xpll.ck_sa)
 let upd = v(ck_upd)
 let vbn = v(xpll.vbn)
 let vd = v(xpll.pfine) - v(xpll.xring.vref)
-wrdata @OUT@ ck lat fs rin cksa upd vbn vd
+let ffq = v(ffq)
+let s1 = v(xpll.s1)
+let s2 = v(xpll.s2)
+let s3 = v(xpll.s3)
+let q0 = v(xpll.q0)
+wrdata @OUT@ ck lat fs rin cksa upd vbn vd ffq s1 s2 s3 q0
 .endc
 .end

@@ -17,8 +17,11 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 F_SAMPLE = 250e6
-NAMES = {"quant": "quantisation alone (noiseless run)", "ring": "ring devices (linear loop)",
-         "ref": "reference branch supply (linear loop)", "dac": "DACs and control node (linear loop)",
+NAMES = {"quant": "quantisation alone (edge model, noiseless run)",
+         "lin_quant": "quantisation as white noise, through H (linear)",
+         "lin_ring": "ring devices, vref and vbn, through 1 - H (linear)",
+         "lin_ref": "ref_buf's own .noise, through H (linear)",
+         "lin_dac": "DACs and control node, through 1 - H (linear)",
          "all": "all together (edge model)"}
 
 
@@ -33,7 +36,7 @@ def main():
     keep = (f >= 1e4) & (f <= 5e7)
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
     for col, name in enumerate(head[1:], start=1):
-        key = name[2:].split("_")[0]
+        key = name[2:].rsplit("_s2_per_hz", 1)[0]
         s_phi = (2 * np.pi * F_SAMPLE) ** 2 * data[:, col]
         ax.semilogx(f[keep], 10 * np.log10(s_phi[keep] / 2), lw=1.8 if key == "all" else 1.0,
                     color="k" if key == "all" else None, label=NAMES.get(key, key))

@@ -69,3 +69,14 @@ chain:
   long before they are read): the ten edges at typ took 11.5 minutes
   against 16.9, with the same presets, step_error_pct 10, count right,
   spur -42.7 dBc and power 27.32 mW (share3).
+
+**Undone.** The fourth round of the design review (R46) found the shared
+fit and settling run against the rule that benches share no results: a
+fault in the model bench's decks reached bandwidth, agreement and both
+lock rows with no independent measurement. benches/model/shared.py is
+gone. The agree bench and the loop bench each run the four mid-code decks
+and the supply deck at the lock point of their own N (no side decks: those
+serve the model bench's N = 8 and 12), and the loop bench's settling run is
+a reference lead with I 48 codes below lock, apart from the agree bench's
+lag with I above lock. The CPU this costs is counted in notes/ci-time-cores.md
+and the ci_time row of signoff/pending.
