@@ -181,7 +181,11 @@ class Bench:
                         began = time.time()             # the deck's own time, not its wait for a core
                         done = subprocess.run(command, cwd=self.workdir, stdout=handle, stderr=subprocess.STDOUT)
                     text = open(log).read()
-                    if "could not be simulated" in text or "stepping failed" in text:
+                    # gmin and source stepping may fail where the transient operating
+                    # point then converges: that is an operating point
+                    no_op = "could not be simulated" in text or (
+                        "stepping failed" in text and "Transient op finished successfully" not in text)
+                    if no_op:
                         os.replace(log, os.path.join(self.workdir, f"{name}.op_failed_{lead}.log".replace(" ", "")))
                         sys.stderr.write(f"{name}: no operating point from lead {lead} ({time.time() - began:.0f} s)\n")
                         continue

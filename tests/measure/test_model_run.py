@@ -170,3 +170,16 @@ def test_other_leads_after_a_failed_start(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="no operating point"):
         bench.run([("isf", build, (4, 1393))], processes=1)
     assert leads[0] == (4, 2304) and leads[-1] is None and len(leads) > 2
+
+
+def test_transient_operating_point_serves(tmp_path, monkeypatch):
+    log = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+           "Note: Transient op finished successfully\n")
+    bench = fake_bench(tmp_path, monkeypatch, log=log)
+    leads = []
+
+    def build(lead):
+        leads.append(lead)
+        return str(tmp_path / "push_lo.sp"), "plan"
+    runs = bench.run([("push_lo", build, (4, 1393))], processes=1)
+    assert runs["push_lo"][1] == "plan" and len(leads) == 1
