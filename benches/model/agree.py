@@ -257,15 +257,10 @@ def model_cycles(params, band, i0, p_codes, i_codes, t_p, t_i, a, b):
     return cycles
 
 
-def phase_agreement(params, pre, rows, t, v, step_edge, step_lsb):
-    """The ring's phase advance, from its crossings on the reference's
-    nominal grid, against the model's for the codes that the model's
-    filter gives for the logged e (the logged codes, when model and RTL
-    agree), summed from the step's edge on over every logged edge (at
-    least JUDGED_ADVANCES), after the ring's own offset from the model at
-    the presets before the step is taken out. Returns the largest
-    difference of the two phase responses as a share of the step (%), and
-    its parts. No quantiser enters: both phases are continuous."""
+def phase_responses(params, pre, rows, t, v, step_edge):
+    """The ring's and the model's phase (LSB) on the reference's nominal grid
+    from the step's edge to the last logged edge, both from zero there; the
+    ring's offset from the model (LSB a second); the model's codes."""
     f_ref = params.f_ref_hz
     j = edge_index(rows, f_ref)
     if j[0] >= step_edge:
@@ -289,13 +284,26 @@ def phase_agreement(params, pre, rows, t, v, step_edge, step_lsb):
         raise AgreeError("no time before the step to read the ring's offset")
     offset = (ring[0] - base_ring - model(BASE_FROM, grid[0])) / span      # LSB per second
     phase_model = np.array([model(grid[0], g) for g in grid]) + offset * (grid - grid[0])
-    phase_ring = ring - ring[0]
+    return grid, ring - ring[0], phase_model, offset, p_m, i_m
+
+
+def phase_agreement(params, pre, rows, t, v, step_edge, step_lsb):
+    """The ring's phase advance, from its crossings on the reference's
+    nominal grid, against the model's for the codes that the model's
+    filter gives for the logged e (the logged codes, when model and RTL
+    agree), summed from the step's edge on over every logged edge (at
+    least JUDGED_ADVANCES), after the ring's own offset from the model at
+    the presets before the step is taken out. Returns the largest
+    difference of the two phase responses as a share of the step (%), and
+    its parts. No quantiser enters: both phases are continuous."""
+    grid, phase_ring, phase_model, offset, p_m, i_m = phase_responses(params, pre, rows, t, v, step_edge)
     diff = phase_ring - phase_model
+    nominal = 16 * pre["n"] * (len(grid) - 1)
     return {"step_error_pct": round(float(np.max(np.abs(diff)) / abs(step_lsb) * 100), 1),
             "agree_advances": len(grid) - 1,
-            "ring_phase_lsb": round(float(phase_ring[-1] - 16 * pre["n"] * (len(grid) - 1)), 3),
-            "model_phase_lsb": round(float(phase_model[-1] - 16 * pre["n"] * (len(grid) - 1)), 3),
-            "ring_offset_ppm": round(float(offset / (16 * pre["n"] * f_ref) * 1e6), 1),
+            "ring_phase_lsb": round(float(phase_ring[-1] - nominal), 3),
+            "model_phase_lsb": round(float(phase_model[-1] - nominal), 3),
+            "ring_offset_ppm": round(float(offset / (16 * pre["n"] * params.f_ref_hz) * 1e6), 1),
             "code_mismatch_edges": int(np.sum((p_m != rows[:, 2]) | (i_m != rows[:, 3])))}
 
 

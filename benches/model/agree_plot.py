@@ -19,22 +19,22 @@ def main(argv):
     n, f_ref, rows = agree.read_ctrl(Path(run, "ctrl.log"))
     j = agree.edge_index(rows, f_ref) - step_edge
 
+    params = agree.Params.from_json(Path(run, "params.json"))
+    data = agree.np.loadtxt(Path(run, "ring.txt"), ndmin=2)
+    grid, ring, model, _, _, _ = agree.phase_responses(params, pre, rows, data[:, 0], data[:, 1], step_edge)
+    k = agree.np.arange(len(grid))
+    nominal = 16 * n * k
+
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
-    top.plot(j, rows[:, 1], "o-", ms=4, lw=0.8, label="transistors")
-    try:
-        params = agree.Params.from_json(Path(run, "params.json"))
-        model = agree.model_response(params, pre, agree.STEP_LSB, int((j >= 0).sum()))
-    except (OSError, ValueError, agree.AgreeError):
-        model = None
-    if model is not None:
-        top.plot(j[j >= 0], model, "s--", ms=3, lw=0.8, label="model")
-    top.axhline(0, color="0.7", lw=0.5)
-    top.set_ylabel("e (half-LSB)")
-    top.legend(loc="upper right", fontsize=8)
+    top.plot(k, ring - nominal, "o-", ms=4, lw=0.8, label="transistors (crossings)")
+    top.plot(k, model - nominal, "s--", ms=3, lw=0.8, label="model (its filter on the logged e)")
+    top.axhline(saved["step_lsb"], color="0.7", lw=0.5)
+    top.set_ylabel("phase gained (LSB)")
+    top.legend(loc="lower right", fontsize=8)
     bottom.plot(j, rows[:, 2], "o-", ms=3, lw=0.8, color="C2", label="p")
     bottom.plot(j, rows[:, 3] - pre["i_code"], "o-", ms=3, lw=0.8, color="C3", label="i - preset")
     bottom.set_ylabel("code")
-    bottom.set_xlabel(f"reference edge from the step of +{agree.STEP_LSB} LSB")
+    bottom.set_xlabel(f"reference edge from the step of +{saved['step_lsb']} LSB")
     bottom.legend(loc="upper right", fontsize=8)
     fig.suptitle(label, fontsize=9)
     fig.tight_layout()
