@@ -43,7 +43,6 @@ class Params:
     t_dac_p_s: float = 0.5e-9     # P-DAC: code edge to half the frequency step
     # supply sensitivities
     latch_ps_per_mv: float = 0.0  # sample clock edge (latch and buffer) per mV of vcc
-    ref_ps_per_mv: float = 0.0    # ck_sa delay per mV of the reference branch
     # frequency noise, one-sided, Hz^2/Hz: white + flicker_1hz / f
     ring_fm_white: float = 0.0
     ring_fm_flicker_1hz: float = 0.0

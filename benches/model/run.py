@@ -56,7 +56,7 @@ REF_PERIOD = 10e-9                # the reference's period (100 MHz)
 REF_RUN_S = 2 * REF_PERIOD        # the supply deck reads the running ring over two periods
 RUN = "run"
 SEG = {"nom": 0, "run": 1, "p_lo": 2, "p_hi": 3, "i_lo": 4, "i_hi": 5}
-PUSH = ("push_hi", "push_lo", "push_bn")   # vcc and vddr 50 mV up, down; a current into vbn
+PUSH = ("push_hi", "push_lo", "push_bn")   # vcc 50 mV up, down; a current into vbn
 BN_AMPS = 20e-6               # into the bias line: a few mV on vbn, the tails' gain
 PUSH_RUN = 14e-9              # after start-up: the reference pulse, then the windows
 LEAD_CODES = (2304, 1792, 1024)   # operating points to start from: the first, then the deck's own
@@ -279,10 +279,11 @@ def supply_plan(band, code):
 
 
 def pushing_plan(band, code, offset):
-    """One segment, as supply_plan's: 256 codes above the lock code, the
-    supplies offset about the corner's own from the operating point on
-    (static pushing, as the osc bench reads it), a reference pulse after
-    the start."""
+    """One segment, as supply_plan's: 256 codes above the lock code, vcc
+    offset about the corner's own from the operating point on (static
+    pushing, as the osc bench reads it; the ripple row is on the 1.5 V
+    rail alone, and vddr moves the SA flops' load on the taps), a reference
+    pulse after the start."""
     up = min(code + 256, CODES - 1)
     return [(band, up, 0, START + PUSH_RUN, offset, START + 3e-9)]
 
@@ -341,11 +342,12 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
     and the outer codes of the bands that N = 8, 10, 12 use, three decks at
     a time. Lean (the agree and loop benches): the supply deck alone, at
     the lock point of their N."""
-    def supply_job(name, plan, extra="* no test source"):
+    def supply_job(name, plan, extra="* no test source", vddr_too=True):
         def build(lead):
             lines, starts, stop = code_stimulus([s[:4] for s in plan], lead)
+            vddr = supply_pwl(plan, starts, VDD) if vddr_too else f"0 {VDD:.4f}"
             path = bench.deck(name, "supply.sp", lines, TSTOP=f"{stop:.4e}",
-                              VCC_PWL=supply_pwl(plan, starts, VCC), VDDR_PWL=supply_pwl(plan, starts, VDD),
+                              VCC_PWL=supply_pwl(plan, starts, VCC), VDDR_PWL=vddr,
                               REF_PWL=reference_pwl(plan, starts), OUT=f"{name}.txt", EXTRA=extra,
                               STDCELL=STDCELL)
             return path, (plan, starts)
@@ -374,9 +376,9 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
     points = snake(side_bands, SIDE_CODES)
     half = len(points) // 2
     jobs += [tune_job(bench, "side0", points[:half]), tune_job(bench, "side1", points[half:]),
-             supply_job("push_hi", pushing_plan(band, code, +DV)),
-             supply_job("push_lo", pushing_plan(band, code, -DV)),
-             supply_job("push_bn", pushing_plan(band, code, 0.0), f"Ibn 0 xpll.vbn dc {BN_AMPS:g}"),
+             supply_job("push_hi", pushing_plan(band, code, +DV), vddr_too=False),
+             supply_job("push_lo", pushing_plan(band, code, -DV), vddr_too=False),
+             supply_job("push_bn", pushing_plan(band, code, 0.0), f"Ibn 0 xpll.vbn dc {BN_AMPS:g}", vddr_too=False),
              ("isf", isf, (band, code)),
              ("noise", noise_deck, (band, code), None, True)]
     runs = bench.run(jobs, processes=SIDE_PROCESSES)
@@ -447,9 +449,9 @@ def first_after(t_from, t_to, start, stop, within=1e-9):
 
 
 def fit_pushing(bench, runs):
-    """Static supply pushing from fresh operating points at vcc and vddr
-    50 mV up and down (the figure the osc bench reads), the retiming's and
-    the reference path's delay per mV, and the tails' gain df/dvbn from a
+    """Static supply pushing from fresh operating points at vcc 50 mV up and
+    down (the figure the osc bench reads), the retiming's delay per mV, and
+    the tails' gain df/dvbn from a
     current into vbn, with each deck's mean vbn and vctl - vref over its
     window, so that the 1 MHz figure can follow each path (kvdd_1mhz)."""
     got = {}
@@ -459,17 +461,13 @@ def fit_pushing(bench, runs):
         lo, hi = ends[0] - 4e-9, ends[0]
         w = x["wave"]
         sel = (w["time"] >= lo) & (w["time"] <= hi)
-        t0 = starts[0] + plan[0][5] - 1e-9
-        rin = x["rin"]
         got[name] = {"f": fit.window_freq(x["ck"], lo, hi), "latch": fit.edge_delays(x["lat"], x["fs"], lo, hi),
-                     "ref": fit.edge_delays(rin[rin >= t0], x["cksa"], t0, hi),
                      "vbn": float(np.mean(w["vbn"][sel])), "vd": float(np.mean(w["vd"][sel]))}
     hi, lo, bn = (got[name] for name in PUSH)
     f_nom = 0.5 * (hi["f"] + lo["f"])
     return {"f_nom": f_nom, "df_dvcc": (hi["f"] - lo["f"]) / (2 * DV),
             "kvdd": (hi["f"] - lo["f"]) / f_nom / (2 * DV),
             "latch_ps_per_mv": (hi["latch"] - lo["latch"]) / (2 * DV * 1e3) * 1e12,
-            "ref_ps_per_mv": (hi["ref"] - lo["ref"]) / (2 * DV * 1e3) * 1e12,
             "latch_delay": 0.5 * (hi["latch"] + lo["latch"]),
             "dvbn_dvcc": (hi["vbn"] - lo["vbn"]) / (2 * DV), "dvd_dvcc": (hi["vd"] - lo["vd"]) / (2 * DV),
             "bn": bn, "vbn_nom": 0.5 * (hi["vbn"] + lo["vbn"]), "vd_nom": 0.5 * (hi["vd"] + lo["vd"])}
@@ -776,7 +774,7 @@ def lean_fit(bench, first, band, code, runs):
         if any(f1 <= f0 for f0, f1 in zip(f[:-1], f[1:])):
             raise RuntimeError(f"band {b}: frequency not monotonic in code: {f}")
     # supply pushing comes from the pushing deck, after the lean part
-    params.kvdd_per_v = params.latch_ps_per_mv = params.ref_ps_per_mv = float("nan")
+    params.kvdd_per_v = params.latch_ps_per_mv = float("nan")
     params.t_upd_s = sup["t_upd"]
     params.t_dac_p_s = sup["t_dac_p"]
     params.t_dac_i_s = sup["t_dac_i"]
@@ -823,7 +821,6 @@ def fit_params(bench, lean=False, n=N_JITTER):
         return params
     push = fit_pushing(bench, runs)
     params.latch_ps_per_mv = push["latch_ps_per_mv"]
-    params.ref_ps_per_mv = push["ref_ps_per_mv"]
     xs, gs = fit_isf(bench, runs["isf"][1])
 
     # df/dV of the control node about the lock code, from the tuning points
@@ -867,7 +864,6 @@ def fit_params(bench, lean=False, n=N_JITTER):
     say("dvbn_dvcc", push["dvbn_dvcc"])
     say("latch_ps_per_mv", params.latch_ps_per_mv)
     say("latch_delay_ps", push["latch_delay"] * 1e12)
-    say("ref_ps_per_mv", params.ref_ps_per_mv)
     say("ref_in_noise_uv_rms", ref_in * 1e6)
     say("ref_in_slew_v_per_ns", ref_slew * 1e-9)
     say("ref_path_ps_rms", params.ref_path_ps_rms)
