@@ -83,12 +83,13 @@ def main():
     print(f"k_khz = {pre['k_hz'] / 1e3:.2f}")
     print(f"kp = {pre['kp']}")
     print(f"ki = {pre['ki']}")
+    verdict = agree.lock_verdict(results["settling run"], results["transistor run"])
     for name, value in results["settling run"].items():
-        if name != "locked":
+        if name not in verdict:
             print(f"{name} = {value}")
     for name, value in results["transistor run"].items():
         print(f"{name} = {value}")
-    for name, value in agree.lock_verdict(results["settling run"], results["transistor run"]).items():
+    for name, value in verdict.items():
         print(f"{name} = {value}")
     side = "below" if SETTLE_STEP_LSB > 0 else "above"
     kind = "lead" if SETTLE_STEP_LSB > 0 else "lag"
