@@ -314,44 +314,44 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - no row reads the transistor run's count and correction sign
      - high
      - locked = settled (settling run) and count_right and correction_sign (transistor run)
-     - loop and agree benches; measurement tests
-     - open: both are printed, locked is the settling run's alone
+     - loop and agree benches print locked with settled, count_right and correction_sign, each naming its run; tests/measure/test_agree.py: a start without a phase error, an unsettled run, a lost count and a wrong-sign correction each fail locked alone
+     - fixed: locked 1 = settled 1 and count_right 1 and correction_sign 1 in the loop bench at typ (build/work/loop_typ, 2026-12-21 16:03-16:21) and the agree bench at typ (build/work/agree_typ, 15:40-16:02)
    * - R46
      - the model, agree and loop benches share a fit and a settling run
      - high
      - each bench makes the fit it needs; the loop bench's settling run a different case from agree's
-     - sign-off run without the shared results
-     - open: benches/model/shared.py still shares them
+     - benches/model/shared.py and its test gone; the agree and loop benches run their own mid-code and supply decks for their N; the loop bench's settling run is a 4 LSB lead with I 48 codes below lock, the agree bench's a 4 LSB lag with I above
+     - built: each bench run alone at typ with nothing of another's (agree 22.2 minutes, loop 17.7, model 14.7, 2026-12-21); a sign-off run on a clean clone not yet made
    * - R47
      - the agreement cannot see the filter: the 10 LSB step rails p and one code is 10 %
      - high
      - a step of at most 7 LSB and the per-edge phase advance compared over at least 16 edges, with no quantum
-     - measurement tests with kp x2, ki x2, ki = 0 and K x2
-     - open
+     - tests/measure/test_agree.py: a ring that follows the edge model with kp x2, ki x2, ki = 0, K x2, K x0.5 or kp x0.5 reads over 20 %, the model against itself under 1 %; agree bench at each corner
+     - fixed: a 3 LSB step (p at most 35), 16 phase advances, step_error_pct 4.5 % at typ (build/work/agree_typ, 2026-12-21 15:40-16:02; notes/agree-phase-advance.md)
    * - R48
      - jitter_ps is the edge model's total, below the model's own linear ring part
      - high
      - print the linear budget beside the edge total and judge the row on the larger
-     - model bench
-     - open
+     - model bench: jitter_edge_ps and jitter_lin_ps with their parts, jitter_ps the larger
+     - fixed: 9.19 ps linear (quantisation 6.30, ring 6.55, DACs 1.34, reference 0.0004) against 5.40 ps edge model at typ (build/work/model_typ, 2026-12-21 16:21-16:35); the typ stretch row is missed (notes/model-jitter-relay.md)
    * - R49
      - noise of vref and vbn left out; the reference path's noise assumed
      - medium
      - vref and vbn noise through their frequency gains; ref_buf's own .noise
-     - model bench's noise parts
-     - open
+     - model bench's noise parts: the control noise across vctl and vref, vbn_fm_white_hz2_per_hz through df/dvbn, ref_path_ps_rms from ref_buf's .noise at its trip point
+     - fixed at typ: df/dvbn 0.80 GHz/V, vbn's white part 79 Hz^2/Hz against the ring's 2473, reference path 0.0012 ps rms (build/work/model_typ, 2026-12-21 16:21-16:35)
    * - R50
      - K_VDD read 13-17 ns after a supply step while the bias and DAC still settle; the pushed part summed with the wrong sign
      - high
      - K_VDD at 1 MHz from a 5 mV sine over at least 3 us at the lock code; one figure; ripple the larger of linear and edge model
-     - model bench; osc
-     - open: 1.29 / 6.42 / -0.35 %/V in the model against -0.28 / +1.26 / +0.16 in osc (rehearsal R6)
+     - model bench: k_vdd_static_pct_per_v from fresh operating points at vcc +-50 mV (vddr held), k_vdd_1mhz_pct_per_v through the AC ratio of its vbn and vctl - vref paths; ripple_lin_pp_ps and ripple_edge_pp_ps, ripple_pp_ps the larger
+     - built: -2.19 %/V static, -1.73 %/V at 1 MHz, ripple 20.7 ps linear against 12.4 ps edge model at typ (build/work/model_typ, 2026-12-21 16:21-16:35); the 3 us sine is not run (about three hours a corner) and the osc bench reads -0.28 %/V static: open (model_kvdd, notes/model-kvdd-static-vddr.md)
    * - R51
      - figures from constants: the logic's 2 mW, the counter timing's defaults, a fixed clock-to-output
      - medium
      - each from a deck the bench runs at the corner, or printed as a budget with its source
-     - model and loop benches
-     - open
+     - model, agree and loop benches: t_clkq_ns from a kit flop on ck_upd, counter_t_d_ps, counter_d_a_ps and counter_d_b_ps from the supply deck, counter_t_g_budget_ps printed as the architecture's budget; logic_mw printed as the architecture's budget with its source; a noise deck that fails fails the bench
+     - built: t_clkq 0.183 ns, T_D 143 ps, D_A 223 ps, D_B 182 ps at typ (build/work/model_typ, 2026-12-21 16:21-16:35); T_G and the logic's power stay budgets (logic_power, counter_t_g_model)
    * - R52
      - holdover comes 3.78-3.85 q4 periods after the first missing edge; the stop-low case reads 10 ns short
      - medium
@@ -393,4 +393,4 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - each bench's longest run under half its minutes, never more ngspice processes than cores, no limit by seconds, two clean-clone runs alike
      - sign-off run
-     - built in part: no wall-clock limit, the noise at the lock point or the bench fails; 41.5 and 44.3 minutes in rehearsals R6 and R7, every row's value the same in both (notes/ci-time-warm-steps.md); osc at fast took 23.9 of its 45 minutes and the model benches run up to four decks at once, open
+     - built in part: no wall-clock limit, the noise at the lock point or the bench fails; make signoff runs six benches at once and the command benches' further decks take cores from a pool of two, so never more than eight ngspice processes (benches/cores.py, notes/ci-time-cores.md); no clean-clone run of this state yet (ci_time)
