@@ -500,15 +500,13 @@ def read_supply_ac(bench):
 
 
 def kvdd_1mhz(push, kv, f_bn, ac):
-    """K_VDD at 1 MHz: the static pushing less its paths through vbn and
-    vctl - vref as the static decks read them (the ring's own part, at
-    once), plus those paths scaled by their 1 MHz to 1 Hz ratio from the
-    AC analysis (the bias mirror's and the DAC reference's lag). Complex,
-    per volt, relative to f."""
+    """K_VDD at 1 MHz: the ring's own pushing (the static figure less its
+    paths through vbn and vctl - vref, as the static decks read them) plus
+    those paths at 1 MHz, vcc to vbn and to vctl - vref from the AC
+    analysis at the balanced point, where the bias cell no longer holds
+    vbn. Complex, per volt, relative to f; and the ring's own part."""
     direct = push["df_dvcc"] - kv * push["dvd_dvcc"] - f_bn * push["dvbn_dvcc"]
-    r_vd = ac["1mhz"]["vd"] / ac["dc"]["vd"]
-    r_bn = ac["1mhz"]["vbn"] / ac["dc"]["vbn"]
-    total = direct + kv * push["dvd_dvcc"] * r_vd + f_bn * push["dvbn_dvcc"] * r_bn
+    total = direct + kv * ac["1mhz"]["vd"] + f_bn * ac["1mhz"]["vbn"]
     return total / push["f_nom"], direct / push["f_nom"]
 
 
@@ -828,7 +826,8 @@ def fit_params(bench, lean=False, n=N_JITTER):
     (c0, v0), (c1, v1) = min(pairs, key=lambda pr: abs(0.5 * (pr[0][0] + pr[1][0]) - code))
     kv = (freq_hz(band, c1, 0, params) - freq_hz(band, c0, 0, params)) / (v1 - v0)
     f_bn = tails_gain(push, kv)
-    k1m, k_direct = kvdd_1mhz(push, kv, f_bn, read_supply_ac(bench))
+    ac = read_supply_ac(bench)
+    k1m, k_direct = kvdd_1mhz(push, kv, f_bn, ac)
     # the edge model takes the 1 MHz magnitude with the sign of its real part
     params.kvdd_per_v = math.copysign(abs(k1m), k1m.real)
     params.kvdd_1mhz_phase_deg = math.degrees(math.atan2(k1m.imag, k1m.real))
@@ -862,6 +861,8 @@ def fit_params(bench, lean=False, n=N_JITTER):
     say("k_vdd_1mhz_phase_deg", params.kvdd_1mhz_phase_deg)
     say("df_dvbn_ghz_per_v", f_bn / 1e9)
     say("dvbn_dvcc", push["dvbn_dvcc"])
+    say("dvbn_dvcc_1mhz", abs(ac["1mhz"]["vbn"]))
+    say("dvd_dvcc_1mhz", abs(ac["1mhz"]["vd"]))
     say("latch_ps_per_mv", params.latch_ps_per_mv)
     say("latch_delay_ps", push["latch_delay"] * 1e12)
     say("ref_in_noise_uv_rms", ref_in * 1e6)

@@ -72,13 +72,13 @@ def test_pushing_plan_segments():
 
 def test_kvdd_1mhz_paths():
     push = {"df_dvcc": 10e6, "dvd_dvcc": 0.01, "dvbn_dvcc": 0.02, "f_nom": 1e9}
-    same = {"dc": {"vbn": 0.02 + 0j, "vd": 0.01 + 0j}, "1mhz": {"vbn": 0.02 + 0j, "vd": 0.01 + 0j}}
-    k, direct = run.kvdd_1mhz(push, -1e9, 5e8, same)
+    held = {"dc": {"vbn": 0.02 + 0j, "vd": 0.01 + 0j}, "1mhz": {"vbn": 0.02 + 0j, "vd": 0.01 + 0j}}
+    k, direct = run.kvdd_1mhz(push, -1e9, 5e8, held)
     assert k == pytest.approx(0.01) and direct == pytest.approx((10e6 + 1e7 - 1e7) / 1e9)
-    # the bias path at 1 MHz lagging by 90 degrees at half its size
-    lag = {"dc": same["dc"], "1mhz": {"vbn": 0.01j, "vd": 0.01 + 0j}}
-    k, direct = run.kvdd_1mhz(push, -1e9, 5e8, lag)
-    assert k == pytest.approx((direct * 1e9 - 1e9 * 0.01 + 5e8 * 0.02 * 0.5j) / 1e9)
+    # vbn at 1 MHz following vcc by 0.05 V/V at 90 degrees, where the bias cell held it at DC
+    loose = {"dc": held["dc"], "1mhz": {"vbn": 0.05j, "vd": 0.01 + 0j}}
+    k, direct = run.kvdd_1mhz(push, -1e9, 5e8, loose)
+    assert k == pytest.approx((direct * 1e9 - 1e9 * 0.01 + 5e8 * 0.05j) / 1e9)
 
 
 def rises(pwl, level):
