@@ -29,13 +29,19 @@ the design review, R50). At slow the ring's part of the ripple alone was
   vctl - vref at the balanced point.
 - df/dvbn comes from the vbn deck, less what its vctl - vref step
   explains (kv from the tuning points). The ring's own pushing is the
-  static figure less its paths through vbn and vctl - vref; the 1 MHz
-  figure adds those paths back scaled by their AC ratio at 1 MHz to 1 Hz.
-  It is complex: the edge model takes its magnitude with the sign of its
-  real part, the linear sum its phasor.
-- At typ: static -2.19 %/V, ring's own -1.71, at 1 MHz -1.73 %/V at 164
-  degrees; vbn moves 0.09 mV per V of vcc (the bias cell holds it),
-  df/dvbn 0.80 GHz/V (build/work/model_typ, 2026-12-21 16:21-16:35).
+  static figure less its paths through vbn and vctl - vref as the static
+  decks read them; the 1 MHz figure adds those paths at their AC value at
+  1 MHz. It is complex: the edge model takes its magnitude with the sign
+  of its real part, the linear sum its phasor.
+- A first cut scaled the static paths by their AC ratio of 1 MHz to 1 Hz.
+  The bias cell holds vbn at DC (0.13 mV per V of vcc at slow in the AC
+  analysis, 0.65 mV in the static decks) but not at 1 MHz (37 mV per V),
+  so the ratio multiplied the static decks' reading error by some 280:
+  -16.8 %/V at slow (build/work/model_slow_ratio, 2026-12-21 16:35-16:52),
+  ripple 128 ps. The paths now enter at their AC value alone.
+- At typ, with the ratio: static -2.19 %/V, ring's own -1.71; vbn moves
+  0.09 mV per V of vcc in the static decks, df/dvbn 0.80 GHz/V
+  (build/work/model_typ, 2026-12-21 16:21-16:35).
 
 **Still open.** The architecture's 1 MHz figure (section Model) is a 5 mV sine on vcc over at
 least 3 us at the lock code. At about 3.5 s of one thread a simulated ns
