@@ -315,19 +315,19 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - locked = settled (settling run) and count_right and correction_sign (transistor run)
      - loop and agree benches print locked with settled, count_right and correction_sign, each naming its run; tests/measure/test_agree.py: a start without a phase error, an unsettled run, a lost count and a wrong-sign correction each fail locked alone
-     - fixed: locked 1 = settled 1 and count_right 1 and correction_sign 1 in the loop bench at typ (build/work/loop_typ, 2026-12-21 16:03-16:21) and the agree bench at typ (build/work/agree_typ, 15:40-16:02)
+     - fixed: locked 1 = settled 1 and count_right 1 and correction_sign 1 in the loop bench at typ (build/work/loop_typ, 2026-12-21 16:02-16:20) and in the agree bench at typ, slow and fast (build/work/agree_typ, agree_slow, agree_fast: 15:39-16:02, 16:21-16:44, 16:50-17:20)
    * - R46
      - the model, agree and loop benches share a fit and a settling run
      - high
      - each bench makes the fit it needs; the loop bench's settling run a different case from agree's
      - benches/model/shared.py and its test gone; the agree and loop benches run their own mid-code and supply decks for their N; the loop bench's settling run is a 4 LSB lead with I 48 codes below lock, the agree bench's a 4 LSB lag with I above
-     - built: each bench run alone at typ with nothing of another's (agree 22.2 minutes, loop 17.7, model 14.7, 2026-12-21); a sign-off run on a clean clone not yet made
+     - built: each bench run with nothing of another's (2026-12-21: agree 22.2 / 22.3 / 29.8 minutes at typ / slow / fast, loop 17.7 at typ, model 14.7 / 15.2 at typ / slow); a sign-off run on a clean clone not yet made (ci_time)
    * - R47
      - the agreement cannot see the filter: the 10 LSB step rails p and one code is 10 %
      - high
      - a step of at most 7 LSB and the per-edge phase advance compared over at least 16 edges, with no quantum
      - tests/measure/test_agree.py: a ring that follows the edge model with kp x2, ki x2, ki = 0, K x2, K x0.5 or kp x0.5 reads over 20 %, the model against itself under 1 %; agree bench at each corner
-     - fixed: a 3 LSB step (p at most 35), 16 phase advances, step_error_pct 4.5 % at typ (build/work/agree_typ, 2026-12-21 15:40-16:02; notes/agree-phase-advance.md)
+     - fixed: a 3 LSB step, 16 phase advances; step_error_pct 4.5 / 14.1 / 9.4 % at typ / slow / fast, first p 35 / 58 / 58 (agree bench, build/work/agree_typ, agree_slow, agree_fast, 2026-12-21 15:39-16:02, 16:21-16:44, 16:50-17:20; notes/agree-phase-advance.md)
    * - R48
      - jitter_ps is the edge model's total, below the model's own linear ring part
      - high

@@ -39,6 +39,10 @@ the design review, R50). At slow the ring's part of the ripple alone was
   so the ratio multiplied the static decks' reading error by some 280:
   -16.8 %/V at slow (build/work/model_slow_ratio, 2026-12-21 16:35-16:52),
   ripple 128 ps. The paths now enter at their AC value alone.
+- At slow: static -1.58 %/V, ring's own -1.71, at 1 MHz 3.50 %/V at 77
+  degrees, most of it vbn at 1 MHz (37 mV per V, df/dvbn 0.86 GHz/V);
+  ripple 31.2 ps by the linear sum (ring 19.3, quantisation 11.8) against
+  16.2 ps by the edge model (build/work/model_slow, 2026-12-21 16:55-17:10).
 - At typ, with the ratio: static -2.19 %/V, ring's own -1.71; vbn moves
   0.09 mV per V of vcc in the static decks, df/dvbn 0.80 GHz/V
   (build/work/model_typ, 2026-12-21 16:21-16:35).
