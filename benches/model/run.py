@@ -64,9 +64,6 @@ LEAD_T = 1e-9
 STEPS = ("10p", "7p")             # maximum time step, and the one a deck falls back to
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
                        "sg13g2_stdcell.spice")
-# the counter's bit window T_G is not in the model decks (their counter
-# stops at the converters): the architecture's budget at the corner (R2, R32)
-T_G_BUDGET = {"typ": 130e-12, "slow": 170e-12, "fast": 130e-12}
 VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
 VCC = float(os.environ.get("SIGNOFF_VCC", "nan"))
 
@@ -391,7 +388,7 @@ def supply_waves(bench, name, plan, starts):
     """Crossings of the supply and pushing decks' waves, each segment's
     end, and the waves of vbn and of vctl - vref."""
     w = fit.read_table(os.path.join(bench.workdir, f"{name}.txt"),
-                       ("ck", "lat", "fs", "rin", "cksa", "upd", "vbn", "vd", "ffq", "s1", "s2", "s3", "q0"))
+                       ("ck", "lat", "fs", "rin", "cksa", "upd", "vbn", "vd", "ffq"))
     t = w["time"]
     half = 0.5 * VDD
 
@@ -399,8 +396,7 @@ def supply_waves(bench, name, plan, starts):
         return np.sort(np.concatenate([fit.crossings(t, v, level), fit.crossings(t, v, level, rising=False)]))
     x = {"ck": fit.crossings(t, w["ck"]), "lat": both(w["lat"]), "fs": both(w["fs"]),
          "rin": fit.crossings(t, w["rin"], half), "cksa": fit.crossings(t, w["cksa"], half),
-         "upd": fit.crossings(t, w["upd"], half), "ffq": both(w["ffq"], half), "q0": both(w["q0"], half),
-         **{k: both(w[k], half) for k in ("s1", "s2", "s3")}, "wave": w}
+         "upd": fit.crossings(t, w["upd"], half), "ffq": both(w["ffq"], half), "wave": w}
     return x, [s + seg[3] for s, seg in zip(starts, plan)]
 
 
@@ -425,14 +421,10 @@ def fit_supply(bench, plan, starts):
     g = (f_p - f_m) / 127.0 / k_here
     t_p = fit.step_latency(ck, starts[SEG["p_hi"]], f_m, f_p)
     t_i = fit.step_latency(ck, starts[SEG["i_hi"]], f_i0, f_i1)
-    # the registers' clock to output, and the counter's sampling times
-    lo, hi = starts[SEG["nom"]], ends[SEG["run"]]
-    t_clkq = first_after(x["upd"], x["ffq"], lo, hi)
-    d_a = first_after(x["cksa"], x["s1"], lo, hi)
-    d_b = 0.5 * (first_after(x["cksa"], x["s3"], lo, hi) - d_a)
-    t_d = first_after(x["ck"], x["q0"], ends[SEG["nom"]] - 4e-9, ends[SEG["nom"]])
+    # the registers' clock to output
+    t_clkq = first_after(x["upd"], x["ffq"], starts[SEG["nom"]], ends[SEG["run"]])
     return {"t_upd": t_upd, "g": g, "t_dac_p": t_p, "t_dac_i": t_i, "k_supply": k_here, "f_nom": f_nom,
-            "f_up": f_i1, "ref_running": f_run / f_nom, "t_clkq": t_clkq, "d_a": d_a, "d_b": d_b, "t_d": t_d}
+            "f_up": f_i1, "ref_running": f_run / f_nom, "t_clkq": t_clkq}
 
 
 def first_after(t_from, t_to, start, stop, within=1e-9):
@@ -778,14 +770,7 @@ def lean_fit(bench, first, band, code, runs):
     params.t_dac_i_s = sup["t_dac_i"]
     params.p_per_i = sup["g"]
     params.t_clkq_s = sup["t_clkq"]
-    corner = os.environ.get("SIGNOFF_CORNER", "typ")
-    if corner not in T_G_BUDGET:
-        raise RuntimeError(f"no T_G budget for corner '{corner}'")
-    params.timing.t_d, params.timing.d_a, params.timing.d_b = sup["t_d"], sup["d_a"], sup["d_b"]
-    params.timing.t_g = T_G_BUDGET[corner]
-    figures = {"t_clkq_ns": 1e9 * sup["t_clkq"], "counter_t_d_ps": 1e12 * sup["t_d"],
-               "counter_d_a_ps": 1e12 * sup["d_a"], "counter_d_b_ps": 1e12 * sup["d_b"],
-               "counter_t_g_budget_ps": 1e12 * params.timing.t_g,
+    figures = {"t_clkq_ns": 1e9 * sup["t_clkq"],
                "tune_drift_max_pct": 100 * drift, "lock_code_table_error_pct": table_error,
                "ref_running_pct": 100 * (sup["ref_running"] - 1)}
     return params, sup, table_of(vctl), figures
@@ -869,8 +854,8 @@ def fit_params(bench, lean=False, n=N_JITTER):
     say("ref_in_slew_v_per_ns", ref_slew * 1e-9)
     say("ref_path_ps_rms", params.ref_path_ps_rms)
     say("t_upd_ns", params.t_upd_s * 1e9)
-    print("note: counter_t_g_budget_ps is the architecture's T_G budget at the corner (design review R2, R32), "
-          "not a measurement: the model decks' counter stops at the converters", flush=True)
+    print("note: the counter's timing in the model (T_D 200, T_G 100, D_A 150, D_B 120 ps) is the first cut's "
+          "constants, not a deck's at this corner (counter_timing_model in signoff/pending)", flush=True)
     say("t_dac_p_ns", params.t_dac_p_s * 1e9)
     say("t_dac_i_ns", params.t_dac_i_s * 1e9)
     say("isf_rms_cycles_per_fc", math.sqrt(fit.periodic_mean(xs, gs ** 2)) * 1e-15)

@@ -46,10 +46,6 @@ let upd = v(ck_upd)
 let vbn = v(xpll.vbn)
 let vd = v(xpll.pfine) - v(xpll.xring.vref)
 let ffq = v(ffq)
-let s1 = v(xpll.s1)
-let s2 = v(xpll.s2)
-let s3 = v(xpll.s3)
-let q0 = v(xpll.q0)
-wrdata @OUT@ ck lat fs rin cksa upd vbn vd ffq s1 s2 s3 q0
+wrdata @OUT@ ck lat fs rin cksa upd vbn vd ffq
 .endc
 .end
