@@ -350,8 +350,8 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - figures from constants: the logic's 2 mW, the counter timing's defaults, a fixed clock-to-output
      - medium
      - each from a deck the bench runs at the corner, or printed as a budget with its source
-     - model, agree and loop benches: t_clkq_ns from a kit flop on ck_upd, counter_t_d_ps, counter_d_a_ps and counter_d_b_ps from the supply deck, counter_t_g_budget_ps printed as the architecture's budget; logic_mw printed as the architecture's budget with its source; a noise deck that fails fails the bench
-     - built: t_clkq 0.183 ns, T_D 143 ps, D_A 223 ps, D_B 182 ps at typ (build/work/model_typ, 2026-12-21 16:21-16:35); T_G and the logic's power stay budgets (logic_power, counter_t_g_model)
+     - model, agree and loop benches: t_clkq_ns from a kit flop toggled by ck_upd in the supply deck; logic_mw printed as the architecture's budget with its source; the reference path's noise from ref_buf's .noise; a noise deck that fails fails the bench
+     - built in part: t_clkq 0.13 / 0.18 / 0.26 ns at fast / typ / slow (model and agree runs of 2026-12-21); the corrector timing is still the first cut's constants, printed as such, after one attempt from the supply deck broke lock at fast (counter_timing_model, notes/model-counter-timing-deck.md); the logic's power stays a budget (logic_power)
    * - R52
      - holdover comes 3.78-3.85 q4 periods after the first missing edge; the stop-low case reads 10 ns short
      - medium
