@@ -29,7 +29,8 @@ noise paths were those of the first cut.
 - The reference path's jitter is ref_buf's input-referred noise over 10
   kHz to 50 MHz at ck_sa's trip point (two DC sweeps of the reference find
   it) over the reference's slope at refin in the supply deck.
-- At typ (build/work/model_typ, 2026-12-21 16:21-16:35): linear 9.19 ps
+- At typ (build/work/model_typ, 2026-12-21 17:42-17:53): linear 9.19 ps
   (quantisation 6.30, ring 6.55, DACs 1.34, reference 0.0004) against the
-  edge model's 5.40; jitter_ps 9.19 ps. The typ stretch row (7 ps) is
-  missed; it gates nothing.
+  edge model's 5.40; at fast (build/work/model_fast, 17:34-17:52) 7.27
+  against 3.80; at slow see the review table's row R48. The typ stretch
+  row (7 ps) is missed; it gates nothing.

@@ -16,7 +16,7 @@ the design review, R50). At slow the ring's part of the ripple alone was
   vddr: with vcc and vddr both 50 mV up and down from fresh operating
   points, the ring at typ, band 5, code 1662 ran at 1.01903 and 1.02470 GHz,
   -5.49 %/V (model run build/work/model_typ_vddr, 2026-12-21 16:03-16:19);
-  with vcc alone, -2.19 %/V (build/work/model_typ, 16:21-16:35). The
+  with vcc alone, -2.19 %/V (build/work/model_typ_ratio, 16:21-16:35). The
   ripple row is on the 1.5 V rail alone.
 
 **Fix** (benches/model/run.py, `fit_pushing`, `tails_gain`, `kvdd_1mhz`).
@@ -39,13 +39,16 @@ the design review, R50). At slow the ring's part of the ripple alone was
   so the ratio multiplied the static decks' reading error by some 280:
   -16.8 %/V at slow (build/work/model_slow_ratio, 2026-12-21 16:35-16:52),
   ripple 128 ps. The paths now enter at their AC value alone.
-- At slow: static -1.58 %/V, ring's own -1.71, at 1 MHz 3.50 %/V at 77
-  degrees, most of it vbn at 1 MHz (37 mV per V, df/dvbn 0.86 GHz/V);
-  ripple 31.2 ps by the linear sum (ring 19.3, quantisation 11.8) against
-  16.2 ps by the edge model (build/work/model_slow, 2026-12-21 16:55-17:10).
-- At typ, with the ratio: static -2.19 %/V, ring's own -1.71; vbn moves
-  0.09 mV per V of vcc in the static decks, df/dvbn 0.80 GHz/V
-  (build/work/model_typ, 2026-12-21 16:21-16:35).
+- With the paths at their AC value (model bench, build/work/model_typ,
+  model_slow_ctr, model_fast, 2026-12-21 17:42-17:53, 16:55-17:10, 17:34-17:52):
+  static -2.19 / -1.58 / -0.17 %/V at typ / slow / fast; ring's own -1.71 /
+  -1.71 / +0.34; at 1 MHz 1.94 / 3.50 / 1.08 %/V in magnitude (128, 77 and
+  61 degrees), most of the rise vbn at 1 MHz (26 / 37 / 19 mV per V,
+  df/dvbn 0.80 / 0.86 / 0.63 GHz/V); ripple_pp_ps by the linear sum 21.8 /
+  31.2 / 13.5 ps against 13.1 / 16.2 / 12.3 ps by the edge model. The slow
+  run still took the counter timing from the supply deck
+  (notes/model-counter-timing-deck.md); K_VDD and the linear ripple do
+  not depend on it.
 
 **Still open.** The architecture's 1 MHz figure (section Model) is a 5 mV sine on vcc over at
 least 3 us at the lock code. At about 3.5 s of one thread a simulated ns
