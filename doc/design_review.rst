@@ -333,19 +333,19 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - print the linear budget beside the edge total and judge the row on the larger
      - model bench: jitter_edge_ps and jitter_lin_ps with their parts, jitter_ps the larger
-     - fixed: jitter_ps 9.19 / SLOWJ / 7.27 ps at typ / slow / fast by the linear budget (at typ: quantisation 6.30, ring 6.55, DACs 1.34, reference 0.0004) against 5.40 / SLOWE / 3.80 ps by the edge model (model bench, build/work/model_typ, model_slow, model_fast, 2026-12-21 17:42-17:53, 17:54-SLOWEND, 17:34-17:52); the typ stretch row (7 ps) is missed (notes/model-jitter-relay.md)
+     - fixed: jitter_ps 9.19 / 8.75 / 7.27 ps at typ / slow / fast by the linear budget (at typ: quantisation 6.30, ring 6.55, DACs 1.34, reference 0.0004) against 5.40 / 5.30 / 3.80 ps by the edge model (model bench, build/work/model_typ, model_slow_ctr, model_fast, 2026-12-21 17:42-17:53, 16:55-17:10, 17:34-17:52); the typ stretch row (7 ps) is missed (notes/model-jitter-relay.md)
    * - R49
      - noise of vref and vbn left out; the reference path's noise assumed
      - medium
      - vref and vbn noise through their frequency gains; ref_buf's own .noise
      - model bench's noise parts: the control noise across vctl and vref, vbn_fm_white_hz2_per_hz through df/dvbn, ref_path_ps_rms from ref_buf's .noise at its trip point
-     - fixed: df/dvbn 0.80 / SLOWFBN / 0.63 GHz/V at typ / slow / fast; vbn's white part 79 / SLOWVBN / 49 Hz^2/Hz in the ring's 2473 / SLOWRING / 598; reference path 0.0012 / SLOWREF / 0.0010 ps rms (model bench, the runs of R48)
+     - fixed: df/dvbn 0.80 / 0.86 / 0.63 GHz/V at typ / slow / fast; vbn's white part 79 / 85 / 49 Hz^2/Hz in the ring's 2473 / 1873 / 598; reference path 0.0012 / 0.0015 / 0.0010 ps rms (model bench, the runs of R48)
    * - R50
      - K_VDD read 13-17 ns after a supply step while the bias and DAC still settle; the pushed part summed with the wrong sign
      - high
      - K_VDD at 1 MHz from a 5 mV sine over at least 3 us at the lock code; one figure; ripple the larger of linear and edge model
      - model bench: k_vdd_static_pct_per_v from fresh operating points at vcc +-50 mV (vddr held), k_vdd_1mhz_pct_per_v through the AC ratio of its vbn and vctl - vref paths; ripple_lin_pp_ps and ripple_edge_pp_ps, ripple_pp_ps the larger
-     - built: K_VDD static -2.19 / SLOWKS / -0.17 %/V, at 1 MHz 1.94 / SLOWK1 / 1.08 %/V in magnitude at typ / slow / fast; ripple_pp_ps 21.8 / SLOWRL / 13.5 ps by the linear sum against 13.1 / SLOWRE / 12.3 by the edge model (model bench, the runs of R48); the 1 MHz figure is the static decks and the AC analysis, not the 3 us sine (about three hours a corner), and the osc bench read -0.28 %/V static at typ: open (model_kvdd, notes/model-kvdd-static-vddr.md)
+     - built: K_VDD static -2.19 / -1.58 / -0.17 %/V, at 1 MHz 1.94 / 3.50 / 1.08 %/V in magnitude at typ / slow / fast; ripple_pp_ps 21.8 / 31.2 / 13.5 ps by the linear sum against 13.1 / 16.2 / 12.3 by the edge model (model bench, the runs of R48); the 1 MHz figure is the static decks and the AC analysis, not the 3 us sine (about three hours a corner), and the osc bench read -0.28 %/V static at typ: open (model_kvdd, notes/model-kvdd-static-vddr.md)
    * - R51
      - figures from constants: the logic's 2 mW, the counter timing's defaults, a fixed clock-to-output
      - medium
@@ -393,4 +393,4 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - each bench's longest run under half its minutes, never more ngspice processes than cores, no limit by seconds, two clean-clone runs alike
      - sign-off run
-     - built in part: no wall-clock limit, the noise at the lock point or the bench fails; make signoff runs six benches at once and the command benches' further decks take cores from a pool of two, so never more than eight ngspice processes (benches/cores.py, notes/ci-time-cores.md); no clean-clone run of this state yet (ci_time)
+     - built in part: no wall-clock limit, the noise at the lock point or the bench fails; make signoff runs six benches at once and the command benches' further decks take cores from a pool of two, so never more than eight ngspice processes (benches/cores.py, notes/ci-time-cores.md, tests/measure/test_cores.py); longest runs alone: agree 29.8 of its 80 minutes (fast), model 18.0 of 80, loop 17.7 of 45 (2026-12-21); no clean-clone run of this state yet, so neither its 60 minutes nor two runs alike is shown (ci_time)
