@@ -321,7 +321,7 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - each bench makes the fit it needs; the loop bench's settling run a different case from agree's
      - benches/model/shared.py and its test gone; the agree and loop benches run their own mid-code and supply decks for their N; the loop bench's settling run is a 4 LSB lead with I 48 codes below lock, the agree bench's a 4 LSB lag with I above
-     - built: each bench run with nothing of another's (2026-12-21: agree 22.2 / 22.3 / 29.8 minutes at typ / slow / fast, loop 17.7 at typ, model 14.7 / 15.2 at typ / slow); a sign-off run on a clean clone not yet made (ci_time)
+     - built: each bench run with nothing of another's (2026-12-21: agree 22.2 / 22.3 / 29.8 minutes at typ / slow / fast, loop 17.7 at typ, model 11.5 / 16.9 / 18.0 at typ / slow / fast); a sign-off run on a clean clone not yet made (ci_time)
    * - R47
      - the agreement cannot see the filter: the 10 LSB step rails p and one code is 10 %
      - high
@@ -333,7 +333,7 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - print the linear budget beside the edge total and judge the row on the larger
      - model bench: jitter_edge_ps and jitter_lin_ps with their parts, jitter_ps the larger
-     - fixed: jitter_ps 9.19 / 8.75 / 7.27 ps at typ / slow / fast by the linear budget (at typ: quantisation 6.30, ring 6.55, DACs 1.34, reference 0.0004) against 5.40 / 5.30 / 3.80 ps by the edge model (model bench, build/work/model_typ, model_slow_ctr, model_fast, 2026-12-21 17:42-17:53, 16:55-17:10, 17:34-17:52); the typ stretch row (7 ps) is missed (notes/model-jitter-relay.md)
+     - fixed: jitter_ps 9.19 / 8.75 / 7.27 ps at typ / slow / fast by the linear budget (at typ: quantisation 6.30, ring 6.55, DACs 1.34, reference 0.0004) against 5.40 / 5.26 / 3.80 ps by the edge model (model bench, build/work/model_typ, model_slow, model_fast, 2026-12-21 17:42-17:53, 17:54-18:11, 17:34-17:52); the typ stretch row (7 ps) is missed (notes/model-jitter-relay.md)
    * - R49
      - noise of vref and vbn left out; the reference path's noise assumed
      - medium

@@ -32,5 +32,5 @@ noise paths were those of the first cut.
 - At typ (build/work/model_typ, 2026-12-21 17:42-17:53): linear 9.19 ps
   (quantisation 6.30, ring 6.55, DACs 1.34, reference 0.0004) against the
   edge model's 5.40; at fast (build/work/model_fast, 17:34-17:52) 7.27
-  against 3.80; at slow see the review table's row R48. The typ stretch
+  against 3.80; at slow (build/work/model_slow, 17:54-18:11) 8.75 against 5.26. The typ stretch
   row (7 ps) is missed; it gates nothing.

@@ -40,15 +40,12 @@ the design review, R50). At slow the ring's part of the ripple alone was
   -16.8 %/V at slow (build/work/model_slow_ratio, 2026-12-21 16:35-16:52),
   ripple 128 ps. The paths now enter at their AC value alone.
 - With the paths at their AC value (model bench, build/work/model_typ,
-  model_slow_ctr, model_fast, 2026-12-21 17:42-17:53, 16:55-17:10, 17:34-17:52):
+  model_slow, model_fast, 2026-12-21 17:42-17:53, 17:54-18:11, 17:34-17:52):
   static -2.19 / -1.58 / -0.17 %/V at typ / slow / fast; ring's own -1.71 /
   -1.71 / +0.34; at 1 MHz 1.94 / 3.50 / 1.08 %/V in magnitude (128, 77 and
   61 degrees), most of the rise vbn at 1 MHz (26 / 37 / 19 mV per V,
   df/dvbn 0.80 / 0.86 / 0.63 GHz/V); ripple_pp_ps by the linear sum 21.8 /
-  31.2 / 13.5 ps against 13.1 / 16.2 / 12.3 ps by the edge model. The slow
-  run still took the counter timing from the supply deck
-  (notes/model-counter-timing-deck.md); K_VDD and the linear ripple do
-  not depend on it.
+  31.2 / 13.5 ps against 13.1 / 16.2 / 12.3 ps by the edge model.
 
 **Still open.** The architecture's 1 MHz figure (section Model) is a 5 mV sine on vcc over at
 least 3 us at the lock code. At about 3.5 s of one thread a simulated ns
