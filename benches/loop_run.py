@@ -88,7 +88,8 @@ def main():
         if name not in verdict:
             print(f"{name} = {value}")
     for name, value in results["transistor run"].items():
-        print(f"{name} = {value}")
+        if name not in verdict:
+            print(f"{name} = {value}")
     for name, value in verdict.items():
         print(f"{name} = {value}")
     side = "below" if SETTLE_STEP_LSB > 0 else "above"

@@ -315,7 +315,7 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - locked = settled (settling run) and count_right and correction_sign (transistor run)
      - loop and agree benches print locked with settled, count_right and correction_sign, each naming its run; tests/measure/test_agree.py: a start without a phase error, an unsettled run, a lost count and a wrong-sign correction each fail locked alone
-     - fixed: locked 1 = settled 1 and count_right 1 and correction_sign 1 in the loop bench at typ (build/work/loop_typ, 2026-12-21 16:02-16:20) and in the agree bench at typ, slow and fast (build/work/agree_typ, agree_slow, agree_fast: 15:39-16:02, 16:21-16:44, 16:50-17:20)
+     - fixed: locked 1 = settled 1 and count_right 1 and correction_sign 1 in the loop bench at typ and slow (build/work/loop_typ, loop_slow, 2026-12-21 16:02-16:20, 17:57-18:12) and in the agree bench at typ, slow and fast (build/work/agree_typ, agree_slow, agree_fast: 15:39-16:02, 16:21-16:44, 16:50-17:20)
    * - R46
      - the model, agree and loop benches share a fit and a settling run
      - high
