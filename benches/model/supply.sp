@@ -22,6 +22,13 @@ Cfsn fsn 0 200f
 Cupd ck_upd 0 20f
 
 .include @STIM@
+@EXTRA@
+
+* the p and i registers' clock to output: a kit flop toggled by ck_upd,
+* loaded by a kit buffer's input as a code pin's driver loads it
+.include @STDCELL@
+Xff ffq ffqn ck_upd ffqn vdd vdd 0 sg13g2_dfrbp_1
+Xffl ffl ffq vdd 0 sg13g2_buf_1
 Ikick @KICKP@ @KICKN@ pulse(0 1m 0.1n 10p 10p 100p 1)
 
 .control
@@ -36,6 +43,9 @@ let fs = v(fsp) - v(fsn)
 let rin = v(refin)
 let cksa = v(xpll.ck_sa)
 let upd = v(ck_upd)
-wrdata @OUT@ ck lat fs rin cksa upd
+let vbn = v(xpll.vbn)
+let vd = v(xpll.pfine) - v(xpll.xring.vref)
+let ffq = v(ffq)
+wrdata @OUT@ ck lat fs rin cksa upd vbn vd ffq
 .endc
 .end

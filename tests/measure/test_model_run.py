@@ -6,7 +6,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
-import run  # noqa: E402
+import run
+from model.params import Params  # noqa: E402
 
 
 def test_code_levels_band_and_sign():
@@ -62,13 +63,22 @@ def test_supply_plan_segments():
 
 
 def test_pushing_plan_segments():
-    plan = run.pushing_plan(5, 1393)
-    push = run.PUSH
-    assert len(plan) == len(push)
-    assert (plan[push["hi"]][4], plan[push["lo"]][4]) == (run.DV, -run.DV)
-    assert {step[1] for step in plan} == {1393 + 256}
-    assert plan[push["hold"]][3] >= run.START
-    assert run.pushing_plan(5, 4000)[push["hi"]][1] == run.CODES - 1
+    for offset in (run.DV, -run.DV, 0.0):
+        (seg,) = run.pushing_plan(5, 1393, offset)
+        assert seg[1] == 1393 + 256 and seg[4] == offset
+        assert seg[3] >= run.START and run.START < seg[5] < seg[3] - 4e-9
+    assert run.pushing_plan(5, 4000, run.DV)[0][1] == run.CODES - 1
+
+
+def test_kvdd_1mhz_paths():
+    push = {"df_dvcc": 10e6, "dvd_dvcc": 0.01, "dvbn_dvcc": 0.02, "f_nom": 1e9}
+    held = {"dc": {"vbn": 0.02 + 0j, "vd": 0.01 + 0j}, "1mhz": {"vbn": 0.02 + 0j, "vd": 0.01 + 0j}}
+    k, direct = run.kvdd_1mhz(push, -1e9, 5e8, held)
+    assert k == pytest.approx(0.01) and direct == pytest.approx((10e6 + 1e7 - 1e7) / 1e9)
+    # vbn at 1 MHz following vcc by 0.05 V/V at 90 degrees, where the bias cell held it at DC
+    loose = {"dc": held["dc"], "1mhz": {"vbn": 0.05j, "vd": 0.01 + 0j}}
+    k, direct = run.kvdd_1mhz(push, -1e9, 5e8, loose)
+    assert k == pytest.approx((direct * 1e9 - 1e9 * 0.01 + 5e8 * 0.05j) / 1e9)
 
 
 def rises(pwl, level):
@@ -113,24 +123,27 @@ def fake_bench(tmp_path, monkeypatch, log="ok\n", commands=None):
     return bench
 
 
-def test_ready_once_with_its_jobs(tmp_path, monkeypatch):
+def test_every_job_runs_and_returns(tmp_path, monkeypatch):
     bench = fake_bench(tmp_path, monkeypatch)
     jobs = [(name, (lambda lead, name=name: (str(tmp_path / f"{name}.sp"), name)), (4, 2048))
             for name in ("supply", "side0", "side1", "isf", "noise")]
-    calls = []
-    runs = bench.run(jobs, ready=(("supply", "side1"), calls.append))
-    assert len(calls) == 1
-    assert sorted(calls[0]) == ["side1", "supply"]
-    assert calls[0]["side1"][1] == "side1"
+    runs = bench.run(jobs)
     assert sorted(runs) == ["isf", "noise", "side0", "side1", "supply"]
+    assert runs["side1"][1] == "side1"
 
 
-def test_ready_never_without_its_jobs(tmp_path, monkeypatch):
+def test_lean_fit_runs_the_supply_deck_alone(tmp_path, monkeypatch):
     bench = fake_bench(tmp_path, monkeypatch)
-    jobs = [("tune2", lambda lead: (str(tmp_path / "t.sp"), "t"), (4, 2048))]
-    calls = []
-    bench.run(jobs, ready=(("supply",), calls.append))
-    assert calls == []
+    seen = []
+    def fake_run(jobs, processes=2):
+        seen.append(([j[0] for j in jobs], processes))
+        return {j[0]: ("", None) for j in jobs}
+    monkeypatch.setattr(bench, "run", fake_run)
+    params = Params.nominal()
+    run.second_stage(bench, params, 5, 1400, [2, 5, 6], lean=True)
+    run.second_stage(bench, params, 5, 1400, [2, 5, 6], lean=False)
+    assert seen[0] == (["supply"], 1)
+    assert seen[1][0] == ["supply", "side0", "side1", "push_hi", "push_lo", "push_bn", "isf", "noise"]
 
 
 def test_lock_point_alone_or_the_bench_fails(tmp_path, monkeypatch):
@@ -159,11 +172,14 @@ def test_other_leads_after_a_failed_start(tmp_path, monkeypatch):
     assert leads[0] == (4, 2304) and leads[-1] is None and len(leads) > 2
 
 
-def test_background_decks_run_below_the_others(tmp_path, monkeypatch):
-    commands = []
-    bench = fake_bench(tmp_path, monkeypatch, commands=commands)
-    jobs = [(name, (lambda lead, name=name: (str(tmp_path / f"{name}.sp"), name)), (4, 2048))
-            for name in ("supply", "pushing", "isf")]
-    bench.run(jobs, processes=1)
-    niced = {cmd[-1].rsplit("/", 1)[-1]: cmd[0] == "nice" for cmd in commands}
-    assert niced == {"supply.sp": False, "pushing.sp": True, "isf.sp": True}
+def test_transient_operating_point_serves(tmp_path, monkeypatch):
+    log = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+           "Note: Transient op finished successfully\n")
+    bench = fake_bench(tmp_path, monkeypatch, log=log)
+    leads = []
+
+    def build(lead):
+        leads.append(lead)
+        return str(tmp_path / "push_lo.sp"), "plan"
+    runs = bench.run([("push_lo", build, (4, 1393))], processes=1)
+    assert runs["push_lo"][1] == "plan" and len(leads) == 1
