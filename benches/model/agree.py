@@ -21,7 +21,7 @@ from model.params import Params  # noqa: E402
 
 N = 10
 T_FIRST_EDGE = 2e-9         # reference's first rising edge (benches/loop_stim.inc)
-ENTRY_EDGE = 1              # first ck_upd after reset
+ENTRY_EDGE = 3              # first ck_upd that the loop acts on: rst_n passes two flops in each domain
 
 # A positive step is a reference phase lead: every edge from the step on
 # comes step_lsb / (16 N f_ref) earlier and e jumps by about +2 step_lsb.

@@ -18,7 +18,7 @@ search, gain normalisation, lock detection, holdover and register block. The
                                            q0,q1 ◄─ cml2cmos ◄─ cml_div2 ─► cml_div2 ─► cml_latch ─► cml_buf ─► fs 250 MHz
                                            q2..q4 ◄─ tspc_count ◄─ q1          (bit 1 retimed on lp/ln)
  pll_ctrl (SystemVerilog): pdc_decode ─► e ─► loop_filter ─► p (fast path), i (integral), band
-        sequencer · band_search · gain_norm · lock_detect · ref_watch (on q4) · regs (on pclk)
+        sequencer · band_search · gain_norm · lock_detect · ref_watch (on q3) · regs (on pclk)
 ```
 
 ## Results
@@ -56,7 +56,16 @@ R6 took 41.5 minutes in all on 8 cores, the sign-off stage 2404 s and the
 fault 62 s (63.5 minutes in the rehearsal before it, R5; the steps and
 priorities that changed are in notes/ci-time-warm-steps.md). A second
 clean-clone run, of commit 39948e3 (2026-12-21 14:04-14:48, "R7"), printed
-the same value for every row in 44.3 minutes. The
+the same value for every row in 44.3 minutes. Since R7 the logic (holdover on
+counter bit 3, the integral off the fast path, reset synchronisers,
+clock gates: design review R52-R57) and the loop's benches (a fit of
+their own in each bench, locked from three parts, agreement by phase
+advance, the linear jitter budget beside the edge model, the pushed
+ripple's sign: R45-R51) have changed, so the jitter, ripple, agreement
+and lock figures above are R6's and not this tree's; the figures of the
+changed benches, from bench runs of 2026-12-21, are in
+doc/design_review.rst, and the table is re-made from the next clean-clone
+run. The
 sec_margin at slow reads 59.6 ps where the deck without xtrtol read
 46.4 ps: the change lies in the samplers' aperture, which the walk
 resolves to its 12-14 ps gap (notes/tdc-bench-time.md).
@@ -89,14 +98,19 @@ transistors (notes/agree-deck-time.md), so the loop bench is the
 specification's two-run substitute: a settling run with a behavioural DCO
 and dividers fitted at the corner, the reference path, SA flops, counter
 and samplers in transistors and pll_ctrl co-simulated (benches/settle,
-notes/settle-behavioural-dco.md), which gives locked and e_first, beside
+notes/settle-behavioural-dco.md), which gives settled and e_first, beside
 ten reference edges on transistors alone, started in lock, which give the
-power, the count and the correction's sign. The agree bench runs the same
-pair at every corner. Both take their presets, and the settling run its
-DCO's tuning and DAC lags, from the model bench's fit at the corner, made
-once in a sign-off run and shared (notes/ci-time-shared-fit.md); at typ the
-two benches share one settling run. `make sim-whole` runs the whole loop in transistors
-for 400 ns from a start at lock (about 30 minutes on one thread), and the
+power, the count and the correction's sign; locked is settled and a right
+count and a right correction sign together, each printed with its run. The agree bench runs the same
+pair at every corner. Each of the two makes its own fit at its corner for
+N = 10 (the four mid-code decks and the supply deck), takes its presets and
+its settling run's DCO from it, and runs its own settling run: the agree
+bench from a 4 LSB lag with I above lock, the loop bench from a 4 LSB lead
+with I 48 codes below lock. No bench reads another's output. `make test`
+runs six benches at once, and a command bench's further decks take cores
+from a pool of the other two (benches/cores.py, notes/ci-time-cores.md),
+so that no more ngspice processes run than the machine has cores.
+`make sim-whole` runs the whole loop in transistors for 400 ns from a start at lock (about 30 minutes on one thread), and the
 bench `agree_whole` the whole transistor loop from a phase step until it
 settles.
 
