@@ -327,7 +327,7 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - a step of at most 7 LSB and the per-edge phase advance compared over at least 16 edges, with no quantum
      - tests/measure/test_agree.py: a ring that follows the edge model with kp x2, ki x2, ki = 0, K x2, K x0.5 or kp x0.5 reads over 20 %, the model against itself under 1 %; agree bench at each corner
-     - fixed: a 3 LSB step, 16 phase advances; step_error_pct 4.5 / 14.1 / 9.4 % at typ / slow / fast, first p 35 / 58 / 58 (agree bench, build/work/agree_typ, agree_slow, agree_fast, 2026-12-21 15:39-16:02, 16:21-16:44, 16:50-17:20; notes/agree-phase-advance.md)
+     - built: a 3 LSB step, 16 phase advances; step_error_pct 4.5 / 14.1 / 9.4 % at typ / slow / fast, first p 35 / 58 / 58 (agree bench, build/work/agree_typ, agree_slow, agree_fast, 2026-12-21 15:39-16:02, 16:21-16:44, 16:50-17:20; notes/agree-phase-advance.md); with the logic's integral on the last edge's error and the loop acting from the third edge after reset, 22.9 % at slow (agree bench, 2026-12-21 19:35-20:16; pending model_agreement)
    * - R48
      - jitter_ps is the edge model's total, below the model's own linear ring part
      - high
