@@ -27,7 +27,7 @@ and the first cut's taps deck on the re-centred ring (1 of 30 lost,
 sample 8); on that sample `itl1=1000 gminsteps=100 srcsteps=100`,
 `gmin=1e-10` and no rshunt (none converged), and the HBTs' models without
 mismatch (converged). The kit draws each HBT's emitter area as
-agauss(1, 0.1, 1), so the HBTs are the lead, not yet proven.
+agauss(1, 0.1, 1), so the HBTs are the first suspect, not yet proven.
 
 **State.** The netlists keep the first cut's ring, on which every locked
 row that it sets was met at every corner in two clean-clone runs (R6,
