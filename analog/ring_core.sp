@@ -6,8 +6,8 @@
 * hbts: self-heating as its mean rise at typ (dtemp, K), as in the cml blocks
 .subckt ring_core_stage vcc vss vbn vctl vref inp inn outp outn band0 band1 band2
 + tap tan tbp tbn
-+ rl=1.95u wst=6u lst=0.5u wt=24u cu_w=3.1u cf_w=4.8u
-XRLp vcc outp vss rppd w=1u l={rl}                    ; 480 uA: ~0.3 V swing, vbc <= 0.3 V at slow
++ rl=1.66u wst=6u lst=0.5u wt=22.6u cu_w=3.18u cf_w=4.8u
+XRLp vcc outp vss rppd w=1u l={rl}                    ; ~500 ohm: swing 0.25-0.30 V hot over process, the top band at 1.26 GHz slow
 XRLn vcc outn vss rppd w=1u l={rl}
 XQsa outn inp es vss npn13G2 Nx=1 selft=0 dtemp=1.7   ; nx=1: least capacitance at 0.5 mA
 XQsb outp inn es vss npn13G2 Nx=1 selft=0 dtemp=1.7
@@ -15,11 +15,11 @@ XQxa outn outp ex vss npn13G2 Nx=1 selft=0 dtemp=0.4  ; latch share sets the del
 XQxb outp outn ex vss npn13G2 Nx=1 selft=0 dtemp=0.4
 XMsr es vref s vss sg13_lv_nmos w={wst} l={lst}       ; steering pair
 XMsc ex vctl s vss sg13_lv_nmos w={wst} l={lst}
-XMta es vbn vss vss sg13_lv_nmos w={wt} l=1u          ; 2.4 units: 240 uA
-XMtc s vbn vss vss sg13_lv_nmos w={wt} l=1u           ; 240 uA steered
-XRx ex vss vss rppd w=0.5u l=52u                      ; latch sink: offsets the tails' pushing
+XMta es vbn vss vss sg13_lv_nmos w={wt} l=1u          ; 2.2 units: 220 uA, with the sink's ~30 uA the swing
+XMtc s vbn vss vss sg13_lv_nmos w={wt} l=1u           ; 220 uA steered
+XRx ex vss vss rppd w=0.5u l=32u                      ; latch sink: offsets the tails' pushing at the 0.75 gate ratio
 
-* band caps: unit ~0.15 of the least node capacitance, switches scaled with the cap
+* band caps: unit ~0.16 of the least node capacitance, switches scaled with the cap
 XCb0p outp b0p cap_cmim w={cu_w} l={cu_w}
 XCb1p outp b1p cap_cmim w={cu_w} l={2*cu_w}
 XCb2p outp b2p cap_cmim w={2*cu_w} l={2*cu_w}
@@ -42,10 +42,10 @@ XQtap vcc outp tap vss npn13G2 Nx=1 selft=0 dtemp=1.0
 XQtan vcc outn tan vss npn13G2 Nx=1 selft=0 dtemp=1.0
 XQtbp vcc outp tbp vss npn13G2 Nx=1 selft=0 dtemp=1.0
 XQtbn vcc outn tbn vss npn13G2 Nx=1 selft=0 dtemp=1.0
-XMtap tap vbn vss vss sg13_lv_nmos w=10u l=1u
-XMtan tan vbn vss vss sg13_lv_nmos w=10u l=1u
-XMtbp tbp vbn vss vss sg13_lv_nmos w=10u l=1u
-XMtbn tbn vbn vss vss sg13_lv_nmos w=10u l=1u
+XMtap tap vbn vss vss sg13_lv_nmos w=7u l=1u           ; 0.7 unit: keeps the ring under 10 mA at fast
+XMtan tan vbn vss vss sg13_lv_nmos w=7u l=1u
+XMtbp tbp vbn vss vss sg13_lv_nmos w=7u l=1u
+XMtbn tbn vbn vss vss sg13_lv_nmos w=7u l=1u
 
 * wires: output ~120 um at 0.12 fF/um, ef outputs ~50 um at 0.1 fF/um
 Cwop outp vss 15f
@@ -56,13 +56,14 @@ Cwtbp tbp vss 5f
 Cwtbn tbn vss 5f
 .ends ring_core_stage
 
-* vctl = 0.70 vcc - 620 ohm x (ifine + pfine); a divider, so lv gates stay under 0.76 vcc with the bias off
-XRc1 vcc pfine vss rppd w=1u l=3.175u
-XRc2 pfine vss vss rppd w=1u l=7.77u
+* vctl = 0.75 vcc - 600 ohm x (ifine + pfine); a divider, so lv gates stay under 0.76 vcc with the bias off.
+* The ratio sets the steering node: at 0.75 it holds 0.3 V at 1.425 V and -40 C
+XRc1 vcc pfine vss rppd w=1u l=2.95u
+XRc2 pfine vss vss rppd w=1u l=9.2u
 
 * vref: vctl's ratio, so vcc leaves the steering alone
-XRr1 vcc vref vss rppd w=1u l=8.8u
-XRr2 vref vss vss rppd w=1u l=20.88u
+XRr1 vcc vref vss rppd w=1u l=8.2u
+XRr2 vref vss vss rppd w=1u l=24.6u
 XMir vref vbn vss vss sg13_lv_nmos w=10u l=4u
 XCref vref vss cap_cmim w=18u l=18u                   ; ~0.5 pF: steering-gate kicks
 

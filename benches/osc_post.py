@@ -15,6 +15,8 @@ P_UNITS = 126                    # p = -63 to +63
 DVCC = 0.1                       # V, corner's vcc -50 mV to +50 mV
 DIV_TOL = 0.02                   # a divider period within 2 % of two ring periods
 F_REF_GHZ = 0.1
+COLD_CODES = (0, 4095)            # headroom at 1.425 V and -40 C: both ends of the code
+COLD_P = (-63, 63)                 # and of p
 
 
 class Unreadable(Exception):
@@ -137,10 +139,11 @@ def figures(values):
     out["vbc_max_v"] = max(need(values, f"vbc_b{b}") for b in BANDS)
     out["steer_min_v"] = min(need(values, f"steer_b{b}") for b in BANDS)
     out["ring_ma"] = max(need(values, f"iring_ma_b{b}") for b in BANDS)
-    out["steer_cold_v"] = need(values, "x1v425_t-40_steer")
-    out["emitter_cold_v"] = need(values, "x1v425_t-40_emitter")
+    cold = [f"c{c}_p{p}" for c in COLD_CODES for p in COLD_P]
+    out["steer_cold_v"] = min(need(values, f"x1v425_t-40_steer_{k}") for k in cold)
+    out["emitter_cold_v"] = min(need(values, f"x1v425_t-40_emitter_{k}") for k in cold)
     out["vbc_hot_v"] = need(values, "x1v425_t125_vbc")
-    out["swing_cold_v"] = need(values, "x1v425_t-40_swing")
+    out["swing_cold_v"] = min(need(values, f"x1v425_t-40_swing_p{p}") for p in COLD_P)
     out["swing_hot_v"] = need(values, "x1v425_t125_swing")
 
     ratio = need(values, "div_ratio")

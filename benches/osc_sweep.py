@@ -82,16 +82,16 @@ def sources():
     out = []
     for bit in range(12):
         levels = ["{vdd}" if (code >> bit) & 1 else "0" for _, code, _ in switches]
-        init = "{vdd*ci}" if bit == 11 else "0"
-        if init == "0" and set(levels) == {"0"}:
-            out.append(f"Vi{bit} i{bit} 0 0")
+        init = "{vdd*ci}" if bit == 11 else "{vdd*cf}"
+        if set(levels) == {"0"}:
+            out.append(f"Vi{bit} i{bit}d 0 {init}")
             continue
-        out.extend(source(f"Vi{bit}", f"i{bit} 0", init, levels, switches))
+        out.extend(source(f"Vi{bit}", f"i{bit}d 0", init, levels, switches))
     for pin in range(3):
         high = "{vdd*(1-dm)}"
         levels = [high if ((7 - b) >> pin) & 1 else "0" for _, _, b in switches]
         init = f"{{vdd*ib{pin}*(1-dm)}}"
-        out.extend(source(f"Vb{pin}", f"band{pin} bd{pin}", init, levels, switches))
+        out.extend(source(f"Vb{pin}", f"band{pin}d bd{pin}", init, levels, switches))
     return out
 
 

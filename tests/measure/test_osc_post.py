@@ -20,7 +20,10 @@ def ring(band, code, temp_pct=0.0):
     return 0.6 * 1.12 ** band * (1 + 0.33 * code / 4095) * (1 + temp_pct / 100)
 
 
-def log_lines(f=ring, drift=(-1.0, 2.0), kvdd=(1.0, 1.001), p=(0.99, 1.01), div=1.0):
+COLD = {(0, -63): 0.33, (0, 63): 0.32, (4095, -63): 0.31, (4095, 63): 0.305}
+
+
+def log_lines(f=ring, drift=(-1.0, 2.0), kvdd=(1.0, 1.001), p=(0.99, 1.01), div=1.0, cold=COLD):
     out = []
     for b in range(8):
         for c in CODES:
@@ -41,11 +44,13 @@ def log_lines(f=ring, drift=(-1.0, 2.0), kvdd=(1.0, 1.001), p=(0.99, 1.01), div=
     out.append(f"fp_s1 = {fmid * p[1]:.9g}")
     out.append(f"div_ratio = {div}")
     out.append("late_windows = 0")
-    for t in ("-40", "125"):
-        out.append(f"x1v425_t{t}_steer = 0.31")
-        out.append(f"x1v425_t{t}_emitter = 0.5")
-        out.append(f"x1v425_t{t}_vbc = 0.29")
-        out.append(f"x1v425_t{t}_swing = 0.27")
+    for (c, q), v in cold.items():
+        out.append(f"x1v425_t-40_steer_c{c}_p{q} = {v}")
+        out.append(f"x1v425_t-40_emitter_c{c}_p{q} = {v + 0.1}")
+    out.append("x1v425_t-40_swing_p-63 = 0.28")
+    out.append("x1v425_t-40_swing_p63 = 0.27")
+    out.append("x1v425_t125_vbc = 0.29")
+    out.append("x1v425_t125_swing = 0.27")
     return out
 
 
@@ -180,6 +185,23 @@ def test_worst_swing_and_headroom_in_both_orders():
     assert out["ring_ma"] == pytest.approx(7.7)
     rev = [l.replace("swing_b0 = 0.27", "swing_b0 = 0.3") for l in lines]
     assert figures(rev)["swing_min_v"] == pytest.approx(0.271)
+
+
+def test_cold_steering_is_the_least_of_four_in_any_order():
+    out = figures(log_lines())
+    assert out["steer_cold_v"] == pytest.approx(0.305)
+    assert out["emitter_cold_v"] == pytest.approx(0.405)
+    assert out["swing_cold_v"] == pytest.approx(0.27)
+    for worst in COLD:
+        cold = {k: 0.4 for k in COLD}
+        cold[worst] = 0.2
+        assert figures(log_lines(cold=cold))["steer_cold_v"] == pytest.approx(0.2)
+
+
+def test_cold_steering_missing_a_code_fails():
+    cold = {k: v for k, v in COLD.items() if k != (4095, 63)}
+    with pytest.raises(osc_post.Unreadable):
+        figures(log_lines(cold=cold))
 
 
 def test_divider_ratio():
