@@ -2,12 +2,16 @@
 
 The ring core is an eight-stage differential npn13G2 CML ring. Each stage
 has a switching pair and a cross-coupled pair on the same rppd loads
-(about 580 ohm); an NMOS steering pair shares 240 uA between the
-cross-coupled pair and the switching pair's own 240 uA tail, so the stage
-current is constant and the delay follows the cross-coupled share. The
+(about 500 ohm); an NMOS steering pair shares 220 uA between the
+cross-coupled pair and the switching pair's own 220 uA tail, so the stage
+current is constant and the delay follows the cross-coupled share. A
+small rppd sink on each latch tail draws current in proportion to vcc and
+offsets the tails' own supply pushing. vctl and vref are dividers at 0.75
+of vcc, which keeps the steering node at 0.3 V or more at 1.425 V and
+-40 C. The
 fine_dac's current pulls the steering gate vctl below vref, which lowers
 the cross-coupled share and raises the frequency. Three binary MIM band
-capacitors (unit 14 fF) hang on every output through NMOS switches, beside
+capacitors (unit about 15 fF) hang on every output through NMOS switches, beside
 a fixed 35 fF MIM a side kept as the extraction reserve. Each stage drives
 four emitter-follower taps: the 16 phase taps, the counter pair (stage 0),
 the latch pair (stage 6), and dummies loaded like a divider input. Sources:
@@ -34,56 +38,46 @@ reference vbn, flat over temperature, which holds the swing.
 
 ## Figures
 
-Schematic with estimated wire capacitance, on the real bias and fine_dac,
-SA flops on the 16 taps (clock held low), both dividers on the counter
-pair and cml_latch on the latch pair; five fine codes a band (0, 1024,
-2048, 3072, 4095). Command:
-`signoff sim signoff/pll.toml osc --corner CORNER -j 1 --out build/work/osc/RUN`,
-runs of 2026-12-21: typ3 (05:21-05:41), slow1 (05:41-06:02), fast4
-(05:19-05:47).
+Schematic with estimated wire capacitance, on the real bias and fine_dac;
+the reference (100 ps edges through about 100 ohm) into the real ref_buf,
+whose ck_sa clocks the SA flops on the 16 taps; both dividers with their
+cml2cmos on the counter pair, cml_latch and cml_buf (into 200 fF of MIM a
+side) on the latch pair; code pins from the kit's standard-cell buffers;
+five fine codes a band (0, 1024, 2048, 3072, 4095). The reference is held
+low through the band and code sweep, the drift and the p runs, whose
+half-period windows would read the SA flops' kick as a frequency error,
+and runs in the supply and headroom runs. Command:
+`signoff sim signoff/pll.toml osc --corner CORNER -j 1 --out build/work/osc/d_CORNER`,
+runs of 2026-12-21 started 16:26 (typ and slow done 16:45, fast 16:53).
+The tuning curves are in `doc/ring_core_tuning.png`
+(`benches/blocks/ring_core_plot.py` on the same three logs).
 
 | figure | typ | slow | fast | limit or budget |
 |---|---|---|---|---|
-| f_low_ghz, band 0 code 0 | 0.563 | 0.457 | 0.696 | <= 0.8 |
-| f_high_ghz, band 7 code 4095 | 1.538 | 1.227 | 1.850 | >= 1.2 |
-| overlap_pct, least inside 0.8-1.2 GHz | 51.0 | 53.1 | 55.9 | >= 5 |
-| fine span, least band (%) | 32.51 | 33.30 | 28.11 | |
-| largest band step at code 2048 (%) | 14.37 | 13.85 | 14.61 | |
-| drift at code 2048, -40..125 C, worst band (%) | 3.50 | 4.53 | 3.06 | |
-| fine-span rule margin (%) | +2.14 | +1.38 | -1.61 | >= 0 |
-| K_VDD, band nearest 1 GHz, vcc +-50 mV (%/V) | -0.24 (band 5) | +1.18 (band 6) | +0.16 (band 3) | <= 1.5 |
-| P unit over I code at that band (I over 1024-3072) | 1.009 | 1.028 | 1.011 | 1 |
-| K max/min over the 1024-code steps | 1.22 | 1.61 | 1.35 | |
-| swing at code 2048 (mV) | 329-385 | 293-354 | 387-449 | 250-400 |
-| Vbc at the corner, largest (V) | 0.335 | 0.300 | 0.389 | |
-| steering node at the corner (V) | 0.360 | 0.291 | 0.414 | |
-| steering node, 1.425 V, -40 C (V) | 0.304 | 0.289 | 0.313 | >= 0.3 |
-| Vbc, 1.425 V, 125 C (V) | 0.316 | 0.296 | 0.344 | <= 0.3 |
-| ring current (mA) | 8.72 | 7.35 | 10.87 | <= 10 |
+| f_low_ghz, band 0 code 0 | 0.594 | 0.477 | 0.737 | <= 0.8 (<= 0.76 at fast before drawing) |
+| f_high_ghz, band 7 code 4095 | 1.624 | 1.296 | 1.946 | >= 1.2 (>= 1.26 at slow before drawing) |
+| overlap_pct, least inside 0.8-1.2 GHz | 54.7 | 51.3 | 51.0 | >= 5 |
+| fine span, least band (%) | 31.28 | 33.09 | 26.29 | |
+| largest band step at code 2048 (%) | 14.86 | 14.31 | 15.06 | |
+| drift at code 2048, -40..125 C, worst band (%) | 4.10 | 5.32 | 3.28 | |
+| fine-span rule margin (%) | -0.77 | -0.86 | -4.33 | >= 0 |
+| K_VDD, band nearest 1 GHz, vcc +-50 mV (%/V) | -0.27 | +0.18 | +0.30 | <= 1.5 |
+| P unit over I code at that band (I over 1024-3072) | 1.017 | 1.004 | 0.999 | 1 |
+| K max/min over the 1024-code steps | 1.26 | 1.47 | 1.54 | <= 2 |
+| swing at code 2048 (mV) | 281-302 | 250-254 | 326-375 | 250-400 |
+| steering node at the corner, least (V) | 0.419 | 0.349 | 0.470 | |
+| steering node, 1.425 V, -40 C, least of codes 0 and 4095 and p = +-63 (V) | 0.321 | 0.309 | 0.326 | >= 0.3 |
+| switching tail node at the same points, least (V) | 0.415 | 0.419 | 0.408 | |
+| Vbc, 1.425 V, 125 C (V) | 0.270 | 0.252 | 0.295 | <= 0.3 |
+| ring current (mA) | 7.46 | 6.35 | 9.25 | <= 10 |
 | f rising over every code step | yes | yes | yes | yes |
+| bench time (minutes, one thread, shared machine) | 18.8 | 19.3 | 27.2 | under 22.5 |
 
-The largest swing at each corner is band 7's, whose reading runs into the
-next code step (notes/ring_core-osc-code-cut.md). The earlier 17-code
-sweep read K max/min 3.6 at typ and f falling at slow and fast; both came
-from the DAC's settling after steps that join empty row nodes, not from the
-ring (same note). Local K over 512 codes is not read by five codes a band.
-
-Bias (`signoff sim signoff/pll.toml blk_bias --corner CORNER`, 12:49):
-
-| figure | typ | slow | fast | budget |
-|---|---|---|---|---|
-| unit tail at Vds 0.6 V (uA) | 98.9 | 84.0 | 123.4 | |
-| iref (uA) | 10.02 | 12.65 | 8.61 | |
-| tail on vcc, +-50 mV (%/V) | 0.15 | -0.18 | 0.09 | <= 0.5 |
-| within 1 % after en (us) | 0.66 | 0.66 | 0.46 | <= 1 |
-| supply current (mA) | 0.162 | 0.152 | 0.188 | <= 0.5 |
-
-cml_div2 pair on tap-like edges (280 mV trapezoids through a stage's load
-and node capacitance, then an EF tap; the real bias; bits 0 and 1 loaded by
-their cml2cmos and the latch), `signoff sim signoff/pll.toml blk_div2
---corner CORNER`, 12:58-13:02: both bits divide up to 2.75 GHz at typ and
-slow and to 3.5 GHz (the top of the sweep) at fast, against 1.2 x f_high
-= 1.88, 1.51 and 2.24 GHz.
+The steering node is lowest at full code with p = +63 at every corner
+(notes/ring_core-headroom-cold.md). The drift is now cold-fast in the upper
+bands, as a stronger latch sink made it in attempt 11 of the
+supply-pushing note (notes/ring_core-kvdd.md), and the fine-span rule
+misses at every corner by the margins above (notes/ring_core-recentre.md).
 
 ## Loop presets
 
@@ -93,9 +87,11 @@ this sweep (notes/ci-time-shared-fit.md).
 
 ## Not met or not simulated
 
-- Fine-span rule at fast: margin -1.61 % (osc run fast4 above).
-- Steering node at 1.425 V and -40 C: 0.289 V at ss against 0.3 V
-  (notes/ring_core-headroom-cold.md); Vbc at 1.425 V and 125 C is 0.316 V
-  at tt and 0.344 V at ff (osc runs above).
-- Ring current at fast: 10.87 mA against 10 mA.
-- Mismatch, noise and the drawn ring are not simulated.
+- Fine-span rule: margin -0.77 / -0.86 / -4.33 % at typ / slow / fast
+  (osc runs above); the drift and the band step both grew with the
+  re-centring.
+- The swing spreads 1.19:1 over process at 125 C; the tail does not yet
+  come from a replica of the load resistor.
+- The HBTs' self-heating rise is the typ value at every corner.
+- The osc bench at fast takes 27.2 minutes, over half its 45.
+- Mismatch, noise and the drawn ring are not simulated here.

@@ -40,7 +40,17 @@ of vcc against the tails' own pushing, as in the supply-pushing note.
 **Fix.** Loads 1.66 um (about 500 ohm), tails 22.6 um (2.2 units), the
 emitter-follower taps at 7 um (0.7 unit), the band unit 3.18 um square,
 vctl and vref at 0.75 of vcc, the latch sink 0.5 x 32 um. The osc runs at
-the three corners are in the ring core's datasheet. The swing still
+the three corners (`--out build/work/osc/d_typ|d_slow|d_fast`, started
+16:26) are in the ring core's datasheet: 1.296 GHz at slow, 0.737 GHz at
+fast, K_VDD -0.27 / +0.18 / +0.30 %/V, Vbc hot 0.270 / 0.252 / 0.295 V,
+9.25 mA at fast, the steering node cold 0.321 / 0.309 / 0.326 V.
+
+**Left over.** The fine-span rule now misses at every corner (margin
+-0.77 / -0.86 / -4.33 % at typ / slow / fast, against +2.14 / +1.38 /
+-1.61 % before): the worst drift grew to 4.1 / 5.3 / 3.3 % (cold faster in
+the upper bands, as the stronger sink did in attempt 11 of the
+supply-pushing note) and the largest band step to 14.9-15.1 %, while the
+least span fell at fast to 26.3 %. The swing still
 spreads 1.19:1 over process: a tail from a replica of the load resistor
 needs a reference that is flat over temperature and process, which the
 bias cell does not have (its two cores give Ut/rppd and Ut/rsil); that
