@@ -11,12 +11,13 @@ xdac vdd vss iref i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6
 xring vcc vss vbn ifine pfine band0 band1 band2
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + ckp ckn lp ln ring_core
-* counter: two CML dividers (bits 0, 1), their CMOS converters, three TSPC bits
+* counter: two CML dividers (bits 0, 1), their CMOS converters, three bits
+* clocked by bit 0 and enabled by bit 1
 xdiv0 vcc vss vbn ckp ckn b0p b0n cml_div2
 xdiv1 vcc vss vbn b0n b0p b1p b1n cml_div2
 xc2c0 vcc vdd vss b0p b0n q0 cml2cmos
 xc2c1 vcc vdd vss b1p b1n q1 cml2cmos
-xcnt vdd vss q1 q2 q3 q4c q4 tspc_count
+xcnt vdd vss q0 q1 q2 q3 q4c q4 tspc_count
 * reference path: SA clocks, the corrector's clock, the logic's clock
 xref vddr vss refin ck_sa ck_sec ck_upd ref_buf
 xsec vddr vss ck_sec s1 s2 s3 sec_delay

@@ -10,16 +10,39 @@ VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
 Ven en 0 {vdd}
 
-* codes: band 4 and I mid-scale (about 1 GHz), p = 0
-Vb0 band0 0 {fband0*vdd}
-Vb1 band1 0 {fband1*vdd}
-Vb2 band2 0 {fband2*vdd}
+* codes: band 4 and I mid-scale (about 1 GHz), p = 0, each pin from a kit
+* standard-cell buffer, as the logic's output drives it
+Vb0 band0d 0 {fband0*vdd}
+Vb1 band1d 0 {fband1*vdd}
+Vb2 band2d 0 {fband2*vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
+xdb0 band0 band0d vdd 0 sg13g2_buf_4             ; 16 switch gates of 3 um, ~80 fF
+xdb1 band1 band1d vdd 0 sg13g2_buf_8             ; 16 of 6 um, ~170 fF
+xdb2 band2 band2d vdd 0 sg13g2_buf_16            ; 16 of 12 um, ~330 fF
+xdi0 i0 lo vdd 0 sg13g2_buf_1
+xdi1 i1 lo vdd 0 sg13g2_buf_1
+xdi2 i2 lo vdd 0 sg13g2_buf_1
+xdi3 i3 lo vdd 0 sg13g2_buf_1
+xdi4 i4 lo vdd 0 sg13g2_buf_1
+xdi5 i5 lo vdd 0 sg13g2_buf_1
+xdi6 i6 lo vdd 0 sg13g2_buf_1
+xdi7 i7 lo vdd 0 sg13g2_buf_1
+xdi8 i8 lo vdd 0 sg13g2_buf_1
+xdi9 i9 lo vdd 0 sg13g2_buf_1
+xdi10 i10 lo vdd 0 sg13g2_buf_1
+xdi11 i11 hi vdd 0 sg13g2_buf_1
+xdp0 p0 lo vdd 0 sg13g2_buf_1
+xdp1 p1 lo vdd 0 sg13g2_buf_1
+xdp2 p2 lo vdd 0 sg13g2_buf_1
+xdp3 p3 lo vdd 0 sg13g2_buf_1
+xdp4 p4 lo vdd 0 sg13g2_buf_1
+xdp5 p5 lo vdd 0 sg13g2_buf_1
+xdp6 p6 lo vdd 0 sg13g2_buf_1
 
 * bias and fine control
 xbias vcc 0 en vbn iref bias
-xdac vdd 0 iref lo lo lo lo lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo
+xdac vdd 0 iref i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6
 + ifine pfine fine_dac
 
 * the ring
@@ -33,7 +56,7 @@ Vref refs 0 0
 xrref refs refin 0 rppd w=2u l=0.7u
 xref vddr 0 refin ck_sa ck_sec ck_upd ref_buf
 xsec vddr 0 ck_sec s1 s2 s3 sec_delay
-Cupd ck_upd 0 20f
+xlupd nc_upd ck_upd vdd 0 sg13g2_buf_16     ; root buffer of the logic's clock tree
 
 * SA flops on the taps: flop j compares ph[j] with ph[j+8]
 xsa0 vddr 0 ck_sa ph0 ph8 sa0 sab0 sa_flop
@@ -50,18 +73,22 @@ xdiv0 vcc 0 vbn ckp ckn b0p b0n cml_div2
 xdiv1 vcc 0 vbn b0n b0p b1p b1n cml_div2
 xc2c0 vcc vdd 0 b0p b0n q0 cml2cmos
 xc2c1 vcc vdd 0 b1p b1n q1 cml2cmos
-Cq0 q0 0 20f
-Cq1 q1 0 20f
+xcnt vdd 0 q0 q1 q2 q3 q4c q4 tspc_count
+xcs1 vdd 0 s1 q0 q1 q2 q3 q4c c1_0 c1_1 c1_2 c1_3 c1_4 cnt_sampler
+xcs2 vdd 0 s2 q0 q1 q2 q3 q4c c2_0 c2_1 c2_2 c2_3 c2_4 cnt_sampler
+xcs3 vdd 0 s3 q0 q1 q2 q3 q4c c3_0 c3_1 c3_2 c3_3 c3_4 cnt_sampler
 
 * latch pair: the latch and the sample-clock buffer into 200 fF a side
 xlat vcc 0 vbn b1p b1n lp ln fl_p fl_n cml_latch
 xbuf vcc 0 vbn fl_p fl_n fsp fsn cml_buf
-Cfsp fsp 0 200f
-Cfsn fsn 0 200f
+XCfsp fsp 0 cap_cmim w=11.4u l=11.4u                  ; ~200 fF: the converter's clock input
+XCfsn fsn 0 cap_cmim w=11.4u l=11.4u
 
-* start: stage 0 held unbalanced through the operating point, then let go,
-* which launches the fundamental
-Ikick xring.o0p 0 pwl(0 0.25m 0.1n 0.25m 0.11n 0)   ; half a tail, one side: no node above vcc
+* the ring's starting state: stages 0-3 high, 4-7 low
+.ic v(xring.o0p)={vcc} v(xring.o0n)={vcc-0.28} v(xring.o1p)={vcc} v(xring.o1n)={vcc-0.28}
+.ic v(xring.o2p)={vcc} v(xring.o2n)={vcc-0.28} v(xring.o3p)={vcc} v(xring.o3n)={vcc-0.28}
+.ic v(xring.o4p)={vcc-0.28} v(xring.o4n)={vcc} v(xring.o5p)={vcc-0.28} v(xring.o5n)={vcc}
+.ic v(xring.o6p)={vcc-0.28} v(xring.o6n)={vcc} v(xring.o7p)={vcc-0.28} v(xring.o7n)={vcc}
 
 * two periods from phase 0 (0.75 ns typ, 0.95 ns slow) to 0.76 GHz
 .control

@@ -7,44 +7,123 @@ VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
 Ven en 0 {vdd}
 
-* reference held low until the plan sets its walk
-Vref refin 0 pulse(0 {vdd} 1 20p 20p 1n 4n)
+* reference held low until the plan sets its walk; 100 ps edges through
+* about 100 ohm of kit resistor, as from an on-chip reference buffer
+Vref refs 0 pulse(0 {vdd} 1 100p 100p 1n 4n)
+XRref refs refin 0 rppd w=2u l=0.7u
 
-* fine and band codes, altered by the trim below; p = 0
+* fine and band codes, altered by the trim below, p = 0; each pin from a
+* kit standard-cell buffer, as the logic's output drives it
 .func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
-Vi0 i0 0 {vdd*bit(code, 0)}
-Vi1 i1 0 {vdd*bit(code, 1)}
-Vi2 i2 0 {vdd*bit(code, 2)}
-Vi3 i3 0 {vdd*bit(code, 3)}
-Vi4 i4 0 {vdd*bit(code, 4)}
-Vi5 i5 0 {vdd*bit(code, 5)}
-Vi6 i6 0 {vdd*bit(code, 6)}
-Vi7 i7 0 {vdd*bit(code, 7)}
-Vi8 i8 0 {vdd*bit(code, 8)}
-Vi9 i9 0 {vdd*bit(code, 9)}
-Vi10 i10 0 {vdd*bit(code, 10)}
-Vi11 i11 0 {vdd*bit(code, 11)}
-Vp0 p0 0 0
-Vp1 p1 0 0
-Vp2 p2 0 0
-Vp3 p3 0 0
-Vp4 p4 0 0
-Vp5 p5 0 0
-Vp6 p6 0 0
-Vb0 band0 0 {vdd*bit(7 - bidx, 0)}
-Vb1 band1 0 {vdd*bit(7 - bidx, 1)}
-Vb2 band2 0 {vdd*bit(7 - bidx, 2)}
+Vi0 i0d 0 {vdd*bit(code, 0)}
+Vi1 i1d 0 {vdd*bit(code, 1)}
+Vi2 i2d 0 {vdd*bit(code, 2)}
+Vi3 i3d 0 {vdd*bit(code, 3)}
+Vi4 i4d 0 {vdd*bit(code, 4)}
+Vi5 i5d 0 {vdd*bit(code, 5)}
+Vi6 i6d 0 {vdd*bit(code, 6)}
+Vi7 i7d 0 {vdd*bit(code, 7)}
+Vi8 i8d 0 {vdd*bit(code, 8)}
+Vi9 i9d 0 {vdd*bit(code, 9)}
+Vi10 i10d 0 {vdd*bit(code, 10)}
+Vi11 i11d 0 {vdd*bit(code, 11)}
+Vp0 p0d 0 0
+Vp1 p1d 0 0
+Vp2 p2d 0 0
+Vp3 p3d 0 0
+Vp4 p4d 0 0
+Vp5 p5d 0 0
+Vp6 p6d 0 0
+Vb0 band0d 0 {vdd*bit(7 - bidx, 0)}
+Vb1 band1d 0 {vdd*bit(7 - bidx, 1)}
+Vb2 band2d 0 {vdd*bit(7 - bidx, 2)}
+
+xdi0 i0 i0d vdd 0 sg13g2_buf_1
+xdi1 i1 i1d vdd 0 sg13g2_buf_1
+xdi2 i2 i2d vdd 0 sg13g2_buf_1
+xdi3 i3 i3d vdd 0 sg13g2_buf_1
+xdi4 i4 i4d vdd 0 sg13g2_buf_1
+xdi5 i5 i5d vdd 0 sg13g2_buf_1
+xdi6 i6 i6d vdd 0 sg13g2_buf_1
+xdi7 i7 i7d vdd 0 sg13g2_buf_1
+xdi8 i8 i8d vdd 0 sg13g2_buf_1
+xdi9 i9 i9d vdd 0 sg13g2_buf_1
+xdi10 i10 i10d vdd 0 sg13g2_buf_1
+xdi11 i11 i11d vdd 0 sg13g2_buf_1
+xdp0 p0 p0d vdd 0 sg13g2_buf_1
+xdp1 p1 p1d vdd 0 sg13g2_buf_1
+xdp2 p2 p2d vdd 0 sg13g2_buf_1
+xdp3 p3 p3d vdd 0 sg13g2_buf_1
+xdp4 p4 p4d vdd 0 sg13g2_buf_1
+xdp5 p5 p5d vdd 0 sg13g2_buf_1
+xdp6 p6 p6d vdd 0 sg13g2_buf_1
+xdb0 band0 band0d vdd 0 sg13g2_buf_4             ; 16 switch gates of 3 um, ~80 fF
+xdb1 band1 band1d vdd 0 sg13g2_buf_8             ; 16 of 6 um, ~170 fF
+xdb2 band2 band2d vdd 0 sg13g2_buf_16            ; 16 of 12 um, ~330 fF
 
 Xpll vcc vdd vddr 0 refin en
 + i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6 band0 band1 band2
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
 + c1_0 c1_1 c1_2 c1_3 c1_4 c2_0 c2_1 c2_2 c2_3 c2_4 c3_0 c3_1 c3_2 c3_3 c3_4
 + q4 ck_upd fsp fsn pll_top
-Cfsp fsp 0 200f
-Cfsn fsn 0 200f
+XCfsp fsp 0 cap_cmim w=11.4u l=11.4u                  ; ~200 fF: the converter's clock input
+XCfsn fsn 0 cap_cmim w=11.4u l=11.4u
 
-* one edge round the ring from its balanced operating point
-Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)
+* pll_ctrl's inputs: the gate capacitance that yosys's mapping of rtl/ onto
+* the kit's cells hangs on each pin (typical liberty), as kit inverters of
+* the nearest size; ck_upd drives the root buffer of the logic's clock tree
+xlsa0_0 nc_sa0_0 sa0 vdd 0 sg13g2_inv_8   ; 24.7 fF on sa0
+xlsa0_1 nc_sa0_1 sa0 vdd 0 sg13g2_inv_1
+xlsa1_0 nc_sa1_0 sa1 vdd 0 sg13g2_inv_4   ; 17.7 fF on sa1
+xlsa1_1 nc_sa1_1 sa1 vdd 0 sg13g2_inv_2
+xlsa2_0 nc_sa2_0 sa2 vdd 0 sg13g2_inv_4   ; 19.4 fF on sa2
+xlsa2_1 nc_sa2_1 sa2 vdd 0 sg13g2_inv_2
+xlsa3_0 nc_sa3_0 sa3 vdd 0 sg13g2_inv_4   ; 19.3 fF on sa3
+xlsa3_1 nc_sa3_1 sa3 vdd 0 sg13g2_inv_2
+xlsa4_0 nc_sa4_0 sa4 vdd 0 sg13g2_inv_4   ; 16.5 fF on sa4
+xlsa4_1 nc_sa4_1 sa4 vdd 0 sg13g2_inv_2
+xlsa5_0 nc_sa5_0 sa5 vdd 0 sg13g2_inv_4   ; 18.9 fF on sa5
+xlsa5_1 nc_sa5_1 sa5 vdd 0 sg13g2_inv_2
+xlsa6_0 nc_sa6_0 sa6 vdd 0 sg13g2_inv_4   ; 17.0 fF on sa6
+xlsa6_1 nc_sa6_1 sa6 vdd 0 sg13g2_inv_2
+xlsa7_0 nc_sa7_0 sa7 vdd 0 sg13g2_inv_2   ; 11.3 fF on sa7
+xlsa7_1 nc_sa7_1 sa7 vdd 0 sg13g2_inv_2
+xlc1_0_0 nc_c1_0_0 c1_0 vdd 0 sg13g2_inv_8   ; 32.2 fF on c1_0
+xlc1_0_1 nc_c1_0_1 c1_0 vdd 0 sg13g2_inv_4
+xlc1_1_0 nc_c1_1_0 c1_1 vdd 0 sg13g2_inv_8   ; 44.8 fF on c1_1
+xlc1_1_1 nc_c1_1_1 c1_1 vdd 0 sg13g2_inv_8
+xlc1_2_0 nc_c1_2_0 c1_2 vdd 0 sg13g2_inv_8   ; 37.5 fF on c1_2
+xlc1_2_1 nc_c1_2_1 c1_2 vdd 0 sg13g2_inv_4
+xlc1_3_0 nc_c1_3_0 c1_3 vdd 0 sg13g2_inv_8   ; 28.8 fF on c1_3
+xlc1_3_1 nc_c1_3_1 c1_3 vdd 0 sg13g2_inv_2
+xlc1_4_0 nc_c1_4_0 c1_4 vdd 0 sg13g2_inv_4   ; 19.3 fF on c1_4
+xlc1_4_1 nc_c1_4_1 c1_4 vdd 0 sg13g2_inv_2
+xlc2_0_0 nc_c2_0_0 c2_0 vdd 0 sg13g2_inv_8   ; 23.1 fF on c2_0
+xlc2_1_0 nc_c2_1_0 c2_1 vdd 0 sg13g2_inv_8   ; 37.6 fF on c2_1
+xlc2_1_1 nc_c2_1_1 c2_1 vdd 0 sg13g2_inv_4
+xlc2_2_0 nc_c2_2_0 c2_2 vdd 0 sg13g2_inv_4   ; 20.6 fF on c2_2
+xlc2_2_1 nc_c2_2_1 c2_2 vdd 0 sg13g2_inv_4
+xlc2_3_0 nc_c2_3_0 c2_3 vdd 0 sg13g2_inv_8   ; 32.6 fF on c2_3
+xlc2_3_1 nc_c2_3_1 c2_3 vdd 0 sg13g2_inv_4
+xlc2_4_0 nc_c2_4_0 c2_4 vdd 0 sg13g2_inv_8   ; 25.8 fF on c2_4
+xlc2_4_1 nc_c2_4_1 c2_4 vdd 0 sg13g2_inv_1
+xlc3_0_0 nc_c3_0_0 c3_0 vdd 0 sg13g2_inv_4   ; 14.1 fF on c3_0
+xlc3_0_1 nc_c3_0_1 c3_0 vdd 0 sg13g2_inv_1
+xlc3_1_0 nc_c3_1_0 c3_1 vdd 0 sg13g2_inv_16  ; 42.7 fF on c3_1
+xlc3_2_0 nc_c3_2_0 c3_2 vdd 0 sg13g2_inv_16  ; 40.0 fF on c3_2
+xlc3_3_0 nc_c3_3_0 c3_3 vdd 0 sg13g2_inv_8   ; 27.8 fF on c3_3
+xlc3_3_1 nc_c3_3_1 c3_3 vdd 0 sg13g2_inv_2
+xlc3_4_0 nc_c3_4_0 c3_4 vdd 0 sg13g2_inv_8   ; 25.0 fF on c3_4
+xlc3_4_1 nc_c3_4_1 c3_4 vdd 0 sg13g2_inv_1
+xlq4_0 nc_q4_0 q4 vdd 0 sg13g2_inv_4        ; 22.2 fF on q4 (ref_watch)
+xlq4_1 nc_q4_1 q4 vdd 0 sg13g2_inv_4
+xlupd nc_upd ck_upd vdd 0 sg13g2_buf_16     ; 949 flop clocks behind the tree
+
+* the ring's starting state: stages 0-3 high, 4-7 low
+.ic v(xpll.xring.o0p)={vcc} v(xpll.xring.o0n)={vcc-0.28} v(xpll.xring.o1p)={vcc} v(xpll.xring.o1n)={vcc-0.28}
+.ic v(xpll.xring.o2p)={vcc} v(xpll.xring.o2n)={vcc-0.28} v(xpll.xring.o3p)={vcc} v(xpll.xring.o3n)={vcc-0.28}
+.ic v(xpll.xring.o4p)={vcc-0.28} v(xpll.xring.o4n)={vcc} v(xpll.xring.o5p)={vcc-0.28} v(xpll.xring.o5n)={vcc}
+.ic v(xpll.xring.o6p)={vcc-0.28} v(xpll.xring.o6n)={vcc} v(xpll.xring.o7p)={vcc-0.28} v(xpll.xring.o7n)={vcc}
 
 * decode: pdc_decode in Icarus, clocked when refin falls (sa and c1..c3
 * have settled by then, as they have at ck_upd in the loop)
@@ -84,7 +163,7 @@ let nstep = 0
 let done = 0
 let fmeas = 0
 * only the nodes read here and by benches/tdc_post.py
-save v(vdd) v(xpll.ck_sa) v(xpll.s1) v(xpll.s2) v(xpll.s3)
+save v(vdd) v(xpll.ck_upd) v(xpll.ck_sa) v(xpll.s1) v(xpll.s2) v(xpll.s3)
 save v(xpll.q0) v(xpll.q1) v(xpll.q2) v(xpll.q3) v(xpll.q4c)
 save v(xpll.ckp) v(xpll.ckn) v(xpll.ph0) v(xpll.ph1) v(xpll.ph2) v(xpll.ph3)
 save v(xpll.ph4) v(xpll.ph5) v(xpll.ph6) v(xpll.ph7) v(xpll.ph8) v(xpll.ph9)
@@ -207,6 +286,11 @@ let tdel = 0.3e-9
 while tl + j*per + 0.5*per - tdel lt tplan + 0.5e-9
   let j = j + 4
 end
+* edges about four ring periods apart (3.4 ns at 1.2 GHz), not the 10 ns
+* of the reference: ck_sa, ck_sec, the SA flops and the samplers recover
+* well within that, and a closer spacing is the harder case for them;
+* ck_upd's 3.9 ns ramp is restarted by each edge, so ck_upd's reading here
+* says nothing of its timing (the decode is clocked from the reference)
 let tref = 4*per + 1.75*per/64
 let tfirst = tl + j*per + 0.5*per - tdel
 let hi = 0.7*tref
@@ -224,7 +308,7 @@ echo "vdd_v = $&vddv"
 echo "t_first_ns = $&t_first_ns"
 echo "t_ref_ns = $&t_ref_ns"
 echo "n_edges = $&n_edges"
-alter vref pulse = [ 0 $&vddv $&tfirst 20p 20p $&hi $&tref ]
+alter vref pulse = [ 0 $&vddv $&tfirst 100p 100p $&hi $&tref ]
 delete all
 stop when time > $&tend
 resume

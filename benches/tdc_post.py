@@ -348,6 +348,8 @@ def analyse(run_dir):
     }
     if carries == 0:
         raise Unreadable("no 3 -> 0 carry of the low two bits was sampled")
+    if carries_31 == 0:
+        raise Unreadable("no 31 -> 0 carry was sampled")
     if 16 * gaps.max() > WALK_GAP_LSB:
         raise Unreadable(f"the walk leaves a gap of {16 * gaps.max():.2f} LSB in the period")
     out["sec_margin_ps"] = min(m) * ps

@@ -279,25 +279,25 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - re-centre the ring: band 7 at full code >= 1.26 GHz at slow and band 0 at code 0 <= 0.76 GHz at fast, on the schematic with its reserve
      - osc at every corner; then the extracted ring
-     - open: 1.226 GHz at slow, 0.696 GHz at fast (rehearsal R6)
+     - met on the schematic: 1.296 GHz at slow, 0.737 GHz at fast; 0.594-1.624 GHz at typ; overlap 51-55 % (osc runs of 2026-12-21 started 16:26 (build/work/osc/d_CORNER)); the fine-span rule now misses at every corner (pending ring_core_fine_span)
    * - R40
      - the steering node at 1.425 V and -40 C is lowest at full code and p = +63, where the osc bench does not read it
      - high
      - steering pair out of the stack or a Vbe-tracking vref; osc prints the minimum over codes 0 and 4095 and p = +-63
-     - osc at every corner
-     - open: 0.289 V at slow at code 2048 (rehearsal R6), full code not read
+     - osc at every corner (x1v425_t-40_steer_c*_p*, steer_cold_v)
+     - met: least of codes 0 and 4095 and p = +-63 at 1.425 V and -40 C 0.321 / 0.309 / 0.326 V at typ / slow / fast, always at full code with p = +63; gate ratio 0.75 with a latch sink, not a topology change (osc runs of 2026-12-21 started 16:26 (build/work/osc/d_CORNER); notes/ring_core-headroom-cold.md)
    * - R41
      - swing spreads 0.29-0.39 V over process, which sets Vbc hot and the ring current at fast
      - medium
      - tail current from a replica of the load resistor
      - osc swing, Vbc and current at every corner
-     - open: Vbc 0.344 V hot at fast, 10.87 mA at fast (rehearsal R6)
+     - built in part: Vbc at 1.425 V and 125 C 0.270 / 0.252 / 0.295 V, 9.25 mA at fast, K_VDD -0.27 / +0.18 / +0.30 %/V (osc runs of 2026-12-21 started 16:26 (build/work/osc/d_CORNER)); swing still spreads 1.19:1 over process, no replica tail (pending ring_core_swing_replica)
    * - R42
      - decks without a DC operating point at some codes converge to the ring's one balanced point
      - medium
      - every deck that starts the ring sets it by .ic or .nodeset
      - every deck that starts the ring
-     - open
+     - fixed: osc, tdc, taps and the cml block bench start the ring from .ic on its stage nodes; the held current kicks are gone
    * - R43
      - benches break the rules on sources and loads: ideal reference and code-pin sources, unloaded outputs in tdc, missing next stages in osc, ideal capacitors in taps, a non-kit source resistor in the model decks
      - high

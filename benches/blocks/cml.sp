@@ -55,11 +55,13 @@ xbuf vccb 0 vbn flp fln fsp fsn cml_buf
 Cfsp fsp 0 200f
 Cfsn fsn 0 200f
 
-* start: stage 0 held unbalanced through the operating point (without it the
-* op failed at slow), then let go. The held ring leaves a DC offset on every
-* ac-coupled clock input, which upsets the dividers until it has decayed
-* (RC ~9 ns): nothing is measured before 36 ns
-Ikick xring.o0p 0 pwl(0 0.25m 0.1n 0.25m 0.11n 0)   ; half a tail, one side: no node above vcc
+* the ring's starting state: stages 0-3 high, 4-7 low. The held ring leaves a
+* DC offset on every ac-coupled clock input, which upsets the dividers until
+* it has decayed (RC ~9 ns): nothing is measured before 36 ns
+.ic v(xring.o0p)={vcc} v(xring.o0n)={vcc-0.28} v(xring.o1p)={vcc} v(xring.o1n)={vcc-0.28}
+.ic v(xring.o2p)={vcc} v(xring.o2n)={vcc-0.28} v(xring.o3p)={vcc} v(xring.o3n)={vcc-0.28}
+.ic v(xring.o4p)={vcc-0.28} v(xring.o4n)={vcc} v(xring.o5p)={vcc-0.28} v(xring.o5n)={vcc}
+.ic v(xring.o6p)={vcc-0.28} v(xring.o6n)={vcc} v(xring.o7p)={vcc-0.28} v(xring.o7n)={vcc}
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ XMq1n clk q1r 0 0 sg13_lv_nmos w=3u l=0.13u
 Vq0r q0r 0 pulse(0 {vdd} 0.94n 30p 30p 0.80333n 1.66667n)
 XMq0p q0 q0r vdrv vdrv sg13_lv_pmos w=6u l=0.13u
 XMq0n q0 q0r 0 0 sg13_lv_nmos w=3u l=0.13u
-Xc vcnt 0 clk q2 q3 q4 q4o tspc_count
+Xc vcnt 0 q0 clk q2 q3 q4 q4o tspc_count $ clocked by q0, enabled by q1
 Cq4o q4o 0 5f $ ref_watch clock input
 * ck_sec at 100 MHz into the corrector delays and the three samplers
 Vinr inr 0 pulse({vdd} 0 2.3n 30p 30p 4.97n 10n)
@@ -47,15 +47,16 @@ C31 c31 0 3f
 C32 c32 0 3f
 C33 c33 0 3f
 C34 c34 0 3f
-* known start {q4 q3 q2} = 011, masters agreeing (clk starts high, master open)
-.ic v(q2)=1.2 v(q3)=1.2 v(q4)=0
+* known start {q4 q3 q2} = 011, masters agreeing (q0 starts high, master
+* open), the enable set as bit 1 (high) leaves it
+.ic v(q2)=1.2 v(q3)=1.2 v(q4)=0 v(xc.e)=1.2 v(xc.xfe.m)=0
 
 * 2. counter from an arbitrary state, clocked at 1/tper
 * start: slaves 101, masters set to disagree with them (clk starts high)
 Vckr ckr 0 pulse(0 {vdd} 0.3n 20p 20p {tper/2-20p} {tper})
 XMrp clkr ckr vdrv vdrv sg13_lv_pmos w=6u l=0.13u
 XMrn clkr ckr 0 0 sg13_lv_nmos w=3u l=0.13u
-Xr vcnt2 0 clkr r2 r3 r4 r4o tspc_count
+Xr vcnt2 0 clkr vcnt2 r2 r3 r4 r4o tspc_count
 Cr2 r2 0 5f $ the samplers' inputs
 Cr3 r3 0 5f
 Cr4 r4 0 5f
@@ -93,12 +94,14 @@ set num_threads=1
 let vh = 0.6
 * 1. counter in the loop's conditions
 tran 1p 16n 0 2p
-* clk falling edges (50%): edge k of q1
+* the counter's clock edges (50%): q0 falling just before q1's edge k
 let ed = vector(5)
 let k = 0
 while k < 5
   let kk = k + 1
-  meas tran tedge when v(clk)=0.6 fall=$&kk
+  meas tran tq1 when v(clk)=0.6 fall=$&kk
+  let tq0 = tq1 - 0.4n
+  meas tran tedge when v(q0)=0.6 fall=1 td=$&tq0
   let ed[k] = tedge
   let k = k + 1
 end

@@ -263,6 +263,18 @@ def test_no_carry_fails(tmp_path):
         tdc_post.analyse(str(folder))
 
 
+def test_no_31_to_0_carry_fails_and_one_passes(tmp_path):
+    # eight periods an edge: the count after the walk's wrap steps by 8, so
+    # whether it meets 0 with the phase under half a turn depends on the start
+    (tmp_path / "ok").mkdir()
+    (tmp_path / "miss").mkdir()
+    ok = synthetic(tmp_path / "ok", count0=4, edges=33, t_ref=8 * P + P / 32)
+    assert tdc_post.analyse(str(ok))["carries_31_0"] >= 1
+    miss = synthetic(tmp_path / "miss", count0=8, edges=33, t_ref=8 * P + P / 32)
+    with pytest.raises(tdc_post.Unreadable, match="31 -> 0"):
+        tdc_post.analyse(str(miss))
+
+
 def run_main(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(ROOT / "benches" / "tdc_post.py")],
