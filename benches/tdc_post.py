@@ -268,10 +268,12 @@ def analyse(run_dir):
     carries = int(np.sum((count % 4 == 0) & (frac < 0.5)))
     carries_31 = int(np.sum((count == 0) & (frac < 0.5)))
 
-    # counter timing: T_D from each crossing to q0's change; T_G from q0's
-    # change to the last change of bits 1-4 at that crossing
+    # counter timing: T_D from each crossing to the first change of bits 0-4,
+    # T_G from there to the last; bit 1 can lead bit 0 (both turn on bit 0's
+    # edge), so the bits of a crossing are those that change from a quarter
+    # period before bit 0 to half a period after it
     q_edges = [all_crossings(t, w[f"q{b}"], vh) for b in range(5)]
-    td, tg_bits, q0_up = [], [], []
+    td, td_q0, tg_bits, q0_up = [], [], [], []
     lo, hi = t_inst[0] - 2e-9, t_inst[-1] + 2e-9
     for n in range(len(t_cross) - 1):
         tc, tn = t_cross[n], t_cross[n + 1]
@@ -280,18 +282,22 @@ def analyse(run_dir):
         q0 = q_edges[0][0][(q_edges[0][0] > tc) & (q_edges[0][0] < tn)]
         if len(q0) != 1:
             raise Unreadable(f"bit 0 changes {len(q0)} times after the crossing at {tc:.4e}")
-        td.append(q0[0] - tc)
+        td_q0.append(q0[0] - tc)
         q0_up.append(int(q_edges[0][1][q_edges[0][0] == q0[0]][0]))
-        last = q0[0]
+        first = last = q0[0]
+        period = tn - tc
         for b in range(1, 5):
-            qb = q_edges[b][0][(q_edges[b][0] > tc) & (q_edges[b][0] < tn + td[-1])]
+            e = q_edges[b][0]
+            qb = e[(e > q0[0] - period / 4) & (e < q0[0] + period / 2)]
             if len(qb):
+                first = min(first, qb.min())
                 last = max(last, qb.max())
-        tg_bits.append(last - q0[0])
-    td, tg_bits, q0_up = np.array(td), np.array(tg_bits), np.array(q0_up)
+        td.append(first - tc)
+        tg_bits.append(last - first)
+    td, td_q0, tg_bits, q0_up = np.array(td), np.array(td_q0), np.array(tg_bits), np.array(q0_up)
     if q0_up.min() == q0_up.max():
         raise Unreadable("bit 0 changes one way only")
-    td_skew = td[q0_up == 1].mean() - td[q0_up == 0].mean()
+    td_skew = td_q0[q0_up == 1].mean() - td_q0[q0_up == 0].mean()
 
     # counter samplers: aperture and window from their own samples
     aps, wins = [], []

@@ -30,7 +30,7 @@ def ramp(t, t_edges, new_levels, start, rise=20e-12):
 
 
 def synthetic(folder, count0=1, sa_flip=None, dphi_error=None, swap_samplers=False,
-              t_ref=None, edges=64, q0_rise_late=0.0, kick=0.0):
+              t_ref=None, edges=64, q0_rise_late=0.0, kick=0.0, bit1_lead=0.0):
     """A run folder as the deck and the decoder would leave it. kick delays
     the ring's phase by that time at each SA decision, in a 300 ps wide
     raised cosine, as the SA flops' clock edge does."""
@@ -48,7 +48,8 @@ def synthetic(folder, count0=1, sa_flip=None, dphi_error=None, swap_samplers=Fal
         bits = (count >> b) & 1
         ch = np.nonzero(np.diff(bits))[0] + 1
         late = q0_rise_late * (bits[ch] == 1) if b == 0 else 0
-        cols[f"q{b}"] = ramp(t, cross[ch] + T_D + b * BIT_STEP + late, bits[ch], bits[0])
+        step = -bit1_lead / BIT_STEP if b == 1 else b
+        cols[f"q{b}"] = ramp(t, cross[ch] + T_D + step * BIT_STEP + late, bits[ch], bits[0])
     inst = t_sa + SA_DELAY
 
     def ring_turns(when):
@@ -254,6 +255,13 @@ def test_sampler_aperture_both_polarities():
     sampled = [[1, 0, 0, 0, 0], [1, 0, 0, 0, 0], [0, 0, 0, 0, 0], [0, 0, 0, 0, 0]]
     ap, win = tdc_post.sampler_aperture(clk, sampled, edges, new)
     assert win == pytest.approx(10e-12) and ap == pytest.approx(-79e-12)
+
+
+def test_bit1_leading_bit0_opens_the_window_early(tmp_path):
+    # bit 1 changes 12 ps before bit 0: T_D is to bit 1, T_G from bit 1 to bit 4
+    out = tdc_post.analyse(str(synthetic(tmp_path, bit1_lead=12e-12)))
+    assert out["t_d_min_ps"] == pytest.approx((T_D - 12e-12) * 1e12, abs=2)
+    assert out["t_g_bits_ps"] == pytest.approx((4 * BIT_STEP + 12e-12) * 1e12, abs=2)
 
 
 def test_no_carry_fails(tmp_path):

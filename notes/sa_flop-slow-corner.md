@@ -22,3 +22,17 @@ temperature (1.35 V - Vbe: ~0.72 V at 125 C, ~0.43 V at -40 C), so the real
 slow case is CM ~0.7 V, worse than the bench's 0.55 V.
 
 **Run.** `signoff sim signoff/pll.toml blk_sa_flop --corner slow`.
+
+**Retiming considered (the design review's R44), not taken.** A retiming
+stage inside each flop was drawn up: an rppd ramp from clk (0.5 x 70 um,
+about 37 kohm) into a 100 fF MIM, emptied while clk is low, two inverters,
+and a static master-slave flop that takes the SR latch's output again about
+2.6 ns after the sampling edge, 34 devices a flop. At tau 43 ps and a 1 mV
+decision at 0.98 ns, 2.5 ns of resolution gives a 10-year MTBF at slow with
+the lock point's spread, so the retime must not come earlier. It was not
+put into the flop and was not simulated, for two reasons that reach past
+the block: sa[7:0] would then be valid about 3 ns after the reference edge,
+which leaves pll_ctrl's p path about 1 ns before ck_upd instead of 3 ns,
+and the tdc bench, which walks its edges 3.4 ns apart and decodes 2.4 ns
+after each, would need a wider spacing and more time than its budget. The
+row sa_flop_tau stays pending.
