@@ -1,13 +1,25 @@
 .subckt sec_delay vdd vss in s1 s2 s3
-* a: one cell after the sa flops' sampling instant (138 ps typ, 217 ps
-* slow after ck_sa), ahead of the counter's first change
-XA1 vdd vss in a sec_delay_cell
+* a: one cell and a pair of small inverters after the sa flops' sampling
+* instant (159 ps typ, 250 ps slow after ck_sa), ahead of the counter's
+* first change; the pair holds T_DC under P/2 - T_G at slow, where bit 0
+* drives the counter's clock and comes later
+XA0p ai in vdd vdd sg13_lv_pmos w=4u l=0.13u        ; fan-out ~0.6 a stage: ~70 ps at slow
+XA0n ai in vss vss sg13_lv_nmos w=2u l=0.13u
+XA1p aj ai vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+XA1n aj ai vss vss sg13_lv_nmos w=1.3u l=0.13u
+XA1 vdd vss aj a sec_delay_cell
 * b1: two cells, s1 -> s2
 XB1 vdd vss a b11 sec_delay_cell
 XB2 vdd vss b11 b1 sec_delay_cell
 * b2: two cells, s2 -> s3
 XB3 vdd vss b1 b21 sec_delay_cell
 XB4 vdd vss b21 b2 sec_delay_cell
+* a second cell input on each b's middle node: D_B ~15 ps longer at slow,
+* which the wider T_DC window asks
+XMl1p y1 b11 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMl1n y1 b11 vss vss sg13_lv_nmos w=0.8u l=0.13u
+XMl2p y2 b21 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMl2n y2 b21 vss vss sg13_lv_nmos w=0.8u l=0.13u
 * dummy: b2 sees the next-cell load that a and b1 see
 XMdp x2 b2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 XMdn x2 b2 vss vss sg13_lv_nmos w=0.8u l=0.13u

@@ -211,9 +211,9 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
    * - R32
      - margin negative at 1.26 GHz at slow; q4 loads the slowest bit
      - high
-     - T_G <= 170 ps at slow; q4 buffered (q4o)
+     - T_G <= 170 ps at slow: bits 2-4 clocked on bit 0 with bit 1 registered a half period earlier as the enable; buffer A with a pair of inverters and a second load on each B's middle node; q4 buffered (q4o)
      - tdc bench
-     - open: T_G 187.5 ps at slow (bits 172.7, samplers 14.8; tdc run slow1 of 2026-12-20 17:24-17:53); q4 buffered
+     - built: T_G 157.0 ps at slow (bits 144.4, samplers 12.7), 99 ps at typ, 63 ps at fast with bits 2-4 on bit 0 and bit 1 as the enable; sec_margin 29.1 ps at slow, 41.6 ps at fast (tdc runs build/work/tdc/c_slow, c_fast, 2026-12-21 17:26-17:54); the margin at 1.26 GHz from the slow run's parts is 9.2 ps, under 15 (pending counter_t_g_slow); q4 buffered
    * - R33
      - SA flop MTBF 7 s at slow
      - high
@@ -297,19 +297,19 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - medium
      - every deck that starts the ring sets it by .ic or .nodeset
      - every deck that starts the ring
-     - fixed: osc, tdc, taps and the cml block bench start the ring from .ic on its stage nodes; the held current kicks are gone
+     - fixed in osc, tdc and the cml block bench (.ic on the stage nodes); taps keeps its held kick, since an .ic lost the operating point in 5 of 30 mismatch samples at typ (pending ideal_sources)
    * - R43
      - benches break the rules on sources and loads: ideal reference and code-pin sources, unloaded outputs in tdc, missing next stages in osc, ideal capacitors in taps, a non-kit source resistor in the model decks
      - high
      - reference through a kit resistor into ref_buf, code pins from the kit's standard cells, every output loaded by its real next stage
      - osc, tdc, taps, model and agree decks
-     - open
+     - built: osc, tdc and taps drive the code pins from kit buffers (band pins buf_4, buf_8, buf_16 for their switch gates, notes/osc-band-pin-drivers.md) and the reference through a kit rppd with 100 ps edges into ref_buf; osc has cml2cmos on both dividers, cml_buf into MIM and the SA flops on the real ck_sa (reference held low in the half-period windows); tdc loads sa0-7, c1-c3 and q4 with kit inverters sized to yosys's fan-out capacitance on rtl/ and ck_upd with a buf_16, walks edges four ring periods apart (3.34-3.36 ns), and fails without a 3 -> 0 and a 31 -> 0 carry; taps has the real counter and samplers; taps still starts the ring from a held current kick (pending ideal_sources); the model and agree decks are the loop's part
    * - R44
      - the SA flop's regeneration at slow leaves about 9 % of lock edges past the p path's 1 ns
      - high
      - retime sa[7:0] about 2.6 ns after ck_sa, or a faster latch; MTBF printed at slow
      - sa_flop bench at slow
-     - open
+     - open: not built; a retiming inside each flop was drawn up and not taken, since it leaves the p path about 1 ns before ck_upd and would widen the tdc walk (notes/sa_flop-slow-corner.md, pending sa_flop_tau)
    * - R45
      - no row reads the transistor run's count and correction sign
      - high

@@ -47,3 +47,14 @@ slow ... --out build/work/tdc/slow5`, 12:33-13:07 UTC.
 at slow, T_G 187.5 ps) their sampling instant moved later and A is one
 cell again: D_A 49-55 ps at slow, least margin 43.2 ps (note on the
 samplers' slow window).
+
+**With bits 2-4 on bit 0 (this round).** Bit 0's converter now drives the
+counter's clock, so T_D at slow grew to 241-287 ps (the tdc bench's first
+change of bits 0-4) and C1 sat only 7-14 ps after the SA instant: T_DC
+reached 280 ps and P/2 - T_DC - T_G fell to -31.9 ps at slow (run
+`build/work/tdc/a_slow`, 16:46-17:04). A pair of minimum inverters ahead
+of A (0.6/0.3 um into 1.2/0.6 um) and a second cell input on each B's
+middle node gave D_A 127-134 ps and D_B 258-290 ps at slow, which swung the
+miss to T_DC + P/2 - 2 D_B, -27.4 ps (`build/work/tdc/b_slow`, 17:07-17:25;
+typ met at 45.4 ps). The pair is now 4/2 um into 2.5/1.3 um, fan-out about
+0.6 a stage, for D_A about 70 ps at slow.

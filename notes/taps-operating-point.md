@@ -45,3 +45,14 @@ kick is now half a tail (0.25 mA) drawn from o0p to ground: stage 0 is
 still driven to one side, no node rises above vcc, and sample 2 ran through
 (5.4 % step error, scratch copy of its deck in /tmp/tp2/k1.sp). The cml
 block bench, which held the same kick, has the same change.
+
+**An .ic in place of the kick (this round).** With the ring started from an
+.ic on its 16 stage nodes (stages 0-3 at vcc and vcc - 0.28 V, 4-7 the
+other way), as the osc and tdc decks now start it, the 30-sample run at typ
+lost 5 samples (6, 15, 18, 22, 25: "Transient op failed, timestep too
+small" at xs0.xqsa; `signoff sim signoff/pll.toml taps --corner typ -j 1
+--out build/work/taps/a_typ`, 2026-12-21 17:26-17:47). By hand on the
+generated decks, an .ic on stage 0 alone at vcc and vcc - 0.28 V converged
+for sample 6 and not for 15; at vcc - 0.06 and vcc - 0.22 V for 15 and not
+for 6. The deck keeps the held kick, which is an ideal current source on
+the ring (listed under ideal_sources in signoff/pending).
