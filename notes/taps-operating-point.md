@@ -56,3 +56,14 @@ generated decks, an .ic on stage 0 alone at vcc and vcc - 0.28 V converged
 for sample 6 and not for 15; at vcc - 0.06 and vcc - 0.22 V for 15 and not
 for 6. The deck keeps the held kick, which is an ideal current source on
 the ring (listed under ideal_sources in signoff/pending).
+
+**The re-centred ring at slow (open).** With the held kick back, the
+30-sample run at slow on the re-centred ring (500 ohm loads, 2.2-unit
+tails, gate ratio 0.75, latch sink 32 um) lost the operating point in
+samples 15 and 17 of the first 26 ("Transient op failed, timestep too
+small"; `signoff sim signoff/pll.toml taps --corner slow -j 1 --out
+build/work/taps/b_slow`, 2026-12-21 17:55-18:08, stopped there). By hand
+on sample 15's generated deck, `.option gminsteps=40 srcsteps=40`, a kick
+of 0.12 mA and `rshunt=1e7` each failed the same way. The cause is not
+found; phase_step at slow is unmeasured until it is, so the locked row
+fails at slow.
