@@ -303,7 +303,7 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - reference through a kit resistor into ref_buf, code pins from the kit's standard cells, every output loaded by its real next stage
      - osc, tdc, taps, model and agree decks
-     - built: osc, tdc and taps drive the code pins from kit buffers (band pins buf_4, buf_8, buf_16 for their switch gates, notes/osc-band-pin-drivers.md) and the reference through a kit rppd with 100 ps edges into ref_buf; osc has cml2cmos on both dividers, cml_buf into MIM and the SA flops on the real ck_sa (reference held low in the half-period windows); tdc loads sa0-7, c1-c3 and q4 with kit inverters sized to yosys's fan-out capacitance on rtl/ and ck_upd with a buf_16, walks edges four ring periods apart (3.34-3.36 ns), and fails without a 3 -> 0 and a 31 -> 0 carry (code_errors 0 and sec_margin 78.8 / 29.1 / 41.6 ps at typ / slow / fast in runs c_typ, c_slow, c_fast; 16.5 / 17.3 / 27.9 minutes); taps has the real counter and samplers; taps still starts the ring from a held current kick (pending ideal_sources); the model and agree decks are the loop's part
+     - built: osc, tdc and taps drive the code pins from kit buffers (band pins buf_4, buf_8, buf_16 for their switch gates, notes/osc-band-pin-drivers.md) and the reference through a kit rppd with 100 ps edges into ref_buf; osc has cml2cmos on both dividers, cml_buf into MIM and the SA flops on the real ck_sa (reference held low in the half-period windows); tdc loads sa0-7, c1-c3 and q4 with kit inverters sized to yosys's fan-out capacitance on rtl/ and ck_upd with a buf_16, walks edges four ring periods apart (3.34-3.36 ns), and fails without a 3 -> 0 and a 31 -> 0 carry (code_errors 0 and sec_margin 78.8 / 29.1 / 41.6 ps at typ / slow / fast in runs c_typ, c_slow, c_fast; 16.5 / 17.3 / 27.9 minutes); taps has the real counter and samplers, and still starts the ring from a held current kick (pending ideal_sources); on the re-centred ring it loses the operating point in some mismatch samples at every corner (pending taps_op), so phase_step has no value; the model and agree decks are the loop's part
    * - R44
      - the SA flop's regeneration at slow leaves about 9 % of lock edges past the p path's 1 ns
      - high

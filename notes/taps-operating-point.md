@@ -65,5 +65,8 @@ small"; `signoff sim signoff/pll.toml taps --corner slow -j 1 --out
 build/work/taps/b_slow`, 2026-12-21 17:55-18:08, stopped there). By hand
 on sample 15's generated deck, `.option gminsteps=40 srcsteps=40`, a kick
 of 0.12 mA and `rshunt=1e7` each failed the same way. The cause is not
-found; phase_step at slow is unmeasured until it is, so the locked row
-fails at slow.
+found. The runs at typ and fast with the kick lost samples as well (15 at
+typ; 13, 14, 15 and 19 at fast; `--out build/work/taps/b_typ`, `b_fast`,
+17:55-18:15), while the samples that converge give step errors of
+3.6-10.6 %. phase_step is unmeasured at every corner until the cause is
+found, so the locked row fails.
