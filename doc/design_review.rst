@@ -211,9 +211,9 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
    * - R32
      - margin negative at 1.26 GHz at slow; q4 loads the slowest bit
      - high
-     - T_G <= 170 ps at slow; q4 buffered (q4o)
+     - T_G <= 170 ps at slow: bits 2-4 clocked on bit 0 with bit 1 registered a half period earlier as the enable; buffer A with a pair of inverters and a second load on each B's middle node; q4 buffered (q4o)
      - tdc bench
-     - open: T_G 187.5 ps at slow (bits 172.7, samplers 14.8; tdc run slow1 of 2026-12-20 17:24-17:53); q4 buffered
+     - built: T_G 157.0 ps at slow (bits 144.4, samplers 12.7), 95.6 ps at typ, 63.0 ps at fast with bits 2-4 on bit 0 and bit 1 as the enable; sec_margin 78.8 / 29.1 / 41.6 ps at typ / slow / fast, 0 code errors (tdc runs build/work/tdc/c_typ, c_slow, c_fast, 2026-12-21 17:26-18:02); the margin at 1.26 GHz from the slow run's parts is 9.2 ps, under 15 (pending counter_t_g_slow); q4 buffered
    * - R33
      - SA flop MTBF 7 s at slow
      - high
@@ -279,37 +279,37 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - re-centre the ring: band 7 at full code >= 1.26 GHz at slow and band 0 at code 0 <= 0.76 GHz at fast, on the schematic with its reserve
      - osc at every corner; then the extracted ring
-     - open: 1.226 GHz at slow, 0.696 GHz at fast (rehearsal R6)
+     - met on the schematic: 1.296 GHz at slow, 0.737 GHz at fast; 0.594-1.624 GHz at typ; overlap 51-55 % (osc runs of 2026-12-21 started 16:26 (build/work/osc/d_CORNER)); the fine-span rule now misses at every corner (pending ring_core_fine_span)
    * - R40
      - the steering node at 1.425 V and -40 C is lowest at full code and p = +63, where the osc bench does not read it
      - high
      - steering pair out of the stack or a Vbe-tracking vref; osc prints the minimum over codes 0 and 4095 and p = +-63
-     - osc at every corner
-     - open: 0.289 V at slow at code 2048 (rehearsal R6), full code not read
+     - osc at every corner (x1v425_t-40_steer_c*_p*, steer_cold_v)
+     - met: least of codes 0 and 4095 and p = +-63 at 1.425 V and -40 C 0.321 / 0.309 / 0.326 V at typ / slow / fast, always at full code with p = +63; gate ratio 0.75 with a latch sink, not a topology change (osc runs of 2026-12-21 started 16:26 (build/work/osc/d_CORNER); notes/ring_core-headroom-cold.md)
    * - R41
      - swing spreads 0.29-0.39 V over process, which sets Vbc hot and the ring current at fast
      - medium
      - tail current from a replica of the load resistor
      - osc swing, Vbc and current at every corner
-     - open: Vbc 0.344 V hot at fast, 10.87 mA at fast (rehearsal R6)
+     - built in part: Vbc at 1.425 V and 125 C 0.270 / 0.252 / 0.295 V, 9.25 mA at fast, K_VDD -0.27 / +0.18 / +0.30 %/V (osc runs of 2026-12-21 started 16:26 (build/work/osc/d_CORNER)); swing still spreads 1.19:1 over process, no replica tail (pending ring_core_swing_replica)
    * - R42
      - decks without a DC operating point at some codes converge to the ring's one balanced point
      - medium
      - every deck that starts the ring sets it by .ic or .nodeset
      - every deck that starts the ring
-     - open
+     - fixed in osc, tdc and the cml block bench (.ic on the stage nodes); taps keeps its held kick, since an .ic lost the operating point in 5 of 30 mismatch samples at typ (pending ideal_sources)
    * - R43
      - benches break the rules on sources and loads: ideal reference and code-pin sources, unloaded outputs in tdc, missing next stages in osc, ideal capacitors in taps, a non-kit source resistor in the model decks
      - high
      - reference through a kit resistor into ref_buf, code pins from the kit's standard cells, every output loaded by its real next stage
      - osc, tdc, taps, model and agree decks
-     - open
+     - built: osc, tdc and taps drive the code pins from kit buffers (band pins buf_4, buf_8, buf_16 for their switch gates, notes/osc-band-pin-drivers.md) and the reference through a kit rppd with 100 ps edges into ref_buf; osc has cml2cmos on both dividers, cml_buf into MIM and the SA flops on the real ck_sa (reference held low in the half-period windows); tdc loads sa0-7, c1-c3 and q4 with kit inverters sized to yosys's fan-out capacitance on rtl/ and ck_upd with a buf_16, walks edges four ring periods apart (3.34-3.36 ns), and fails without a 3 -> 0 and a 31 -> 0 carry (code_errors 0 and sec_margin 78.8 / 29.1 / 41.6 ps at typ / slow / fast in runs c_typ, c_slow, c_fast; 16.5 / 17.3 / 27.9 minutes); taps has the real counter and samplers, and still starts the ring from a held current kick (pending ideal_sources); on the re-centred ring it loses the operating point in some mismatch samples at every corner (pending taps_op), so phase_step has no value; the model and agree decks are the loop's part
    * - R44
      - the SA flop's regeneration at slow leaves about 9 % of lock edges past the p path's 1 ns
      - high
      - retime sa[7:0] about 2.6 ns after ck_sa, or a faster latch; MTBF printed at slow
      - sa_flop bench at slow
-     - open
+     - open: not built; a retiming inside each flop was drawn up and not taken, since it leaves the p path about 1 ns before ck_upd and would widen the tdc walk (notes/sa_flop-slow-corner.md, pending sa_flop_tau)
    * - R45
      - no row reads the transistor run's count and correction sign
      - high

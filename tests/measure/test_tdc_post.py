@@ -30,7 +30,7 @@ def ramp(t, t_edges, new_levels, start, rise=20e-12):
 
 
 def synthetic(folder, count0=1, sa_flip=None, dphi_error=None, swap_samplers=False,
-              t_ref=None, edges=64, q0_rise_late=0.0, kick=0.0):
+              t_ref=None, edges=64, q0_rise_late=0.0, kick=0.0, bit1_lead=0.0):
     """A run folder as the deck and the decoder would leave it. kick delays
     the ring's phase by that time at each SA decision, in a 300 ps wide
     raised cosine, as the SA flops' clock edge does."""
@@ -48,7 +48,8 @@ def synthetic(folder, count0=1, sa_flip=None, dphi_error=None, swap_samplers=Fal
         bits = (count >> b) & 1
         ch = np.nonzero(np.diff(bits))[0] + 1
         late = q0_rise_late * (bits[ch] == 1) if b == 0 else 0
-        cols[f"q{b}"] = ramp(t, cross[ch] + T_D + b * BIT_STEP + late, bits[ch], bits[0])
+        step = -bit1_lead / BIT_STEP if b == 1 else b
+        cols[f"q{b}"] = ramp(t, cross[ch] + T_D + step * BIT_STEP + late, bits[ch], bits[0])
     inst = t_sa + SA_DELAY
 
     def ring_turns(when):
@@ -256,11 +257,30 @@ def test_sampler_aperture_both_polarities():
     assert win == pytest.approx(10e-12) and ap == pytest.approx(-79e-12)
 
 
+def test_bit1_leading_bit0_opens_the_window_early(tmp_path):
+    # bit 1 changes 12 ps before bit 0: T_D is to bit 1, T_G from bit 1 to bit 4
+    out = tdc_post.analyse(str(synthetic(tmp_path, bit1_lead=12e-12)))
+    assert out["t_d_min_ps"] == pytest.approx((T_D - 12e-12) * 1e12, abs=2)
+    assert out["t_g_bits_ps"] == pytest.approx((4 * BIT_STEP + 12e-12) * 1e12, abs=2)
+
+
 def test_no_carry_fails(tmp_path):
     # a walk of a few edges that stays short of the crossing samples no carry
     folder = synthetic(tmp_path, t_ref=4 * P, edges=64)
     with pytest.raises(tdc_post.Unreadable):
         tdc_post.analyse(str(folder))
+
+
+def test_no_31_to_0_carry_fails_and_one_passes(tmp_path):
+    # eight periods an edge: the count after the walk's wrap steps by 8, so
+    # whether it meets 0 with the phase under half a turn depends on the start
+    (tmp_path / "ok").mkdir()
+    (tmp_path / "miss").mkdir()
+    ok = synthetic(tmp_path / "ok", count0=4, edges=33, t_ref=8 * P + P / 32)
+    assert tdc_post.analyse(str(ok))["carries_31_0"] >= 1
+    miss = synthetic(tmp_path / "miss", count0=8, edges=33, t_ref=8 * P + P / 32)
+    with pytest.raises(tdc_post.Unreadable, match="31 -> 0"):
+        tdc_post.analyse(str(miss))
 
 
 def run_main(folder):

@@ -45,3 +45,28 @@ kick is now half a tail (0.25 mA) drawn from o0p to ground: stage 0 is
 still driven to one side, no node rises above vcc, and sample 2 ran through
 (5.4 % step error, scratch copy of its deck in /tmp/tp2/k1.sp). The cml
 block bench, which held the same kick, has the same change.
+
+**An .ic in place of the kick (this round).** With the ring started from an
+.ic on its 16 stage nodes (stages 0-3 at vcc and vcc - 0.28 V, 4-7 the
+other way), as the osc and tdc decks now start it, the 30-sample run at typ
+lost 5 samples (6, 15, 18, 22, 25: "Transient op failed, timestep too
+small" at xs0.xqsa; `signoff sim signoff/pll.toml taps --corner typ -j 1
+--out build/work/taps/a_typ`, 2026-12-21 17:26-17:47). By hand on the
+generated decks, an .ic on stage 0 alone at vcc and vcc - 0.28 V converged
+for sample 6 and not for 15; at vcc - 0.06 and vcc - 0.22 V for 15 and not
+for 6. The deck keeps the held kick, which is an ideal current source on
+the ring (listed under ideal_sources in signoff/pending).
+
+**The re-centred ring at slow (open).** With the held kick back, the
+30-sample run at slow on the re-centred ring (500 ohm loads, 2.2-unit
+tails, gate ratio 0.75, latch sink 32 um) lost the operating point in
+samples 15 and 17 of the first 26 ("Transient op failed, timestep too
+small"; `signoff sim signoff/pll.toml taps --corner slow -j 1 --out
+build/work/taps/b_slow`, 2026-12-21 17:55-18:08, stopped there). By hand
+on sample 15's generated deck, `.option gminsteps=40 srcsteps=40`, a kick
+of 0.12 mA and `rshunt=1e7` each failed the same way. The cause is not
+found. The runs at typ and fast with the kick lost samples as well (15 at
+typ; 13, 14, 15 and 19 at fast; `--out build/work/taps/b_typ`, `b_fast`,
+17:55-18:15), while the samples that converge give step errors of
+3.6-10.6 %. phase_step is unmeasured at every corner until the cause is
+found, so the locked row fails.
