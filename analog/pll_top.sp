@@ -2,7 +2,7 @@
 + i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6 band0 band1 band2
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
 + c1_0 c1_1 c1_2 c1_3 c1_4 c2_0 c2_1 c2_2 c2_3 c2_4 c3_0 c3_1 c3_2 c3_3 c3_4
-+ q4 ck_upd fsp fsn
++ ck_watch ck_upd fsp fsn
 * bias and fine control
 xbias vcc vss en vbn iref bias
 xdac vdd vss iref i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6
@@ -17,7 +17,7 @@ xdiv0 vcc vss vbn ckp ckn b0p b0n cml_div2
 xdiv1 vcc vss vbn b0n b0p b1p b1n cml_div2
 xc2c0 vcc vdd vss b0p b0n q0 cml2cmos
 xc2c1 vcc vdd vss b1p b1n q1 cml2cmos
-xcnt vdd vss q0 q1 q2 q3 q4c q4 tspc_count
+xcnt vdd vss q0 q1 q2 q3 q4 ck_watch tspc_count
 * reference path: SA clocks, the corrector's clock, the logic's clock
 xref vddr vss refin ck_sa ck_sec ck_upd ref_buf
 xsec vddr vss ck_sec s1 s2 s3 sec_delay
@@ -31,9 +31,9 @@ xsa5 vddr vss ck_sa ph5 ph13 sa5 sab5 sa_flop
 xsa6 vddr vss ck_sa ph6 ph14 sa6 sab6 sa_flop
 xsa7 vddr vss ck_sa ph7 ph15 sa7 sab7 sa_flop
 * counter samples C1..C3 for the sampling-error corrector
-xcs1 vdd vss s1 q0 q1 q2 q3 q4c c1_0 c1_1 c1_2 c1_3 c1_4 cnt_sampler
-xcs2 vdd vss s2 q0 q1 q2 q3 q4c c2_0 c2_1 c2_2 c2_3 c2_4 cnt_sampler
-xcs3 vdd vss s3 q0 q1 q2 q3 q4c c3_0 c3_1 c3_2 c3_3 c3_4 cnt_sampler
+xcs1 vdd vss s1 q0 q1 q2 q3 q4 c1_0 c1_1 c1_2 c1_3 c1_4 cnt_sampler
+xcs2 vdd vss s2 q0 q1 q2 q3 q4 c2_0 c2_1 c2_2 c2_3 c2_4 cnt_sampler
+xcs3 vdd vss s3 q0 q1 q2 q3 q4 c3_0 c3_1 c3_2 c3_3 c3_4 cnt_sampler
 * the 250 MHz sample clock: bit 1 retimed on the ring's tap pair, then buffered
 xlat vcc vss vbn b1p b1n lp ln fl_p fl_n cml_latch
 xbuf vcc vss vbn fl_p fl_n fsp fsn cml_buf

@@ -1,4 +1,4 @@
-.subckt tspc_count vdd vss clk en q2 q3 q4 q4o
+.subckt tspc_count vdd vss clk en q2 q3 q4 q3o
 * clocked-cmos flops in place of tspc: three tspc attempts were slower
 * than these at slow (see the design note on the tspc attempts)
 * bits 2-4 count on bit 0's falling edge, the edge on which bit 1 changes,
@@ -57,9 +57,9 @@ XMx4c d4 c q4b vss sg13_lv_nmos w=0.3u l=0.13u
 XMx4d d4 cb q4b vdd sg13_lv_pmos w=0.3u l=0.13u
 Xf4 vdd vss clk ckb d4 q4 tspc_count_ff
 
-* q4 for ref_watch, off q4b: the logic's clock tree stays off the counted bit
-XMo1p q4o q4b vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMo1n q4o q4b vss vss sg13_lv_nmos w=1u l=0.13u
+* bit 3 for the logic's watch clock, off q3b: the clock tree stays off the counted bit
+XMo1p q3o q3b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMo1n q3o q3b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * route to the three samplers: ~30 um at 0.15 fF/um
 Cw2 q2 vss 5f

@@ -20,7 +20,7 @@ Xpll vcc vdd vddr 0 refin en
 + i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6 band0 band1 band2
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
 + c1_0 c1_1 c1_2 c1_3 c1_4 c2_0 c2_1 c2_2 c2_3 c2_4 c3_0 c3_1 c3_2 c3_3 c3_4
-+ q4 ck_upd fsp fsn pll_top
++ ck_watch ck_upd fsp fsn pll_top
 * the sample clock's load: 200 fF a side
 Cfsp fsp 0 200f
 Cfsn fsn 0 200f
@@ -29,13 +29,13 @@ Cfsn fsn 0 200f
 * Inputs are settled levels when ck_upd rises (the SA flops and counter
 * samplers settle within 1 ns of the reference edge; ck_upd comes ~4 ns
 * later), so the bridges' time-step quantisation does not touch the data.
-aadc [ck_upd rst q4 sa7 sa6 sa5 sa4 sa3 sa2 sa1 sa0 c1_4 c1_3 c1_2 c1_1 c1_0
+aadc [ck_upd rst ck_watch sa7 sa6 sa5 sa4 sa3 sa2 sa1 sa0 c1_4 c1_3 c1_2 c1_1 c1_0
 + c2_4 c2_3 c2_2 c2_1 c2_0 c3_4 c3_3 c3_2 c3_1 c3_0]
-+ [dck drst dq4 dsa7 dsa6 dsa5 dsa4 dsa3 dsa2 dsa1 dsa0 dc1_4 dc1_3 dc1_2
++ [dck drst dwatch dsa7 dsa6 dsa5 dsa4 dsa3 dsa2 dsa1 dsa0 dc1_4 dc1_3 dc1_2
 + dc1_1 dc1_0 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc3_4 dc3_3 dc3_2 dc3_1
 + dc3_0] adcb
 .model adcb adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
-actrl [dck drst dq4 dsa7 dsa6 dsa5 dsa4 dsa3 dsa2 dsa1 dsa0 dc1_4 dc1_3 dc1_2
+actrl [dck drst dwatch dsa7 dsa6 dsa5 dsa4 dsa3 dsa2 dsa1 dsa0 dc1_4 dc1_3 dc1_2
 + dc1_1 dc1_0 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc3_4 dc3_3 dc3_2 dc3_1
 + dc3_0]
 + [o_i11 o_i10 o_i9 o_i8 o_i7 o_i6 o_i5 o_i4 o_i3 o_i2 o_i1 o_i0 o_p6

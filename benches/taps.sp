@@ -73,10 +73,10 @@ xdiv0 vcc 0 vbn ckp ckn b0p b0n cml_div2
 xdiv1 vcc 0 vbn b0n b0p b1p b1n cml_div2
 xc2c0 vcc vdd 0 b0p b0n q0 cml2cmos
 xc2c1 vcc vdd 0 b1p b1n q1 cml2cmos
-xcnt vdd 0 q0 q1 q2 q3 q4c q4 tspc_count
-xcs1 vdd 0 s1 q0 q1 q2 q3 q4c c1_0 c1_1 c1_2 c1_3 c1_4 cnt_sampler
-xcs2 vdd 0 s2 q0 q1 q2 q3 q4c c2_0 c2_1 c2_2 c2_3 c2_4 cnt_sampler
-xcs3 vdd 0 s3 q0 q1 q2 q3 q4c c3_0 c3_1 c3_2 c3_3 c3_4 cnt_sampler
+xcnt vdd 0 q0 q1 q2 q3 q4 ck_watch tspc_count
+xcs1 vdd 0 s1 q0 q1 q2 q3 q4 c1_0 c1_1 c1_2 c1_3 c1_4 cnt_sampler
+xcs2 vdd 0 s2 q0 q1 q2 q3 q4 c2_0 c2_1 c2_2 c2_3 c2_4 cnt_sampler
+xcs3 vdd 0 s3 q0 q1 q2 q3 q4 c3_0 c3_1 c3_2 c3_3 c3_4 cnt_sampler
 
 * latch pair: the latch and the sample-clock buffer into 200 fF a side
 xlat vcc 0 vbn b1p b1n lp ln fl_p fl_n cml_latch

@@ -65,7 +65,7 @@ Xpll vcc vdd vddr 0 refin en
 + i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6 band0 band1 band2
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
 + c1_0 c1_1 c1_2 c1_3 c1_4 c2_0 c2_1 c2_2 c2_3 c2_4 c3_0 c3_1 c3_2 c3_3 c3_4
-+ q4 ck_upd fsp fsn pll_top
++ ck_watch ck_upd fsp fsn pll_top
 XCfsp fsp 0 cap_cmim w=11.4u l=11.4u                  ; ~200 fF: the converter's clock input
 XCfsn fsn 0 cap_cmim w=11.4u l=11.4u
 
@@ -115,8 +115,8 @@ xlc3_3_0 nc_c3_3_0 c3_3 vdd 0 sg13g2_inv_8   ; 27.8 fF on c3_3
 xlc3_3_1 nc_c3_3_1 c3_3 vdd 0 sg13g2_inv_2
 xlc3_4_0 nc_c3_4_0 c3_4 vdd 0 sg13g2_inv_8   ; 25.0 fF on c3_4
 xlc3_4_1 nc_c3_4_1 c3_4 vdd 0 sg13g2_inv_1
-xlq4_0 nc_q4_0 q4 vdd 0 sg13g2_inv_4        ; 22.2 fF on q4 (ref_watch)
-xlq4_1 nc_q4_1 q4 vdd 0 sg13g2_inv_4
+xlw_0 nc_w_0 ck_watch vdd 0 sg13g2_inv_4     ; 22.2 fF on ck_watch (ref_watch)
+xlw_1 nc_w_1 ck_watch vdd 0 sg13g2_inv_4
 xlupd nc_upd ck_upd vdd 0 sg13g2_buf_16     ; 949 flop clocks behind the tree
 
 * the ring's starting state: stages 0-3 high, 4-7 low
@@ -164,7 +164,7 @@ let done = 0
 let fmeas = 0
 * only the nodes read here and by benches/tdc_post.py
 save v(vdd) v(xpll.ck_upd) v(xpll.ck_sa) v(xpll.s1) v(xpll.s2) v(xpll.s3)
-save v(xpll.q0) v(xpll.q1) v(xpll.q2) v(xpll.q3) v(xpll.q4c)
+save v(xpll.q0) v(xpll.q1) v(xpll.q2) v(xpll.q3) v(xpll.q4)
 save v(xpll.ckp) v(xpll.ckn) v(xpll.ph0) v(xpll.ph1) v(xpll.ph2) v(xpll.ph3)
 save v(xpll.ph4) v(xpll.ph5) v(xpll.ph6) v(xpll.ph7) v(xpll.ph8) v(xpll.ph9)
 save v(xpll.ph10) v(xpll.ph11) v(xpll.ph12) v(xpll.ph13) v(xpll.ph14) v(xpll.ph15)
@@ -322,7 +322,7 @@ let q0 = v(xpll.q0)
 let q1 = v(xpll.q1)
 let q2 = v(xpll.q2)
 let q3 = v(xpll.q3)
-let q4 = v(xpll.q4c)
+let q4 = v(xpll.q4)
 let ck = v(xpll.ckp) - v(xpll.ckn)
 let d0 = v(xpll.ph0) - v(xpll.ph8)
 let d1 = v(xpll.ph1) - v(xpll.ph9)

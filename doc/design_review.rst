@@ -211,7 +211,7 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
    * - R32
      - margin negative at 1.26 GHz at slow; q4 loads the slowest bit
      - high
-     - T_G <= 170 ps at slow: bits 2-4 clocked on bit 0 with bit 1 registered a half period earlier as the enable; buffer A with a pair of inverters and a second load on each B's middle node; q4 buffered (q4o)
+     - T_G <= 170 ps at slow: bits 2-4 clocked on bit 0 with bit 1 registered a half period earlier as the enable; buffer A with a pair of inverters and a second load on each B's middle node; bit 3 buffered (q3o, ck_watch on pll_top)
      - tdc bench
      - built: T_G 157.0 ps at slow (bits 144.4, samplers 12.7), 95.6 ps at typ, 63.0 ps at fast with bits 2-4 on bit 0 and bit 1 as the enable; sec_margin 78.8 / 29.1 / 41.6 ps at typ / slow / fast, 0 code errors (tdc runs build/work/tdc/c_typ, c_slow, c_fast, 2026-12-21 17:26-18:02); the margin at 1.26 GHz from the slow run's parts is 9.2 ps, under 15 (pending counter_t_g_slow); q4 buffered
    * - R33

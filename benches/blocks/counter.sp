@@ -18,8 +18,8 @@ XMq1n clk q1r 0 0 sg13_lv_nmos w=3u l=0.13u
 Vq0r q0r 0 pulse(0 {vdd} 0.94n 30p 30p 0.80333n 1.66667n)
 XMq0p q0 q0r vdrv vdrv sg13_lv_pmos w=6u l=0.13u
 XMq0n q0 q0r 0 0 sg13_lv_nmos w=3u l=0.13u
-Xc vcnt 0 q0 clk q2 q3 q4 q4o tspc_count $ clocked by q0, enabled by q1
-Cq4o q4o 0 5f $ ref_watch clock input
+Xc vcnt 0 q0 clk q2 q3 q4 q3o tspc_count $ clocked by q0, enabled by q1
+Cq3o q3o 0 5f $ ref_watch clock input
 * ck_sec at 100 MHz into the corrector delays and the three samplers
 Vinr inr 0 pulse({vdd} 0 2.3n 30p 30p 4.97n 10n)
 XMinp in inr vdrv vdrv sg13_lv_pmos w=4u l=0.13u
@@ -56,7 +56,7 @@ C34 c34 0 3f
 Vckr ckr 0 pulse(0 {vdd} 0.3n 20p 20p {tper/2-20p} {tper})
 XMrp clkr ckr vdrv vdrv sg13_lv_pmos w=6u l=0.13u
 XMrn clkr ckr 0 0 sg13_lv_nmos w=3u l=0.13u
-Xr vcnt2 0 clkr vcnt2 r2 r3 r4 r4o tspc_count
+Xr vcnt2 0 clkr vcnt2 r2 r3 r4 r3o tspc_count
 Cr2 r2 0 5f $ the samplers' inputs
 Cr3 r3 0 5f
 Cr4 r4 0 5f

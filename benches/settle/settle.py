@@ -141,7 +141,7 @@ PLL = """Xpll vcc vdd vddr 0 refin en
 + i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6 band0 band1 band2
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
 + c1_0 c1_1 c1_2 c1_3 c1_4 c2_0 c2_1 c2_2 c2_3 c2_4 c3_0 c3_1 c3_2 c3_3 c3_4
-+ q4 ck_upd fsp fsn pll_top
++ ck_watch ck_upd fsp fsn pll_top
 Cfsp fsp 0 200f
 Cfsn fsn 0 200f"""
 

@@ -64,10 +64,12 @@ in its header comment and in a note (notes/).
 - `cml_div2` #1, clocked by `ckp`/`ckn`, gives bit 0 (CML); `cml_div2` #2,
   clocked by bit 0, gives bit 1 (CML), toggling when bit 0 falls.
 - `cml2cmos` turns bits 0 and 1 into 1.2 V CMOS `q0`, `q1`.
-- `tspc_count` (ports `vdd vss clk q2 q3 q4 q4o`): q2..q4 are a 3-bit
+- `tspc_count` (ports `vdd vss clk en q2 q3 q4 q3o`): q2..q4 are a 3-bit
   synchronous binary count that advances on each falling edge of `clk`
-  (= `q1`); `q4o` is a buffered copy of q4 for the logic's `ref_watch`, so
-  that the slowest bit carries only the samplers. The flops are clocked-CMOS
+  (= `q0`) while `en` (= `q1`, registered on the rising edge of `q0`) is
+  high; `q3o` is a buffered copy of q3, brought out of `pll_top` as
+  `ck_watch` for the logic's `ref_watch`, so that the counted bit carries
+  only the samplers. The flops are clocked-CMOS
   master-slave, not TSPC: four TSPC attempts were slower at slow
   (notes/tspc_count-tspc-attempts.md); the block keeps its name. Its
   `clk` is about 16 um of gate; each count bit carries about 5 um of
