@@ -1,8 +1,5 @@
 taps: the ring core's 16 phase steps with their real loads, one mismatch sample
 .param fband0=1 fband1=1 fband2=0
-* a DC path on every node for the operating point
-* (notes/taps-operating-point.md)
-.option rshunt=1e9
 
 * supplies
 VCC vcc 0 {vcc}
@@ -84,11 +81,18 @@ xbuf vcc 0 vbn fl_p fl_n fsp fsn cml_buf
 XCfsp fsp 0 cap_cmim w=11.4u l=11.4u                  ; ~200 fF: the converter's clock input
 XCfsn fsn 0 cap_cmim w=11.4u l=11.4u
 
-* start: stage 0 held unbalanced through the operating point, then let go,
-* which launches the fundamental. An .ic on the stage nodes in its place lost
-* the operating point in 5 of 30 mismatch samples at typ, and an .ic on
-* stage 0 alone in others (notes/taps-operating-point.md)
-Ikick xring.o0p 0 pwl(0 0.25m 0.1n 0.25m 0.11n 0)   ; half a tail, one side: no node above vcc
+* start: the ring from a frozen wave (stages 0-3 one way, 4-7 the other),
+* let go at t = 0; the dividers and the latch each set to one side, since
+* their clocks are ac-coupled and in dc both switches of every latch sit at
+* vgb, half open, where newton found no operating point in 3 of 30 samples
+* (notes/taps-operating-point.md)
+.ic v(xring.o0p)={vcc} v(xring.o0n)={vcc-0.28} v(xring.o1p)={vcc} v(xring.o1n)={vcc-0.28}
+.ic v(xring.o2p)={vcc} v(xring.o2n)={vcc-0.28} v(xring.o3p)={vcc} v(xring.o3n)={vcc-0.28}
+.ic v(xring.o4p)={vcc-0.28} v(xring.o4n)={vcc} v(xring.o5p)={vcc-0.28} v(xring.o5n)={vcc}
+.ic v(xring.o6p)={vcc-0.28} v(xring.o6n)={vcc} v(xring.o7p)={vcc-0.28} v(xring.o7n)={vcc}
+.ic v(xdiv0.mp)={vcc} v(xdiv0.mn)={vcc-0.3} v(b0p)={vcc} v(b0n)={vcc-0.3}
+.ic v(xdiv1.mp)={vcc} v(xdiv1.mn)={vcc-0.3} v(b1p)={vcc} v(b1n)={vcc-0.3}
+.ic v(fl_p)={vcc} v(fl_n)={vcc-0.3}
 
 * two periods from phase 0 (0.75 ns typ, 0.95 ns slow) to 0.76 GHz
 .control

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-SETTLE_S = 0.5e-9       # past the kick's short cycle
+SETTLE_S = 0.5e-9       # past the start from the frozen wave
 MIN_PERIODS = 2         # as three within 0.05 %
 PHASES = 16
 

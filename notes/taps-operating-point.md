@@ -70,3 +70,83 @@ typ; 13, 14, 15 and 19 at fast; `--out build/work/taps/b_typ`, `b_fast`,
 17:55-18:15), while the samples that converge give step errors of
 3.6-10.6 %. phase_step is unmeasured at every corner until the cause is
 found, so the locked row fails.
+
+**Further attempts on the re-centred ring (2026-12-21 18:20-19:00).** By
+hand on the generated decks of the failing samples (slow 15, typ 15, fast
+13 of the runs above), with the kit's models and the run's own .spiceinit:
+1. the kick released before the operating point and applied from 30 ps in
+   the transient (so that the operating point is the ring's balanced one):
+   typ 15 converged and ran through; slow 15 and fast 13 did not;
+2. the same with a .nodeset of every stage output at vcc - 0.14 V (the
+   balanced point): none of the three converged;
+3. `.option klu` in place of the Sparse solver: none converged;
+4. `pivrel=1e-2 pivtol=1e-12`: stopped unfinished;
+5. on slow 15, the first cut's ring in this deck: did not converge (fast
+   13 did), so the deck's new loads share the cause;
+6. on slow 15, the counter and its samplers replaced by 20 fF: converged;
+7. on slow 15, the code pins' standard-cell buffers replaced by 100 ohm:
+   converged; but the whole bench at slow with static code pins lost 8 of
+   30 samples (4, 6, 8, 21, 22, 26, 27, 29: the mismatch draws fall on other
+   devices once the buffers are gone), and the first cut's taps deck with
+   the re-centred ring lost 1 of 30 (sample 8; `signoff sim ... taps
+   --corner slow -j 8`, 18:50-19:00);
+8. on that sample 8, `itl1=1000 gminsteps=100 srcsteps=100`, `gmin=1e-10`
+   and no rshunt: none converged.
+The Newton solution goes to NaN on every node, which points at a model
+evaluation rather than a slow convergence; which device does it first is
+not found yet. One lead: on that sample 8, the deck with the HBTs' corner
+models taken without mismatch (hbt_wcs for hbt_wcs_mismatch, the MOS,
+resistor and capacitor mismatch kept) converged and ran through (18:50).
+The kit draws each HBT's emitter area as agauss(1, 0.1, 1); with one
+library fewer the other draws shift as well, so this points at the HBTs
+without proving it.
+
+**Cause (2026-12-21 21:45-23:05).** Every library swap or device change
+above also moved the mismatch draws of every later device, since the kit's
+agauss draws come from one stream in netlist order; so each such test drew
+a new sample and proved nothing. With the draws kept and single devices
+set to their nominal values by `alter` in the control section (HBT `area`
+= 1; MOS `delvto` = 0 and `factuo` = 1), slow sample 15 of the run
+`signoff sim signoff/pll.toml taps --corner slow --samples 30 -j 4 --out
+/tmp/tp/slow` (21:40-21:43; samples 15, 17 and 22 lost) gave:
+- every ring HBT at area 1: still no operating point, so the ring's HBTs
+  are not the cause;
+- every MOS at nominal: converged; bisected in quarters over the 1,329 MOS
+  devices, the first divider's converter (cml2cmos xc2c0, its mirror xn1
+  or xn2 alone) set nominal made it converge.
+The converter only amplifies what the first divider gives it. The
+dividers and the latch take their clocks through coupling capacitors, so
+in dc both switches of every latch sit at vgb: each latch is half open and
+half holding, its hold pair at a loop gain near 6, and the divider's two
+latches form a loop with no definite state. Newton and its homotopies
+cross the fold between that balanced state and a latched one, and a
+mismatch that tips the converter behind it is enough to lose the path.
+The ring's own state was never the trouble: a .ic on every stage, or a
+held kick, leaves the dividers as they were (the .ic lost 5 of 30 at typ,
+above).
+
+**Fix.** The deck sets both latches of each divider and the latch pair to
+one side by .ic (outputs vcc and vcc - 0.3 V), beside the .ic of the ring's
+frozen wave (stages 0-3 one way, 4-7 the other), and the held kick is
+gone. On the three lost samples at slow each converged, with the ring's
+.ic or with the old kick (hand runs 23:06). The whole bench with this
+deck:
+- slow: 30 of 30, step error 4.7-16.5 % (phase_step 16.5 % against 30;
+  `signoff sim signoff/pll.toml taps --corner slow --samples 30 -j 4 --out
+  /tmp/tp/slow2`, 23:06-23:10).
+- typ: 30 of 30, step error 4.1-12.5 % (`--out /tmp/tp/typ2`, 23:11-23:15);
+- fast: 28 of 30: samples 3 and 15 found no operating point (`--out
+  /tmp/tp/fast2`, 23:15-23:21).
+
+**The fast corner (2026-12-21 23:21-23:39).** Bisected the same way with
+the fix in place: on fast sample 3 several unrelated quarters of the MOS
+devices set nominal each made it converge, the narrowest a mirror device
+of the flat bias core (xbias.xfl.xm4c); on sample 15, the bias cell's
+output mirrors and the dac's reference loop (xbias.xm5 ... xdac.xcb), with
+no single quarter of those enough. Both are self-biased loops: the bias
+cores have a second, dead state, and the dac's reference follower closes
+a loop around iref. A .nodeset of those nodes near their running points
+(read from converged operating points at typ, slow and fast, which agree
+within about 0.1 V: pg at vcc - 0.68 V, pc at vcc - 0.88 V, a 0.25 V, vbn
+0.46 V, iref 0.72 V, vb 0.40 V, and the cascode gate's nodes) made both
+samples converge (hand runs 23:37-23:39), and the deck now carries it.
