@@ -17,6 +17,7 @@ ADPLL whole loop: every block in transistors, pll_ctrl co-simulated in Icarus
 .csparam vddv={vdd}
 .include $ROOT/analog/pll_top.sp
 .include $ROOT/benches/loop_stim.inc
+.include $ROOT/benches/ring_balance.inc
 
 * one edge launched round the ring from its balanced operating point
 * (notes/loop-deck-start.md)

@@ -254,27 +254,32 @@ def step_response(params, n, kp, ki, band, i_code, step_lsb, edges):
     return loop.run(edges + 1, ref_step=(1, step_lsb))["e"][1:].tolist()
 
 
-def controller_codes(kp16, ki16, i_preset, e, ok):
+def controller_codes(kp16, ki16, i_preset, e, ok, johnson=None):
     """p and I codes that Loop.run's filter gives for a logged sequence of
-    e (half-LSBs) and plausible flags ok, from the entry edge on with
-    I := i_preset: p from this edge's e, I from the last plausible edge's.
-    The same arithmetic as Loop.run; a test holds the two together."""
+    e (half-LSBs), plausible flags ok and Johnson flags (all Johnson codes
+    when None), from the entry edge on with I := i_preset: p from this
+    edge's e where it is plausible (held where not); I at every edge from
+    the last edge's e, where that edge was plausible, a Johnson code and
+    not re-aligned. The same arithmetic as Loop.run; tests hold it to
+    Loop.run and to rtl/loop_filter.sv."""
     e = np.asarray(e, dtype=int)
+    johnson = np.ones(len(e), dtype=bool) if johnson is None else np.asarray(johnson, dtype=bool)
     p_out = np.zeros(len(e), dtype=int)
     i_out = np.zeros(len(e), dtype=int)
     i16, p, e_prev, realign = int(i_preset) * 16, 0, None, False
-    for k, (e_k, ok_k) in enumerate(zip(e, ok)):
+    for k, (e_k, ok_k, j_k) in enumerate(zip(e, ok, johnson)):
         d = (int(e_k) - 1) // 2
         aligned = k == 0 or (bool(ok_k) and realign)
         realign = not ok_k
+        # the last edge's e, whatever this edge is
+        if e_prev is not None:
+            i16 = max(0, min(I_MAX16, i16 + ki16 * max(-E_CLIP, min(E_CLIP, e_prev))))
         if ok_k or k == 0:
             if -8 <= d <= 7:
                 p, _ = kp_entry(kp16, 2 * d + 1)
             else:
                 p = 63 if d > 0 else -63
-            if e_prev is not None:
-                i16 = max(0, min(I_MAX16, i16 + ki16 * max(-E_CLIP, min(E_CLIP, e_prev))))
-            e_prev = None if aligned else int(e_k)
+            e_prev = int(e_k) if j_k and not aligned else None
         else:
             e_prev = None
         p_out[k], i_out[k] = p, i16 >> 4

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches" / "settle"))
 import cores  # noqa: E402
 import loop_post  # noqa: E402
 from loop_post import Unreadable, read_ctrl, rising_crossings  # noqa: E402
-from model import loop  # noqa: E402
+from model import loop, pdc  # noqa: E402
 from model.dco import freq_hz  # noqa: E402
 from model.params import Params  # noqa: E402
 
@@ -257,7 +257,19 @@ def model_cycles(params, band, i0, p_codes, i_codes, t_p, t_i, a, b):
     return cycles
 
 
-def phase_responses(params, pre, rows, t, v, step_edge):
+def johnson_flags(path):
+    """Per edge of ctrl.log: whether its sa was a Johnson code (at most one
+    transition), which the logic's integral needs (code_ok)."""
+    flags = []
+    with open(path) as handle:
+        for line in handle:
+            parts = line.split()
+            if parts and parts[0] != "#":
+                flags.append(pdc.is_johnson(int(parts[6], 2)))
+    return np.array(flags, dtype=bool)
+
+
+def phase_responses(params, pre, rows, t, v, step_edge, johnson=None):
     """The ring's and the model's phase (LSB) on the reference's nominal grid
     from the step's edge to the last logged edge, both from zero there; the
     ring's offset from the model (LSB a second); the model's codes."""
@@ -274,7 +286,7 @@ def phase_responses(params, pre, rows, t, v, step_edge):
     ring = 16 * np.interp(grid, tc, np.arange(len(tc)))
     base_ring = 16 * np.interp([BASE_FROM], tc, np.arange(len(tc)))[0]
     ok = rows[:, 5] == 1
-    p_m, i_m = loop.controller_codes(pre["kp"], pre["ki"], pre["i_code"], rows[:, 1].astype(int), ok)
+    p_m, i_m = loop.controller_codes(pre["kp"], pre["ki"], pre["i_code"], rows[:, 1].astype(int), ok, johnson)
     t_p, t_i = code_times(params, rows)
 
     def model(a, b):
@@ -287,7 +299,7 @@ def phase_responses(params, pre, rows, t, v, step_edge):
     return grid, ring - ring[0], phase_model, offset, p_m, i_m
 
 
-def phase_agreement(params, pre, rows, t, v, step_edge, step_lsb):
+def phase_agreement(params, pre, rows, t, v, step_edge, step_lsb, johnson=None):
     """The ring's phase advance, from its crossings on the reference's
     nominal grid, against the model's for the codes that the model's
     filter gives for the logged e (the logged codes, when model and RTL
@@ -296,7 +308,7 @@ def phase_agreement(params, pre, rows, t, v, step_edge, step_lsb):
     the presets before the step is taken out. Returns the largest
     difference of the two phase responses as a share of the step (%), and
     its parts. No quantiser enters: both phases are continuous."""
-    grid, phase_ring, phase_model, offset, p_m, i_m = phase_responses(params, pre, rows, t, v, step_edge)
+    grid, phase_ring, phase_model, offset, p_m, i_m = phase_responses(params, pre, rows, t, v, step_edge, johnson)
     diff = phase_ring - phase_model
     nominal = 16 * pre["n"] * (len(grid) - 1)
     return {"step_error_pct": round(float(np.max(np.abs(diff)) / abs(step_lsb) * 100), 1),
@@ -322,7 +334,9 @@ def evaluate(params, workdir, pre, step_edge, length, step_lsb):
     figures.update(transistor_figures(n, f_ref, rows, t, v, step_edge, step_lsb))
     if length == "whole":
         figures.update(judge_lock(n, f_ref, rows, t, v))
-    figures.update(phase_agreement(params, pre, rows, t, v, step_edge, step_lsb))
+    johnson = johnson_flags(os.path.join(workdir, "ctrl.log"))
+    figures["bubble_edges"] = int(np.sum(~johnson))
+    figures.update(phase_agreement(params, pre, rows, t, v, step_edge, step_lsb, johnson))
     return figures
 
 

@@ -3,6 +3,7 @@ ADPLL whole loop at one corner: a reference phase step against the model
 .include $SIGNOFF_NETLIST
 .include $ROOT/analog/pll_top.sp
 .include $ROOT/benches/loop_stim.inc
+.include $ROOT/benches/ring_balance.inc
 
 * the step and the run's length; presets and gains are in pll_ctrl.vvp
 * (benches/model/agree.py)

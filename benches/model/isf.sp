@@ -2,6 +2,7 @@ model isf: the ring's impulse sensitivity from charge kicks on stage 0
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/model/ip.sp
+.include @ROOT@/benches/ring_balance.inc
 
 VCC vcc 0 {vcc}
 VDD vdd 0 {vdd}

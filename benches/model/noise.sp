@@ -2,6 +2,7 @@ model noise: device noise at the ring's crossing point and on the fine control
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/model/ip.sp
+.include @ROOT@/benches/ring_balance.inc
 
 VCC vcc 0 dc {vcc} ac 1
 VDD vdd 0 {vdd}
@@ -32,6 +33,8 @@ Ibn xpll.vbn 0 dc 0 ac 1
 set num_threads=1
 op
 print v(xpll.pfine)
+let unbalance = v(@KICKP@) - v(@KICKN@)
+echo "ring_unbalance_v = $&unbalance"
 * vcc to the ring's control nodes at 1 Hz and 1 MHz, the test sources silent
 alter vref acmag = 0
 alter inode acmag = 0

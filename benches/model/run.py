@@ -61,6 +61,7 @@ BN_AMPS = 20e-6               # into the bias line: a few mV on vbn, the tails' 
 PUSH_RUN = 14e-9              # after start-up: the reference pulse, then the windows
 LEAD_CODES = (2304, 1792, 1024)   # operating points to start from: the first, then the deck's own
 LEAD_T = 1e-9
+BALANCE_V = 1e-3                  # the noise deck's stage 0: its two outputs within this at the op
 STEPS = ("10p", "7p")             # maximum time step, and the one a deck falls back to
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
                        "sg13g2_stdcell.spice")
@@ -178,11 +179,7 @@ class Bench:
                         began = time.time()             # the deck's own time, not its wait for a core
                         done = subprocess.run(command, cwd=self.workdir, stdout=handle, stderr=subprocess.STDOUT)
                     text = open(log).read()
-                    # gmin and source stepping may fail where the transient operating
-                    # point then converges: that is an operating point
-                    no_op = "could not be simulated" in text or (
-                        "stepping failed" in text and "Transient op finished successfully" not in text)
-                    if no_op:
+                    if op_failed(text):
                         os.replace(log, os.path.join(self.workdir, f"{name}.op_failed_{lead}.log".replace(" ", "")))
                         sys.stderr.write(f"{name}: no operating point from lead {lead} ({time.time() - began:.0f} s)\n")
                         continue
@@ -210,6 +207,23 @@ class Bench:
             if start is not None and start not in self.good:
                 self.good.append(start)
         return {name: out for name, out, _ in results}
+
+
+def op_failed(text):
+    """An ngspice log whose operating point failed: gmin stepping may fail
+    where source stepping or the transient operating point then converges,
+    and that is an operating point; only ngspice's own verdict of failure
+    counts."""
+    return "could not be simulated" in text or "Transient op failed" in text
+
+
+def ring_balance(text):
+    """The noise deck's stage-0 imbalance (V) at its operating point, which
+    must be the ring's balanced point."""
+    found = re.search(r"(?m)^ring_unbalance_v = (\S+)", text)
+    if found is None:
+        raise RuntimeError("noise deck: no ring_unbalance_v in its log")
+    return float(found.group(1))
 
 
 # the decks
@@ -379,6 +393,10 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
              ("isf", isf, (band, code)),
              ("noise", noise_deck, (band, code), None, True)]
     runs = bench.run(jobs, processes=SIDE_PROCESSES)
+    unbalance = ring_balance(runs["noise"][0])
+    if not abs(unbalance) < BALANCE_V:
+        raise RuntimeError(f"noise deck: stage 0 {unbalance * 1e3:.3g} mV off balance at its operating point")
+    say("noise_unbalance_mv", unbalance * 1e3)
     runs["noise"] = (runs["noise"][0], (band, code))
     return runs
 

@@ -2,6 +2,7 @@ model supply: DAC steps, reference running; supply pushing, retiming and referen
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/model/ip.sp
+.include @ROOT@/benches/ring_balance.inc
 
 * supplies stepped about the corner's own value (segments below)
 VCC vcc 0 pwl(@VCC_PWL@)

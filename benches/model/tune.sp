@@ -2,6 +2,7 @@ model tune: ring frequency over bands and I codes, every block in transistors
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/model/ip.sp
+.include @ROOT@/benches/ring_balance.inc
 
 * supplies
 VCC vcc 0 {vcc}

@@ -178,6 +178,7 @@ def fit_taps_and_dividers(workdir, header, netlist, band, i_code):
     deck = "\n".join([
         "fit of the settling run's DCO and dividers, every block in transistors",
         f".include {header}", f".include {netlist}", f".include {ROOT}/analog/pll_top.sp",
+        f".include {ROOT}/benches/ring_balance.inc",
         "VCC vcc 0 {vcc}", "VDD vdd 0 {vdd}", "VDDR vddr 0 {vdd}", "Ven en 0 {vdd}",
         "Vref refin 0 0", PLL, code_sources(band, points, hold),
         "Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)",

@@ -137,7 +137,7 @@ def test_lean_fit_runs_the_supply_deck_alone(tmp_path, monkeypatch):
     seen = []
     def fake_run(jobs, processes=2):
         seen.append(([j[0] for j in jobs], processes))
-        return {j[0]: ("", None) for j in jobs}
+        return {j[0]: ("ring_unbalance_v = 1e-09\n", None) for j in jobs}
     monkeypatch.setattr(bench, "run", fake_run)
     params = Params.nominal()
     run.second_stage(bench, params, 5, 1400, [2, 5, 6], lean=True)
@@ -147,7 +147,7 @@ def test_lean_fit_runs_the_supply_deck_alone(tmp_path, monkeypatch):
 
 
 def test_lock_point_alone_or_the_bench_fails(tmp_path, monkeypatch):
-    bench = fake_bench(tmp_path, monkeypatch, log="op: stepping failed\n")
+    bench = fake_bench(tmp_path, monkeypatch, log="Error: The operating point could not be simulated successfully.\n")
     bench.good = [(4, 2304), (3, 1792)]
     leads = []
 
@@ -160,7 +160,7 @@ def test_lock_point_alone_or_the_bench_fails(tmp_path, monkeypatch):
 
 
 def test_other_leads_after_a_failed_start(tmp_path, monkeypatch):
-    bench = fake_bench(tmp_path, monkeypatch, log="op: stepping failed\n")
+    bench = fake_bench(tmp_path, monkeypatch, log="Error: The operating point could not be simulated successfully.\n")
     bench.good = [(4, 2304)]
     leads = []
 
@@ -170,6 +170,36 @@ def test_other_leads_after_a_failed_start(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="no operating point"):
         bench.run([("isf", build, (4, 1393))], processes=1)
     assert leads[0] == (4, 2304) and leads[-1] is None and len(leads) > 2
+
+
+def test_source_stepping_serves(tmp_path, monkeypatch):
+    log = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n")
+    bench = fake_bench(tmp_path, monkeypatch, log=log)
+    leads = []
+
+    def build(lead):
+        leads.append(lead)
+        return str(tmp_path / "noise.sp"), None
+    runs = bench.run([("noise", build, (4, 1393), None, True)], processes=1)
+    assert "noise" in runs and leads == [None]
+
+
+def test_failed_transient_operating_point_fails(tmp_path, monkeypatch):
+    log = ("Warning: source stepping failed\nNote: Transient op started\n"
+           "Error: Transient op failed, timestep too small\n")
+    bench = fake_bench(tmp_path, monkeypatch, log=log)
+
+    def build(lead):
+        return str(tmp_path / "noise.sp"), None
+    with pytest.raises(RuntimeError, match="no operating point"):
+        bench.run([("noise", build, (4, 1393), None, True)], processes=1)
+
+
+def test_noise_deck_off_balance_fails():
+    assert run.ring_balance("x\nring_unbalance_v = 2.5e-07\n") == pytest.approx(2.5e-7)
+    with pytest.raises(RuntimeError, match="ring_unbalance_v"):
+        run.ring_balance("v(xpll.pfine) = 1.05\n")
 
 
 def test_transient_operating_point_serves(tmp_path, monkeypatch):
