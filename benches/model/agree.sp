@@ -18,9 +18,11 @@ Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)
 
 .control
 set num_threads=1
-* the analog steps as in every other bench: ngspice cuts trtol to 1 for
-* pll_ctrl's xspice devices, which read settled levels
-set xtrtol=7
+* ngspice cuts trtol to 1 for pll_ctrl's xspice devices, which read settled
+* levels; the analog part takes 2, so that the step shortens where the first
+* divider flips under a ring edge (at 7 it held 10 ps through the flip and
+* stopped at fast, notes/agree-fast-timestep.md)
+set xtrtol=2
 * only the counter tap pair and the rails are kept: every node kept costs memory each step
 save v(xpll.ckp) v(xpll.ckn) i(VCC) i(VDD) i(VDDR)
 tran 5p $&tstop 0 10p

@@ -3,6 +3,7 @@ model isf: the ring's impulse sensitivity from charge kicks on stage 0
 .include @NETLIST@
 .include @ROOT@/benches/model/ip.sp
 .include @ROOT@/benches/ring_balance.inc
+.include @STDCELL@
 
 VCC vcc 0 {vcc}
 VDD vdd 0 {vdd}
@@ -12,7 +13,7 @@ Ven en 0 {vdd}
 * reference held low: the SA flops' kickback at each reference edge steps
 * the ring's phase, which would bias the short frequency windows
 Vref refs 0 0
-Rref refs refin 100
+XRref refs refin 0 rppd w=2u l=0.5u                   ; ~100 ohm: the reference's driver
 
 Xpll vcc vdd vddr 0 refin en
 + i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6 band0 band1 band2

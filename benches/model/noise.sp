@@ -3,13 +3,14 @@ model noise: device noise at the ring's crossing point and on the fine control
 .include @NETLIST@
 .include @ROOT@/benches/model/ip.sp
 .include @ROOT@/benches/ring_balance.inc
+.include @STDCELL@
 
 VCC vcc 0 dc {vcc} ac 1
 VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
 Ven en 0 {vdd}
 Vref refs 0 dc 0 ac 1
-Rref refs refin 100
+XRref refs refin 0 rppd w=2u l=0.5u                   ; ~100 ohm: the reference's driver
 
 Xpll vcc vdd vddr 0 refin en
 + i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6 band0 band1 band2

@@ -63,6 +63,9 @@ LEAD_CODES = (2304, 1792, 1024)   # operating points to start from: the first, t
 LEAD_T = 1e-9
 BALANCE_V = 1e-3                  # the noise deck's stage 0: its two outputs within this at the op
 STEPS = ("10p", "7p")             # maximum time step, and the one a deck falls back to
+# the logic's drivers on the code pins: a band pin switches 16 gates of
+# 3, 6 or 12 um (about 80, 170 and 330 fF)
+PIN_DRIVERS = {"band0": "sg13g2_buf_4", "band1": "sg13g2_buf_8", "band2": "sg13g2_buf_16"}
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
                        "sg13g2_stdcell.spice")
 VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -106,7 +109,8 @@ def code_stimulus(segments, lead=None):
             if levels[k][pin] != levels[k - 1][pin]:
                 pts += [(starts[k], levels[k - 1][pin]), (starts[k] + EDGE, levels[k][pin])]
         pwl = " ".join(f"{tt:.4e} {v * VDD:.4f}" for tt, v in pts)
-        lines.append(f"V{pin} {pin} 0 pwl({pwl})")
+        lines.append(f"V{pin} {pin}_l 0 pwl({pwl})")
+        lines.append(f"xd{pin} {pin} {pin}_l vdd 0 {PIN_DRIVERS.get(pin, 'sg13g2_buf_1')}")
     return lines, starts[1:] if lead is not None else starts, t
 
 
@@ -138,7 +142,7 @@ class Bench:
         with open(path, "w") as handle:
             handle.write(fill(template, HEADER=self.header, NETLIST=self.netlist, ROOT=ROOT,
                               STIM=stim, KICKP=self.kick[0], KICKN=self.kick[1],
-                              TMAX=self.tmax.get(name, self.step), **items))
+                              TMAX=self.tmax.get(name, self.step), **{"STDCELL": STDCELL, **items}))
         return path
 
     def run(self, jobs, processes=PROCESSES):
@@ -359,8 +363,7 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
             vddr = supply_pwl(plan, starts, VDD) if vddr_too else f"0 {VDD:.4f}"
             path = bench.deck(name, "supply.sp", lines, TSTOP=f"{stop:.4e}",
                               VCC_PWL=supply_pwl(plan, starts, VCC), VDDR_PWL=vddr,
-                              REF_PWL=reference_pwl(plan, starts), OUT=f"{name}.txt", EXTRA=extra,
-                              STDCELL=STDCELL)
+                              REF_PWL=reference_pwl(plan, starts), OUT=f"{name}.txt", EXTRA=extra)
             return path, (plan, starts)
         return name, build, (band, code)
 

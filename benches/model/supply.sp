@@ -3,6 +3,7 @@ model supply: DAC steps, reference running; supply pushing, retiming and referen
 .include @NETLIST@
 .include @ROOT@/benches/model/ip.sp
 .include @ROOT@/benches/ring_balance.inc
+.include @STDCELL@
 
 * supplies stepped about the corner's own value (segments below)
 VCC vcc 0 pwl(@VCC_PWL@)
@@ -13,7 +14,7 @@ Ven en 0 {vdd}
 * reference: one 2 ns pulse early in a segment (40 ps edges, about 100 ohm of
 * driver), so that the frequency windows after it see no kickback
 Vref refs 0 pwl(@REF_PWL@)
-Rref refs refin 100
+XRref refs refin 0 rppd w=2u l=0.5u                   ; ~100 ohm: the reference's driver
 
 Xpll vcc vdd vddr 0 refin en
 + i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6 band0 band1 band2
@@ -27,7 +28,6 @@ Cupd ck_upd 0 20f
 
 * the p and i registers' clock to output: a kit flop toggled by ck_upd,
 * loaded by a kit buffer's input as a code pin's driver loads it
-.include @STDCELL@
 Xff ffq ffqn ck_upd ffqn vdd vdd 0 sg13g2_dfrbp_1
 Xffl ffl ffq vdd 0 sg13g2_buf_1
 Ikick @KICKP@ @KICKN@ pulse(0 1m 0.1n 10p 10p 100p 1)

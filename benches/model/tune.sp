@@ -3,6 +3,7 @@ model tune: ring frequency over bands and I codes, every block in transistors
 .include @NETLIST@
 .include @ROOT@/benches/model/ip.sp
 .include @ROOT@/benches/ring_balance.inc
+.include @STDCELL@
 
 * supplies
 VCC vcc 0 {vcc}
@@ -13,7 +14,7 @@ Ven en 0 {vdd}
 * reference held low: the SA flops' kickback at each reference edge steps
 * the ring's phase, which would bias the short frequency windows
 Vref refs 0 0
-Rref refs refin 100
+XRref refs refin 0 rppd w=2u l=0.5u                   ; ~100 ohm: the reference's driver
 
 * the ring with every block that loads it
 Xpll vcc vdd vddr 0 refin en

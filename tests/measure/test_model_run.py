@@ -31,6 +31,17 @@ def test_code_stimulus_edges(monkeypatch):
     assert "5.0000e-09 0.0000" in i0 and "5.0500e-09 1.2000" in i0
 
 
+def test_code_pins_from_kit_buffers(monkeypatch):
+    monkeypatch.setattr(run, "VDD", 1.2)
+    lines, _, _ = run.code_stimulus([(4, 2048, 0, 5e-9)])
+    # the kit cell: output first, then input
+    drivers = {ln.split()[1]: ln.split()[-1] for ln in lines if ln.startswith("xd") and ln.split()[2].endswith("_l")}
+    assert len(drivers) == 22
+    assert drivers["band2"] == "sg13g2_buf_16" and drivers["band0"] == "sg13g2_buf_4" and drivers["i0"] == "sg13g2_buf_1"
+    # the sources drive the buffers' inputs, never a pin
+    assert all(ln.split()[1].endswith("_l") for ln in lines if ln.startswith("V"))
+
+
 def test_point_segments_settle():
     segs = run.point_segments([(0, 1792), (0, 2304), (1, 2304)])
     assert segs[0][3] == pytest.approx(run.START + run.MEASURE)             # from the operating point
