@@ -223,10 +223,10 @@ def op_failed(text):
 
 def ring_balance(text):
     """The noise deck's stage-0 imbalance (V) at its operating point, which
-    must be the ring's balanced point."""
+    must be the ring's balanced point (its balance.txt)."""
     found = re.search(r"(?m)^ring_unbalance_v = (\S+)", text)
     if found is None:
-        raise RuntimeError("noise deck: no ring_unbalance_v in its log")
+        raise RuntimeError("noise deck: no ring_unbalance_v in its balance.txt")
     return float(found.group(1))
 
 
@@ -379,9 +379,9 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
     def noise_deck(lead):
         # no transient and no lead: the noise is taken at the lock point
         lines, _, _ = code_stimulus([(band, code, 0, 1.0)])
-        stale = os.path.join(bench.workdir, "noise.txt")
-        if os.path.exists(stale):
-            os.remove(stale)
+        for stale in ("noise.txt", "balance.txt"):
+            if os.path.exists(os.path.join(bench.workdir, stale)):
+                os.remove(os.path.join(bench.workdir, stale))
         return bench.deck("noise", "noise.sp", lines, VDDV=f"{VDD:.4f}", HALF=f"{0.5 * VDD:.4f}"), None
 
     jobs = [supply_job("supply", supply_plan(band, code))]
@@ -396,7 +396,8 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
              ("isf", isf, (band, code)),
              ("noise", noise_deck, (band, code), None, True)]
     runs = bench.run(jobs, processes=SIDE_PROCESSES)
-    unbalance = ring_balance(runs["noise"][0])
+    path = os.path.join(bench.workdir, "balance.txt")
+    unbalance = ring_balance(open(path).read() if os.path.exists(path) else "")
     if not abs(unbalance) < BALANCE_V:
         raise RuntimeError(f"noise deck: stage 0 {unbalance * 1e3:.3g} mV off balance at its operating point")
     say("noise_unbalance_mv", unbalance * 1e3)

@@ -148,7 +148,8 @@ def test_lean_fit_runs_the_supply_deck_alone(tmp_path, monkeypatch):
     seen = []
     def fake_run(jobs, processes=2):
         seen.append(([j[0] for j in jobs], processes))
-        return {j[0]: ("ring_unbalance_v = 1e-09\n", None) for j in jobs}
+        (tmp_path / "balance.txt").write_text("ring_unbalance_v = 1e-09\n")
+        return {j[0]: ("", None) for j in jobs}
     monkeypatch.setattr(bench, "run", fake_run)
     params = Params.nominal()
     run.second_stage(bench, params, 5, 1400, [2, 5, 6], lean=True)
@@ -211,6 +212,17 @@ def test_noise_deck_off_balance_fails():
     assert run.ring_balance("x\nring_unbalance_v = 2.5e-07\n") == pytest.approx(2.5e-7)
     with pytest.raises(RuntimeError, match="ring_unbalance_v"):
         run.ring_balance("v(xpll.pfine) = 1.05\n")
+
+
+def test_noise_off_balance_fails_the_bench(tmp_path, monkeypatch):
+    bench = fake_bench(tmp_path, monkeypatch)
+
+    def fake_run(jobs, processes=2):
+        (tmp_path / "balance.txt").write_text("ring_unbalance_v = 0.005\n")
+        return {j[0]: ("", None) for j in jobs}
+    monkeypatch.setattr(bench, "run", fake_run)
+    with pytest.raises(RuntimeError, match="off balance"):
+        run.second_stage(bench, Params.nominal(), 5, 1400, [2, 5, 6], lean=False)
 
 
 def test_transient_operating_point_serves(tmp_path, monkeypatch):
