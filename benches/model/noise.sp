@@ -35,6 +35,7 @@ set num_threads=1
 op
 print v(xpll.pfine)
 let unbalance = v(@KICKP@) - v(@KICKN@)
+echo "ring_unbalance_v = $&unbalance"
 echo "ring_unbalance_v = $&unbalance" > balance.txt
 * vcc to the ring's control nodes at 1 Hz and 1 MHz, the test sources silent
 alter vref acmag = 0
