@@ -39,3 +39,13 @@ model_slow_new, 2026-12-21). Each failed attempt stays in the run folder as
 NAME.op_failed_LEAD.log. The bench's time-out is 40 minutes. The
 whole-loop and agree decks, which start from an operating point at their
 preset codes, can meet the same failure.
+
+**On the re-centred ring** every deck sets `.nodeset` on the ring's
+outputs at the balanced point (benches/ring_balance.inc; the design
+review's R42), and a deck's operating point has failed only where ngspice
+says so (notes/model-noise-operating-point-fast.md). In the model benches
+of 2026-12-21 at fast (22:03-22:25) and typ (22:24-22:45), every operating
+point of every deck, the noise deck's at the lock point among them,
+converged at the first dynamic gmin pass but one (typ's vbn-current deck,
+by source stepping), and no deck moved to another lead or step. The leads
+stay as the decks' start, 1 ns at (band, 2304) before the first point.
