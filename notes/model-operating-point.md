@@ -47,5 +47,19 @@ says so (notes/model-noise-operating-point-fast.md). In the model benches
 of 2026-12-21 at fast (22:03-22:25) and typ (22:24-22:45), every operating
 point of every deck, the noise deck's at the lock point among them,
 converged at the first dynamic gmin pass but one (typ's vbn-current deck,
-by source stepping), and no deck moved to another lead or step. The leads
-stay as the decks' start, 1 ns at (band, 2304) before the first point.
+by source stepping), and no deck moved to another lead or step. At slow
+(22:45-22:59) one did: the supply deck's operating point from lead (6,
+2304) failed gmin and source stepping and ngspice's transient operating
+point, every node NaN ("Transient op failed, timestep too small", 33 s;
+supply.op_failed_(6,2304).log), and converged from the next lead, (4,
+2304), where the tuning deck, the three pushing decks and the kick deck at
+(6, 2304), the pushing decks with the same kit flop on ck_upd, all
+converged. The deck's `op` alone at that lead, by hand (build/work/repro/sup_slow,
+2026-12-21 23:22-23:27), failed the same way; it converged at the first
+dynamic gmin pass with the kit flop on ck_upd left out, or with an ideal
+100 ohm in place of the reference's rppd, or with `.nodeset v(refin)=0`
+(the reference input's own level with the reference held low), and
+failed with a nodeset on the flop's outputs instead. The model decks now
+set that nodeset on refin. The leads stay: each deck starts 1 ns at a lead
+before its first point and moves to the next lead where ngspice says that
+the operating point failed.
