@@ -315,43 +315,43 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - locked = settled (settling run) and count_right and correction_sign (transistor run)
      - loop and agree benches print locked with settled, count_right and correction_sign, each naming its run; tests/measure/test_agree.py: a start without a phase error, an unsettled run, a lost count and a wrong-sign correction each fail locked alone
-     - fixed: locked 1 = settled 1 and count_right 1 and correction_sign 1 in the loop bench at typ and slow (build/work/loop_typ, loop_slow, 2026-12-21 16:02-16:20, 17:57-18:12) and in the agree bench at typ, slow and fast (build/work/agree_typ, agree_slow, agree_fast: 15:39-16:02, 16:21-16:44, 16:50-17:20)
+     - fixed: locked 1 = settled 1 and count_right 1 and correction_sign 1 in the agree bench at typ, slow and fast (count_error_lsb 0.90 / 0.74 / 0.93) and the loop bench at typ (0.88), on the benches of commit e8a94cd (2026-12-21, signoff sim, build/work/BENCH/CORNER: model fast 22:03-22:25, typ 22:24-22:45, slow 22:45-22:59; agree fast 22:07-22:43, typ 22:42-23:08, slow 23:08-23:31; loop typ 22:59-23:20)
    * - R46
      - the model, agree and loop benches share a fit and a settling run
      - high
      - each bench makes the fit it needs; the loop bench's settling run a different case from agree's
      - benches/model/shared.py and its test gone; the agree and loop benches run their own mid-code and supply decks for their N; the loop bench's settling run is a 4 LSB lead with I 48 codes below lock, the agree bench's a 4 LSB lag with I above
-     - built: each bench run with nothing of another's (2026-12-21: agree 22.2 / 22.3 / 29.8 minutes at typ / slow / fast, loop 17.7 at typ, model 11.5 / 16.9 / 18.0 at typ / slow / fast); a sign-off run on a clean clone not yet made (ci_time)
+     - built: each bench run with nothing of another's; wall / CPU minutes model 20.3 / 26.9, 14.5 / 24.3, 21.6 / 38.5 at typ / slow / fast, agree 25.8 / 35.7, 22.0 / 34.3, 35.6 / 47.5, loop 20.9 / 29.1 at typ, three ngspice at most between two benches and the lead's runs (the runs of R45); a sign-off run on a clean clone not yet made (ci_time)
    * - R47
      - the agreement cannot see the filter: the 10 LSB step rails p and one code is 10 %
      - high
      - a step of at most 7 LSB and the per-edge phase advance compared over at least 16 edges, with no quantum
      - tests/measure/test_agree.py: a ring that follows the edge model with kp x2, ki x2, ki = 0, K x2, K x0.5 or kp x0.5 reads over 20 %, the model against itself under 1 %; agree bench at each corner
-     - built: a 3 LSB step, 16 phase advances; step_error_pct 4.5 / 14.1 / 9.4 % at typ / slow / fast, first p 35 / 58 / 58 (agree bench, build/work/agree_typ, agree_slow, agree_fast, 2026-12-21 15:39-16:02, 16:21-16:44, 16:50-17:20; notes/agree-phase-advance.md); with the logic's integral on the last edge's error and the loop acting from the third edge after reset, 22.9 % at slow (agree bench, 2026-12-21 19:35-20:16; pending model_agreement)
+     - fixed: a 3 LSB step, 16 phase advances; step_error_pct 3.2 / 3.5 / 4.2 % at typ / slow / fast, first p 38 / 53 / 62, code_mismatch_edges 0 and bubble_edges 0 at each (the runs of R45); the model's controller now integrates the last edge's e at every edge and only from Johnson codes, as rtl/loop_filter.sv does, held to it edge by edge in Icarus (tests/measure/test_model_controller.py); the 22.9 % at slow on the first cut's ring did not come from the controller (notes/agree-controller-against-rtl.md)
    * - R48
      - jitter_ps is the edge model's total, below the model's own linear ring part
      - high
      - print the linear budget beside the edge total and judge the row on the larger
      - model bench: jitter_edge_ps and jitter_lin_ps with their parts, jitter_ps the larger
-     - fixed: jitter_ps 9.19 / 8.75 / 7.27 ps at typ / slow / fast by the linear budget (at typ: quantisation 6.30, ring 6.55, DACs 1.34, reference 0.0004) against 5.40 / 5.26 / 3.80 ps by the edge model (model bench, build/work/model_typ, model_slow, model_fast, 2026-12-21 17:42-17:53, 17:54-18:11, 17:34-17:52); the typ stretch row (7 ps) is missed (notes/model-jitter-relay.md)
+     - fixed: jitter_ps 8.69 / 8.65 / 8.11 ps at typ / slow / fast by the linear budget (at typ: quantisation 6.29, ring 5.75, DACs 1.72, reference 0.0004) against 5.06 / 5.16 / 4.38 ps by the edge model (model bench, the runs of R45); the typ stretch row (7 ps) is missed (notes/model-jitter-relay.md)
    * - R49
      - noise of vref and vbn left out; the reference path's noise assumed
      - medium
      - vref and vbn noise through their frequency gains; ref_buf's own .noise
      - model bench's noise parts: the control noise across vctl and vref, vbn_fm_white_hz2_per_hz through df/dvbn, ref_path_ps_rms from ref_buf's .noise at its trip point
-     - fixed: df/dvbn 0.80 / 0.86 / 0.63 GHz/V at typ / slow / fast; vbn's white part 79 / 85 / 49 Hz^2/Hz in the ring's 2473 / 1873 / 598; reference path 0.0012 / 0.0015 / 0.0010 ps rms (model bench, the runs of R48)
+     - fixed: df/dvbn 0.98 / 1.17 / 0.77 GHz/V at typ / slow / fast; vbn's white part 131 / 179 / 78 Hz^2/Hz in the ring's 1894 / 1779 / 1361; reference path 0.0012 / 0.0015 / 0.0010 ps rms (model bench, the runs of R45)
    * - R50
      - K_VDD read 13-17 ns after a supply step while the bias and DAC still settle; the pushed part summed with the wrong sign
      - high
      - K_VDD at 1 MHz from a 5 mV sine over at least 3 us at the lock code; one figure; ripple the larger of linear and edge model
      - model bench: k_vdd_static_pct_per_v from fresh operating points at vcc +-50 mV (vddr held), k_vdd_1mhz_pct_per_v through the AC ratio of its vbn and vctl - vref paths; ripple_lin_pp_ps and ripple_edge_pp_ps, ripple_pp_ps the larger
-     - built: K_VDD static -2.19 / -1.58 / -0.17 %/V, at 1 MHz 1.94 / 3.50 / 1.08 %/V in magnitude at typ / slow / fast; ripple_pp_ps 21.8 / 31.2 / 13.5 ps by the linear sum against 13.1 / 16.2 / 12.3 by the edge model (model bench, the runs of R48); the 1 MHz figure is the static decks and the AC analysis, not the 3 us sine (about three hours a corner), and the osc bench read -0.28 %/V static at typ: open (model_kvdd, notes/model-kvdd-static-vddr.md)
+     - built: K_VDD static -1.67 / -3.96 / +1.68 %/V, at 1 MHz -2.48 / -4.11 / +3.15 %/V at typ / slow / fast; ripple_pp_ps 20.1 / 34.9 / 24.6 ps by the linear sum against 14.1 / 19.4 / 14.0 by the edge model (model bench, the runs of R45); the 1 MHz figure is the static decks and the AC analysis, not the 3 us sine (about three hours a corner): open (model_kvdd, notes/model-kvdd-static-vddr.md)
    * - R51
      - figures from constants: the logic's 2 mW, the counter timing's defaults, a fixed clock-to-output
      - medium
      - each from a deck the bench runs at the corner, or printed as a budget with its source
      - model, agree and loop benches: t_clkq_ns from a kit flop toggled by ck_upd in the supply deck; logic_mw printed as the architecture's budget with its source; the reference path's noise from ref_buf's .noise; a noise deck that fails fails the bench
-     - built in part: t_clkq 0.13 / 0.18 / 0.26 ns at fast / typ / slow (model and agree runs of 2026-12-21); the corrector timing is still the first cut's constants, printed as such, after one attempt from the supply deck broke lock at fast (counter_timing_model, notes/model-counter-timing-deck.md); the logic's power stays a budget (logic_power)
+     - built in part: t_clkq 0.13 / 0.18 / 0.26 ns at fast / typ / slow (the runs of R45); the noise deck is taken at the lock point and fails the bench when its operating point fails or is not the ring's balanced point (noise_unbalance_mv, below 1e-6 mV in each run); the corrector timing is still the first cut's constants, printed as such, after one attempt from the supply deck broke lock at fast (counter_timing_model, notes/model-counter-timing-deck.md); the logic's power stays a budget (logic_power)
    * - R52
      - holdover comes 3.78-3.85 q4 periods after the first missing edge; the stop-low case reads 10 ns short
      - medium
@@ -393,4 +393,4 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - each bench's longest run under half its minutes, never more ngspice processes than cores, no limit by seconds, two clean-clone runs alike
      - sign-off run
-     - built in part: no wall-clock limit, the noise at the lock point or the bench fails; make signoff runs six benches at once and the command benches' further decks take cores from a pool of two, so never more than eight ngspice processes (benches/cores.py, notes/ci-time-cores.md, tests/measure/test_cores.py); longest runs alone: agree 29.8 of its 80 minutes (fast), model 18.0 of 80, loop 17.7 of 45 (2026-12-21); no clean-clone run of this state yet, so neither its 60 minutes nor two runs alike is shown (ci_time)
+     - built in part: no wall-clock limit; the decks that start the ring seek their operating point at its balanced point (.nodeset, benches/ring_balance.inc), a deck's operating point fails only on ngspice's own verdict, and the noise at the lock point or the bench fails (notes/model-noise-operating-point-fast.md); the agree deck's xtrtol 2 ran through at fast where 7 stopped (notes/agree-fast-timestep.md); make signoff runs six benches at once and the command benches' further decks take cores from a pool of two (benches/cores.py, notes/ci-time-cores.md); longest runs, two benches sharing one pool core: agree 35.6 of its 80 minutes (fast), model 21.6 of 80 (fast), loop 20.9 of 45 (typ; the runs of R45); no clean-clone run of this state yet, so neither its 60 minutes nor two runs alike is shown (ci_time)

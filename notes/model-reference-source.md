@@ -18,3 +18,12 @@ is global. The same rppd inside a block (loads, dividers) is not affected.
 **Fix.** The reference's source resistance in the model decks is a bench
 resistor (`Rref refs refin 100`): it stands for the driver outside the IP,
 not for a device of it. benches/taps.sp still has the rppd.
+
+**On the re-centred ring** the model decks (and the agree and loop decks)
+take the reference through a kit rppd (w 2 um, l 0.5 um, about 100 ohm)
+again, with the ring's outputs nodeset at its balanced point: the noise
+deck's operating point at fast converged at the first dynamic gmin pass in
+12 s (build/work/repro/r43, 2026-12-21 22:01), and every deck of the model
+and agree benches at typ, slow and fast found its operating point but the
+supply deck's at slow from one lead (notes/model-operating-point.md),
+which a nodeset on refin at its low level cures.
