@@ -14,9 +14,6 @@ Ven en 0 {vdd}
 * the ring's phase, which would bias the short frequency windows
 Vref refs 0 0
 XRref refs refin 0 rppd w=2u l=0.5u                   ; ~100 ohm: the reference's driver
-* the reference input at its low level for the operating point
-* (notes/model-operating-point.md)
-.nodeset v(refin)=0
 
 Xpll vcc vdd vddr 0 refin en
 + i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6 band0 band1 band2

@@ -15,9 +15,6 @@ Ven en 0 {vdd}
 * the ring's phase, which would bias the short frequency windows
 Vref refs 0 0
 XRref refs refin 0 rppd w=2u l=0.5u                   ; ~100 ohm: the reference's driver
-* the reference input at its low level for the operating point
-* (notes/model-operating-point.md)
-.nodeset v(refin)=0
 
 * the ring with every block that loads it
 Xpll vcc vdd vddr 0 refin en

@@ -59,7 +59,13 @@ converged. The deck's `op` alone at that lead, by hand (build/work/repro/sup_slo
 dynamic gmin pass with the kit flop on ck_upd left out, or with an ideal
 100 ohm in place of the reference's rppd, or with `.nodeset v(refin)=0`
 (the reference input's own level with the reference held low), and
-failed with a nodeset on the flop's outputs instead. The model decks now
-set that nodeset on refin. The leads stay: each deck starts 1 ns at a lead
-before its first point and moves to the next lead where ngspice says that
-the operating point failed.
+failed with a nodeset on the flop's outputs instead. With that nodeset on
+refin in every model deck, the model bench at slow (build/work/model/slow2,
+2026-12-21 23:31-23:44, stopped there) found the supply deck's operating
+point from (6, 2304), but the first tuning deck's failed from (2, 2304)
+the same way (mid1.op_failed_(2,2304).log), where it had converged without
+it, and ran from (2, 1024). A nodeset moves which operating point fails,
+not whether one does, so it was not kept. The leads stay: each deck starts
+1 ns at a lead before its first point and moves to the next lead where
+ngspice says that the operating point failed; the noise deck, which has no
+lead, converged at every corner.

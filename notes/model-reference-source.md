@@ -25,5 +25,4 @@ again, with the ring's outputs nodeset at its balanced point: the noise
 deck's operating point at fast converged at the first dynamic gmin pass in
 12 s (build/work/repro/r43, 2026-12-21 22:01), and every deck of the model
 and agree benches at typ, slow and fast found its operating point but the
-supply deck's at slow from one lead (notes/model-operating-point.md),
-which a nodeset on refin at its low level cures.
+supply deck's at slow from one lead (notes/model-operating-point.md).
