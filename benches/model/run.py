@@ -61,7 +61,11 @@ BN_AMPS = 20e-6               # into the bias line: a few mV on vbn, the tails' 
 PUSH_RUN = 14e-9              # after start-up: the reference pulse, then the windows
 LEAD_CODES = (2304, 1792, 1024)   # operating points to start from: the first, then the deck's own
 LEAD_T = 1e-9
+BALANCE_V = 1e-3                  # the noise deck's stage 0: its two outputs within this at the op
 STEPS = ("10p", "7p")             # maximum time step, and the one a deck falls back to
+# the logic's drivers on the code pins: a band pin switches 16 gates of
+# 3, 6 or 12 um (about 80, 170 and 330 fF)
+PIN_DRIVERS = {"band0": "sg13g2_buf_4", "band1": "sg13g2_buf_8", "band2": "sg13g2_buf_16"}
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
                        "sg13g2_stdcell.spice")
 VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -105,7 +109,8 @@ def code_stimulus(segments, lead=None):
             if levels[k][pin] != levels[k - 1][pin]:
                 pts += [(starts[k], levels[k - 1][pin]), (starts[k] + EDGE, levels[k][pin])]
         pwl = " ".join(f"{tt:.4e} {v * VDD:.4f}" for tt, v in pts)
-        lines.append(f"V{pin} {pin} 0 pwl({pwl})")
+        lines.append(f"V{pin} {pin}_l 0 pwl({pwl})")
+        lines.append(f"xd{pin} {pin} {pin}_l vdd 0 {PIN_DRIVERS.get(pin, 'sg13g2_buf_1')}")
     return lines, starts[1:] if lead is not None else starts, t
 
 
@@ -137,7 +142,7 @@ class Bench:
         with open(path, "w") as handle:
             handle.write(fill(template, HEADER=self.header, NETLIST=self.netlist, ROOT=ROOT,
                               STIM=stim, KICKP=self.kick[0], KICKN=self.kick[1],
-                              TMAX=self.tmax.get(name, self.step), **items))
+                              TMAX=self.tmax.get(name, self.step), **{"STDCELL": STDCELL, **items}))
         return path
 
     def run(self, jobs, processes=PROCESSES):
@@ -178,11 +183,7 @@ class Bench:
                         began = time.time()             # the deck's own time, not its wait for a core
                         done = subprocess.run(command, cwd=self.workdir, stdout=handle, stderr=subprocess.STDOUT)
                     text = open(log).read()
-                    # gmin and source stepping may fail where the transient operating
-                    # point then converges: that is an operating point
-                    no_op = "could not be simulated" in text or (
-                        "stepping failed" in text and "Transient op finished successfully" not in text)
-                    if no_op:
+                    if op_failed(text):
                         os.replace(log, os.path.join(self.workdir, f"{name}.op_failed_{lead}.log".replace(" ", "")))
                         sys.stderr.write(f"{name}: no operating point from lead {lead} ({time.time() - began:.0f} s)\n")
                         continue
@@ -210,6 +211,23 @@ class Bench:
             if start is not None and start not in self.good:
                 self.good.append(start)
         return {name: out for name, out, _ in results}
+
+
+def op_failed(text):
+    """An ngspice log whose operating point failed: gmin stepping may fail
+    where source stepping or the transient operating point then converges,
+    and that is an operating point; only ngspice's own verdict of failure
+    counts."""
+    return "could not be simulated" in text or "Transient op failed" in text
+
+
+def ring_balance(text):
+    """The noise deck's stage-0 imbalance (V) at its operating point, which
+    must be the ring's balanced point (its balance.txt)."""
+    found = re.search(r"(?m)^ring_unbalance_v = (\S+)", text)
+    if found is None:
+        raise RuntimeError("noise deck: no ring_unbalance_v in its balance.txt")
+    return float(found.group(1))
 
 
 # the decks
@@ -345,8 +363,7 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
             vddr = supply_pwl(plan, starts, VDD) if vddr_too else f"0 {VDD:.4f}"
             path = bench.deck(name, "supply.sp", lines, TSTOP=f"{stop:.4e}",
                               VCC_PWL=supply_pwl(plan, starts, VCC), VDDR_PWL=vddr,
-                              REF_PWL=reference_pwl(plan, starts), OUT=f"{name}.txt", EXTRA=extra,
-                              STDCELL=STDCELL)
+                              REF_PWL=reference_pwl(plan, starts), OUT=f"{name}.txt", EXTRA=extra)
             return path, (plan, starts)
         return name, build, (band, code)
 
@@ -362,9 +379,9 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
     def noise_deck(lead):
         # no transient and no lead: the noise is taken at the lock point
         lines, _, _ = code_stimulus([(band, code, 0, 1.0)])
-        stale = os.path.join(bench.workdir, "noise.txt")
-        if os.path.exists(stale):
-            os.remove(stale)
+        for stale in ("noise.txt", "balance.txt"):
+            if os.path.exists(os.path.join(bench.workdir, stale)):
+                os.remove(os.path.join(bench.workdir, stale))
         return bench.deck("noise", "noise.sp", lines, VDDV=f"{VDD:.4f}", HALF=f"{0.5 * VDD:.4f}"), None
 
     jobs = [supply_job("supply", supply_plan(band, code))]
@@ -379,6 +396,11 @@ def second_stage(bench, params, band, code, side_bands, lean=False):
              ("isf", isf, (band, code)),
              ("noise", noise_deck, (band, code), None, True)]
     runs = bench.run(jobs, processes=SIDE_PROCESSES)
+    path = os.path.join(bench.workdir, "balance.txt")
+    unbalance = ring_balance(open(path).read() if os.path.exists(path) else "")
+    if not abs(unbalance) < BALANCE_V:
+        raise RuntimeError(f"noise deck: stage 0 {unbalance * 1e3:.3g} mV off balance at its operating point")
+    say("noise_unbalance_mv", unbalance * 1e3)
     runs["noise"] = (runs["noise"][0], (band, code))
     return runs
 

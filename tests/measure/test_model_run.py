@@ -31,6 +31,17 @@ def test_code_stimulus_edges(monkeypatch):
     assert "5.0000e-09 0.0000" in i0 and "5.0500e-09 1.2000" in i0
 
 
+def test_code_pins_from_kit_buffers(monkeypatch):
+    monkeypatch.setattr(run, "VDD", 1.2)
+    lines, _, _ = run.code_stimulus([(4, 2048, 0, 5e-9)])
+    # the kit cell: output first, then input
+    drivers = {ln.split()[1]: ln.split()[-1] for ln in lines if ln.startswith("xd") and ln.split()[2].endswith("_l")}
+    assert len(drivers) == 22
+    assert drivers["band2"] == "sg13g2_buf_16" and drivers["band0"] == "sg13g2_buf_4" and drivers["i0"] == "sg13g2_buf_1"
+    # the sources drive the buffers' inputs, never a pin
+    assert all(ln.split()[1].endswith("_l") for ln in lines if ln.startswith("V"))
+
+
 def test_point_segments_settle():
     segs = run.point_segments([(0, 1792), (0, 2304), (1, 2304)])
     assert segs[0][3] == pytest.approx(run.START + run.MEASURE)             # from the operating point
@@ -137,6 +148,7 @@ def test_lean_fit_runs_the_supply_deck_alone(tmp_path, monkeypatch):
     seen = []
     def fake_run(jobs, processes=2):
         seen.append(([j[0] for j in jobs], processes))
+        (tmp_path / "balance.txt").write_text("ring_unbalance_v = 1e-09\n")
         return {j[0]: ("", None) for j in jobs}
     monkeypatch.setattr(bench, "run", fake_run)
     params = Params.nominal()
@@ -147,7 +159,7 @@ def test_lean_fit_runs_the_supply_deck_alone(tmp_path, monkeypatch):
 
 
 def test_lock_point_alone_or_the_bench_fails(tmp_path, monkeypatch):
-    bench = fake_bench(tmp_path, monkeypatch, log="op: stepping failed\n")
+    bench = fake_bench(tmp_path, monkeypatch, log="Error: The operating point could not be simulated successfully.\n")
     bench.good = [(4, 2304), (3, 1792)]
     leads = []
 
@@ -160,7 +172,7 @@ def test_lock_point_alone_or_the_bench_fails(tmp_path, monkeypatch):
 
 
 def test_other_leads_after_a_failed_start(tmp_path, monkeypatch):
-    bench = fake_bench(tmp_path, monkeypatch, log="op: stepping failed\n")
+    bench = fake_bench(tmp_path, monkeypatch, log="Error: The operating point could not be simulated successfully.\n")
     bench.good = [(4, 2304)]
     leads = []
 
@@ -170,6 +182,47 @@ def test_other_leads_after_a_failed_start(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="no operating point"):
         bench.run([("isf", build, (4, 1393))], processes=1)
     assert leads[0] == (4, 2304) and leads[-1] is None and len(leads) > 2
+
+
+def test_source_stepping_serves(tmp_path, monkeypatch):
+    log = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n")
+    bench = fake_bench(tmp_path, monkeypatch, log=log)
+    leads = []
+
+    def build(lead):
+        leads.append(lead)
+        return str(tmp_path / "noise.sp"), None
+    runs = bench.run([("noise", build, (4, 1393), None, True)], processes=1)
+    assert "noise" in runs and leads == [None]
+
+
+def test_failed_transient_operating_point_fails(tmp_path, monkeypatch):
+    log = ("Warning: source stepping failed\nNote: Transient op started\n"
+           "Error: Transient op failed, timestep too small\n")
+    bench = fake_bench(tmp_path, monkeypatch, log=log)
+
+    def build(lead):
+        return str(tmp_path / "noise.sp"), None
+    with pytest.raises(RuntimeError, match="no operating point"):
+        bench.run([("noise", build, (4, 1393), None, True)], processes=1)
+
+
+def test_noise_deck_off_balance_fails():
+    assert run.ring_balance("x\nring_unbalance_v = 2.5e-07\n") == pytest.approx(2.5e-7)
+    with pytest.raises(RuntimeError, match="ring_unbalance_v"):
+        run.ring_balance("v(xpll.pfine) = 1.05\n")
+
+
+def test_noise_off_balance_fails_the_bench(tmp_path, monkeypatch):
+    bench = fake_bench(tmp_path, monkeypatch)
+
+    def fake_run(jobs, processes=2):
+        (tmp_path / "balance.txt").write_text("ring_unbalance_v = 0.005\n")
+        return {j[0]: ("", None) for j in jobs}
+    monkeypatch.setattr(bench, "run", fake_run)
+    with pytest.raises(RuntimeError, match="off balance"):
+        run.second_stage(bench, Params.nominal(), 5, 1400, [2, 5, 6], lean=False)
 
 
 def test_transient_operating_point_serves(tmp_path, monkeypatch):

@@ -39,3 +39,33 @@ model_slow_new, 2026-12-21). Each failed attempt stays in the run folder as
 NAME.op_failed_LEAD.log. The bench's time-out is 40 minutes. The
 whole-loop and agree decks, which start from an operating point at their
 preset codes, can meet the same failure.
+
+**On the re-centred ring** every deck sets `.nodeset` on the ring's
+outputs at the balanced point (benches/ring_balance.inc; the design
+review's R42), and a deck's operating point has failed only where ngspice
+says so (notes/model-noise-operating-point-fast.md). In the model benches
+of 2026-12-21 at fast (22:03-22:25) and typ (22:24-22:45), every operating
+point of every deck, the noise deck's at the lock point among them,
+converged at the first dynamic gmin pass but one (typ's vbn-current deck,
+by source stepping), and no deck moved to another lead or step. At slow
+(22:45-22:59) one did: the supply deck's operating point from lead (6,
+2304) failed gmin and source stepping and ngspice's transient operating
+point, every node NaN ("Transient op failed, timestep too small", 33 s;
+supply.op_failed_(6,2304).log), and converged from the next lead, (4,
+2304), where the tuning deck, the three pushing decks and the kick deck at
+(6, 2304), the pushing decks with the same kit flop on ck_upd, all
+converged. The deck's `op` alone at that lead, by hand (build/work/repro/sup_slow,
+2026-12-21 23:22-23:27), failed the same way; it converged at the first
+dynamic gmin pass with the kit flop on ck_upd left out, or with an ideal
+100 ohm in place of the reference's rppd, or with `.nodeset v(refin)=0`
+(the reference input's own level with the reference held low), and
+failed with a nodeset on the flop's outputs instead. With that nodeset on
+refin in every model deck, the model bench at slow (build/work/model/slow2,
+2026-12-21 23:31-23:44, stopped there) found the supply deck's operating
+point from (6, 2304), but the first tuning deck's failed from (2, 2304)
+the same way (mid1.op_failed_(2,2304).log), where it had converged without
+it, and ran from (2, 1024). A nodeset moves which operating point fails,
+not whether one does, so it was not kept. The leads stay: each deck starts
+1 ns at a lead before its first point and moves to the next lead where
+ngspice says that the operating point failed; the noise deck, which has no
+lead, converged at every corner.
