@@ -1,5 +1,9 @@
 taps: the ring core's 16 phase steps with their real loads, one mismatch sample
 .param fband0=1 fband1=1 fband2=0
+* a 10 na shunt at 1 v on every node for the operating point: without it 7 of
+* 30 samples at fast found none, at 1 gohm 2; it moves f by +0.4 % at fast
+* (notes/taps-operating-point.md)
+.option rshunt=1e8
 
 * supplies
 VCC vcc 0 {vcc}

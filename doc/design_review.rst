@@ -297,13 +297,13 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - medium
      - every deck that starts the ring sets it by .ic or .nodeset
      - every deck that starts the ring
-     - fixed in osc, tdc and the cml block bench (.ic on the stage nodes); taps keeps its held kick, since an .ic lost the operating point in 5 of 30 mismatch samples at typ (pending ideal_sources)
+     - fixed: osc, tdc, taps and the cml block bench set the stage nodes by .ic; taps also sets both latches of each divider and the latch pair by .ic, since their ac-coupled clocks leave every latch half open in dc, where 3 of 30 samples at slow found no operating point, and takes a 10 nA shunt for the marginal paths at fast; 30 of 30 samples at every corner (taps runs of 2026-12-22 00:02-00:15, notes/taps-operating-point.md); the loop's decks seek the ring's balance by .nodeset and start it with a 100 ps kick (pending ideal_sources_loop, notes/model-noise-operating-point-fast.md)
    * - R43
      - benches break the rules on sources and loads: ideal reference and code-pin sources, unloaded outputs in tdc, missing next stages in osc, ideal capacitors in taps, a non-kit source resistor in the model decks
      - high
      - reference through a kit resistor into ref_buf, code pins from the kit's standard cells, every output loaded by its real next stage
      - osc, tdc, taps, model and agree decks
-     - built: osc, tdc and taps drive the code pins from kit buffers (band pins buf_4, buf_8, buf_16 for their switch gates, notes/osc-band-pin-drivers.md) and the reference through a kit rppd with 100 ps edges into ref_buf; osc has cml2cmos on both dividers, cml_buf into MIM and the SA flops on the real ck_sa (reference held low in the half-period windows); tdc loads sa0-7, c1-c3 and q4 with kit inverters sized to yosys's fan-out capacitance on rtl/ and ck_upd with a buf_16, walks edges four ring periods apart (3.34-3.36 ns), and fails without a 3 -> 0 and a 31 -> 0 carry (code_errors 0 and sec_margin 78.8 / 29.1 / 41.6 ps at typ / slow / fast in runs c_typ, c_slow, c_fast; 16.5 / 17.3 / 27.9 minutes); taps has the real counter and samplers, and still starts the ring from a held current kick (pending ideal_sources); on the re-centred ring it loses the operating point in some mismatch samples at every corner (pending taps_op), so phase_step has no value; the model and agree decks are the loop's part
+     - built: osc, tdc and taps drive the code pins from kit buffers (band pins buf_4, buf_8, buf_16 for their switch gates, notes/osc-band-pin-drivers.md) and the reference through a kit rppd with 100 ps edges into ref_buf; osc has cml2cmos on both dividers, cml_buf into MIM and the SA flops on the real ck_sa (reference held low in the half-period windows); tdc loads sa0-7, c1-c3 and q4 with kit inverters sized to yosys's fan-out capacitance on rtl/ and ck_upd with a buf_16, walks edges four ring periods apart (3.34-3.36 ns), and fails without a 3 -> 0 and a 31 -> 0 carry (code_errors 0 and sec_margin 78.8 / 29.1 / 41.6 ps at typ / slow / fast in runs c_typ, c_slow, c_fast; 16.5 / 17.3 / 27.9 minutes); taps has the real counter and samplers and the ring's, dividers' and latch's .ic: phase_step 12.2 / 16.4 / 9.5 % at typ / slow / fast over 30 samples (taps runs of 2026-12-22 00:02-00:15); the model, agree and loop decks take the reference through a kit rppd into ref_buf and the code pins from kit buffers (pending ideal_sources_loop for their start kick and co-simulation bridges)
    * - R44
      - the SA flop's regeneration at slow leaves about 9 % of lock edges past the p path's 1 ns
      - high

@@ -16,7 +16,7 @@ search, gain normalisation, lock detection, holdover and register block. The
                          └─ ck_upd (ref + 4 ns) ─► pll_ctrl        │ band caps, EF taps ◄─ band[2:0]
                                  s1..s3 ─► cnt_sampler ×3 ◄─ q[4:0] ▼ ckp/ckn (stage 0)
                                            q0,q1 ◄─ cml2cmos ◄─ cml_div2 ─► cml_div2 ─► cml_latch ─► cml_buf ─► fs 250 MHz
-                                           q2..q4 ◄─ tspc_count ◄─ q1          (bit 1 retimed on lp/ln)
+                                           q2..q4 ◄─ tspc_count ◄─ q0, q1      (bit 1 retimed on lp/ln)
  pll_ctrl (SystemVerilog): pdc_decode ─► e ─► loop_filter ─► p (fast path), i (integral), band
         sequencer · band_search · gain_norm · lock_detect · ref_watch (on q3) · regs (on pclk)
 ```
@@ -61,8 +61,9 @@ counter bit 3, the integral off the fast path, reset synchronisers,
 clock gates: design review R52-R57) and the loop's benches (a fit of
 their own in each bench, locked from three parts, agreement by phase
 advance, the linear jitter budget beside the edge model, the pushed
-ripple's sign: R45-R51) have changed, so the jitter, ripple, agreement
-and lock figures above are R6's and not this tree's; the figures of the
+ripple's sign: R45-R51) and the ring core (re-centred with 500 ohm loads,
+counter bits 2-4 on bit 0, the benches' real sources and loads: R32,
+R39-R43) have changed, so every figure above is R6's and not this tree's; the figures of the
 changed benches, from bench runs of 2026-12-21, are in
 doc/design_review.rst, and the table is re-made from the next clean-clone
 run. The

@@ -29,7 +29,20 @@ sample 8); on that sample `itl1=1000 gminsteps=100 srcsteps=100`,
 mismatch (converged). The kit draws each HBT's emitter area as
 agauss(1, 0.1, 1), so the HBTs are the first suspect, not yet proven.
 
-**State.** The netlists keep the first cut's ring, on which every locked
-row that it sets was met at every corner in two clean-clone runs (R6,
-R7). The re-centring waits until its operating points hold in every
-mismatch sample and at fast.
+**Fixes (2026-12-21 21:40-00:20).**
+- taps: the mismatch draws come from one stream in netlist order, so the
+  library swaps above drew new samples and proved nothing. Bisected with
+  the draws kept (`alter` to nominal), the lost samples at slow traced to
+  the dividers and the latch: their clocks are ac-coupled, so in dc every
+  latch is half open and half holding. The deck now sets both latches of
+  each divider and the latch pair by .ic beside the ring's frozen wave, and
+  takes a 10 nA shunt (rshunt 1e8) for the marginal paths that remained at
+  fast (notes/taps-operating-point.md).
+- model, noise deck at fast: the bench read ngspice's "stepping failed"
+  notes as a failure though the operating point had converged by source
+  stepping; it now fails only on ngspice's own verdict, and every loop
+  deck seeks its operating point at the ring's balance by .nodeset
+  (notes/model-noise-operating-point-fast.md).
+- agree at fast: the deck stopped at 59.9 ns while the first divider
+  flipped under a stage-0 edge; xtrtol 2 in place of 7 runs through
+  (notes/agree-fast-timestep.md).

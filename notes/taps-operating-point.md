@@ -149,4 +149,29 @@ a loop around iref. A .nodeset of those nodes near their running points
 (read from converged operating points at typ, slow and fast, which agree
 within about 0.1 V: pg at vcc - 0.68 V, pc at vcc - 0.88 V, a 0.25 V, vbn
 0.46 V, iref 0.72 V, vb 0.40 V, and the cascode gate's nodes) made both
-samples converge (hand runs 23:37-23:39), and the deck now carries it.
+samples converge (hand runs 23:37-23:39). But the whole bench at fast with
+those nodesets lost 5 others (5, 7, 10, 21 and 30; `--out /tmp/tp/fast3`,
+23:40-23:48), so they were taken out again: the failures at fast are
+marginal paths, not one state that a nodeset removes.
+
+**The shunt at fast.** On samples 3 and 15 of the fast run, the operating
+point converged with no rshunt, with `rshunt=1e7` and (sample 15) with
+`gmin=1e-10`, and not with `srcsteps=50 gminsteps=50` (hand runs
+23:52-23:55). Over the whole bench at fast:
+- no rshunt: 7 of 30 lost (`--out /tmp/tp/fast4`, 23:56-00:02);
+- `rshunt=1e9` (1 nA at 1 V): 2 of 30 lost (fast2 above);
+- `rshunt=1e8`: 30 of 30, step error 3.4-9.5 % (`/tmp/tp/fast_1e8`,
+  00:02-00:10);
+- `rshunt=1e7`: 30 of 30, 3.2-9.0 % (`/tmp/tp/fast_1e7`, 00:02-00:10).
+The shunt moves the ring's frequency through the bias and dac nodes, whose
+branches carry microamps: on samples 1, 2 and 4 at fast, +0.06 % at 1e9,
++0.4 % at 1e8 and +3.4 % at 1e7 against no shunt. The deck takes 1e8 (10 nA
+at 1 V), the least shunt that held every sample at fast; the phase-step
+error, a ratio of steps within one period, read 5.54 / 6.07 / 6.11 % on
+those samples at 1e8 against 5.55 / 6.05 / 6.11 % with no shunt (0.3-0.4
+points lower at 1e7).
+
+With `rshunt=1e8` the bench held every sample at every corner: slow 30 of
+30, step error 4.6-16.4 % (`signoff sim signoff/pll.toml taps --corner slow
+--samples 30 -j 4 --out /tmp/tp/slow5`, 2026-12-22 00:10-00:15); typ 30 of
+30, 4.1-12.2 % (`/tmp/tp/typ5`, 00:10-00:15); fast as above.
