@@ -393,4 +393,4 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - each bench's longest run under half its minutes, never more ngspice processes than cores, no limit by seconds, two clean-clone runs alike
      - sign-off run
-     - built in part: no wall-clock limit; the decks that start the ring seek their operating point at its balanced point (.nodeset, benches/ring_balance.inc), a deck's operating point fails only on ngspice's own verdict, and the noise at the lock point or the bench fails (notes/model-noise-operating-point-fast.md); the agree deck's xtrtol 2 ran through at fast where 7 stopped (notes/agree-fast-timestep.md); make signoff runs six benches at once and the command benches' further decks take cores from a pool of two (benches/cores.py, notes/ci-time-cores.md); longest runs, two benches sharing one pool core: agree 35.6 of its 80 minutes (fast), model 21.6 of 80 (fast), loop 20.9 of 45 (typ; the runs of R45); no clean-clone run of this state yet, so neither its 60 minutes nor two runs alike is shown (ci_time)
+     - built in part: no wall-clock limit; the decks that start the ring seek their operating point at its balanced point (.nodeset, benches/ring_balance.inc), a deck's operating point fails only on ngspice's own verdict, and the noise at the lock point or the bench fails (notes/model-noise-operating-point-fast.md); the agree deck's xtrtol 2 ran through at fast where 7 stopped (notes/agree-fast-timestep.md); make signoff runs six benches at once and the command benches' further decks take cores from a pool of two (benches/cores.py, notes/ci-time-cores.md); longest runs, two benches sharing one pool core: agree 35.6 of its 80 minutes (fast), model 21.6 of 80 (fast), loop 20.9 of 45 (typ; the runs of R45); the clean-clone rehearsal R8 of e7a7207 (2026-12-22 00:17-01:43) ended SIGNOFF OPEN in 86 minutes, over the 60 (ci_time); two runs alike not yet shown

@@ -23,58 +23,50 @@ search, gain normalisation, lock detection, holdover and register block. The
 
 ## Results
 
-Figures from the sign-off rehearsal on 2026-12-21 (`bash .ci/run`, empty
-HOME, on a clean clone of commit 6f4b6e7, 13:13-13:55, "R6"), every block
-on the schematic. Verdict of R6: SIGNOFF OPEN (exit 0), 16 of 19 rows met;
+Figures from the sign-off rehearsal on 2026-12-22 (`bash .ci/run`, empty
+HOME, on a clean clone of commit e7a7207, 00:17-01:43, "R8"), every block
+on the schematic. Verdict of R8: SIGNOFF OPEN (exit 0), 16 of 19 rows met;
 the three open rows are the logic's flow, not built yet, on the pending
 list. Figures are typ / slow / fast.
 
-| row | requirement | limit | result (R6) | status |
+| row | requirement | limit | result (R8) | status |
 |---|---|---|---|---|
-| range_low | lowest frequency of the bands | at most 0.8 GHz | 0.563 / 0.457 / 0.696 GHz | met on the schematic |
-| range_high | highest frequency of the bands | at least 1.2 GHz | 1.537 / 1.226 / 1.850 GHz | met on the schematic |
-| band_overlap | least overlap of adjacent bands | at least 5 % | 50.6 / 53.1 / 55.9 % | met on the schematic |
+| range_low | lowest frequency of the bands | at most 0.8 GHz | 0.594 / 0.477 / 0.737 GHz | met on the schematic |
+| range_high | highest frequency of the bands | at least 1.2 GHz | 1.624 / 1.296 / 1.946 GHz | met on the schematic |
+| band_overlap | least overlap of adjacent bands | at least 5 % | 54.7 / 51.3 / 51.0 % | met on the schematic |
 | code_errors | code errors over 64 walked edges | at most 0 | 0 / 0 / 0 | met on the schematic |
-| sec_margin | least of the corrector's four margins | at least 15 ps | 57.3 / 59.6 / 40.2 ps | met on the schematic |
-| phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.4 % over 30 samples at typ | met on the schematic |
-| bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 4.03-4.15 / 4.19-4.30 / 4.01-4.12 MHz | met on the model |
-| peaking | closed-loop peaking | at most 2 dB | 1.51 / 1.58 / 1.46 dB | met on the model |
+| sec_margin | least of the corrector's four margins | at least 15 ps | 78.8 / 29.1 / 30.4 ps | met on the schematic |
+| phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.2 % over 30 samples at typ | met on the schematic |
+| bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 4.10-4.22 / 4.18-4.27 / 4.01-4.06 MHz | met on the model |
+| peaking | closed-loop peaking | at most 2 dB | 1.52 / 1.57 / 1.40 dB | met on the model |
 | lock_time | power-up to lock, band search included | at most 15 us | 7.6 / 7.6 / 7.6 us | met on the model |
-| jitter | integrated jitter at slow, N = 10 (estimate) | at most 10 ps | 5.24 ps at slow | met on the model |
-| ripple | sample-clock edge error, 5 mV at 1 MHz | at most 40 ps | 12.1 / 22.5 / 12.0 ps | met on the model |
-| power | power while locked, typ | at most 40 mW | 27.3 mW, of which 2 mW is the logic's budget (ten transistor edges) | met on the schematic |
-| loop_lock | loop locked at typ, from 48 codes and 4 LSB off lock | at least 1 | 1 (settling run; e_first 9) | met (substitute) |
-| loop_lock_corners | locked at every corner | at least 1 | 1 / 1 / 1 (settling runs; e_first 9 / 7 / 9) | met (substitute) |
-| model_agreement | model against transistors on a phase step | at most 20 % | 10 / 10 / 10 % | met |
-| logic_failures | failed cases of the logic's bench | at most 0 | 0, with 5 listed misses | met |
+| jitter | integrated jitter at slow, N = 10 (estimate) | at most 10 ps | 8.65 ps at slow (linear budget; edge model 5.16 ps) | met on the model |
+| ripple | sample-clock edge error, 5 mV at 1 MHz | at most 40 ps | 20.1 / 34.9 / 24.6 ps | met on the model |
+| power | power while locked, typ | at most 40 mW | 25.4 mW, of which 2 mW is the logic's budget (ten transistor edges) | met on the schematic |
+| loop_lock | loop locked at typ: settled, count right, correction's sign right | at least 1 | 1 (settling run from 48 codes below lock with a 4 LSB lead; transistor run) | met (substitute) |
+| loop_lock_corners | locked at every corner | at least 1 | 1 / 1 / 1 (agree benches) | met (substitute) |
+| model_agreement | model against transistors, 16 phase advances after a 3 LSB step | at most 20 % | 3.2 / 3.5 / 4.2 % | met |
+| logic_failures | failed cases of the logic's bench | at most 0 | 0, no listed misses | met |
 | logic_setup, logic_hold, logic_drc | routed logic | slack >= 0, no violation | - | pending: not built |
-| jitter_typ | jitter at typ (stretch) | at most 7 ps | 5.29 ps | met on the model |
-| ref_spur | reference spur (stretch) | at most -35 dBc | -42.7 dBc over ten transistor edges | met on the schematic |
+| jitter_typ | jitter at typ (stretch) | at most 7 ps | 8.69 ps (linear budget) | missed on the model |
+| ref_spur | reference spur (stretch) | at most -35 dBc | -43.8 dBc over ten transistor edges | met on the schematic |
 | logic_area, ring_area | areas (stretch, reported) | - | - | not built |
 
-R6 took 41.5 minutes in all on 8 cores, the sign-off stage 2404 s and the
-fault 62 s (63.5 minutes in the rehearsal before it, R5; the steps and
-priorities that changed are in notes/ci-time-warm-steps.md). A second
-clean-clone run, of commit 39948e3 (2026-12-21 14:04-14:48, "R7"), printed
-the same value for every row in 44.3 minutes. Since R7 the logic (holdover on
-counter bit 3, the integral off the fast path, reset synchronisers,
-clock gates: design review R52-R57) and the loop's benches (a fit of
-their own in each bench, locked from three parts, agreement by phase
-advance, the linear jitter budget beside the edge model, the pushed
-ripple's sign: R45-R51) and the ring core (re-centred with 500 ohm loads,
-counter bits 2-4 on bit 0, the benches' real sources and loads: R32,
-R39-R43) have changed, so every figure above is R6's and not this tree's; the figures of the
-changed benches, from bench runs of 2026-12-21, are in
-doc/design_review.rst, and the table is re-made from the next clean-clone
-run. The
-sec_margin at slow reads 59.6 ps where the deck without xtrtol read
-46.4 ps: the change lies in the samplers' aperture, which the walk
-resolves to its 12-14 ps gap (notes/tdc-bench-time.md).
+R8 took 86 minutes in all on 8 cores, the sign-off stage 5019 s and the
+fault 89 s, against the 60 minutes the design review asks for (pending
+row ci_time). The longest runs were the agree bench at fast, whose
+transistor deck alone ran from 01:17 to 01:41, and the tdc bench at fast
+(about 35 minutes). Since R7 (44.3 minutes) every bench makes its own fit,
+the benches carry the real sources and loads, the ring core is re-centred
+(500 ohm loads; band 7 at full code 1.296 GHz at slow) and the jitter is
+the larger of the linear budget and the edge model, which is why jitter
+reads 8.65 ps where R6 printed 5.24.
 
 The loop and agree benches are the specification's two-run substitute
-(see Set-up): locked comes from the settling run, with a behavioural DCO
-and dividers fitted at the corner, and power and spur from ten reference
-edges on transistors alone. The settling run of the loop bench is
+(see Set-up): locked is the settling run's settled (a behavioural DCO and
+dividers fitted at the corner) with the transistor run's count_right and
+correction_sign, and power and spur come from ten reference edges on
+transistors alone. The settling run of the loop bench is
 `doc/loop_lock.png`; the ring core's tuning curves at the three corners are
 `doc/ring_core_tuning.png`; the model's phase noise by source is
 `doc/model_noise.png`.
