@@ -46,3 +46,8 @@ The node is lowest at full code with p = +63, as the design review found;
 it clears 0.3 V by 9 mV at ss. The steering pair is then left with about
 0.11 V and runs in triode at that point, which still steers but is why the
 supply pushing moved with the gate ratio.
+
+Sign-off rehearsal R8 (`bash .ci/run` on a clean clone of e7a7207,
+2026-12-22 00:17-01:43) printed the same least values, steer_cold_v 0.321 /
+0.309 / 0.326 V at typ / slow / fast, with Vbc at 1.425 V and 125 C 0.270 /
+0.252 / 0.295 V and the ring's current 7.46 / 6.35 / 9.25 mA.
