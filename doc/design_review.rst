@@ -321,7 +321,7 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - each bench makes the fit it needs; the loop bench's settling run a different case from agree's
      - benches/model/shared.py and its test gone; the agree and loop benches run their own mid-code and supply decks for their N; the loop bench's settling run is a 4 LSB lead with I 48 codes below lock, the agree bench's a 4 LSB lag with I above
-     - built: each bench run with nothing of another's; wall / CPU minutes model 20.3 / 26.9, 14.5 / 24.3, 21.6 / 38.5 at typ / slow / fast, agree 25.8 / 35.7, 22.0 / 34.3, 35.6 / 47.5, loop 20.9 / 29.1 at typ, three ngspice at most between two benches and the lead's runs (the runs of R45); a sign-off run on a clean clone not yet made (ci_time)
+     - built: each bench run with nothing of another's; wall / CPU minutes model 20.3 / 26.9, 14.5 / 24.3, 21.6 / 38.5 at typ / slow / fast, agree 25.8 / 35.7, 22.0 / 34.3, 35.6 / 47.5, loop 20.9 / 29.1 at typ, three ngspice at most between two benches beside other runs on the machine (the runs of R45); sign-off rehearsal R8 on a clean clone of e7a7207 (2026-12-22 00:17-01:43) took 86 minutes (ci_time)
    * - R47
      - the agreement cannot see the filter: the 10 LSB step rails p and one code is 10 %
      - high

@@ -171,14 +171,20 @@ def test_lock_point_alone_or_the_bench_fails(tmp_path, monkeypatch):
     assert leads == [None]
 
 
-def test_other_leads_after_a_failed_start(tmp_path, monkeypatch):
-    bench = fake_bench(tmp_path, monkeypatch, log="Error: The operating point could not be simulated successfully.\n")
-    bench.good = [(4, 2304)]
+def recording_build(tmp_path, deck, plan=None):
+    """(build, leads): a deck builder that records the leads it is given."""
     leads = []
 
     def build(lead):
         leads.append(lead)
-        return str(tmp_path / "isf.sp"), None
+        return str(tmp_path / deck), plan
+    return build, leads
+
+
+def test_other_leads_after_a_failed_start(tmp_path, monkeypatch):
+    bench = fake_bench(tmp_path, monkeypatch, log="Error: The operating point could not be simulated successfully.\n")
+    bench.good = [(4, 2304)]
+    build, leads = recording_build(tmp_path, "isf.sp")
     with pytest.raises(RuntimeError, match="no operating point"):
         bench.run([("isf", build, (4, 1393))], processes=1)
     assert leads[0] == (4, 2304) and leads[-1] is None and len(leads) > 2
@@ -188,11 +194,7 @@ def test_source_stepping_serves(tmp_path, monkeypatch):
     log = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
            "Note: Starting source stepping\nNote: Source stepping completed\n")
     bench = fake_bench(tmp_path, monkeypatch, log=log)
-    leads = []
-
-    def build(lead):
-        leads.append(lead)
-        return str(tmp_path / "noise.sp"), None
+    build, leads = recording_build(tmp_path, "noise.sp")
     runs = bench.run([("noise", build, (4, 1393), None, True)], processes=1)
     assert "noise" in runs and leads == [None]
 
@@ -229,10 +231,6 @@ def test_transient_operating_point_serves(tmp_path, monkeypatch):
     log = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
            "Note: Transient op finished successfully\n")
     bench = fake_bench(tmp_path, monkeypatch, log=log)
-    leads = []
-
-    def build(lead):
-        leads.append(lead)
-        return str(tmp_path / "push_lo.sp"), "plan"
+    build, leads = recording_build(tmp_path, "push_lo.sp", "plan")
     runs = bench.run([("push_lo", build, (4, 1393))], processes=1)
     assert runs["push_lo"][1] == "plan" and len(leads) == 1
