@@ -6,7 +6,7 @@ its slot for its first deck and takes a core from the run's pool for each
 further one: PLL_CORE_POOL names the pool's folder and PLL_EXTRA_CORES its
 size (8 - 6 = 2), so that the slots and the pool together never run more
 ngspice processes than cores. Run alone (signoff sim, no pool named), a
-bench runs at most LONE decks at once. A core is a lock on a file, freed
+bench runs at most LONE decks at once (PLL_LONE_CORES, 4 unless set). A core is a lock on a file, freed
 when its deck ends; nothing is written to it.
 """
 
@@ -16,7 +16,7 @@ import threading
 import time
 from contextlib import contextmanager
 
-LONE = 4                          # decks at once of a bench run alone
+LONE = int(os.environ.get("PLL_LONE_CORES", "4"))   # decks at once of a bench run alone
 _slot = threading.Lock()          # the bench's own slot in signoff's pool
 _alone = threading.Semaphore(LONE - 1)
 
