@@ -40,15 +40,13 @@ lint:
 measure:
 	python3 -m pytest -q tests/measure
 
-# One ngspice process a core: signoff's pool runs SIGNOFF_JOBS benches at
-# once, one slot each; a command bench's further decks take cores from a
-# pool of the rest (benches/cores.py, notes/ci-time-cores.md).
-CORES        ?= 8
-SIGNOFF_JOBS ?= 6
+# One ngspice process a core: signoff runs CORES benches at once, one slot
+# each; a command bench's further decks take a core only when one is free
+# (benches/cores.py, notes/ci-time-cores.md), so none waits for a core.
+CORES ?= $(shell nproc)
 signoff:
 	rm -rf build/cores
-	PLL_CORE_POOL=$(CURDIR)/build/cores PLL_EXTRA_CORES=$$(( $(CORES) - $(SIGNOFF_JOBS) )) \
-	  signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
+	PLL_CORE_POOL=$(CURDIR)/build/cores signoff run $(CONFIG) -j $(CORES)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
