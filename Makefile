@@ -30,7 +30,13 @@ sim-whole: check-args
 	signoff sim $(CONFIG) loop_whole --corner $(CORNER) --at n=$(N)
 
 # What CI runs. SIGNOFF OPEN (every failure on the pending list) passes; FAIL or ERROR fails.
-test: lint measure signoff pending
+test:
+	@date -u +"== %T UTC lint and measurement tests"
+	$(MAKE) --no-print-directory lint measure
+	@date -u +"== %T UTC sign-off run"
+	$(MAKE) --no-print-directory signoff
+	@date -u +"== %T UTC sign-off run ended"
+	@$(MAKE) --no-print-directory pending
 
 lint:
 	verilator --lint-only -Wall -Irtl $(RTL) --top-module pll_ctrl
