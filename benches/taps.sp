@@ -101,6 +101,8 @@ XCfsn fsn 0 cap_cmim w=11.4u l=11.4u
 * two periods from phase 0 (0.75 ns typ, 0.95 ns slow) to 0.76 GHz
 .control
 set num_threads=1
+* klu: the same time points as sparse 1.3 in less time (the ci-time note)
+option klu
 tran 2p 3.6n 0 10p
 linearize
 let d0 = v(ph0) - v(ph8)
@@ -114,5 +116,6 @@ let d7 = v(ph7) - v(ph15)
 set wr_singlescale
 set wr_vecnames
 wrdata taps.txt d0 d1 d2 d3 d4 d5 d6 d7
+rusage all
 .endc
 .end

@@ -138,9 +138,13 @@ adec [dref dsa7 dsa6 dsa5 dsa4 dsa3 dsa2 dsa1 dsa0 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0
 
 .control
 set num_threads=1
-* the analog steps as in every other bench: ngspice cuts trtol to 1 for
-* the decoder's xspice devices, which read settled levels
-set xtrtol=7
+* ngspice cuts trtol to 1 for the decoder's xspice devices, which read
+* settled levels; 2, as in the agree deck, shortens the step where the
+* first divider's latch flips under a stage-0 edge, which at 7 it crossed
+* in one 10 ps step and stopped at fast (notes/tdc-fast-abort.md)
+set xtrtol=2
+* klu: the same time points as sparse 1.3 in less time (the ci-time note)
+option klu
 shell iverilog -g2012 -o tdc_ctrl.vvp $ROOT/benches/tdc_ctrl.sv $ROOT/rtl/pdc_decode.sv
 let ftarget = 1.2e9
 * band ratio and fine span for the first guess only
@@ -335,5 +339,6 @@ let d7 = v(xpll.ph7) - v(xpll.ph15)
 set wr_singlescale
 set wr_vecnames
 wrdata tdc_wave.txt ck_sa s1 s2 s3 q0 q1 q2 q3 q4 ck d0 d1 d2 d3 d4 d5 d6 d7
+rusage all
 .endc
 .end
