@@ -141,7 +141,8 @@ set num_threads=1
 * ngspice cuts trtol to 1 for the decoder's xspice devices, which read
 * settled levels; 2, as in the agree deck, shortens the step where the
 * first divider's latch flips under a stage-0 edge, which at 7 it crossed
-* in one 10 ps step and stopped at fast (notes/tdc-fast-abort.md)
+* in one 10 ps step and stopped at fast (the note "tdc deck at fast:
+* timestep too small where the first divider flips")
 set xtrtol=2
 * klu: the same time points as sparse 1.3 in less time (the ci-time note)
 option klu
