@@ -17,16 +17,14 @@ ADPLL whole loop: every block in transistors, pll_ctrl co-simulated in Icarus
 .csparam vddv={vdd}
 .include $ROOT/analog/pll_top.sp
 .include $ROOT/benches/loop_stim.inc
-.include $ROOT/benches/ring_balance.inc
-
-* one edge launched round the ring from its balanced operating point
-* (notes/loop-deck-start.md)
-Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)
+* the ring, dividers and latch start from their .ic, let go at t = 0
+.include $ROOT/benches/ring_start.inc
 
 .control
 set num_threads=1
 shell iverilog -g2012 -o pll_ctrl.vvp -Ploop_ctrl.N=$&nn -Ploop_ctrl.PRESET_I=$&pre_i -Ploop_ctrl.PRESET_BAND=$&pre_b -Ploop_ctrl.KP=$&kpp -Ploop_ctrl.KI=$&kii $ROOT/benches/loop_ctrl.sv $ROOT/rtl/clock_gate.sv $ROOT/rtl/set_reset_flop.sv $ROOT/rtl/udiv.sv $ROOT/rtl/pdc_decode.sv $ROOT/rtl/loop_filter.sv $ROOT/rtl/band_search.sv $ROOT/rtl/gain_norm.sv $ROOT/rtl/lock_detect.sv $ROOT/rtl/ref_watch.sv $ROOT/rtl/sequencer.sv $ROOT/rtl/regs.sv $ROOT/rtl/pll_ctrl.sv
 save v(xpll.ckp) v(xpll.ckn) i(VCC) i(VDD) i(VDDR)
+option klu
 tran 5p 400n 0 10p
 meas tran ivcc avg i(VCC) from=80n to=400n
 meas tran ivdd avg i(VDD) from=80n to=400n
@@ -34,5 +32,6 @@ meas tran ivddr avg i(VDDR) from=80n to=400n
 let analog_mw = -1000*(vccv*ivcc + vddv*(ivdd + ivddr))
 echo "analog_mw = $&analog_mw"
 wrdata ring.txt v(xpll.ckp)-v(xpll.ckn)
+rusage all
 .endc
 .end

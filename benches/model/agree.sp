@@ -3,7 +3,8 @@ ADPLL whole loop at one corner: a reference phase step against the model
 .include $SIGNOFF_NETLIST
 .include $ROOT/analog/pll_top.sp
 .include $ROOT/benches/loop_stim.inc
-.include $ROOT/benches/ring_balance.inc
+* the ring, dividers and latch start from their .ic, let go at t = 0
+.include $ROOT/benches/ring_start.inc
 
 * the step and the run's length; presets and gains are in pll_ctrl.vvp
 * (benches/model/agree.py)
@@ -11,10 +12,6 @@ ADPLL whole loop at one corner: a reference phase step against the model
 .csparam tstop={t_stop}
 .csparam vccv={vcc}
 .csparam vddv={vdd}
-
-* start: one edge launched round the ring from its balanced operating point,
-* as in the loop deck
-Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)
 
 .control
 set num_threads=1
@@ -25,8 +22,9 @@ set num_threads=1
 set xtrtol=2
 * only the counter tap pair and the rails are kept: every node kept costs memory each step
 save v(xpll.ckp) v(xpll.ckn) i(VCC) i(VDD) i(VDDR)
+* klu: the same time points as sparse at about half the solve time
+option klu
 tran 5p $&tstop 0 10p
-rusage all
 wrdata ring.txt v(xpll.ckp)-v(xpll.ckn)
 * rails after the ring's start, for the whole IP's power
 meas tran ivcc avg i(VCC) from=20n to=$&tstop
@@ -34,5 +32,6 @@ meas tran ivdd avg i(VDD) from=20n to=$&tstop
 meas tran ivddr avg i(VDDR) from=20n to=$&tstop
 let analog_mw = -1000*(vccv*ivcc + vddv*(ivdd + ivddr))
 echo "analog_mw = $&analog_mw"
+rusage all
 .endc
 .end

@@ -23,7 +23,7 @@ I_OFFSET = 48
 MAX_STEP = 50e-12
 # ngspice's own truncation tolerance, which the logic's bridges lower to 1
 TRTOL = 7
-TAP_FIT_HOLD = 12e-9          # start-up (first code) or I-DAC settling
+TAP_FIT_HOLD = 12e-9          # the ring's start from its .ic, then the 4 ns read
 
 
 class SettleError(Exception):
@@ -160,11 +160,11 @@ def run_ngspice(deck, workdir, name):
 
 
 def fit_points(i_code):
-    """I codes of the tap fit: a start at code 0 (the whole IP has no
-    operating point at some codes, notes/model-operating-point.md), then
-    the lock code held twice: the I-DAC's long tail after that step, then
-    the hold whose end the taps are read in."""
-    return [0, i_code, i_code]
+    """I codes of the tap fit: the lock code from the operating point on,
+    one hold, whose end the taps are read in. The ring, dividers and latch
+    start from their .ic (benches/ring_start.inc), so no start at code 0
+    and no I-DAC step, whose tail took a second hold, are needed."""
+    return [i_code]
 
 
 def fit_taps_and_dividers(workdir, header, netlist, band, i_code):
@@ -178,15 +178,14 @@ def fit_taps_and_dividers(workdir, header, netlist, band, i_code):
     deck = "\n".join([
         "fit of the settling run's DCO and dividers, every block in transistors",
         f".include {header}", f".include {netlist}", f".include {ROOT}/analog/pll_top.sp",
-        f".include {ROOT}/benches/ring_balance.inc",
+        f".include {ROOT}/benches/ring_start.inc",
         "VCC vcc 0 {vcc}", "VDD vdd 0 {vdd}", "VDDR vddr 0 {vdd}", "Ven en 0 {vdd}",
         "Vref refin 0 0", PLL, code_sources(band, points, hold),
-        "Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)",
         ".control", "set num_threads=1",
         "save v(xpll.ph0) v(xpll.ph8) v(xpll.ckp) v(xpll.ckn) v(xpll.b0p) v(xpll.b0n)",
-        f"tran 5p {stop:.6g} 0 10p",
+        "option klu", f"tran 5p {stop:.6g} 0 10p",
         "wrdata taps.txt v(xpll.ph0) v(xpll.ph8) v(xpll.ckp) v(xpll.ckn) v(xpll.b0p) v(xpll.b0n)",
-        ".endc", ".end", ""])
+        "rusage all", ".endc", ".end", ""])
     run_ngspice(deck, workdir, "taps_fit")
     return read_fit(workdir, len(points))
 
@@ -252,10 +251,9 @@ def settle_deck(header, netlist_rest, blocks, n, band, i_code, kp, ki, ref_step,
         ".control", "set num_threads=1", f"set xtrtol={TRTOL}",
         logic_build(n, band, i_code, kp, ki),
         "save v(xpll.ckp) v(xpll.ckn)",
-        f"tran 10p {t_stop:.6g} 0 {MAX_STEP:g} uic",
-        "rusage all",
+        "option klu", f"tran 10p {t_stop:.6g} 0 {MAX_STEP:g} uic",
         "wrdata ring.txt v(xpll.ckp)-v(xpll.ckn)",
-        ".endc", ".end", ""]), t_stop
+        "rusage all", ".endc", ".end", ""]), t_stop
 
 
 def start_code(i_code, ref_step):
