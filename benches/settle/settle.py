@@ -23,7 +23,7 @@ I_OFFSET = 48
 MAX_STEP = 50e-12
 # ngspice's own truncation tolerance, which the logic's bridges lower to 1
 TRTOL = 7
-TAP_FIT_HOLD = 12e-9          # the ring's start from its .ic, then the 4 ns read
+TAP_FIT_HOLD = 12e-9          # three of them: the dividers' coupling capacitors settle
 
 
 class SettleError(Exception):
@@ -161,10 +161,13 @@ def run_ngspice(deck, workdir, name):
 
 def fit_points(i_code):
     """I codes of the tap fit: the lock code from the operating point on,
-    one hold, whose end the taps are read in. The ring, dividers and latch
-    start from their .ic (benches/ring_start.inc), so no start at code 0
-    and no I-DAC step, whose tail took a second hold, are needed."""
-    return [i_code]
+    for three holds, the taps read at the end of the last. The ring,
+    dividers and latch start from their .ic (benches/ring_start.inc), so
+    no start at code 0 and no I-DAC step are needed; but the frozen wave
+    leaves the dividers' coupling capacitors (RC ~10 ns) off the ring's
+    running mean, and read after one hold the first divider's delay was
+    92 ps against 42 ps after three (notes/settle-tap-fit-start.md)."""
+    return [i_code] * 3
 
 
 def fit_taps_and_dividers(workdir, header, netlist, band, i_code):

@@ -173,7 +173,7 @@ def fit_waves(path, holds, amp=(0.05, 0.10, 0.16), step=2e-12):
 
 
 def test_fit_points_hold_the_lock_code_from_the_start():
-    assert settle.fit_points(2827) == [2827]
+    assert settle.fit_points(2827) == [2827, 2827, 2827]
 
 
 def test_read_fit_reads_the_last_hold(tmp_path):
