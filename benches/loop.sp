@@ -17,8 +17,12 @@ ADPLL whole loop: every block in transistors, pll_ctrl co-simulated in Icarus
 .csparam vddv={vdd}
 .include $ROOT/analog/pll_top.sp
 .include $ROOT/benches/loop_stim.inc
-* the ring, dividers and latch start from their .ic, let go at t = 0
-.include $ROOT/benches/ring_start.inc
+.include $ROOT/benches/ring_balance.inc
+
+* one edge launched round the ring from its balanced operating point
+* (notes/loop-deck-start.md; the .ic start is not taken,
+* notes/loop-decks-ic-start.md)
+Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)
 
 .control
 set num_threads=1

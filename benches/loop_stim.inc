@@ -3,8 +3,8 @@
 VCC vcc 0 {vcc}
 VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
-* bias on from the start: the ring runs from its .ic at t = 0, before the
-* logic's first output
+* bias on from the start: the ring is kicked at 0.1 ns, before the logic's
+* first output
 Ven en 0 {vdd}
 * 100 MHz reference, 20 ps edges, first rising edge at 2 ns, through a kit
 * resistor; from edge ref_edge on (counted from 0) every edge comes ref_step

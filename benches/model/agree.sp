@@ -3,8 +3,7 @@ ADPLL whole loop at one corner: a reference phase step against the model
 .include $SIGNOFF_NETLIST
 .include $ROOT/analog/pll_top.sp
 .include $ROOT/benches/loop_stim.inc
-* the ring, dividers and latch start from their .ic, let go at t = 0
-.include $ROOT/benches/ring_start.inc
+.include $ROOT/benches/ring_balance.inc
 
 * the step and the run's length; presets and gains are in pll_ctrl.vvp
 * (benches/model/agree.py)
@@ -12,6 +11,12 @@ ADPLL whole loop at one corner: a reference phase step against the model
 .csparam tstop={t_stop}
 .csparam vccv={vcc}
 .csparam vddv={vdd}
+
+* start: one edge launched round the ring from its balanced operating point,
+* as in the loop deck; the .ic start of benches/ring_start.inc left the
+* ring's phase drifting from the model after the step (step error 35.6 %
+* at typ against 3.2 %, notes/loop-decks-ic-start.md)
+Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)
 
 .control
 set num_threads=1
@@ -22,7 +27,7 @@ set num_threads=1
 set xtrtol=2
 * only the counter tap pair and the rails are kept: every node kept costs memory each step
 save v(xpll.ckp) v(xpll.ckn) i(VCC) i(VDD) i(VDDR)
-* klu: the same time points as sparse at about half the solve time
+* klu: the same time points and codes as sparse, 40 % less time (notes/loop-decks-ic-start.md)
 option klu
 tran 5p $&tstop 0 10p
 wrdata ring.txt v(xpll.ckp)-v(xpll.ckn)

@@ -23,7 +23,7 @@ I_OFFSET = 48
 MAX_STEP = 50e-12
 # ngspice's own truncation tolerance, which the logic's bridges lower to 1
 TRTOL = 7
-TAP_FIT_HOLD = 12e-9          # three of them: the dividers' coupling capacitors settle
+TAP_FIT_HOLD = 12e-9          # start-up (first code) or I-DAC settling
 
 
 class SettleError(Exception):
@@ -160,14 +160,14 @@ def run_ngspice(deck, workdir, name):
 
 
 def fit_points(i_code):
-    """I codes of the tap fit: the lock code from the operating point on,
-    for three holds, the taps read at the end of the last. The ring,
-    dividers and latch start from their .ic (benches/ring_start.inc), so
-    no start at code 0 and no I-DAC step are needed; but the frozen wave
-    leaves the dividers' coupling capacitors (RC ~10 ns) off the ring's
-    running mean, and read after one hold the first divider's delay was
-    92 ps against 42 ps after three (notes/settle-tap-fit-start.md)."""
-    return [i_code] * 3
+    """I codes of the tap fit: a start at code 0 (the whole IP has no
+    operating point at some codes, notes/model-operating-point.md), then
+    the lock code held twice: the I-DAC's long tail after that step, then
+    the hold whose end the taps are read in. The .ic start of
+    benches/ring_start.inc, with the lock code from the operating point,
+    left the first divider's delay 15 % high after 36 ns
+    (notes/settle-tap-fit-start.md)."""
+    return [0, i_code, i_code]
 
 
 def fit_taps_and_dividers(workdir, header, netlist, band, i_code):
@@ -181,9 +181,10 @@ def fit_taps_and_dividers(workdir, header, netlist, band, i_code):
     deck = "\n".join([
         "fit of the settling run's DCO and dividers, every block in transistors",
         f".include {header}", f".include {netlist}", f".include {ROOT}/analog/pll_top.sp",
-        f".include {ROOT}/benches/ring_start.inc",
+        f".include {ROOT}/benches/ring_balance.inc",
         "VCC vcc 0 {vcc}", "VDD vdd 0 {vdd}", "VDDR vddr 0 {vdd}", "Ven en 0 {vdd}",
         "Vref refin 0 0", PLL, code_sources(band, points, hold),
+        "Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)",
         ".control", "set num_threads=1",
         "save v(xpll.ph0) v(xpll.ph8) v(xpll.ckp) v(xpll.ckn) v(xpll.b0p) v(xpll.b0n)",
         "option klu", f"tran 5p {stop:.6g} 0 10p",

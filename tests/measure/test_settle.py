@@ -172,8 +172,8 @@ def fit_waves(path, holds, amp=(0.05, 0.10, 0.16), step=2e-12):
     np.savetxt(path / "taps.txt", np.column_stack([x for col in cols for x in (t, col)]))
 
 
-def test_fit_points_hold_the_lock_code_from_the_start():
-    assert settle.fit_points(2827) == [2827, 2827, 2827]
+def test_fit_points_start_at_zero_then_the_lock_code_twice():
+    assert settle.fit_points(2827) == [0, 2827, 2827]
 
 
 def test_read_fit_reads_the_last_hold(tmp_path):
