@@ -13,7 +13,9 @@ ADPLL whole loop at one corner: a reference phase step against the model
 .csparam vddv={vdd}
 
 * start: one edge launched round the ring from its balanced operating point,
-* as in the loop deck
+* as in the loop deck; the .ic start of benches/ring_start.inc left the
+* ring's phase drifting from the model after the step (step error 35.6 %
+* at typ against 3.2 %, notes/loop-decks-ic-start.md)
 Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)
 
 .control
@@ -25,8 +27,9 @@ set num_threads=1
 set xtrtol=2
 * only the counter tap pair and the rails are kept: every node kept costs memory each step
 save v(xpll.ckp) v(xpll.ckn) i(VCC) i(VDD) i(VDDR)
+* klu: the same time points and codes as sparse, 40 % less time (notes/loop-decks-ic-start.md)
+option klu
 tran 5p $&tstop 0 10p
-rusage all
 wrdata ring.txt v(xpll.ckp)-v(xpll.ckn)
 * rails after the ring's start, for the whole IP's power
 meas tran ivcc avg i(VCC) from=20n to=$&tstop
@@ -34,5 +37,6 @@ meas tran ivdd avg i(VDD) from=20n to=$&tstop
 meas tran ivddr avg i(VDDR) from=20n to=$&tstop
 let analog_mw = -1000*(vccv*ivcc + vddv*(ivdd + ivddr))
 echo "analog_mw = $&analog_mw"
+rusage all
 .endc
 .end

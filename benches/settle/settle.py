@@ -163,7 +163,10 @@ def fit_points(i_code):
     """I codes of the tap fit: a start at code 0 (the whole IP has no
     operating point at some codes, notes/model-operating-point.md), then
     the lock code held twice: the I-DAC's long tail after that step, then
-    the hold whose end the taps are read in."""
+    the hold whose end the taps are read in. The .ic start of
+    benches/ring_start.inc, with the lock code from the operating point,
+    left the first divider's delay 15 % high after 36 ns
+    (notes/settle-tap-fit-start.md)."""
     return [0, i_code, i_code]
 
 
@@ -184,9 +187,9 @@ def fit_taps_and_dividers(workdir, header, netlist, band, i_code):
         "Ikick xpll.xring.o0p xpll.xring.o0n pulse(0 1m 0.1n 10p 10p 100p 1)",
         ".control", "set num_threads=1",
         "save v(xpll.ph0) v(xpll.ph8) v(xpll.ckp) v(xpll.ckn) v(xpll.b0p) v(xpll.b0n)",
-        f"tran 5p {stop:.6g} 0 10p",
+        "option klu", f"tran 5p {stop:.6g} 0 10p",
         "wrdata taps.txt v(xpll.ph0) v(xpll.ph8) v(xpll.ckp) v(xpll.ckn) v(xpll.b0p) v(xpll.b0n)",
-        ".endc", ".end", ""])
+        "rusage all", ".endc", ".end", ""])
     run_ngspice(deck, workdir, "taps_fit")
     return read_fit(workdir, len(points))
 
@@ -252,10 +255,9 @@ def settle_deck(header, netlist_rest, blocks, n, band, i_code, kp, ki, ref_step,
         ".control", "set num_threads=1", f"set xtrtol={TRTOL}",
         logic_build(n, band, i_code, kp, ki),
         "save v(xpll.ckp) v(xpll.ckn)",
-        f"tran 10p {t_stop:.6g} 0 {MAX_STEP:g} uic",
-        "rusage all",
+        "option klu", f"tran 10p {t_stop:.6g} 0 {MAX_STEP:g} uic",
         "wrdata ring.txt v(xpll.ckp)-v(xpll.ckn)",
-        ".endc", ".end", ""]), t_stop
+        "rusage all", ".endc", ".end", ""]), t_stop
 
 
 def start_code(i_code, ref_step):
