@@ -35,5 +35,6 @@ option noinit
 tran 5p @TSTOP@ 0 @TMAX@
 let ck = v(xpll.ckp) - v(xpll.ckn)
 wrdata isf.txt ck
+rusage all
 .endc
 .end

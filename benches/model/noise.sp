@@ -82,5 +82,6 @@ noise v(xpll.ck_sa) Vref dec 20 10k 50meg
 echo "@section ref_path" >> noise.txt
 print v(xpll.ck_sa) >> noise.txt
 print inoise_total onoise_total >> noise.txt
+rusage all
 .endc
 .end

@@ -48,5 +48,6 @@ let vbn = v(xpll.vbn)
 let vd = v(xpll.pfine) - v(xpll.xring.vref)
 let ffq = v(ffq)
 wrdata @OUT@ ck lat fs rin cksa upd vbn vd ffq
+rusage all
 .endc
 .end

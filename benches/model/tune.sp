@@ -46,5 +46,6 @@ let d6 = v(xpll.ph6) - v(xpll.ph14)
 let d7 = v(xpll.ph7) - v(xpll.ph15)
 let vctl = v(xpll.pfine)
 wrdata @OUT@ d0 d1 d2 d3 d4 d5 d6 d7 vctl
+rusage all
 .endc
 .end
