@@ -5,7 +5,7 @@ model noise: device noise at the ring's crossing point and on the fine control
 .include @ROOT@/benches/ring_balance.inc
 .include @STDCELL@
 
-VCC vcc 0 dc {vcc} ac 1
+VCC vcc 0 {vcc}
 VDD vdd 0 {vdd}
 VDDR vddr 0 {vdd}
 Ven en 0 {vdd}
@@ -37,19 +37,6 @@ print v(xpll.pfine)
 let unbalance = v(@KICKP@) - v(@KICKN@)
 echo "ring_unbalance_v = $&unbalance"
 echo "ring_unbalance_v = $&unbalance" > balance.txt
-* vcc to the ring's control nodes at 1 Hz and 1 MHz, the test sources silent
-alter vref acmag = 0
-alter inode acmag = 0
-alter ictl acmag = 0
-alter ibn acmag = 0
-ac lin 1 1 1
-print real(v(xpll.vbn)) imag(v(xpll.vbn)) real(v(xpll.pfine)-v(xpll.xring.vref)) imag(v(xpll.pfine)-v(xpll.xring.vref)) > supply_ac_dc.txt
-ac lin 1 1meg 1meg
-print real(v(xpll.vbn)) imag(v(xpll.vbn)) real(v(xpll.pfine)-v(xpll.xring.vref)) imag(v(xpll.pfine)-v(xpll.xring.vref)) > supply_ac_1mhz.txt
-alter vref acmag = 1
-alter inode acmag = 1
-alter ictl acmag = 1
-alter ibn acmag = 1
 noise v(@KICKP@, @KICKN@) Inode lin 1 10meg 10meg 1
 echo "@section node_white" > noise.txt
 print all >> noise.txt

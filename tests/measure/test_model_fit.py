@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 from model import fit  # noqa: E402
-import run  # noqa: E402
+import noise_fit  # noqa: E402
 
 
 def sine(freq, stop=20e-9, dt=5e-12, phase=0.0):
@@ -243,7 +243,7 @@ def test_read_noise_truncated_fails():
 
 
 def test_fit_noise_scales(monkeypatch):
-    monkeypatch.setattr(run, "VDD", 1.2)
+    monkeypatch.setattr(noise_fit, "VDD", 1.2)
     # flicker sections: the white ones' numbers again
     text = NOISE_FILE + NOISE_FILE.replace("node_white", "node_flicker").replace("ctl_white", "ctl_flicker")
     vbn = NOISE_FILE.split("@section ctl_white")[1]
@@ -251,7 +251,7 @@ def test_fit_noise_scales(monkeypatch):
     bench = types.SimpleNamespace(stage="xpll.xring.xs0.")
     xs = np.array([0.0, 0.25, 0.5, 0.75])
     gs = np.array([2.0, 2.0, 2.0, 2.0])                 # isf 2: weight 4 either way
-    out = run.fit_noise(bench, text, xs, gs, 1e9, 0.0)
+    out = noise_fit.fit_noise(bench, text, xs, gs, 1e9, 0.0)
     s_white = ((3e-10) ** 2 + (3e-11) ** 2) / 2000.0 ** 2
     s_flick = ((1e-11) ** 2 + (4e-11) ** 2) / 2000.0 ** 2
     assert out["node_white_a2_per_hz"] == pytest.approx(s_white)
@@ -261,7 +261,7 @@ def test_fit_noise_scales(monkeypatch):
     assert out["dac_white"] == pytest.approx((1e9 * 1e-8) ** 2)
     assert out["dac_flicker"] == 0.0
     # the tails: every device's density on vbn times (df/dvbn)^2, in the ring's part
-    with_bn = run.fit_noise(bench, text, xs, gs, 1e9, 2e9)
+    with_bn = noise_fit.fit_noise(bench, text, xs, gs, 1e9, 2e9)
     assert with_bn["vbn_white"] > 0
     assert with_bn["ring_white"] == pytest.approx(out["ring_white"] + with_bn["vbn_white"])
 

@@ -11,7 +11,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 from model import loop  # noqa: E402
 from model.params import Params  # noqa: E402
-import run  # noqa: E402
+import figures  # noqa: E402
 
 F_REF = 100e6
 
@@ -101,12 +101,12 @@ def test_search_band_and_lock_code():
 def test_extremes_both_orders():
     a = (8, 10, 0, 100, 6, 3.6e6, 1.5)
     b = (12, 90, 7, 120, 7, 4.4e6, 1.9)
-    assert run.extremes([a, b]) == (3.6e6, 4.4e6, 1.9)
-    assert run.extremes([b, a]) == (3.6e6, 4.4e6, 1.9)
+    assert figures.extremes([a, b]) == (3.6e6, 4.4e6, 1.9)
+    assert figures.extremes([b, a]) == (3.6e6, 4.4e6, 1.9)
     with pytest.raises(ValueError):
-        run.extremes([])
+        figures.extremes([])
     with pytest.raises(ValueError):
-        run.extremes([(8, 10, 0, 1, 1, float("nan"), 1.0)])
+        figures.extremes([(8, 10, 0, 1, 1, float("nan"), 1.0)])
 
 
 def test_linear_ripple_through_loop():
@@ -116,14 +116,14 @@ def test_linear_ripple_through_loop():
     band = loop.search_band(p, 10)
     code = loop.lock_code(p, band, 10)
     kp, ki = loop.gain_norm(loop.local_k(p, band, code), 1.0, F_REF)
-    pp, with_latch = run.linear_ripple(p, kp, ki, band, code)
+    pp, with_latch = figures.linear_ripple(p, kp, ki, band, code)
     open_pp = 2 * 0.015 * 5e-3 / (2 * math.pi * 1e6)
     assert 0.2 * open_pp < pp < 0.6 * open_pp and with_latch == pytest.approx(pp)
     p.kvdd_per_v = 0.030
-    assert run.linear_ripple(p, kp, ki, band, code)[0] == pytest.approx(2 * pp, rel=1e-9)
+    assert figures.linear_ripple(p, kp, ki, band, code)[0] == pytest.approx(2 * pp, rel=1e-9)
     # the retiming's 1 MHz delay adds as a phasor: at most its own peak-to-peak
     p.latch_ps_per_mv = 1.0
-    both = run.linear_ripple(p, kp, ki, band, code)[1]
+    both = figures.linear_ripple(p, kp, ki, band, code)[1]
     assert abs(both - 2 * pp) <= 10e-12 + 1e-15 and both != pytest.approx(2 * pp)
 
 
@@ -131,7 +131,7 @@ def test_edge_ripple_takes_early_edges_for_a_ring_ahead():
     # the pushed ring's time error x is its phase lead; its edges come early
     p = Params.nominal()
     p.kvdd_per_v, p.latch_ps_per_mv = 0.015, 0.0
-    rip = run.ripple_parts(p)
+    rip = figures.ripple_parts(p)
     assert rip["edge"] > 0 and rip["lin"] >= rip["ring"]
 
 
@@ -140,7 +140,7 @@ def test_jitter_linear_budget_beside_the_edge_model():
     p.ring_fm_white, p.ring_fm_flicker_1hz = 2000.0, 8e6
     p.dac_fm_white, p.dac_fm_flicker_1hz = 30.0, 8e7
     p.ref_path_ps_rms = 0.1
-    out, _ = run.jitter_parts(p)
+    out, _ = figures.jitter_parts(p)
     # white quantisation of a sixteenth of the period through H: about 6 ps
     assert 3e-12 < out["lin_quant"] < 9e-12
     assert out["lin"] == pytest.approx(math.sqrt(sum(out[k] ** 2 for k in
