@@ -13,15 +13,15 @@ from model import fit
 
 KICK_Q, KICK_W = 3e-15, 20e-12
 KICK_SPACING = 3              # ring periods from one kick to the next
-BALANCE_V = 1e-3                  # the noise deck's stage 0: its two outputs within this at the op
+BALANCE_V = 1e-3                  # the noise and supply-AC decks' stage 0: its two outputs within this at the op
 
 
 def ring_balance(text):
-    """The noise deck's stage-0 imbalance (V) at its operating point, which
-    must be the ring's balanced point (its balance.txt)."""
+    """A small-signal deck's stage-0 imbalance (V) at its operating point, which
+    must be the ring's balanced point (its balance file)."""
     found = re.search(r"(?m)^ring_unbalance_v = (\S+)", text)
     if found is None:
-        raise RuntimeError("noise deck: no ring_unbalance_v in its balance.txt")
+        raise RuntimeError("no ring_unbalance_v at the deck's operating point")
     return float(found.group(1))
 
 

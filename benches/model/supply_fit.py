@@ -164,15 +164,15 @@ def tails_gain(push, kv):
 
 def read_supply_ac(bench):
     """vcc to vbn and to vctl - vref at 1 Hz and at 1 MHz, complex, from the
-    noise deck's AC analyses at the balanced point."""
+    supply-AC deck's analyses at the balanced point."""
     out = {}
     for key, name in (("dc", "supply_ac_dc.txt"), ("1mhz", "supply_ac_1mhz.txt")):
         path = os.path.join(bench.workdir, name)
         if not os.path.exists(path):
-            raise RuntimeError(f"noise deck: no {name}")
+            raise RuntimeError(f"supply-AC deck: no {name}")
         vals = re.findall(r"=\s*(\S+)", open(path).read())
         if len(vals) != 4:
-            raise RuntimeError(f"noise deck: {name} holds {len(vals)} numbers, not 4")
+            raise RuntimeError(f"supply-AC deck: {name} holds {len(vals)} numbers, not 4")
         v = [float(x) for x in vals]
         out[key] = {"vbn": complex(v[0], v[1]), "vd": complex(v[2], v[3])}
     return out
