@@ -38,7 +38,8 @@ def tally(run):
             if text.startswith("\nNote: No compatibility mode") or "Circuit: " in text:
                 missing.append(str(log))
             continue
-        entry = sums[(parts[0], parts[1])]
+        # a bench with samples (taps) runs one folder a sample: summed over its corner
+        entry = sums[(parts[0], re.sub(r"_sample_\d+$", "", parts[1]))]
         entry[0] += seconds
         entry[1] += 1
     return sums, missing
