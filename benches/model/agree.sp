@@ -4,6 +4,9 @@ ADPLL whole loop at one corner: a reference phase step against the model
 .include $ROOT/analog/pll_top.sp
 .include $ROOT/benches/loop_stim.inc
 .include $ROOT/benches/ring_balance.inc
+* a 1 pa/v shunt on every node: klu found no operating point without it at
+* fast (notes/model-decks-klu.md)
+.option rshunt=1e12
 
 * the step and the run's length; presets and gains are in pll_ctrl.vvp
 * (benches/model/agree.py)
