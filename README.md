@@ -100,9 +100,14 @@ N = 10 (the four mid-code decks and the supply deck), takes its presets and
 its settling run's DCO from it, and runs its own settling run: the agree
 bench from a 4 LSB lag with I above lock, the loop bench from a 4 LSB lead
 with I 48 codes below lock. No bench reads another's output. `make test`
-runs six benches at once, and a command bench's further decks take cores
-from a pool of the other two (benches/cores.py, notes/ci-time-cores.md),
-so that no more ngspice processes run than the machine has cores.
+runs as many benches at once as the machine has cores, the longest first,
+and a command bench's further decks take a core only when one is free
+(benches/cores.py, notes/ci-time-cores.md), so that no more ngspice
+processes run than the machine has cores. Every transient deck but the
+osc bench's and the model's block decks runs on KLU (notes/ci-time-klu-osc.md,
+notes/model-decks-klu.md); every deck ends with `rusage`, and
+`python3 benches/deck_times.py` sums the decks' own times of a sign-off run
+by bench and corner.
 `make sim-whole` runs the whole loop in transistors for 400 ns from a start at lock (about 30 minutes on one thread), and the
 bench `agree_whole` the whole transistor loop from a phase step until it
 settles.

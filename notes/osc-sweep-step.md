@@ -32,3 +32,12 @@ takes a 5 ps maximum step, since 10 ps stopped there.
 **Fix.** The sweep's transient takes 10 ps at every corner (at typ and slow
 it did already); the other runs keep 5 ps at the cold corner. About 280 s
 less at fast.
+
+**The bench with it** (`signoff sim signoff/pll.toml osc --corner fast
+--out build/work/osc_fast`, PLL_LONE_CORES=1, 2026-12-22 17:09-17:29, beside
+one to three other ngspice processes): 1167 s, 19.5 minutes. Against the
+clean-clone run: f_low_ghz 0.737188 (0.736913), f_high_ghz 1.94871
+(1.94613, +0.13 %), overlap_pct 50.50 (51.04; the least overlap is the
+difference of two band ends as a share of a band's span, so the band ends'
+0.1-0.26 % moves it by 1.1 % of itself), k_ratio_max 1.549 (1.538),
+kvdd_pct_per_v 0.2993 (0.2994), p_gain_khz equal.
