@@ -29,7 +29,20 @@ operating point converges by dynamic gmin (a 2 ns copy of the deck from
 **Fix.**
 
 - The agree deck keeps KLU and takes the 1 pS shunt (`.option
-  rshunt=1e12`, benches/model/agree.sp). Its run at fast: see below.
+  rshunt=1e12`, benches/model/agree.sp). The bench at fast with it
+  (`signoff sim signoff/pll.toml agree --corner fast --out
+  build/work/agree_fast`, PLL_LONE_CORES=3, 16:28-17:00): locked 1,
+  step_error_pct 3.1, where rehearsal R8 read 4.2 on Sparse. The same
+  transistor deck on Sparse, with no shunt, from the same folder (fit,
+  presets and logic alike; by hand in /tmp/agsp, 17:06-17:31, judged by
+  `python3 benches/model/agree.py /tmp/agsp`): step_error_pct 4.3. The two
+  runs take the same codes at every edge (e_step 7, p_step 62,
+  code_mismatch_edges 0, count and sign right); the ring's phase over the
+  response reads 3.111 against 3.129 LSB. The step error is the largest of
+  16 per-edge differences as a share of the 3 LSB step: 3.1 against 4.3 %
+  is 0.036 LSB, 2.3 ps on one edge, the level at which the two solvers'
+  time points (23,005 and 23,056 accepted) place a crossing. Deck time at
+  fast: 1300 s on KLU, 1492 s on Sparse.
 - The model decks stay on Sparse. The mid decks on KLU ran 94-112 s at slow
   against 108-138 s on Sparse in the clean-clone run, about a fifth less,
   but an operating point that depends on which lead converges is not taken.
@@ -41,4 +54,5 @@ operating point converges by dynamic gmin (a 2 ns copy of the deck from
 |---|---|---|---|
 | model, mid0..mid3, slow | 138 / 108 / 138 / 126 s (clean-clone run, 8 processes on 8 cores) | 94 / 98 / 107 / 112 s (4 processes) | operating point from another lead; not taken |
 | agree, transistor deck, typ | 396 s, 60 ns | 231 s, 60 ns, same points | notes/loop-decks-ic-start.md |
+| agree, transistor deck, fast | 1492 s, step error 4.3 % | 1300 s with the shunt, 3.1 % | same codes at every edge |
 | tdc, taps, osc | | | notes/ci-time-klu-tdc-taps.md, notes/ci-time-klu-osc.md |
