@@ -31,8 +31,11 @@ operating point converges by dynamic gmin (a 2 ns copy of the deck from
 - The agree deck keeps KLU and takes the 1 pS shunt (`.option
   rshunt=1e12`, benches/model/agree.sp). The bench at fast with it
   (`signoff sim signoff/pll.toml agree --corner fast --out
-  build/work/agree_fast`, PLL_LONE_CORES=3, 16:28-17:00): locked 1,
-  step_error_pct 3.1, where rehearsal R8 read 4.2 on Sparse. The same
+  build/work/agree_fast`, PLL_LONE_CORES=3, 16:28-17:00; its fit's block decks ran on KLU, the
+  attempt above being in the tree then: lock code 2435 where the Sparse
+  fit gives 2436): locked 1, step_error_pct 3.1, where rehearsal R8 read
+  4.2 on Sparse. The clean-clone run of ecad46b (notes/ci-time-lean-signoff.md),
+  with the Sparse fit: locked 1, step_error_pct 3.1. The same
   transistor deck on Sparse, with no shunt, from the same folder (fit,
   presets and logic alike; by hand in /tmp/agsp, 17:06-17:31, judged by
   `python3 benches/model/agree.py /tmp/agsp`): step_error_pct 4.3. The two
