@@ -1,15 +1,17 @@
 Design review
 =============
 
-The plan was reviewed four times: R1-R16 on the first plan, R17-R31 and
+The plan was reviewed five times: R1-R16 on the first plan, R17-R31 and
 R38 on the first transistor loop, R32-R37 on the second revision of the
-plan, R39-R58 on the corners work. A second review of the plan added five
+plan, R39-R58 on the corners work, R59-R63 before the ring is drawn (R62
+alone is built so far; R59-R61 and R63 are in signoff/pending under
+review_round5). A second review of the plan added five
 cases (C1-C5, C5 being R28). Each row gives the failing case in short, its
 severity, the fix taken into the design, the run that covers it and where
 it stands. Status words: *fixed* (built and shown by the named run),
 *built* (in the design, its run still missing or failing somewhere), *open*
 (not built, or its run fails; listed in signoff/pending with the reason).
-Figures are schematic figures from the named runs of 2026-12-20 and 21;
+Figures are schematic figures from the named runs of 2026-12-20 to 22;
 "logic bench" is ``make logic-bench``.
 
 .. list-table::
@@ -393,4 +395,10 @@ Figures are schematic figures from the named runs of 2026-12-20 and 21;
      - high
      - each bench's longest run under half its minutes, never more ngspice processes than cores, no limit by seconds, two clean-clone runs alike
      - sign-off run
-     - built in part: no wall-clock limit; the decks that start the ring seek their operating point at its balanced point (.nodeset, benches/ring_balance.inc), a deck's operating point fails only on ngspice's own verdict, and the noise at the lock point or the bench fails (notes/model-noise-operating-point-fast.md); the agree deck's xtrtol 2 ran through at fast where 7 stopped (notes/agree-fast-timestep.md); make signoff runs six benches at once and the command benches' further decks take cores from a pool of two (benches/cores.py, notes/ci-time-cores.md); longest runs, two benches sharing one pool core: agree 35.6 of its 80 minutes (fast), model 21.6 of 80 (fast), loop 20.9 of 45 (typ; the runs of R45); the clean-clone rehearsal R8 of e7a7207 (2026-12-22 00:17-01:43) ended SIGNOFF OPEN in 86 minutes, over the 60 (ci_time); two runs alike not yet shown
+     - built in part: no wall-clock limit; the decks that start the ring seek their operating point at its balanced point (.nodeset, benches/ring_balance.inc), a deck's operating point fails only on ngspice's own verdict, and the noise at the lock point or the bench fails (notes/model-noise-operating-point-fast.md); make signoff runs as many benches as cores and a command bench's further decks take a core only when one is free (benches/cores.py, notes/ci-time-cores.md); the tdc deck at fast runs through at xtrtol 2 (notes/tdc-fast-abort.md) in both clean-clone runs of 2026-12-22 (8430e47, 15:32-16:30, and ecad46b, 17:36-18:33, "R9"), and the model bench, the taps bench and tdc at slow and typ gave the same figures to the last printed digit in the two; R9 took 56.9 minutes (notes/ci-time-lean-signoff.md); open: agree at fast ran 54.7 of its 80 minutes and loop at typ 27.9 of its 45, their decks one after another while signoff held every core (ci_time)
+   * - R62
+     - CI passes its 120 minutes only by luck: a clean-clone run of 28d8d37 ran 150 minutes and failed, its command benches waiting for cores and starting late in the lock's row order; about 780 CPU-minutes
+     - high
+     - rows and corners in the lock ordered so the longest runs start first; KLU in the transient decks; the impulse-sensitivity and noise decks only where a row reads jitter; faults aimed at short benches; the sign-off stage at most 55 minutes on 8 cores with the extracted ring
+     - clean-clone run R9 (ecad46b, 2026-12-22 17:36-18:33); ``python3 benches/deck_times.py`` on its folder
+     - built in part: signoff/pll.limits.toml is the lock's copy (fast, slow, typ; tdc, flow, agree, osc, model, loop, taps, logic); KLU in the tdc, taps, agree, loop and settling decks, with a 1 pS shunt in the agree deck (its operating point at fast, notes/model-decks-klu.md), osc and the model's block decks on Sparse (KLU lost operating points there: notes/ci-time-klu-osc.md, notes/model-decks-klu.md); the model bench runs its kick and noise decks only at slow and typ, the corners whose rows read jitter (benches/model/run.py reads them from the lock); osc's sweep at 10 ps (notes/osc-sweep-step.md); every deck ends with rusage; R9: 56.9 minutes in all, the sign-off stage 54.7 minutes and 393.8 CPU-minutes of decks, SIGNOFF OPEN, every figure within 1 % of R8 or explained (notes/ci-time-lean-signoff.md); open: two runs over half their minutes (ci_time), the .ic start of the loop decks (it moved the agree deck's step error to 35.6 %, notes/loop-decks-ic-start.md), the extracted ring, the flow and three more faults not yet in the run (lean_signoff)
