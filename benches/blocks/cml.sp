@@ -65,6 +65,8 @@ Cfsn fsn 0 200f
 
 .control
 set num_threads=1
+* klu for the transients (notes/ci-time-klu-blocks.md)
+option klu
 * band 4 at mid code; from 40 ns the latch's rail steps -50 and +50 mV,
 * then the buffer's
 tran 2p 68n 0 5p

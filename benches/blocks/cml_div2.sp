@@ -30,6 +30,8 @@ xlat vcc 0 vbn b1p b1n ckp ckn flp fln cml_latch
 
 .control
 set num_threads=1
+* klu for the transients (notes/ci-time-klu-blocks.md)
+option klu
 setplot const
 let fmax = 0
 let ok = 1

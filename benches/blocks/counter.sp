@@ -91,6 +91,8 @@ Cu1 u1 0 3f
 
 .control
 set num_threads=1
+* klu for the transients (notes/ci-time-klu-blocks.md)
+option klu
 let vh = 0.6
 * 1. counter in the loop's conditions
 tran 1p 16n 0 2p

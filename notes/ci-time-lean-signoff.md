@@ -84,3 +84,7 @@ loop_lock 1) are equal. The model bench, the taps bench and tdc at slow
 and typ gave the same figures to the last printed digit in both clean-clone
 runs; the model bench at fast prints no jitter now, as no row reads it
 there.
+
+At slow and typ the supply-AC deck and the noise deck each find the same
+operating point at the lock code (the supply-AC deck about 40 s): kept as
+two decks so that fast runs the AC analysis alone.
