@@ -395,7 +395,7 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
      - high
      - each bench's longest run under half its minutes, never more ngspice processes than cores, no limit by seconds, two clean-clone runs alike
      - sign-off run
-     - built in part: no wall-clock limit; the decks that start the ring seek their operating point at its balanced point (.nodeset, benches/ring_balance.inc), a deck's operating point fails only on ngspice's own verdict, and the noise at the lock point or the bench fails (notes/model-noise-operating-point-fast.md); make signoff runs as many benches as cores and a command bench's further decks take a core only when one is free (benches/cores.py, notes/ci-time-cores.md); the tdc deck at fast runs through at xtrtol 2 (notes/tdc-fast-abort.md) in both clean-clone runs of 2026-12-22 (8430e47, 15:32-16:30, and ecad46b, 17:36-18:33, "R9"), and the model bench, the taps bench and tdc at slow and typ gave the same figures to the last printed digit in the two; R9 took 56.9 minutes (notes/ci-time-lean-signoff.md); open: agree at fast ran 54.7 of its 80 minutes and loop at typ 27.9 of its 45, their decks one after another while signoff held every core (ci_time)
+     - built in part: no wall-clock limit; the decks that start the ring seek their operating point at its balanced point (.nodeset, benches/ring_balance.inc), a deck's operating point fails only on ngspice's own verdict, and the noise at the lock point or the bench fails (notes/model-noise-operating-point-fast.md); make signoff runs as many benches as cores and a command bench's further decks take a core only when one is free (benches/cores.py, notes/ci-time-cores.md); the tdc deck at fast runs through at xtrtol 2 (notes/tdc-fast-abort.md) in both clean-clone runs of 2026-12-22 (8430e47, 15:32-16:30, and ecad46b, 17:36-18:33, "R9"), and the model bench, the taps bench and tdc at slow and typ gave the same figures to the last printed digit in the two; R9 took 56.9 minutes (notes/ci-time-lean-signoff.md); a second clean-clone run, of 1279261 (19:04-19:55, 51.2 minutes), gave every figure of R9 to the last digit; open: agree at fast ran 54.7 of its 80 minutes and loop at typ 27.9 of its 45, their decks one after another while signoff held every core (ci_time)
    * - R62
      - CI passes its 120 minutes only by luck: a clean-clone run of 28d8d37 ran 150 minutes and failed, its command benches waiting for cores and starting late in the lock's row order; about 780 CPU-minutes
      - high

@@ -59,7 +59,7 @@ agree 132.6, model 106.2, loop 34.8, taps 16.1; notes/ci-time-lean-signoff.md,
 which also lists each run's wall time). Two runs were over half their
 minutes: the agree bench at fast (54.7 of 80), whose decks ran one after
 another while signoff held every core, and the loop bench at typ (27.9 of
-45) (pending row ci_time). Against rehearsal R8 (clean clone of e7a7207,
+45) (pending row ci_time). A second clean-clone run, of 1279261 (19:04-19:55, 51.2 minutes, 361.0 CPU-minutes), gave every figure equal to R9's. Against rehearsal R8 (clean clone of e7a7207,
 86 minutes) the rows moved by under 1 % but sec_margin at fast (30.4 to
 41.4 ps, the tdc deck's step), band_overlap at fast (51.0 to 50.5 %, the osc
 sweep at 10 ps), model_agreement (3.2 / 3.5 / 4.2 to 2.7 / 3.5 / 3.1 %) and

@@ -88,3 +88,14 @@ there.
 At slow and typ the supply-AC deck and the noise deck each find the same
 operating point at the lock code (the supply-AC deck about 40 s): kept as
 two decks so that fast runs the AC analysis alone.
+
+**Repeated** on a clean clone of 1279261 (`bash .ci/run`, empty HOME,
+2026-12-22 19:04-19:55, the commits after ecad46b being notes, the README,
+the review table, the pending list and three block design benches that the
+sign-off does not run): SIGNOFF OPEN, exit 0, 51.2 minutes in all (sign-off
+rows 2959 s, fault 79 s), 361.0 CPU-minutes of decks (agree 49.3 / 35.5 /
+38.0 at fast / slow / typ, model 31.1 / 27.5 / 29.9, tdc 27.1 / 16.8 / 17.4,
+osc 18.4 / 14.1 / 10.8, loop 29.4, taps 15.8). Every figure of report.json,
+every printed figure of the model, agree and loop benches and every post
+figure of osc and tdc equal R9's to the last digit. agree at fast again ran
+over half its minutes (49.3 of 80) and loop at typ 22.9 of 45.
