@@ -7,6 +7,8 @@ under f_ref). It is drawn by shaping seeded white Gaussian noise in
 frequency, so every run with the same seed draws the same sequence.
 """
 
+import math
+
 import numpy as np
 
 
@@ -32,6 +34,43 @@ def fm_cycles(n, f_ref, white, flicker_1hz, seed):
 
 def white(n, rms, seed):
     return np.random.default_rng(seed).standard_normal(n) * rms
+
+
+def white_density(rms, f_s):
+    """One-sided density of a white sequence of rms at rate f_s, over 0..f_s/2."""
+    return 2.0 * rms * rms / f_s
+
+
+def band_rms(freq, density, f_lo, f_hi):
+    """rms of a one-sided density on a uniform grid, summed over f_lo..f_hi."""
+    freq, density = np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
+    if freq.shape != density.shape or freq.size < 2 or not np.all(np.isfinite(density)):
+        raise ValueError("density and grid do not match or hold a non-number")
+    df = freq[1] - freq[0]
+    if not df > 0 or not np.allclose(np.diff(freq), df, rtol=1e-9, atol=0.0):
+        raise ValueError("grid is not uniform and rising")
+    inside = (freq >= f_lo) & (freq <= f_hi * (1 + 1e-12))
+    return float(np.sqrt(np.sum(density[inside]) * df))
+
+
+def edge_rms_input(v_rms, slope):
+    """Time error of an edge from a voltage noise of v_rms on a node that
+    passes its threshold at slope (V/s)."""
+    if not (v_rms >= 0 and slope > 0):
+        raise ValueError(f"input noise {v_rms} V, slope {slope} V/s")
+    return v_rms / slope
+
+
+def edge_rms_stage(s_i, c, slope, swing):
+    """Time error of a switching stage's edge from its own white current
+    noise s_i (A^2/Hz, one-sided) into its output node of capacitance c:
+    the node integrates the noise while it slews through half the swing
+    before the crossing, so sigma_q^2 = s_i t / 2 with t = swing / (2 slope),
+    and the crossing moves by sigma_q / (c slope)."""
+    if not (s_i >= 0 and c > 0 and slope > 0 and swing > 0):
+        raise ValueError(f"stage noise {s_i} A^2/Hz, {c} F, {slope} V/s, swing {swing} V")
+    t = 0.5 * swing / slope
+    return math.sqrt(0.5 * s_i * t) / (c * slope)
 
 
 def psd(x, f_s, segment):

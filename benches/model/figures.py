@@ -86,14 +86,12 @@ def jitter_parts(params, seed=11, psd_path=None):
     h = loop.closed_loop(freq[1:], k, kp, ki, params.p_per_i, d_p, d_i, params.f_ref_hz)
     w = (2 * np.pi * freq[1:]) ** 2 * f_out ** 2
     q = 1.0 / (16 * freq_hz(band, code, 0, params))          # one phase step, seconds
-    lin = {"lin_quant": np.abs(h) ** 2 * np.full(len(h), 2 * q ** 2 / 12 / params.f_ref_hz),
+    lin = {"lin_quant": np.abs(h) ** 2 * noise.white_density(q / math.sqrt(12), params.f_ref_hz),
            "lin_ring": np.abs(1 - h) ** 2 * (params.ring_fm_white + params.ring_fm_flicker_1hz / freq[1:]) / w,
            "lin_dac": np.abs(1 - h) ** 2 * (params.dac_fm_white + params.dac_fm_flicker_1hz / freq[1:]) / w,
-           "lin_ref": np.abs(h) ** 2 * np.full(len(h), 2 * ref_rms ** 2 / params.f_ref_hz)}
-    inside = (freq[1:] >= 1e4) & (freq[1:] <= 5e7)
-    df = freq[1] - freq[0]
+           "lin_ref": np.abs(h) ** 2 * noise.white_density(ref_rms, params.f_ref_hz)}
     for name, dens in lin.items():
-        out[name] = float(np.sqrt(np.sum(dens[inside]) * df))
+        out[name] = noise.band_rms(freq[1:], dens, 1e4, 5e7)
         spectra[name] = np.concatenate([[0.0], dens])
     out["lin"] = math.sqrt(sum(out[name] ** 2 for name in lin))
     out["jitter"] = max(out["lin"], out["all"])

@@ -25,6 +25,8 @@ Cupd ck_upd 0 20f
 Inode @KICKP@ @KICKN@ dc 0 ac 1
 Ictl xpll.pfine 0 dc 0 ac 1
 Ibn xpll.vbn 0 dc 0 ac 1
+Icka xpll.xref.n1 0 dc 0 ac 1
+Ickb xpll.ck_sa 0 dc 0 ac 1
 
 * The ring rests at its balanced point, the crossing where its impulse
 * sensitivity peaks. Spot densities, per device and kind, at one frequency
@@ -56,7 +58,9 @@ noise v(xpll.vbn) Ibn lin 1 10k 10k 1
 echo "@section vbn_flicker" >> noise.txt
 print all >> noise.txt
 * the reference path at ck_sa's trip point, found by two sweeps of the
-* reference: ref_buf's input-referred noise over the jitter band
+* reference. An edge samples each node's noise over the node's whole band,
+* so the input is integrated to 200 GHz; each stage's own current noise is
+* a spot density at 1 GHz, and its node's capacitance is read at 10 GHz
 dc Vref 0 @VDDV@ 4m
 meas dc vtrip when v(xpll.ck_sa)=@HALF@ cross=1
 let lo = vtrip - 4m
@@ -65,10 +69,21 @@ dc Vref $&lo $&hi 10u
 meas dc vtrip2 when v(xpll.ck_sa)=@HALF@ cross=1
 alter vref dc = $&vtrip2
 op
-noise v(xpll.ck_sa) Vref dec 20 10k 50meg
-echo "@section ref_path" >> noise.txt
-print v(xpll.ck_sa) >> noise.txt
-print inoise_total onoise_total >> noise.txt
+noise v(refin) Vref dec 10 10k 200g
+echo "@section ref_in" >> noise.txt
+print onoise_total >> noise.txt
+noise v(xpll.xref.n1) Icka lin 1 1g 1g 1
+echo "@section ref_n1_white" >> noise.txt
+print all >> noise.txt
+noise v(xpll.xref.n1) Icka lin 1 10g 10g 1
+echo "@section ref_n1_cap" >> noise.txt
+print all >> noise.txt
+noise v(xpll.ck_sa) Ickb lin 1 1g 1g 1
+echo "@section ref_cksa_white" >> noise.txt
+print all >> noise.txt
+noise v(xpll.ck_sa) Ickb lin 1 10g 10g 1
+echo "@section ref_cksa_cap" >> noise.txt
+print all >> noise.txt
 rusage all
 .endc
 .end

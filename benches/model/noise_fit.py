@@ -9,7 +9,7 @@ import re
 import numpy as np
 
 from decks import VDD
-from model import fit
+from model import fit, noise
 
 KICK_Q, KICK_W = 3e-15, 20e-12
 KICK_SPACING = 3              # ring periods from one kick to the next
@@ -44,28 +44,61 @@ def isf_pwl(t_first, period):
         times.append(tk)
     return " ".join(pts), times
 
-def ref_path_noise(bench, spectra, supply_plan_starts):
-    """ref_buf's input-referred noise over 10 kHz to 50 MHz at ck_sa's trip
-    point (the noise deck's ref_path section), and the reference's slope
-    at its mid-level crossings in the supply deck, where it runs into
-    ref_buf through its source resistance: the time jitter of ck_sa's edge
-    is their ratio."""
-    found = re.search(r"(?m)^@section ref_path\s*$(.*)", spectra, re.S)
-    value = re.search(r"(?m)^\s*inoise_total\s*=\s*(\S+)", found.group(1)) if found else None
-    if value is None:
-        raise RuntimeError("noise deck: no ref_path section with inoise_total")
-    v_in = float(value.group(1))
-    w = fit.read_table(os.path.join(bench.workdir, "supply.txt"), ("rin",))
-    t, rin = w["time"], w["rin"]
-    slope = np.gradient(rin, t)
-    ups = fit.crossings(t, rin, 0.5 * VDD)
+REF_STAGES = (("n1", "xpll.xref.xmi_"), ("cksa", "xpll.xref.xmsa_"))   # node, its own devices
+REF_CAP_HZ = 10e9                 # the cap sections' spot frequency
+
+
+def ref_path_slopes(bench):
+    """The slopes (V/s) of refin, n1 and ck_sa at their mid-level crossings
+    after each rising reference edge of the supply deck, median over edges."""
+    w = fit.read_table(os.path.join(bench.workdir, "supply.txt"), ("rin", "n1", "cksa"))
+    return edge_slopes(w["time"], {name: w[name] for name in ("rin", "n1", "cksa")}, 0.5 * VDD)
+
+
+def edge_slopes(t, waves, level):
+    """refin rises, n1 falls, ck_sa rises: each node's steepest slope within
+    20 ps of its first crossing in the 300 ps after refin's."""
+    ups = fit.crossings(t, waves["rin"], level)
     if len(ups) < 2:
         raise RuntimeError("supply deck: the reference does not cross mid-level")
-    slews = [float(np.max(slope[(t > u - 20e-12) & (t < u + 20e-12)])) for u in ups]
-    slew = float(np.median(slews))
-    if not (v_in > 0 and math.isfinite(v_in) and slew > 0):
-        raise RuntimeError(f"reference path: noise {v_in} V, slope {slew} V/s")
-    return v_in, slew
+    out = {}
+    for name, rising in (("rin", True), ("n1", False), ("cksa", True)):
+        slope = np.gradient(waves[name], t) * (1 if rising else -1)
+        found = []
+        for u in ups:
+            near = fit.crossings(t, waves[name], level, rising=rising)
+            near = near[(near >= u - 1e-12) & (near < u + 300e-12)]
+            if len(near):
+                found.append(float(np.max(slope[(t > near[0] - 20e-12) & (t < near[0] + 20e-12)])))
+        if len(found) < 2 or not np.median(found) > 0:
+            raise RuntimeError(f"supply deck: {name} has no edge after the reference's")
+        out[name] = float(np.median(found))
+    return out
+
+
+def ref_path_noise(spectra, slopes, swing):
+    """ck_sa's edge time error (s rms) and its parts: refin's noise over its
+    whole band (the source resistance on ref_buf's input) over refin's
+    slope, and each stage's own white current noise into its output node
+    (n1: the input inverter, ck_sa: its driver) integrated while the node
+    slews to its crossing."""
+    found = re.search(r"(?m)^@section ref_in\s*$(.*?)(?=^@section|\Z)", spectra, re.S)
+    value = re.search(r"(?m)^\s*onoise_total\s*=\s*(\S+)", found.group(1)) if found else None
+    if value is None:
+        raise RuntimeError("noise deck: no ref_in section with onoise_total")
+    v_in = float(value.group(1))
+    parts = {"v_in": v_in, "t_in": noise.edge_rms_input(v_in, slopes["rin"])}
+    for node, own in REF_STAGES:
+        devices, at_node = fit.read_noise(spectra, f"ref_{node}_white")
+        s_i = fit.spot_density(devices, at_node, lambda d: own in d, 0)
+        if not s_i > 0:
+            raise RuntimeError(f"noise deck: no own device noise at {node}")
+        _, (onoise, inoise) = fit.read_noise(spectra, f"ref_{node}_cap")
+        c = inoise / onoise / (2 * math.pi * REF_CAP_HZ)
+        parts[f"s_{node}"], parts[f"c_{node}"] = s_i, c
+        parts[f"t_{node}"] = noise.edge_rms_stage(s_i, c, slopes[node], swing)
+    parts["total"] = math.sqrt(sum(parts[k] ** 2 for k in ("t_in", "t_n1", "t_cksa")))
+    return parts
 
 
 def fit_isf(bench, kick_times):

@@ -22,7 +22,8 @@ from figures import N_JITTER, N_SET, extremes, jitter_parts, lock_figures, loop_
 from model import fit, loop
 from model.dco import freq_hz
 from model.params import BANDS, CODES, Params
-from noise_fit import BALANCE_V, KICK_SPACING, fit_isf, fit_noise, isf_pwl, ref_path_noise, ring_balance
+from noise_fit import (BALANCE_V, KICK_SPACING, fit_isf, fit_noise, isf_pwl, ref_path_noise, ref_path_slopes,
+                       ring_balance)
 from supply_fit import (BN_AMPS, DV, fit_pushing, fit_supply, kvdd_1mhz, pushing_plan, read_supply_ac,
                         reference_pwl, supply_plan, supply_pwl, tails_gain)
 
@@ -235,10 +236,17 @@ def fit_noise_params(bench, params, runs, kv, f_bn):
     # the free ring's white part as L(1 MHz), and its 1/f^3 corner
     params.ring_white_dbc = 10 * math.log10(params.ring_fm_white / (2 * 1e12))
     params.ring_corner_hz = params.ring_fm_flicker_1hz / params.ring_fm_white
-    ref_in, ref_slew = ref_path_noise(bench, spectra, runs["supply"][1])
-    params.ref_path_ps_rms = ref_in / ref_slew * 1e12
-    say("ref_in_noise_uv_rms", ref_in * 1e6)
-    say("ref_in_slew_v_per_ns", ref_slew * 1e-9)
+    slopes = ref_path_slopes(bench)
+    ref = ref_path_noise(spectra, slopes, VDD)
+    params.ref_path_ps_rms = ref["total"] * 1e12
+    say("ref_in_noise_uv_rms", ref["v_in"] * 1e6)
+    for node, name in (("rin", "in"), ("n1", "n1"), ("cksa", "cksa")):
+        say(f"ref_{name}_slew_v_per_ns", slopes[node] * 1e-9)
+    for node in ("n1", "cksa"):
+        say(f"ref_{node}_noise_pa_per_rthz", math.sqrt(ref[f"s_{node}"]) * 1e12)
+        say(f"ref_{node}_cap_ff", ref[f"c_{node}"] * 1e15)
+    for part in ("in", "n1", "cksa"):
+        say(f"ref_path_{part}_fs_rms", ref[f"t_{part}"] * 1e15)
     say("ref_path_ps_rms", params.ref_path_ps_rms)
     say("isf_rms_cycles_per_fc", math.sqrt(fit.periodic_mean(xs, gs ** 2)) * 1e-15)
     say("isf_dc_cycles_per_fc", fit.periodic_mean(xs, gs) * 1e-15)

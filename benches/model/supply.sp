@@ -43,11 +43,12 @@ let lat = v(xpll.lp) - v(xpll.ln)
 let fs = v(fsp) - v(fsn)
 let rin = v(refin)
 let cksa = v(xpll.ck_sa)
+let n1 = v(xpll.xref.n1)
 let upd = v(ck_upd)
 let vbn = v(xpll.vbn)
 let vd = v(xpll.pfine) - v(xpll.xring.vref)
 let ffq = v(ffq)
-wrdata @OUT@ ck lat fs rin cksa upd vbn vd ffq
+wrdata @OUT@ ck lat fs rin cksa upd vbn vd ffq n1
 rusage all
 .endc
 .end
