@@ -20,7 +20,7 @@ F_SAMPLE = 250e6
 NAMES = {"quant": "quantisation alone (edge model, noiseless run)",
          "lin_quant": "quantisation as white noise, through H (linear)",
          "lin_ring": "ring devices, vref and vbn, through 1 - H (linear)",
-         "lin_ref": "ref_buf's own .noise, through H (linear)",
+         "lin_ref": "reference path (refin, ref_buf's two stages), through H (linear)",
          "lin_dac": "DACs and control node, through 1 - H (linear)",
          "all": "all together (edge model)"}
 
