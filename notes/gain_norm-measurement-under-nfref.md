@@ -56,11 +56,15 @@ UTC).
 
 **Margin.** The highest frequency is N f_ref plus the P step, at most
 1.2137 GHz at the P-gain clamp (dsp 255, 198 kHz a unit), plus 0.1 % of
-preset error. P/2 then falls by at most 5.2 ps from its 416.7 ps at
-1.2 GHz, and both margins that hold P/2 move with it: from the slow run's
-least margin of 29.1 ps at 1.2 GHz that leaves at least 23.9 ps. The tdc
-bench prints the margin at 1.215 GHz (sec_margin_at_1g215_ps) from its
-next run.
+preset error, so the tdc bench now reads the corrector's margins at
+1.215 GHz as well as at 1.2 GHz (sec_margin_at_1g215_ps). `PLL_LONE_CORES=1
+signoff sim signoff/pll.toml tdc --corner slow -j 1 --out
+build/work/tdc_slow_norm`, 2026-12-22 21:53-22:09 UTC, commit 3dfc8eb:
+sec_margin_ps 31.0 (T_DC + P/2 - 2 D_B), sec_margin_at_1g215_ps 25.9,
+T_G 164.0 ps (bits 144.4, samplers 19.6), code_errors 0. Against the
+same margin at 1.26 GHz (9.2 ps in the run of 2026-12-21), every margin
+at slow now holds 15 ps wherever gain_norm runs the counter. The tdc
+bench was not re-run at typ and fast for this change.
 
 **Cost.** Up to two more pairs: normalisation takes up to 569 edges
 (5.7 us) against 377 before.
