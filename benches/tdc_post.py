@@ -8,7 +8,7 @@ import numpy as np
 from deck_values import read_values
 
 F_ROW = 1.2e9        # the row's P = 1/1.2 GHz
-F_NORM = 1.215e9     # gain_norm's highest ring frequency: N f_ref and the largest P step
+F_NORM = 1.26e9      # gain_norm's highest ring frequency
 N_EDGES = 64
 TOL_LSB = 0.25       # decode accepted within a quarter LSB of a code boundary
 SA_SEARCH = (0.0, 800e-12, 0.5e-12)
@@ -348,7 +348,7 @@ def analyse(run_dir):
         "margin_db_tg_ps": m[1] * ps,
         "margin_tdc_db_ps": m[2] * ps,
         "margin_p_tdc_tg_ps": m[3] * ps,
-        "sec_margin_at_1g215_ps": min(m_norm) * ps,
+        "sec_margin_at_1g26_ps": min(m_norm) * ps,
         "decode_off_lsb": decode_off(phi_dec, phi_true),
         "code_errors": errors,
     }

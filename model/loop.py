@@ -98,27 +98,6 @@ def local_k(params, band, code, span=256):
     return (freq_hz(band, code + span, 0, params) - freq_hz(band, code - span, 0, params)) / (2 * span)
 
 
-def gain_norm_k(params, band, lock):
-    """K (Hz a code) as gain_norm measures it for a ring that runs at N f_ref
-    at code lock: pairs of I codes 512 apart whose upper code stays at or
-    under the lock code. The first pair ends at mid-code, or at code 512
-    when mid-code runs above N f_ref; each further pair ends 32 codes and a
-    quarter of the last distance under the last preset, until the preset
-    lies within 224 codes above the pair's top or 256 under it, four pairs
-    at most."""
-    target = freq_hz(band, lock, 0, params)
-    centre = 256 if freq_hz(band, CODES // 2, 0, params) > target else 1792
-    for count in range(4):
-        f_hi, f_lo = freq_hz(band, centre + 256, 0, params), freq_hz(band, centre - 256, 0, params)
-        k = (f_hi - f_lo) / 512
-        preset = centre + (target - 0.5 * (f_hi + f_lo)) / k
-        top = preset - centre - 256
-        if count == 3 or -256 <= top <= 224:
-            return k
-        held = min(max(preset, 0), CODES - 1)
-        centre = int(min(max(held - 288 - abs(top) // 4, 256), 3839))
-
-
 # linear transfer of the loop
 def open_loop(f, k_hz, kp16, ki16, g, d_p, d_i, f_ref):
     """L(z) at frequencies f: phase error to ring phase, both in LSB."""

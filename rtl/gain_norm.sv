@@ -35,7 +35,7 @@ module gain_norm (
         IDLE, M_IP, M_IM, D_OFF, M_PP, M_PM, D_KP, D_KI, H_R, H_DI, H_DSI
     } step_t;
     step_t step;
-    logic [1:0] pass;                        // passes after the first, each ending under the preset (R6, R32)
+    logic  pass2;                            // second pass at preset +- 256 (R6)
 
     // one measurement: Phi summed over 32 or 64 clean periods
     logic        m_on, m_last;
@@ -66,20 +66,7 @@ module gain_norm (
     /* verilator lint_on UNUSEDSIGNAL */
     logic [8:0]         kp_n, ki_n;          // scaled, applied with the hop
     logic [11:0]        c_clamp;             // a centre with room for +- 256
-    logic signed [13:0] c_below, e_top, p_in;
-    logic [10:0]        e_quarter;
-    logic               above;
-    logic [11:0]        c_first;
-    // every I pair ends at or under N f_ref, so the counter stays where the
-    // corrector's margins hold (R32); a further pair ends 32 codes and a
-    // quarter of the last distance under the preset, since K bends
-    assign e_top   = preset_s - $signed({2'b00, center}) - 14'sd256;
-    assign e_quarter = (e_top < 14'sd0) ? 11'((-e_top) >>> 2) : 11'(e_top >>> 2);
-    assign p_in    = (preset_s < 14'sd0) ? 14'sd0 : (preset_s > 14'sd4095) ? 14'sd4095 : preset_s;
-    assign c_below = p_in - 14'sd288 - $signed({3'd0, e_quarter});
-    assign c_clamp = (c_below < 14'sd256) ? 12'd256 : (c_below > 14'sd3839) ? 12'd3839 : 12'(c_below);
-    assign above   = s_old > {2'b00, n, 8'h00};
-    assign c_first = above ? 12'd256 : 12'd1792;
+    assign c_clamp = (preset_s < 14'sd256) ? 12'd256 : (preset_s > 14'sd3839) ? 12'd3839 : 12'(preset_s);
     assign t64  = {2'b00, n, 10'd0};
     assign kp_h = kp * r_scale + 18'd128;
     assign ki_h = ki * r_scale + 18'd128;
@@ -87,7 +74,7 @@ module gain_norm (
     always_ff @(posedge ck_upd or negedge rst_n) begin
         if (!rst_n) begin
             step    <= IDLE;
-            pass    <= '0;
+            pass2   <= 1'b0;
             busy    <= 1'b0;
             done    <= 1'b0;
             fail    <= 1'b0;
@@ -133,9 +120,9 @@ module gain_norm (
                 IDLE: begin
                     if (start) begin
                         busy    <= 1'b1;
-                        pass    <= '0;
-                        center  <= c_first;
-                        i_drive <= c_first + 12'd256;
+                        pass2   <= 1'b0;
+                        center  <= 12'd2048;
+                        i_drive <= 12'd2048 + 12'd256;
                         p_drive <= '0;
                         step    <= M_IP;
                         m_on    <= 1'b1;
@@ -186,20 +173,20 @@ module gain_norm (
                     end
                 end
                 M_PP: begin
-                    if (!m_on) begin                    // entry: a further pass, or range
-                        if (pass != 2'd3 && (e_top > 14'sd224 || e_top < -14'sd256)) begin
-                            pass    <= pass + 2'd1;     // K again near the preset (R6)
+                    if (!m_on) begin                    // entry: range and second pass
+                        if (preset_s < 14'sd0 || preset_s > 14'sd4095) begin
+                            step <= IDLE;
+                            busy <= 1'b0;
+                            done <= 1'b1;
+                            fail <= 1'b1;
+                        end else if (!pass2 && (dv_quo > 24'd256)) begin
+                            pass2   <= 1'b1;            // K again at preset +- 256 (R6)
                             center  <= c_clamp;
                             i_drive <= c_clamp + 12'd256;
                             step    <= M_IP;
                             m_on    <= 1'b1;
                             k       <= '0;
                             acc     <= '0;
-                        end else if (preset_s < 14'sd0 || preset_s > 14'sd4095) begin
-                            step <= IDLE;
-                            busy <= 1'b0;
-                            done <= 1'b1;
-                            fail <= 1'b1;
                         end else begin
                             preset  <= 12'(preset_s);
                             i_drive <= 12'(preset_s);

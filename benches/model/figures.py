@@ -29,7 +29,7 @@ def loop_figures(params):
     for n in N_SET:
         band = loop.search_band(params, n)
         for share, code in ((10, 410), (50, 2048), (90, 3686)):
-            k_meas = loop.gain_norm_k(params, band, code)
+            k_meas = loop.local_k(params, band, code)
             kp, ki = loop.gain_norm(k_meas, params.p_per_i, params.f_ref_hz)
             k_here = loop.local_k(params, band, code, span=16)
             bw, pk = loop.bandwidth(lambda f: loop.closed_loop(f, k_here, kp, ki, params.p_per_i,
@@ -64,7 +64,7 @@ def jitter_parts(params, seed=11, psd_path=None):
     band = loop.search_band(params, n)
     code = loop.lock_code(params, band, n)
     k = loop.local_k(params, band, code)
-    kp, ki = loop.gain_norm(loop.gain_norm_k(params, band, code), params.p_per_i, params.f_ref_hz)
+    kp, ki = loop.gain_norm(k, params.p_per_i, params.f_ref_hz)
     m, skip = JITTER_EDGES, 2000
     ring = noise.fm_cycles(m, params.f_ref_hz, params.ring_fm_white, params.ring_fm_flicker_1hz, seed)
     dac = noise.fm_cycles(m, params.f_ref_hz, params.dac_fm_white, params.dac_fm_flicker_1hz, seed + 1)
@@ -112,7 +112,7 @@ def ripple_parts(params, seed=11):
     n = N_JITTER
     band = loop.search_band(params, n)
     code = loop.lock_code(params, band, n)
-    kp, ki = loop.gain_norm(loop.gain_norm_k(params, band, code), params.p_per_i, params.f_ref_hz)
+    kp, ki = loop.gain_norm(loop.local_k(params, band, code), params.p_per_i, params.f_ref_hz)
     edges, skip = 3000, 1000
     t = np.arange(edges) / params.f_ref_hz
     v = RIPPLE_V * np.sin(2 * math.pi * RIPPLE_HZ * t)

@@ -27,31 +27,15 @@ def scaled(gain, r):
 
 
 class Ring:
-    """Phase advance a period: 16n + k_i (i - i_lock) + k_p p, in LSB, with
-    K bent by a share of k_i across the band where asked; the highest
-    advance over 16n seen while gain_norm drives the codes is kept."""
+    """Phase advance a period: 16N + k_i (i - i_lock) + k_p p, in LSB."""
 
-    def __init__(self, k_i, k_p, i_lock, n=N, bend=0.0):
-        self.k_i, self.k_p, self.i_lock, self.n, self.bend = k_i, k_p, i_lock, n, bend
+    def __init__(self, k_i, k_p, i_lock):
+        self.k_i, self.k_p, self.i_lock = k_i, k_p, i_lock
         self.phi = 0.3
-        self.top_i = self.top_p = -1e9
-
-    def excess(self, i, p=0):
-        curve = self.bend * self.k_i / 4096 * ((i - 2048) ** 2 - (self.i_lock - 2048) ** 2)
-        return self.k_i * (i - self.i_lock) + curve + self.k_p * p
-
-    def s_mid(self):
-        """band search's Phi over 16 periods at mid-code."""
-        return min(max(round(16 * (16 * self.n + self.excess(2048))), 0), 16383)
 
     def dphi(self, i, p):
         old = self.phi
-        step = self.excess(i, p)
-        if p == 0:
-            self.top_i = max(self.top_i, step)
-        else:
-            self.top_p = max(self.top_p, step)
-        self.phi += 16 * self.n + step
+        self.phi += 16 * N + self.k_i * (i - self.i_lock) + self.k_p * p
         return (math.floor(self.phi) - math.floor(old)) % 512
 
 
@@ -87,10 +71,7 @@ async def start(dut):
 
 async def normalise(dut, ring, limit=1500):
     """start, then clock until done; (done edges, fail)."""
-    dut.n.value = ring.n
-    dut.s_old.value = ring.s_mid()
     await pulse(dut, ring, "start")
-    ring.top_i = ring.top_p = -1e9
     for k in range(limit):
         await clock(dut, ring)
         if uval(dut.done):
@@ -170,30 +151,3 @@ async def hop_scaling_exact(dut):
         if got != want:
             bad.append((s_old, s_new, kp0, ki0, got, want))
     assert not bad, f"(s_old, s_new, kp, ki, (kp, ki, di, dsi), want): {bad}"
-
-
-@cocotb.test()
-async def measurement_under_n_fref(dut):
-    """R32: at N = 12 in the top band (K and P gain near the slow corner's,
-    87 kHz a code), straight and with K bent by +-25 % across the band, and
-    lock codes from 548 to 3948, no I code that gain_norm drives runs the
-    ring more than 0.1 % above N f_ref (the preset's own error where K
-    bends), and p = +63 at the preset adds no more than its own step: the
-    counter never runs above 1.2 GHz plus the P step and 1.2 MHz, where
-    the corrector's margins were measured."""
-    await start(dut)
-    bad = []
-    for bend in (0.0, 0.25, -0.25):
-        for off in (-1500, -600, -100, 0, 30, 300, 1200, 1900):
-            ring = Ring(0.0139, 0.0141, 2048 + off, n=12, bend=bend)
-            k, fail = await normalise(dut, ring)
-            step_p = 63 * ring.k_p
-            top_ghz = (16 * 12 + max(ring.top_i, ring.top_p)) / 16 * 0.1
-            dut._log.info("bend %+.2f lock %d: highest I point %+.2f LSB, with p %+.2f LSB (P step %.2f), "
-                          "%.4f GHz, done after %s edges", bend, 2048 + off, ring.top_i, ring.top_p, step_p,
-                          top_ghz, k)
-            if k is None or fail:
-                bad.append((bend, off, "no result" if k is None else "fail"))
-            elif ring.top_i > 0.001 * 16 * 12 or ring.top_p > step_p + 0.001 * 16 * 12:
-                bad.append((bend, off, round(ring.top_i, 3), round(ring.top_p, 3), round(top_ghz, 4)))
-    assert not bad, f"(bend, lock offset, I excess, P excess in LSB a period, GHz): {bad}"

@@ -98,32 +98,6 @@ def test_search_band_and_lock_code():
         loop.lock_code(p, 0, 14)
 
 
-def bent(k0=80e3, bend=0.25):
-    """band 0 of a table whose K rises by bend either way across the codes:
-    f = f0 + k0 (c - 2048) + k0 bend (c - 2048)^2 / 4096."""
-    p = Params.nominal()
-    f = lambda c: 1.0e9 + k0 * (c - 2048) + k0 * bend * (c - 2048) ** 2 / 4096
-    p.tuning[0] = [(c, f(c)) for c in range(0, 4096, 32)] + [(4095, f(4095))]
-    return p, f
-
-
-def test_gain_norm_k_straight_band_is_the_local_k():
-    p = Params.nominal()
-    for code in (410, 2048, 3686):
-        assert loop.gain_norm_k(p, 3, code) == pytest.approx(loop.local_k(p, 3, code), rel=1e-9)
-
-
-def test_gain_norm_k_ends_under_the_lock_code():
-    p, f = bent()
-    # lock at mid-code: the first pair, 1536..2048, ends there
-    assert loop.gain_norm_k(p, 0, 2048) == pytest.approx((f(2048) - f(1536)) / 512, rel=1e-6)
-    # K rises with code: every pair lies under the lock code, so the
-    # measured K is below the local one, and above K at mid-code
-    for code in (2600, 3200, 3900):
-        k = loop.gain_norm_k(p, 0, code)
-        assert (f(2049) - f(2047)) / 2 < k < (f(code + 1) - f(code - 1)) / 2
-
-
 def test_extremes_both_orders():
     a = (8, 10, 0, 100, 6, 3.6e6, 1.5)
     b = (12, 90, 7, 120, 7, 4.4e6, 1.9)
