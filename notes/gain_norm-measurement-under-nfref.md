@@ -8,7 +8,10 @@ signoff sim signoff/pll.toml tdc --corner slow -j 1 --out
 build/work/tdc_slow_norm`, 2026-12-22 21:53-22:09 UTC) reads T_G 164.0 ps
 and sec_margin_ps 31.0 at 1.2 GHz (T_DC + P/2 - 2 D_B, with P/2 - T_DC -
 T_G at 32.6). Both margins fall with P/2, so at 1.26 GHz the least is
-11.2 ps and at 1.222 GHz 23.4 ps, against 15. A count error there moves
+11.2 ps against 15. The model's fitted table at slow (run
+build/work/model_slow_ref, 21:26-21:52 UTC) puts N = 12 at band 7, code
+2617, so the second pass's top runs at 1.2196 GHz, where the least
+margin is 24.3 ps; the 15 ps at 1.26 GHz that R32 asks for is not met. A count error there moves
 the measured K: dsi sums dphi over 32 periods, so a wrong count inside
 the window telescopes away, but one at either end of a window moves dsi
 by 16 LSB, 7 % of dsi = 228 at 87 kHz a code.
