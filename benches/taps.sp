@@ -1,4 +1,6 @@
 taps: the ring core's 16 phase steps with their real loads, one mismatch sample
+* the routes between the blocks: pll_top's own route subcircuits
+.include $ROOT/analog/pll_top.sp
 .param fband0=1 fband1=1 fband2=0
 * a 10 na shunt at 1 v on every node for the operating point: without it 7 of
 * 30 samples at fast found none, at 1 gohm 2; it moves f by +0.4 % at fast
@@ -85,6 +87,15 @@ xbuf vcc 0 vbn fl_p fl_n fsp fsn cml_buf
 XCfsp fsp 0 cap_cmim w=11.4u l=11.4u                  ; ~200 fF: the converter's clock input
 XCfsn fsn 0 cap_cmim w=11.4u l=11.4u
 
+* the routes between the blocks, as pll_top carries them
+xrtap 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ ckp ckn lp ln pll_routes_taps
+xrnet 0 vbn iref ifine pfine band0 band1 band2
++ i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 p0 p1 p2 p3 p4 p5 p6
++ ck_sa ck_sec ck_upd s1 s2 s3 b0p b0n b1p b1n q0 q1 q2 q3 q4 ck_watch
++ c1_0 c1_1 c1_2 c1_3 c1_4 c2_0 c2_1 c2_2 c2_3 c2_4 c3_0 c3_1 c3_2 c3_3 c3_4
++ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 fl_p fl_n fsp fsn pll_routes
+
 * start: the ring from a frozen wave (stages 0-3 one way, 4-7 the other),
 * let go at t = 0; the dividers and the latch each set to one side, since
 * their clocks are ac-coupled and in dc both switches of every latch sit at
@@ -116,6 +127,8 @@ let d7 = v(ph7) - v(ph15)
 set wr_singlescale
 set wr_vecnames
 wrdata taps.txt d0 d1 d2 d3 d4 d5 d6 d7
+* single-ended taps at the flops' inputs, for their edges' slew
+wrdata taps_se.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 rusage all
 .endc
 .end

@@ -13,8 +13,8 @@ class Unreadable(Exception):
     pass
 
 
-def read_taps(path):
-    """(time, d) with d an 8 x n array; raises Unreadable."""
+def read_taps(path, columns=8):
+    """(time, d) with d a columns x n array; raises Unreadable."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -31,8 +31,8 @@ def read_taps(path):
             if number == 0:
                 continue
             raise Unreadable(f"{path}: line {number + 1} is not numeric")
-        if len(values) != 9:
-            raise Unreadable(f"{path}: line {number + 1} has {len(values)} columns, not 9")
+        if len(values) != columns + 1:
+            raise Unreadable(f"{path}: line {number + 1} has {len(values)} columns, not {columns + 1}")
         rows.append(values)
     if len(rows) < 10:
         raise Unreadable(f"{path}: {len(rows)} rows of data")
@@ -78,11 +78,44 @@ def phase_steps(time, d, settle=SETTLE_S):
     return mean[PHASES], np.diff(mean)
 
 
+def edge_slews(time, taps, settle=SETTLE_S):
+    """(fall, rise): the least 20-80 % slew of any falling and of any
+    rising edge of the single-ended taps, in V/s; each tap's levels are
+    its 2nd and 98th percentiles after settle."""
+    keep = time >= settle
+    time = time[keep]
+    fall, rise = np.inf, np.inf
+    for k, tap in enumerate(taps[:, keep]):
+        low, high = np.percentile(tap, [2, 98])
+        if high - low < 0.05:
+            raise Unreadable(f"tap {k} swings {1e3 * (high - low):.0f} mV")
+        v20, v80 = low + 0.2 * (high - low), low + 0.8 * (high - low)
+        for rising in (False, True):
+            t20 = crossings(time, tap - v20, rising)
+            t80 = crossings(time, tap - v80, rising)
+            spans = []
+            for start in (t80 if not rising else t20):
+                later = (t20 if not rising else t80)
+                later = later[later > start]
+                if len(later):
+                    spans.append(later[0] - start)
+            if len(spans) < MIN_PERIODS:
+                raise Unreadable(f"tap {k}: {len(spans)} whole edges after {settle * 1e9:g} ns")
+            slew = 0.6 * (high - low) / max(spans)
+            if rising:
+                rise = min(rise, slew)
+            else:
+                fall = min(fall, slew)
+    return fall, rise
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         time, d = read_taps(os.path.join(folder, "taps.txt"))
         period, steps = phase_steps(time, d)
+        time_se, taps = read_taps(os.path.join(folder, "taps_se.txt"), PHASES)
+        fall, rise = edge_slews(time_se, taps)
     except Unreadable as error:
         print(f"taps_post: {error}", file=sys.stderr)
         return 1
@@ -93,6 +126,8 @@ def main():
     print(f"step_max_ps = {1e12 * steps.max():.3f}")
     print(f"worst_step = {int(np.argmax(error_pct))}")
     print(f"step_error_pct = {error_pct.max():.3f}")
+    print(f"tap_fall_min_v_ns = {1e-9 * fall:.3f}")
+    print(f"tap_rise_min_v_ns = {1e-9 * rise:.3f}")
     return 0
 
 

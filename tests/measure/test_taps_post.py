@@ -30,12 +30,20 @@ def taps(positions, period=PERIOD, stop=16e-9, dt=1e-12):
     return np.array(columns).T
 
 
-def write(folder, data, header="time d0 d1 d2 d3 d4 d5 d6 d7"):
+def write(folder, data, header="time d0 d1 d2 d3 d4 d5 d6 d7", single=True):
+    """taps.txt, and taps_se.txt with each tap at 0.5 V +- half its pair's
+    difference (ph[k] and ph[k+8])."""
     path = os.path.join(folder, "taps.txt")
     with open(path, "w") as handle:
         handle.write(header + "\n")
         for row in data:
             handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    if single and data.shape[1] == 9:
+        taps_se = np.column_stack([data[:, 0], 0.5 + data[:, 1:] / 2, 0.5 - data[:, 1:] / 2])
+        with open(os.path.join(folder, "taps_se.txt"), "w") as handle:
+            handle.write("time " + " ".join(f"v(ph{k})" for k in range(16)) + "\n")
+            for row in taps_se:
+                handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
     return path
 
 
@@ -157,6 +165,23 @@ def test_one_period_after_settling_fails(tmp_path):
     code, figures = run(tmp_path)
     assert code != 0
     assert "step_error_pct" not in figures
+
+
+def test_edge_slews_read_from_single_taps(tmp_path):
+    # the wave's edges: 0.6 V in 40 ps differential, so each tap moves
+    # 0.3 V in 40 ps; 20-80 % of it in 24 ps
+    write(tmp_path, taps(ideal()))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["tap_fall_min_v_ns"] == pytest.approx(0.18 / 24e-12 * 1e-9, rel=0.05)
+    assert figures["tap_rise_min_v_ns"] == pytest.approx(0.18 / 24e-12 * 1e-9, rel=0.05)
+
+
+def test_missing_single_taps_fail(tmp_path):
+    write(tmp_path, taps(ideal()), single=False)
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert "tap_fall_min_v_ns" not in figures
 
 
 def test_missing_file_fails(tmp_path):
