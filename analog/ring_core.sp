@@ -42,7 +42,7 @@ XQtap vcc outp tap vss npn13G2 Nx=1 selft=0 dtemp=1.0
 XQtan vcc outn tan vss npn13G2 Nx=1 selft=0 dtemp=1.0
 XQtbp vcc outp tbp vss npn13G2 Nx=1 selft=0 dtemp=1.0
 XQtbn vcc outn tbn vss npn13G2 Nx=1 selft=0 dtemp=1.0
-XMtap tap vbn vss vss sg13_lv_nmos w=7u l=1u           ; 0.7 unit: keeps the ring under 10 mA at fast
+XMtap tap vbn vss vss sg13_lv_nmos w=7u l=1u           ; 0.7 unit: routed (4.3 fF) its fall still beats the rise; ring under 10 mA at fast
 XMtan tan vbn vss vss sg13_lv_nmos w=7u l=1u
 XMtbp tbp vbn vss vss sg13_lv_nmos w=7u l=1u
 XMtbn tbn vbn vss vss sg13_lv_nmos w=7u l=1u
