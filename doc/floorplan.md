@@ -114,10 +114,11 @@ Runs of 2026-12-22 on the schematic (the ring's in-cell wire estimates
 kept), each `signoff sim signoff/pll.toml BENCH --corner CORNER -j J --out
 build/work/routes/NAME` from this tree:
 
-| bench, corner | run (NAME, time) | with the routes | with the routes at zero |
+| bench, corner | run (NAME, time) | with the routes | before the routes |
 |---|---|---|---|
 | taps, typ, 30 samples | taps_typ, 21:35-21:42 (-j 2) | phase_step 12.26 % (sample 17), fall slew 1.525-1.718 V/ns, rise 1.357-1.526 V/ns | 12.2 % (clean-clone run R9) |
-| tdc, slow | tdc_slow, 21:42-21:58 | code_errors 0, sec_margin -44.86 ps | 31.0 ps (tdc_slow_bare, 22:00-22:18) |
+| taps, slow, 30 samples | taps_slow, 22:27-22:43 (-j 1) | phase_step 16.32 % (sample 17), fall slew 1.054-1.177 V/ns, rise 0.990-1.092 V/ns | 16.4 % (taps runs of 2026-12-22 00:02-00:15) |
+| tdc, slow | tdc_slow, 21:42-21:58 | code_errors 0, sec_margin -44.86 ps | 31.0 ps (tdc_slow_bare, 22:00-22:18: this tree, every route at zero) |
 | tdc, fast | tdc_fast, 21:42-22:11 | code_errors 0, sec_margin 33.05 ps | 41.4 ps (R9) |
 | tdc, typ | tdc_typ, 22:19-22:33 | code_errors 0, sec_margin 39.87 ps | 79.1 ps (R9) |
 
@@ -129,4 +130,5 @@ takes 44 ps off D_A and the counter's routes add 21-30 ps to T_D; the
 corrector's buffer A and ref_buf's copy of the star on ck_sec were sized
 with ck_sa unrouted (notes/routes-tdc-slow.md, signoff/pending
 pll:spec:sec_margin). At typ the margins are 118.8 / 39.9 / 132.6 /
-156.6 ps, at fast 66.9 / 33.1 / 190.7 / 235.8 ps. The taps' tails stay at 0.7 unit (notes/routes-tap-tails.md).
+156.6 ps, at fast 66.9 / 33.1 / 190.7 / 235.8 ps. The taps' tails stay at
+0.7 unit (notes/routes-tap-tails.md).
