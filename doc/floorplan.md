@@ -118,6 +118,7 @@ build/work/routes/NAME` from this tree:
 |---|---|---|---|
 | taps, typ, 30 samples | taps_typ, 21:35-21:42 (-j 2) | phase_step 12.26 % (sample 17), fall slew 1.525-1.718 V/ns, rise 1.357-1.526 V/ns | 12.2 % (clean-clone run R9) |
 | taps, slow, 30 samples | taps_slow, 22:27-22:43 (-j 1) | phase_step 16.32 % (sample 17), fall slew 1.054-1.177 V/ns, rise 0.990-1.092 V/ns | 16.4 % (taps runs of 2026-12-22 00:02-00:15) |
+| taps, fast, 30 samples | taps_fast, 22:35-22:56 (-j 1) | 27 of 30 samples ran (three lost their operating point on KLU, notes/routes-taps-fast-op.md): phase_step 9.40 % at most | 9.5 % (taps runs of 2026-12-22 00:02-00:15) |
 | tdc, slow | tdc_slow, 21:42-21:58 | code_errors 0, sec_margin -44.86 ps | 31.0 ps (tdc_slow_bare, 22:00-22:18: this tree, every route at zero) |
 | tdc, fast | tdc_fast, 21:42-22:11 | code_errors 0, sec_margin 33.05 ps | 41.4 ps (R9) |
 | tdc, typ | tdc_typ, 22:19-22:33 | code_errors 0, sec_margin 39.87 ps | 79.1 ps (R9) |
