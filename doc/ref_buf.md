@@ -16,8 +16,11 @@ every corner.
 `ck_upd` is an RC ramp (rppd and MIM) from vdd into a Schmitt trigger and
 three tapered inverters. A one-shot on each rising reference edge empties
 the ramp, so the ramp has the whole period at any reference duty. `ck_upd`
-rises about 4 ns after the reference edge and falls a few hundred
-picoseconds after the next one. The logic uses its rising edge only.
+rises about 5.8 ns after the reference edge at slow (4.8 ns at typ, 3.8 ns
+at fast) and falls a few hundred picoseconds after the next one. The logic
+uses its rising edge only. At slow that edge leaves the SA flops 2.6 ns to
+resolve and the logic 3.2 ns from sa to the p register (the design review's
+R61; the interfaces page gives the flow's constraints).
 
 ## Ports
 
@@ -27,7 +30,7 @@ picoseconds after the next one. The logic uses its rising edge only.
 | refin | input | 100 MHz reference, 1.2 V CMOS |
 | ck_sa | output | clock of the 8 SA flops (about 220 fF of star) |
 | ck_sec | output | clock of sec_delay |
-| ck_upd | output | clock of pll_ctrl, rising about 4 ns after refin |
+| ck_upd | output | clock of pll_ctrl, rising about 5.8 ns after refin at slow |
 
 ## Figures
 
@@ -39,26 +42,36 @@ source's mid-point to the loads' mid-point of the local vdd, in the second
 reference period. The supply of the branch and the flops is stepped 50 mV
 either side of the corner's own vdd, with the reference levels held.
 Run with `signoff sim signoff/pll.toml blk_ref_buf --corner CORNER -j 1
---out build/work/taps/RUN` on 2026-12-20 (typ: rb_typ1, 12:24-12:28; slow:
-rb_slow4, 12:11-12:15; fast: rb_fast1, 12:29-12:32).
+--out build/work/rb42_CORNER` on 2026-12-22 (slow and fast 21:13-21:15,
+typ 21:19-21:21 UTC), with the ramp's rppd at 42 um.
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| refin to ck_sa at the flop pins (ps) | 111.8 | 152.6 | 85.8 | |
-| ck_sec less ck_sa (ps) | 1.12 | 1.45 | 0.88 | at most 5 |
+| refin to ck_sa at the flop pins (ps) | 111.7 | 152.5 | 85.7 | |
+| ck_sec less ck_sa (ps) | 2.48 | 3.33 | 1.93 | at most 5 |
 | skew of the 8 SA clocks, schematic (ps) | 0 | 0 | 0 | at most 3, set by the drawn star |
-| ck_sa delay per mV of vdd (ps/mV) | -0.058 | -0.090 | -0.034 | at most 0.1 in size |
+| ck_sa delay per mV of vdd (ps/mV) | -0.057 | -0.089 | -0.034 | at most 0.1 in size |
 | the same to the flops' sampling edge (ps/mV) | -0.156 | -0.236 | -0.097 | |
 | ck_sa rise / fall, 10-90 % (ps) | 113 / 51 | 156 / 71 | 80 / 39 | |
-| refin to ck_upd rising (ns) | 3.91 | 4.83 | 3.09 | about 4 |
-| ck_upd falls after the next refin edge (ns) | 0.43 | 0.60 | 0.31 | |
-| ck_upd delay per mV of vdd (ps/mV) | -2.34 | -3.10 | -1.58 | |
-| ramp above the Schmitt trip, worst of duty 40/50/60 % (mV) | 407 | 331 | 483 | at least 100 |
-| ramp floor during the reset (mV) | 5.8 | 9.4 | 3.4 | |
-| one-shot width (ps) | 269 | 361 | 203 | |
-| one-shot peak above vdd/2 (mV) | 580 | 539 | 616 | at least 100 |
+| refin to ck_upd rising (ns) | 4.79 | 5.89 | 3.79 | about 5.8 at slow (R61) |
+| the same at vdd + 50 mV (ns, from the row below) | 4.65 | 5.71 | 3.70 | |
+| ck_upd falls after the next refin edge (ns) | 0.42 | 0.59 | 0.31 | |
+| ck_upd delay per mV of vdd (ps/mV) | -2.70 | -3.54 | -1.84 | |
+| ramp above the Schmitt trip, worst of duty 40/50/60 % (mV) | 345 | 256 | 438 | at least 100 |
+| ramp floor during the reset (mV) | 3.4 | 6.4 | 0.0 | |
+| one-shot width (ps) | 269 | 361 | 202 | |
+| one-shot peak above vdd/2 (mV) | 585 | 545 | 619 | at least 100 |
 | periods without exactly one ck_upd edge | 0 | 0 | 0 | 0 |
-| supply current (uA) | 152 | 145 | 160 | |
+| supply current (uA) | 153 | 145 | 161 | |
+
+ck_sec less ck_sa reads 1.1-2.0 ps more than in the first cut's runs of
+2026-12-20 (1.12 / 1.45 / 0.88 ps): sec_delay's buffer A became an
+inverter pair on 2026-12-21, which loads ck_sec differently; the clock path
+of ref_buf has not changed since. The ramp's longer rppd (33 to 42 um) moved
+ck_upd by 0.9-1.1 ns and left the ramp 256 mV above the upper trip at slow
+(331 mV before); `ck_upd`'s spread over corners (3.8 to 5.9 ns) is the
+rppd's and the MIM's spread with the Schmitt's threshold, and the model
+reads each corner's own figure from its deck.
 
 The ramp's lower trip (about 0.5 V) is cleared by the reset, which empties
 the ramp to under 10 mV at every corner; it is not measured on its own. The
