@@ -64,7 +64,7 @@ def gain_norm(k_hz, g, f_ref):
     dsp (64 periods, 126 P codes) and dsi (32 periods, 512 I codes):
     16 kp = KP_NUM / dsp and 16 ki = KI_NUM / dsi, quotients rounded as the
     block's divider does ((2 NUM + d) div 2d), kp within 1..511, ki at least
-    1, the counts clamped to the block's range (alpha = 32 kp g K T = 0.18)."""
+    1, the counts clamped to the block's range (alpha = 32 kp g K T = 0.1728)."""
     c = rtl_constants()
     t = 1.0 / f_ref
     dsp = min(max(int(round(64 * 16 * 126 * g * k_hz * t)), c["DSP_MIN"]), c["DSP_MAX"])

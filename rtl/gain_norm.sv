@@ -23,10 +23,10 @@ module gain_norm (
     output logic [11:0]      di              // band step in I codes
 );
 
-    // alpha = 32 kp K_p T_ref = 0.18 (R1), dsp = 64*16*126 K_p T_ref: 16 kp = 11612/dsp
-    // ki = kp/24 through the I path,       dsi = 32*16*512 K T_ref:   16 ki = 983/dsi
-    localparam int KP_NUM = 11612;
-    localparam int KI_NUM = 983;
+    // alpha = 32 kp K_p T_ref = 0.1728 (R1, R61), dsp = 64*16*126 K_p T_ref: 16 kp = 11148/dsp
+    // ki = kp/24 through the I path,          dsi = 32*16*512 K T_ref:   16 ki = 944/dsi
+    localparam int KP_NUM = 11148;
+    localparam int KI_NUM = 944;
     localparam logic [9:0] DSI_MIN = 10'd64,  DSI_MAX = 10'd511;   // K 24..195 kHz/code
     localparam logic [7:0] DSP_MIN = 8'd24,   DSP_MAX = 8'd255;    // P gain 19..198 kHz/unit
     localparam int SETTLE = 2;

@@ -64,7 +64,7 @@ def presets(params, n=N):
     """Band, I code, K and the gains for N f_ref from the fit, as band search
     and gain_norm set them: the band whose mid-code frequency is nearest
     N f_ref, its code for N f_ref, K over +-256 codes there, and KP, KI in
-    sixteenths by gain_norm's arithmetic (alpha = 32 kp K T_ref = 0.18)."""
+    sixteenths by gain_norm's arithmetic (alpha = 32 kp K T_ref = 0.1728)."""
     try:
         band = loop.search_band(params, n)
         code = int(round(loop.lock_code(params, band, n)))

@@ -9,7 +9,7 @@ from cocotb.triggers import Timer
 from harness import sval, uval
 
 N = 10
-KP_NUM, KI_NUM = 11612, 983          # 16 kp = 0.09 * 64 * 16 * 126 / dsp, 16 ki = 0.00375 * 32 * 16 * 512 / dsi
+KP_NUM, KI_NUM = 11148, 944          # 16 kp = 0.0864 * 64 * 16 * 126 / dsp, 16 ki = 0.0036 * 32 * 16 * 512 / dsi
 DSI_MIN, DSI_MAX, DSP_MIN, DSP_MAX = 64, 511, 24, 255
 
 
@@ -89,8 +89,8 @@ GRID = [(0.0025, 0.0020, 0), (0.0040, 0.0031, 37), (0.0071, 0.0055, -120), (0.01
 async def normalise_exact(dut):
     """For twelve rings (K and P gain over and beyond the clamps, lock
     codes up to 610 codes from mid-scale): dsi and dsp within their clamps
-    and within 2 counts of the ring's own, kp = round(11612/dsp) within
-    1..511, ki = round(983/dsi) at least 1, both exactly; preset within 3
+    and within 2 counts of the ring's own, kp = round(11148/dsp) within
+    1..511, ki = round(944/dsi) at least 1, both exactly; preset within 3
     codes of the lock code where K lies inside the clamps."""
     await start(dut)
     bad = []

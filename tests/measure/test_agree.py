@@ -162,13 +162,13 @@ def fit(k=78.4e3, code=1813, bands=(0.9, 1.0, 1.1)):
 
 def test_presets_known_answer():
     pre = agree.presets(fit())
-    # dsp = 101, dsi = 206: 16 kp = 11612 / 101 = 115.0, 16 ki = 983 / 206 = 4.8, both rounded
-    assert (pre["band"], pre["i_code"], pre["kp"], pre["ki"]) == (1, 1813, 115, 5)
+    # dsp = 101, dsi = 206: 16 kp = 11148 / 101 = 110.4, 16 ki = 944 / 206 = 4.6, both rounded
+    assert (pre["band"], pre["i_code"], pre["kp"], pre["ki"]) == (1, 1813, 110, 5)
     assert pre["k_hz"] == pytest.approx(78.4e3)
 
 
 def test_presets_follow_k():
-    assert (agree.presets(fit(k=2 * 78.4e3))["kp"], agree.presets(fit(k=2 * 78.4e3))["ki"]) == (57, 2)   # 11612 / 202, 983 / 411
+    assert (agree.presets(fit(k=2 * 78.4e3))["kp"], agree.presets(fit(k=2 * 78.4e3))["ki"]) == (55, 2)   # 11148 / 202, 944 / 411
 
 
 def test_presets_take_the_band_nearest_mid_code_in_both_orders():
@@ -280,9 +280,9 @@ def agreement(change):
 
 def test_step_keeps_p_off_its_rail():
     pre = agree.presets(corner_fit())
-    assert (pre["kp"], pre["ki"]) == (115, 5)
-    assert agree.step_for(115) == 3 and agree.step_for(56) == 7 and agree.step_for(300) == 1
-    for kp in (40, 80, 115, 160, 300):
+    assert (pre["kp"], pre["ki"]) == (110, 5)
+    assert agree.step_for(110) == 4 and agree.step_for(115) == 3 and agree.step_for(56) == 7 and agree.step_for(300) == 1
+    for kp in (40, 80, 110, 115, 160, 300):
         step = agree.step_for(kp)
         assert step <= agree.STEP_MAX_LSB and not loop.kp_entry(kp, 2 * step + 1)[1]
 
@@ -340,7 +340,7 @@ def transistor_run(df=5e6, slip_at=None, step=4):
     phi = [math.floor(16 * cycles(t)) - (16 if slip_at is not None and k >= slip_at else 0)
            for k, t in enumerate(ref)]
     e = [2 * (16 * N * k + phi[0] - phi[k]) + 1 for k in range(len(ref))]
-    rows = np.array([[t + 4e-9, e[k], max(-63, min(63, round(115 * e[k] / 16))), 1813, 4, 1]
+    rows = np.array([[t + 4e-9, e[k], max(-63, min(63, round(110 * e[k] / 16))), 1813, 4, 1]
                      for k, t in enumerate(ref)], float)
     t = np.arange(0, (last_edge + 1) / FREF, 2.5e-11)
     v = np.sin(2 * math.pi * np.array([cycles(x) for x in t]))

@@ -65,13 +65,13 @@ def test_gain_norm_alpha():
     for k in (40e3, 70e3, 120e3):
         kp16, ki16 = loop.gain_norm(k, 1.0, F_REF)
         alpha = 32 * kp16 / 16 * k / F_REF
-        assert alpha == pytest.approx(0.18, rel=0.03)
+        assert alpha == pytest.approx(0.1728, rel=0.03)
         assert ki16 == pytest.approx(kp16 / 24, abs=1)
-    # quotients rounded as the block's divider rounds them: 983 / 197 = 4.99 -> 5, not 4
+    # quotients rounded as the block's divider rounds them: 944 / 189 = 4.99 -> 5, not 4
     c = loop.rtl_constants()
-    k = 197 / (32 * 16 * 512) * F_REF
-    assert loop.gain_norm(k, 1.0, F_REF)[1] == (2 * c["KI_NUM"] + 197) // (2 * 197)
-    assert loop.gain_norm(k, 1.0, F_REF)[1] == round(c["KI_NUM"] / 197)
+    k = 189 / (32 * 16 * 512) * F_REF
+    assert loop.gain_norm(k, 1.0, F_REF)[1] == (2 * c["KI_NUM"] + 189) // (2 * 189)
+    assert loop.gain_norm(k, 1.0, F_REF)[1] == round(c["KI_NUM"] / 189)
     # twice the P gain: half the kp
     assert loop.gain_norm(70e3, 2.0, F_REF)[0] == pytest.approx(loop.gain_norm(70e3, 1.0, F_REF)[0] / 2, abs=1)
 
