@@ -28,7 +28,7 @@ class Params:
     # tuning: per logic band, (I code, frequency in Hz) points, codes rising
     tuning: list = field(default_factory=list)
     p_per_i: float = 1.0          # frequency moved by one P unit / one I unit
-    t_upd_s: float = 4e-9         # reference edge to ck_upd (p and i applied)
+    t_upd_s: float = 4.8e-9       # reference edge to ck_upd at typ (p and i applied; 5.9 ns at slow)
     t_dac_i_s: float = 2.4e-9     # I-DAC settling after its register changes
     kvdd_per_v: float = 0.0073    # ring frequency pushing at 1 MHz, relative per volt of vcc
     kvdd_1mhz_phase_deg: float = float("nan")   # its phase against vcc; nan: kvdd_per_v is real
