@@ -294,8 +294,10 @@ end
 * edges about four ring periods apart (3.4 ns at 1.2 GHz), not the 10 ns
 * of the reference: ck_sa, ck_sec, the SA flops and the samplers recover
 * well within that, and a closer spacing is the harder case for them;
-* ck_upd's 3.9 ns ramp is restarted by each edge, so ck_upd's reading here
-* says nothing of its timing (the decode is clocked from the reference)
+* ck_upd's ramp (3.8-5.9 ns over the corners) is restarted by each edge
+* before it trips, so ck_upd does not rise in the walk and nothing here
+* reads it; the decode is clocked when refin falls, 2.4 ns after each
+* edge, no later than the logic takes sa in the loop (2.6 ns at slow)
 let tref = 4*per + 1.75*per/64
 let tfirst = tl + j*per + 0.5*per - tdel
 let hi = 0.7*tref

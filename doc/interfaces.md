@@ -80,7 +80,8 @@ in its header comment and in a note (notes/).
 ## Reference path and phase sampling
 - `refin`: 1.2 V CMOS, 100 MHz. `ref_buf` gives `ck_sa` (to the 8 SA
   flops), `ck_sec` (to `sec_delay`), both rising with `refin`, and `ck_upd`,
-  rising about 4 ns after `refin` rises (the logic's clock).
+  rising about 5.8 ns after `refin` rises at slow (the logic's clock; see
+  the timing of the p path below).
 - `sa_flop`: on the rising edge of `clk`, `q` = 1 if `inp` > `inn`, held
   until the next rising edge; `qb` its complement; 1.2 V CMOS outputs. Flop
   j has `inp` = `ph[j]`, `inn` = `ph[j+8]`, giving `sa[j]`.
@@ -90,9 +91,10 @@ in its header comment and in a note (notes/).
   sampling instant, about 142 ps after `ck_sa` at typ (tdc bench).
 - CML levels: high = `vcc`, about 0.3 V a side; the sample clock `fs`
   about 0.23 V a side. The SA flop's clock input is about 12 fF; `ck_upd`
-  rises about 4 ns after `refin` (3.1-4.8 ns over the corners) and stays
-  high until 0.3-0.6 ns after the next reference edge; the logic uses only
-  its rising edge.
+  rises 4.79 / 5.89 / 3.79 ns after `refin` at typ / slow / fast (the
+  ref_buf page; 5.71 ns at slow with vdd 50 mV high) and stays high until
+  0.3-0.6 ns after the next reference edge; the logic uses only its rising
+  edge.
 
 ## Output
 - `cml_latch` retimes CML bit 1 (from `cml_div2` #2) on `lp`/`ln`;
@@ -104,10 +106,10 @@ registers) and `ck_watch` (the reference watch).
 
 | port | dir | width | meaning |
 |---|---|---|---|
-| `ck_upd` | in | 1 | loop clock, about 4 ns after each reference edge; only its rising edge is used |
+| `ck_upd` | in | 1 | loop clock, about 5.8 ns after each reference edge at slow; only its rising edge is used |
 | `rst_n` | in | 1 | asynchronous reset, active low; released in each domain through two flops of that domain |
 | `ck_watch` | in | 1 | counter bit 3, buffered (`q3`): the reference watch's clock |
-| `sa` | in | 8 | SA flop outputs, settled within 1 ns of the reference edge |
+| `sa` | in | 8 | SA flop outputs, valid 2.6 ns after the reference edge at slow (the flow's input delay) |
 | `c1`, `c2`, `c3` | in | 5 each | counter samples of the corrector |
 | `pclk`, `pwrite`, `paddr`, `pwdata` | in | 1, 1, 4, 16 | register port, sampled on the rising edge of `pclk` |
 | `prdata` | out | 16 | read data, registered on `pclk` |
@@ -117,6 +119,21 @@ registers) and `ck_watch` (the reference watch).
 - Every output is known from the first nanosecond of reset. The loop acts
   from the third `ck_upd` edge after `rst_n` rises, and the registers take
   writes from the third `pclk` edge.
+- Timing of the p path (the design review's R61). `sa[7:0]` and
+  `c1..c3[4:0]` are valid 2.6 ns after the reference edge at slow: the SA
+  flops decide most inputs within 1.2 ns, but one flop sits at its own
+  crossing at every locked edge, and 2.6 ns is the time the sa_flop page
+  gives them to resolve when it prints the p register's MTBF at slow. The
+  counter samples are valid well before that. The logic then has 3.2 ns
+  from `sa` and `c1..c3` to the p register on `ck_upd` at reference
+  + 5.8 ns. The flow's constraints take these figures from here: at its
+  slow corner `create_clock -period 10 [get_ports ck_upd]` and, against
+  the `ck_upd` edge before the one that registers p,
+  `set_input_delay -max 6.8` (10 - 5.8 + 2.6 ns) on `sa` and `c1..c3`,
+  which leaves the 3.2 ns; `set_input_delay -min 4.2` (10 - 5.9 + 0.15 ns,
+  `sa` changes no sooner than `ck_sa`, 0.15 ns after the reference edge
+  at slow and 0.09 ns at fast, where the same sum is 6.3 ns). At fast
+  `ck_upd` comes at 3.8 ns and the logic is faster in step.
 - Only `p` and the `aligned` choice of its table depend on this edge's
   `sa` and `c1..c3`. The integral adds the error of edge k at edge k+1 from
   a registered flag of edge k, so nothing of its adder or accumulator is on
