@@ -28,9 +28,9 @@ Mo_n2  rst   a3   vss vss sg13_lv_nmos w=1u  l=0.13u
 
 * ck_upd: an RC ramp from vdd, emptied by the one-shot, so it has the
 * whole period at any reference duty
-Ru     vdd   r    vss rppd w=0.5u l=42u b=0             ; ~24 kohm: ck_upd ~5.8 ns after refin at slow
-Cu     r     vss  cap_cmim w=11.5u l=11.5u              ; 200 fF, RC ~4.8 ns
-Mu_n   r     rst  vss vss sg13_lv_nmos w=8u l=0.13u     ; empties 200 fF well inside the one-shot
+Ru     vdd   r    vss rppd w=0.5u l=33u b=0             ; ~19 kohm
+Cu     r     vss  cap_cmim w=13.2u l=13.2u              ; 265 fF, RC ~5 ns: ck_upd ~5.9 ns after refin at slow
+Mu_n   r     rst  vss vss sg13_lv_nmos w=8u l=0.13u     ; empties 265 fF well inside the one-shot
 * schmitt trigger, inverting: vt+ ~0.72 V, vt- ~0.5 V
 Ms_p1  sp    r    vdd vdd sg13_lv_pmos w=1u  l=0.13u
 Ms_p2  s     r    sp  vdd sg13_lv_pmos w=1u  l=0.13u
