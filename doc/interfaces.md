@@ -91,8 +91,8 @@ in its header comment and in a note (notes/).
   sampling instant, about 142 ps after `ck_sa` at typ (tdc bench).
 - CML levels: high = `vcc`, about 0.3 V a side; the sample clock `fs`
   about 0.23 V a side. The SA flop's clock input is about 12 fF; `ck_upd`
-  rises 4.79 / 5.89 / 3.79 ns after `refin` at typ / slow / fast (the
-  ref_buf page; 5.71 ns at slow with vdd 50 mV high) and stays high until
+  rises 4.80 / 5.90 / 3.79 ns after `refin` at typ / slow / fast (the
+  ref_buf page; 5.73 ns at slow with vdd 50 mV high) and stays high until
   0.3-0.6 ns after the next reference edge; the logic uses only its rising
   edge.
 

@@ -42,8 +42,8 @@ source's mid-point to the loads' mid-point of the local vdd, in the second
 reference period. The supply of the branch and the flops is stepped 50 mV
 either side of the corner's own vdd, with the reference levels held.
 Run with `signoff sim signoff/pll.toml blk_ref_buf --corner CORNER -j 1
---out build/work/rb42_CORNER` on 2026-12-22 (slow and fast 21:13-21:15,
-typ 21:19-21:21 UTC), with the ramp's rppd at 42 um.
+--out build/work/rbc132_CORNER` on 2026-12-22 (slow 21:57-22:00, typ
+22:00-22:03, fast 22:03-22:05 UTC).
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
@@ -53,25 +53,28 @@ typ 21:19-21:21 UTC), with the ramp's rppd at 42 um.
 | ck_sa delay per mV of vdd (ps/mV) | -0.057 | -0.089 | -0.034 | at most 0.1 in size |
 | the same to the flops' sampling edge (ps/mV) | -0.156 | -0.236 | -0.097 | |
 | ck_sa rise / fall, 10-90 % (ps) | 113 / 51 | 156 / 71 | 80 / 39 | |
-| refin to ck_upd rising (ns) | 4.79 | 5.89 | 3.79 | about 5.8 at slow (R61) |
-| the same at vdd + 50 mV (ns, from the row below) | 4.65 | 5.71 | 3.70 | |
-| ck_upd falls after the next refin edge (ns) | 0.42 | 0.59 | 0.31 | |
-| ck_upd delay per mV of vdd (ps/mV) | -2.70 | -3.54 | -1.84 | |
-| ramp above the Schmitt trip, worst of duty 40/50/60 % (mV) | 345 | 256 | 438 | at least 100 |
-| ramp floor during the reset (mV) | 3.4 | 6.4 | 0.0 | |
-| one-shot width (ps) | 269 | 361 | 202 | |
-| one-shot peak above vdd/2 (mV) | 585 | 545 | 619 | at least 100 |
+| refin to ck_upd rising (ns) | 4.80 | 5.90 | 3.79 | about 5.8 at slow (R61) |
+| the same at vdd + 50 mV (ns, from the row below) | 4.66 | 5.73 | 3.70 | |
+| ck_upd falls after the next refin edge (ns) | 0.44 | 0.61 | 0.32 | |
+| ck_upd delay per mV of vdd (ps/mV) | -2.69 | -3.51 | -1.84 | |
+| ramp above the Schmitt trip, worst of duty 40/50/60 % (mV) | 341 | 253 | 435 | at least 100 |
+| ramp floor during the reset (mV) | 7.9 | 13.3 | 5.4 | |
+| one-shot width (ps) | 268 | 359 | 202 | |
+| one-shot peak above vdd/2 (mV) | 572 | 543 | 606 | at least 100 |
 | periods without exactly one ck_upd edge | 0 | 0 | 0 | 0 |
-| supply current (uA) | 153 | 145 | 161 | |
+| supply current (uA) | 159 | 151 | 168 | |
 
 ck_sec less ck_sa reads 1.1-2.0 ps more than in the first cut's runs of
 2026-12-20 (1.12 / 1.45 / 0.88 ps): sec_delay's buffer A became an
 inverter pair on 2026-12-21, which loads ck_sec differently; the clock path
-of ref_buf has not changed since. The ramp's longer rppd (33 to 42 um) moved
-ck_upd by 0.9-1.1 ns and left the ramp 256 mV above the upper trip at slow
-(331 mV before); `ck_upd`'s spread over corners (3.8 to 5.9 ns) is the
-rppd's and the MIM's spread with the Schmitt's threshold, and the model
-reads each corner's own figure from its deck.
+of ref_buf has not changed since. The ramp's larger MIM (200 to 265 fF)
+moved ck_upd by 0.7-1.1 ns and left the ramp 253 mV above the upper trip
+at slow (331 mV before). A longer rppd (42 um) did the same in the block
+bench, but the model's noise deck then lost the IP's DC operating point at
+slow; the MIM leaves the DC circuit as it was (notes/ref_buf-upd-later.md).
+ck_upd's spread over corners (3.8 to 5.9 ns) is the rppd's and the MIM's
+spread with the Schmitt's threshold; the model reads each corner's own
+figure from its deck.
 
 The ramp's lower trip (about 0.5 V) is cleared by the reset, which empties
 the ramp to under 10 mV at every corner; it is not measured on its own. The
