@@ -27,9 +27,9 @@ at tau = 43.6 ps. 10 years needs `sa` at 2.80 ns (uniform spread) or
   step further than R61's 0.67 (the review found peaking moves 0.03 dB
   per 0.1 period). This moves the architecture's 5.8 ns figure.
 - A faster latch (R44: cross-coupled NMOS at minimum length, clocked tail,
-  a complementary preamplifier for the 0.43-0.72 V tap common mode); each
-  10 % off tau at slow gives about 2.5 decades of MTBF here, but raises
-  the offset estimate (9-11 mV against 8 at L = 0.13-0.18 um).
+  a complementary preamplifier for the 0.43-0.72 V tap common mode); a
+  shorter latch raises the offset estimate (9-11 mV against 8 at
+  L = 0.13-0.18 um). analog/sa_flop.sp is not changed here.
 - The taps lower at hot (the ring's level shift), which gives the PMOS
   pair its headroom back.
 The row sa_flop_tau stays pending with these figures. This is the first
