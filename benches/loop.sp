@@ -4,9 +4,9 @@ ADPLL whole loop: every block in transistors, pll_ctrl co-simulated in Icarus
 * (band 4: 1 GHz at 2816), N = 10 plus the 22 codes that the loop's loads add
 .param preset_band={n==8 ? 2 : n==9 ? 3 : n==11 ? 5 : n==12 ? 6 : 4}
 .param preset_i={n==8 ? 2324 : n==9 ? 2676 : n==11 ? 2634 : n==12 ? 2195 : 2838}
-* alpha = 32 kp K T_ref = 0.18 at K = 72.5 kHz: kp = 7.76, KP = 124 sixteenths;
-* ki = kp/24 as gain_norm sets it (983/190 sixteenths)
-.param kp=124 ki=5
+* alpha = 32 kp K T_ref = 0.1728 at K = 72.5 kHz: kp = 7.45, KP = 119 sixteenths;
+* ki = kp/24 as gain_norm sets it (944/190 sixteenths); the bench sets both from its fit
+.param kp=119 ki=5
 .param ref_step=0 ref_edge=1000000
 .csparam nn={n}
 .csparam pre_i={preset_i}

@@ -26,7 +26,7 @@ K_HZ = 0.18 / (32 * KP * T_REF)
 K_LSB = 16 * K_HZ * T_REF          # LSB per reference period per code
 
 TIMING = CounterTiming()
-UPD_FRAC = 0.4         # ck_upd 4 ns into the 10 ns period
+UPD_FRAC = 0.48        # ck_upd 4.8 ns into the 10 ns period at typ
 
 
 class Ring:
