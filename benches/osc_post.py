@@ -12,7 +12,7 @@ F_LO, F_HI = 0.8, 1.2            # GHz, the range every corner must cover
 GUARD_PCT = 4.0                  # fine-span rule: band step + 5 % + 2 drift + 4 %
 OVERLAP_PCT = 5.0
 P_UNITS = 126                    # p = -63 to +63
-DVCC = 0.1                       # V, corner's vcc -50 mV to +50 mV
+DVCC = 0.1                       # V, corner's vcc -50 mV to +50 mV, each its own operating point
 DIV_TOL = 0.02                   # a divider period within 2 % of two ring periods
 F_REF_GHZ = 0.1
 COLD_CODES = (0, 4095)            # headroom at 1.425 V and -40 C: both ends of the code
@@ -122,9 +122,13 @@ def figures(values):
     kb = int(need(values, "kv_band"))
     if kb not in BANDS:
         raise Unreadable("kv_band is not a band")
-    fm = f[kb][mid]
+    # supply pushing at the N = 10 lock code (band kvdd_band, code kvdd_icode),
+    # each supply from its own operating point, over its own mean frequency
     lo, hi = need(values, "fv_dv-0.05"), need(values, "fv_dv0.05")
-    out["kvdd_pct_per_v"] = 100.0 * (hi - lo) / fm / DVCC
+    out["kvdd_pct_per_v"] = 100.0 * (hi - lo) / (0.5 * (hi + lo)) / DVCC
+    out["kvdd_band"] = need(values, "kvdd_band")
+    out["kvdd_icode"] = need(values, "kvdd_icode")
+    out["kvdd_f_ghz"] = 0.5 * (hi + lo)
     p_gain = (need(values, "fp_s1") - need(values, "fp_s0")) * 1e9 / P_UNITS
     # i gain about 2048: the chord from 1024 to 3072
     j0, j1 = CODES.index(1024), CODES.index(3072)

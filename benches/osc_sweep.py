@@ -82,7 +82,8 @@ def sources():
     out = []
     for bit in range(12):
         levels = ["{vdd}" if (code >> bit) & 1 else "0" for _, code, _ in switches]
-        init = "{vdd*ci}" if bit == 11 else "{vdd*cf}"
+        base = "ci" if bit == 11 else "cf"
+        init = f"{{vdd*max({base},q{bit})}}"
         if set(levels) == {"0"}:
             out.append(f"Vi{bit} i{bit}d 0 {init}")
             continue

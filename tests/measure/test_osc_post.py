@@ -38,6 +38,8 @@ def log_lines(f=ring, drift=(-1.0, 2.0), kvdd=(1.0, 1.001), p=(0.99, 1.01), div=
     kb = 3
     fmid = f(kb, 2048)
     out.append(f"kv_band = {kb}")
+    out.append(f"kvdd_band = {kb}")
+    out.append("kvdd_icode = 1800")
     out.append(f"fv_dv-0.05 = {fmid * kvdd[0]:.9g}")
     out.append(f"fv_dv0.05 = {fmid * kvdd[1]:.9g}")
     out.append(f"fp_s0 = {fmid * p[0]:.9g}")
@@ -161,7 +163,7 @@ def test_kvdd_sign_and_size():
     up = figures(log_lines(kvdd=(1.0, 1.001)))
     down = figures(log_lines(kvdd=(1.001, 1.0)))
     fmid = ring(3, 2048)
-    assert up["kvdd_pct_per_v"] == pytest.approx(100 * 0.001 / 0.1 * fmid / fmid, rel=1e-6)
+    assert up["kvdd_pct_per_v"] == pytest.approx(100 * 0.001 / 0.1 / 1.0005, rel=1e-6)
     assert down["kvdd_pct_per_v"] == pytest.approx(-up["kvdd_pct_per_v"], rel=1e-6)
 
 
