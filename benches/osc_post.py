@@ -17,6 +17,7 @@ DIV_TOL = 0.02                   # a divider period within 2 % of two ring perio
 F_REF_GHZ = 0.1
 COLD_CODES = (0, 4095)            # headroom at 1.425 V and -40 C: both ends of the code
 COLD_P = (-63, 63)                 # and of p
+RTH_NX1 = 3.26e3 * 4 ** 0.9       # K/W, the kit's npn13G2 thermal resistance at nx = 1
 
 
 class Unreadable(Exception):
@@ -129,6 +130,12 @@ def figures(values):
     out["kvdd_band"] = need(values, "kvdd_band")
     out["kvdd_icode"] = need(values, "kvdd_icode")
     out["kvdd_f_ghz"] = 0.5 * (hi + lo)
+    # stage 3's hbts at that point: mean power of a device, uW, and its rise at
+    # the kit's thermal resistance, K (the ring's fixed self-heating rise)
+    for part in ("sw", "cr", "tap"):
+        uw = 0.5 * (need(values, f"hbt_{part}_uw_dv-0.05") + need(values, f"hbt_{part}_uw_dv0.05"))
+        out[f"hbt_{part}_uw"] = uw
+        out[f"hbt_{part}_rise_k"] = RTH_NX1 * uw * 1e-6
     p_gain = (need(values, "fp_s1") - need(values, "fp_s0")) * 1e9 / P_UNITS
     # i gain about 2048: the chord from 1024 to 3072
     j0, j1 = CODES.index(1024), CODES.index(3072)

@@ -42,6 +42,10 @@ def log_lines(f=ring, drift=(-1.0, 2.0), kvdd=(1.0, 1.001), p=(0.99, 1.01), div=
     out.append("kvdd_icode = 1800")
     out.append(f"fv_dv-0.05 = {fmid * kvdd[0]:.9g}")
     out.append(f"fv_dv0.05 = {fmid * kvdd[1]:.9g}")
+    for dv in ("-0.05", "0.05"):
+        out.append(f"hbt_sw_uw_dv{dv} = 116")
+        out.append(f"hbt_cr_uw_dv{dv} = 56")
+        out.append(f"hbt_tap_uw_dv{dv} = 59")
     out.append(f"fp_s0 = {fmid * p[0]:.9g}")
     out.append(f"fp_s1 = {fmid * p[1]:.9g}")
     out.append(f"div_ratio = {div}")
@@ -162,7 +166,6 @@ def test_sweep_waits_the_dac_rule_after_a_code_step():
 def test_kvdd_sign_and_size():
     up = figures(log_lines(kvdd=(1.0, 1.001)))
     down = figures(log_lines(kvdd=(1.001, 1.0)))
-    fmid = ring(3, 2048)
     assert up["kvdd_pct_per_v"] == pytest.approx(100 * 0.001 / 0.1 / 1.0005, rel=1e-6)
     assert down["kvdd_pct_per_v"] == pytest.approx(-up["kvdd_pct_per_v"], rel=1e-6)
 
@@ -252,3 +255,9 @@ def test_garbled_input_fails(tmp_path):
     assert run_post(tmp_path, "\n".join(lines)).returncode != 0
     lines = [l for l in log_lines() if not l.startswith("late_windows")]
     assert run_post(tmp_path, "\n".join(lines)).returncode != 0
+
+
+def test_self_heating_rise():
+    out = figures(log_lines())
+    assert out["hbt_sw_uw"] == pytest.approx(116)
+    assert out["hbt_sw_rise_k"] == pytest.approx(3.26e3 * 4 ** 0.9 * 116e-6, rel=1e-9)
