@@ -3,23 +3,16 @@
 + ckp ckn lp ln
 
 * one stage: switching and cross-coupled pairs on the same loads, band caps, 4 ef taps
+* hbts: self-heating as its mean rise at typ (dtemp, K), as in the cml blocks
 .subckt ring_core_stage vcc vss vbn vctl vref inp inn outp outn band0 band1 band2
 + tap tan tbp tbn
 + rl=1.66u wst=6u lst=0.5u wt=22.6u cu_w=3.18u cf_w=4.8u
-
-* core hbts: self-heating as a fixed rise (dtemp, K), since the kit's thermal node gives NaN
-* in these decks: the kit's rth at nx=1 (3.26e3 x 4^0.9, 11.35 kK/W) times the device's mean
-* power (W) at the corner's N = 10 lock point, as the osc bench reads it (the datasheet's
-* self-heating table); the corner's vcc names it: 1.425 V slow, 1.5 V typ, 1.575 V fast
-.param rth1={3.26e3*4**0.9}
-.param psw={vcc < 1.46 ? 103e-6 : (vcc < 1.54 ? 135e-6 : 172e-6)}
-.param pcr={vcc < 1.46 ? 27e-6 : (vcc < 1.54 ? 39e-6 : 56e-6)}
 XRLp vcc outp vss rppd w=1u l={rl}                    ; ~500 ohm: swing 0.25-0.30 V hot over process, the top band at 1.26 GHz slow
 XRLn vcc outn vss rppd w=1u l={rl}
-XQsa outn inp es vss npn13G2 Nx=1 selft=0 dtemp={rth1*psw}  ; nx=1: least capacitance at 0.5 mA; 1.2 / 1.5 / 2.0 K
-XQsb outp inn es vss npn13G2 Nx=1 selft=0 dtemp={rth1*psw}
-XQxa outn outp ex vss npn13G2 Nx=1 selft=0 dtemp={rth1*pcr}  ; latch share sets the delay; 0.3 / 0.4 / 0.6 K
-XQxb outp outn ex vss npn13G2 Nx=1 selft=0 dtemp={rth1*pcr}
+XQsa outn inp es vss npn13G2 Nx=1 selft=0 dtemp=1.7   ; nx=1: least capacitance at 0.5 mA
+XQsb outp inn es vss npn13G2 Nx=1 selft=0 dtemp=1.7
+XQxa outn outp ex vss npn13G2 Nx=1 selft=0 dtemp=0.4  ; latch share sets the delay
+XQxb outp outn ex vss npn13G2 Nx=1 selft=0 dtemp=0.4
 XMsr es vref s vss sg13_lv_nmos w={wst} l={lst}       ; steering pair
 XMsc ex vctl s vss sg13_lv_nmos w={wst} l={lst}
 XMta es vbn vss vss sg13_lv_nmos w={wt} l=1u          ; 2.2 units: 220 uA, with the sink's ~30 uA the swing
