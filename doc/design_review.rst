@@ -293,7 +293,7 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
      - medium
      - tail current from a replica of the load resistor
      - osc swing, Vbc and current at every corner
-     - built in part: Vbc at 1.425 V and 125 C 0.270 / 0.252 / 0.295 V, 9.25 mA at fast, K_VDD -0.27 / +0.18 / +0.30 %/V (osc runs of 2026-12-21 started 16:26 (build/work/osc/d_CORNER)); swing still spreads 1.19:1 over process, no replica tail (pending ring_core_swing_replica)
+     - built in part: Vbc at 1.425 V and 125 C 0.273 / 0.252 / 0.300 V, 7.46 / 6.35 / 9.25 mA at typ / slow / fast (osc runs of 2026-12-22 started 22:45:59, build/work/osc/g_CORNER; at fast 0.3003 V, read 1.5-3.1 probe units after the headroom run's start from 1.425 V, pending osc_swing_window); swing still spreads 1.19:1 over process, no replica tail (pending ring_core_swing_replica); the HBTs' self-heating per corner: the osc bench prints each pair's power at the lock point and its rise at the kit's rth (switching 1.54 / 1.16 / 1.95 K against the fixed 1.7 K), a table keyed on the corner was built and taken back, since with it the model's noise deck at slow found no operating point (pending ring_core_selfheat_corner, notes/ring_core-selfheat-corner.md)
    * - R42
      - decks without a DC operating point at some codes converge to the ring's one balanced point
      - medium
@@ -311,7 +311,7 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
      - high
      - retime sa[7:0] about 2.6 ns after ck_sa, or a faster latch; MTBF printed at slow
      - sa_flop bench at slow
-     - open: not built; a retiming inside each flop was drawn up and not taken, since it leaves the p path about 1 ns before ck_upd and would widen the tdc walk (notes/sa_flop-slow-corner.md, pending sa_flop_tau)
+     - open: the sa_flop bench prints the p register's MTBF at slow on the real path (ref_buf's ck_sa through its star, the ring's emitter-follower taps at 0.61 V, the ring's slope 2.87 mV/ps at 0.8 GHz, sa due 2.6 ns after the reference edge): 10^5.90 s (9 days) with 3 ps rms at the lock point, 10^6.52 s with the lock point uniform over half an LSB, against 10 years; tau 43.4 ps, a 10 uV input decides 1.51 ns after the reference edge; 10 years needs sa read 2.80-2.86 ns after the edge, a faster latch or lower taps hot (blk_sa_flop, build/work/saf2_slow, 2026-12-22 21:45-21:52, stopped after that section; notes/sa_flop-mtbf-real-path.md; pending sa_flop_tau)
    * - R45
      - no row reads the transistor run's count and correction sign
      - high
@@ -340,8 +340,8 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
      - noise of vref and vbn left out; the reference path's noise assumed
      - medium
      - vref and vbn noise through their frequency gains; ref_buf's own .noise
-     - model bench's noise parts: the control noise across vctl and vref, vbn_fm_white_hz2_per_hz through df/dvbn, ref_path_ps_rms from ref_buf's .noise at its trip point
-     - fixed: df/dvbn 0.98 / 1.17 / 0.77 GHz/V at typ / slow / fast; vbn's white part 131 / 179 / 78 Hz^2/Hz in the ring's 1894 / 1779 / 1361; reference path 0.0012 / 0.0015 / 0.0010 ps rms (model bench, the runs of R45)
+     - model bench's noise parts: the control noise across vctl and vref, vbn_fm_white_hz2_per_hz through df/dvbn, ref_path_ps_rms from the noise of refin, the input inverter and ck_sa's driver over each node's whole band, through its slope
+     - fixed: df/dvbn 0.98 / 1.17 / 0.77 GHz/V at typ / slow / fast; vbn's white part 131 / 179 / 78 Hz^2/Hz in the ring's 1894 / 1779 / 1361 (model bench, the runs of R45); the reference path from each node's own noise over its whole band (refin's source on the input capacitance, the input inverter, ck_sa's driver), not the input-referred density over the jitter band: 0.0358 ps rms a sampled edge and jitter_lin_ref_ps 0.0126 at slow, against 0.0015 and 0.0005 before, jitter_ps 8.650 (model bench at slow, build/work/model_slow_ref, 2026-12-22 21:26-21:52; tests/measure/test_model_ref_path.py holds it to hand figures; notes/model-reference-path-band.md)
    * - R50
      - K_VDD read 13-17 ns after a supply step while the bias and DAC still settle; the pushed part summed with the wrong sign
      - high
@@ -396,6 +396,24 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
      - each bench's longest run under half its minutes, never more ngspice processes than cores, no limit by seconds, two clean-clone runs alike
      - sign-off run
      - built in part: no wall-clock limit; the decks that start the ring seek their operating point at its balanced point (.nodeset, benches/ring_balance.inc), a deck's operating point fails only on ngspice's own verdict, and the noise at the lock point or the bench fails (notes/model-noise-operating-point-fast.md); make signoff runs as many benches as cores and a command bench's further decks take a core only when one is free (benches/cores.py, notes/ci-time-cores.md); the tdc deck at fast runs through at xtrtol 2 (notes/tdc-fast-abort.md) in both clean-clone runs of 2026-12-22 (8430e47, 15:32-16:30, and ecad46b, 17:36-18:33, "R9"), and the model bench, the taps bench and tdc at slow and typ gave the same figures to the last printed digit in the two; R9 took 56.9 minutes (notes/ci-time-lean-signoff.md); a second clean-clone run, of 1279261 (19:04-19:55, 51.2 minutes), gave every figure of R9 to the last digit; open: agree at fast ran 54.7 of its 80 minutes and loop at typ 27.9 of its 45, their decks one after another while signoff held every core (ci_time)
+   * - R59
+     - the range rows hold only for 35-58 fF of drawn wiring a ring node; a light layout fails the fast bottom and widens the top band step
+     - high
+     - the reserve MIM stays in the drawn cell as a trim, a parameter of the layout script, sized from the first extraction so that wiring plus trim is 47-50 fF a node; the loads shortened if the wiring alone passes 53 fF
+     - ring_core's analog configuration row and osc on the extracted ring at every corner
+     - open: taken when the ring is drawn; the schematic keeps its 35 fF reserve a side (cf_w in ring_core.sp) and its 15 fF wire estimate (review_round5, ring_layout)
+   * - R60
+     - the osc bench's K_VDD started each supply from .ic values of the corner's own vcc and read one period at 7 ns, inside the bias's recovery; the model's decks read -1.5 to -1.8 %/V at typ and -3.9 to -4.1 %/V at slow, 2.6 times the plan's 1.5 %/V
+     - high
+     - osc reads K_VDD at the N = 10 lock code from each supply's own operating point over at least 4 periods after 15 ns, within 0.5 %/V of the model's figure; the ring cut to 1.5 %/V by design (cascoded tails, or steering references that do not follow vcc)
+     - osc and model at every corner
+     - built in part: osc moves the rail and the ring's .ic together (Vcc at {vcc+dvcc}, alterparam and reset) and reads five periods after 15 ns at the lock code: K_VDD -2.18 / -4.62 / +0.73 %/V at typ / slow / fast (bands 4 / 6 / 2, I codes 2264 / 1955 / 2422; osc runs of 2026-12-22 started 22:45:59, build/work/osc/g_CORNER); at slow the model's pushing decks read -4.61 %/V (copies of the decks of build/work/model/f_slow with the kept ring); the ring's own gain not cut: three designs (vctl and vref a fixed drop below vcc without the latch sink; plus an lv cascode on the switching tail; plus cascodes on both tails) read +5.34 / +4.67 / +4.69 %/V at slow, the cascodes at the edge of saturation with 0.33 V at the steering node (notes/ring_core-supply-gain.md; pending model_kvdd)
+   * - R61
+     - sa is due 1 ns after the reference edge and the p path reaches its register on ck_upd at ref + 4 ns; at slow about 9-10 % of lock edges bring a late bit, and the printed MTBF assumed the whole 4 ns
+     - high
+     - ck_upd at ref + 5.8 ns from ref_buf, the flow's input delay on sa and c1..c3 2.6 ns at slow; kp about 4 % lower so that the slow corner's bandwidth stays inside 4.5 MHz; MTBF at slow printed with the lock point's spread
+     - blk_ref_buf and the model bench at every corner; the sa_flop bench at slow; the flow's setup slack
+     - built in part: ck_upd 5.90 / 4.80 / 3.79 ns after the reference edge at slow / typ / fast from a 265 fF MIM ramp on the first cut's rppd, every trip point clear by 253 mV or more at duty 40-60 %, ck_sec less ck_sa 3.33 ps at slow (blk_ref_buf, build/work/rbc132_CORNER, 2026-12-22 21:57-22:05; notes/ref_buf-upd-later.md); KP_NUM 11148 and KI_NUM 944 (alpha 0.1728, ki = kp/24); the model with t_upd 5.83 / 4.77 / 3.78 ns: bandwidth 4.06-4.20 / 3.99-4.08 / 3.89-3.97 MHz, peaking 1.64 / 1.54 / 1.54 dB at slow / typ / fast (model bench, build/work/model2_CORNER, 2026-12-22 21:59-22:56); the interfaces page gives the flow sa and c1..c3 valid 2.6 ns after the reference edge and 3.2 ns of logic; open: the MTBF at slow is 9 days (R44, sa_flop_tau) and the flow's setup slack waits for the flow (logic_flow)
    * - R62
      - CI passes its 120 minutes only by luck: a clean-clone run of 28d8d37 ran 150 minutes and failed, its command benches waiting for cores and starting late in the lock's row order; about 780 CPU-minutes
      - high

@@ -13,7 +13,7 @@ search, gain normalisation, lock detection, holdover and register block. The
 ```
  ref 100 MHz ─► ref_buf ─┬─ ck_sa ──► sa_flop ×8 ◄── ph[0..15] ◄─ ring_core ◄─ ifine ◄─ fine_dac ◄─ i[11:0]
                          ├─ ck_sec ─► sec_delay ─► s1 s2 s3       │ 8 CML stages,  ◄─ pfine ◄┘  ◄─ p[6:0]
-                         └─ ck_upd (ref + 4 ns) ─► pll_ctrl        │ band caps, EF taps ◄─ band[2:0]
+                         └─ ck_upd (ref+5.9 ns) ─► pll_ctrl        │ band caps, EF taps ◄─ band[2:0]
                                  s1..s3 ─► cnt_sampler ×3 ◄─ q[4:0] ▼ ckp/ckn (stage 0)
                                            q0,q1 ◄─ cml2cmos ◄─ cml_div2 ─► cml_div2 ─► cml_latch ─► cml_buf ─► fs 250 MHz
                                            q2..q4 ◄─ tspc_count ◄─ q0, q1      (bit 1 retimed on lp/ln)
