@@ -8,11 +8,12 @@ Msa_p  ck_sa  n1  vdd vdd sg13_lv_pmos w=16u l=0.13u    ; a slower rise: its mid
 Msa_n  ck_sa  n1  vss vss sg13_lv_nmos w=16u l=0.13u
 Msc_p  ck_sec n1  vdd vdd sg13_lv_pmos w=16u l=0.13u
 Msc_n  ck_sec n1  vss vss sg13_lv_nmos w=16u l=0.13u
-* dummy: 8 flop clock inverters and 7 star arms (~700 um of route)
+* dummy: 8 flop clock inverters and ck_sa's h-tree less ck_sec's own route
+* and sec_delay's input, so ck_sec's load equals ck_sa's routed load
 Mdm_p  ckd    ck_sec vdd vdd sg13_lv_pmos w=3u  l=0.13u m=8
 Mdm_n  ckd    ck_sec vss vss sg13_lv_nmos w=1.5u l=0.13u m=8
 Cdm_o  ckd    vss cap_cmim w=11u  l=11u
-Cw_dm  ck_sec vss 105f
+Cw_dm  ck_sec vss 67f                                ; 93 fF tree less 25.6 fF route and ~1 fF input
 
 * one-shot on refin rising: high until a3, three slow stages later, rises
 Ma1_p  a1    n1   vdd vdd sg13_lv_pmos w=0.6u l=0.25u

@@ -1,11 +1,10 @@
 .subckt sec_delay vdd vss in s1 s2 s3
-* a: one cell and a pair of small inverters after the sa flops' sampling
-* instant (159 ps typ, 250 ps slow after ck_sa), ahead of the counter's
-* first change; the pair holds T_DC under P/2 - T_G at slow, where bit 0
-* drives the counter's clock and comes later
-XA0p ai in vdd vdd sg13_lv_pmos w=4u l=0.13u        ; fan-out ~0.6 a stage: ~70 ps at slow
-XA0n ai in vss vss sg13_lv_nmos w=2u l=0.13u
-XA1p aj ai vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+* a: a slow pair and one cell after the sa flops' sampling instant, ahead
+* of the counter's first change; the pair sets D_A, ~100 ps at slow, between
+* T_DC + P/2 - 2 D_B and P/2 - T_DC - T_G with ck_sa and the counter routed
+XA0p ai in vdd vdd sg13_lv_pmos w=0.6u l=0.13u      ; small: ck_sec's load stays the star's copy
+XA0n ai in vss vss sg13_lv_nmos w=0.3u l=0.13u
+XA1p aj ai vdd vdd sg13_lv_pmos w=2.6u l=0.13u      ; fan-out ~4.3 on a weak stage: +70 ps at slow
 XA1n aj ai vss vss sg13_lv_nmos w=1.3u l=0.13u
 XA1 vdd vss aj a sec_delay_cell
 * b1: two cells, s1 -> s2
