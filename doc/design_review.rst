@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed five times: R1-R16 on the first plan, R17-R31 and
 R38 on the first transistor loop, R32-R37 on the second revision of the
-plan, R39-R58 on the corners work, R59-R63 before the ring is drawn (R62
-alone is built so far; R59-R61 and R63 are in signoff/pending under
-review_round5). A second review of the plan added five
+plan, R39-R58 on the corners work, R59-R63 before the ring is drawn (R61-R63
+are built in part and R60's bench is built; what is open of them is in
+signoff/pending under review_round5). A second review of the plan added five
 cases (C1-C5, C5 being R28). Each row gives the failing case in short, its
 severity, the fix taken into the design, the run that covers it and where
 it stands. Status words: *fixed* (built and shown by the named run),
@@ -35,7 +35,7 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
      - high
      - four margins measured on the transistors; replica buffers
      - tdc bench at each corner
-     - met: sec_margin 56.87 / 46.40 / 38.35 ps, code_errors 0 / 0 / 0 at typ / slow / fast (tdc bench runs of 2026-12-20 22:29-23:55, the truth read from the taps)
+     - met on the routed IP: sec_margin 70.16 / 27.63 / 31.92 ps, code_errors 0 / 0 / 0 at typ / slow / fast with buffer A re-sized for ck_sa's routed tree (tdc runs build/work/sec/g7_CORNER, 2026-12-22 23:11-23:35, notes/sec_delay-routed-recentre.md); ck_sa to ck_sec on the routed loads 0.2-0.3 ps in a scratch deck, but the ref_buf block bench, whose loads predate the floorplan, reads -12.46 ps at slow (pending ref_buf_star_copy)
    * - R3
      - P path cannot reach the DAC by ref + 2 ns
      - high
@@ -215,7 +215,7 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
      - high
      - T_G <= 170 ps at slow: bits 2-4 clocked on bit 0 with bit 1 registered a half period earlier as the enable; buffer A with a pair of inverters and a second load on each B's middle node; bit 3 buffered (q3o, ck_watch on pll_top)
      - tdc bench
-     - built: T_G 157.0 ps at slow (bits 144.4, samplers 12.7), 95.6 ps at typ, 63.0 ps at fast with bits 2-4 on bit 0 and bit 1 as the enable; sec_margin 78.8 / 29.1 / 41.6 ps at typ / slow / fast, 0 code errors (tdc runs build/work/tdc/c_typ, c_slow, c_fast, 2026-12-21 17:26-18:02); the margin at 1.26 GHz from the slow run's parts is 9.2 ps, under 15 (pending counter_t_g_slow); q4 buffered
+     - built: T_G 143.7 ps of bits at slow with bits 2-4 on bit 0 and bit 1 as the enable, the samplers' window 33.0 ps on the routed ck_sec; sec_margin 70.16 / 27.63 / 31.92 ps at typ / slow / fast, 0 code errors (tdc runs build/work/sec/g7_CORNER, 2026-12-22 23:11-23:35); the least margin at 1.26 GHz from the slow run's parts is 7.8 ps, under 15, and 20.9 ps at 1.2196 GHz, gain_norm's highest ring frequency at slow by the model's fitted table; keeping every I pair under N f_ref held the counter at 1.206 GHz in the logic bench but cut the model's bandwidth at slow to 3.13 MHz, so it was not taken (notes/gain_norm-measurement-under-nfref.md; pending counter_t_g_slow); q4 buffered
    * - R33
      - SA flop MTBF 7 s at slow
      - high
@@ -420,3 +420,9 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
      - rows and corners in the lock ordered so the longest runs start first; KLU in the transient decks; the impulse-sensitivity and noise decks only where a row reads jitter; faults aimed at short benches; the sign-off stage at most 55 minutes on 8 cores with the extracted ring
      - clean-clone run R9 (ecad46b, 2026-12-22 17:36-18:33); ``python3 benches/deck_times.py`` on its folder
      - built in part: signoff/pll.limits.toml is the lock's copy (fast, slow, typ; tdc, flow, agree, osc, model, loop, taps, logic); KLU in the tdc, taps, agree, loop and settling decks, with a 1 pS shunt in the agree deck (its operating point at fast, notes/model-decks-klu.md), osc and the model's block decks on Sparse (KLU lost operating points there: notes/ci-time-klu-osc.md, notes/model-decks-klu.md); the model bench runs its kick and noise decks only at slow and typ, the corners whose rows read jitter (benches/model/run.py reads them from the lock); osc's sweep at 10 ps (notes/osc-sweep-step.md); every deck ends with rusage; R9: 56.9 minutes in all, the sign-off stage 54.7 minutes and 393.8 CPU-minutes of decks, SIGNOFF OPEN, every figure within 1 % of R8 or explained (notes/ci-time-lean-signoff.md); open: two runs over half their minutes (ci_time), the .ic start of the loop decks (it moved the agree deck's step error to 35.6 %, notes/loop-decks-ic-start.md), the extracted ring, the flow and three more faults not yet in the run (lean_signoff)
+   * - R63
+     - when the ring is drawn its in-cell wire estimates leave with the schematic and no cell holds the routes between blocks; 4 fF of tap-route difference or 7 ps more T_D would use phase_step's or the corrector's slack at slow
+     - high
+     - estimated, matched route capacitances for every net between the ring and its neighbours in pll_top.sp, each with its length from a floorplan of the IP; tap tails sized for the routed load
+     - taps (30 samples) and tdc at every corner with the routes; then the extracted ring
+     - built on the schematic: a floorplan of the IP (doc/floorplan.md; doc/plots/floorplan.py draws it and checks pll_top.sp's lengths; outlines from the kit's PCells); every net between blocks carries its estimated capacitance at 0.18 fF/um on Metal3 in pll_top.sp (pll_routes_taps, pll_routes): with the SA flops at the stage pitch under an interleaved ring and the divider and latch above their stages all 20 tap routes are one shape (24 um, 4.3 fF), ck_sa an H-tree of 518 um; the taps bench instances the same subcircuits; tap tails kept at 0.7 unit, the routed fall still faster than the rise (notes/routes-tap-tails.md); phase_step 12.26 / 16.32 % at typ / slow over 30 samples, 9.40 % at fast over 27 (taps runs build/work/routes/taps_CORNER, 2026-12-22 21:35-22:56; taps_fast_op); the routes took sec_margin at slow to -44.86 ps (notes/routes-tdc-slow.md), and buffer A and ref_buf's star copy re-sized for them bring it to 27.63 ps (R2); open: osc and the model's decks without the routes (routes_unrouted_decks), the run on the extracted ring (ring_layout)

@@ -129,7 +129,15 @@ T_DC + P/2 - 2 D_B, P/2 - T_DC - T_G at P = 1/1.2 GHz): 243.3 / -19.8 /
 least is -64.7 ps, and T_DC + P/2 - 2 D_B there is 78.8 ps. ck_sa's H-tree
 takes 44 ps off D_A and the counter's routes add 21-30 ps to T_D; the
 corrector's buffer A and ref_buf's copy of the star on ck_sec were sized
-with ck_sa unrouted (notes/routes-tdc-slow.md, signoff/pending
-pll:spec:sec_margin). At typ the margins are 118.8 / 39.9 / 132.6 /
+with ck_sa unrouted (notes/routes-tdc-slow.md). At typ the margins are 118.8 / 39.9 / 132.6 /
 156.6 ps, at fast 66.9 / 33.1 / 190.7 / 235.8 ps. The taps' tails stay at
 0.7 unit (notes/routes-tap-tails.md).
+
+With the corrector re-centred on the routes (buffer A's pair 0.6/0.3 um
+into 2.6/1.3 um, ref_buf's star copy on ck_sec at 67 fF,
+notes/sec_delay-routed-recentre.md), the routed tdc runs read sec_margin
+27.63 / 70.16 / 31.92 ps at slow / typ / fast with code_errors 0
+(`signoff sim signoff/pll.toml tdc --corner CORNER -j 1 --out
+build/work/sec/g7_CORNER`, 2026-12-22 23:11-23:35); at slow the margins
+are 167.1 / 52.3 / 27.6 / 28.4 ps and the least at 1.26 GHz is 7.8 ps
+(signoff/pending counter_t_g_slow).

@@ -48,7 +48,8 @@ Run with `signoff sim signoff/pll.toml blk_ref_buf --corner CORNER -j 1
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
 | refin to ck_sa at the flop pins (ps) | 111.7 | 152.5 | 85.7 | |
-| ck_sec less ck_sa (ps) | 2.48 | 3.33 | 1.93 | at most 5 |
+| ck_sec less ck_sa (ps), star copy 105 fF | 2.48 | 3.33 | 1.93 | at most 5 |
+| the same with the star copy at 67 fF for the routed ck_sa (ps) | -8.56 | -12.46 | -5.89 | at most 5; the bench's loads predate the floorplan |
 | skew of the 8 SA clocks, schematic (ps) | 0 | 0 | 0 | at most 3, set by the drawn star |
 | ck_sa delay per mV of vdd (ps/mV) | -0.057 | -0.089 | -0.034 | at most 0.1 in size |
 | the same to the flops' sampling edge (ps/mV) | -0.156 | -0.236 | -0.097 | |
@@ -63,6 +64,15 @@ Run with `signoff sim signoff/pll.toml blk_ref_buf --corner CORNER -j 1
 | one-shot peak above vdd/2 (mV) | 572 | 543 | 606 | at least 100 |
 | periods without exactly one ck_upd edge | 0 | 0 | 0 | 0 |
 | supply current (uA) | 159 | 151 | 168 | |
+
+The star's copy on ck_sec (Cw_dm) is now 67 fF, so that ck_sec's load with its own
+route equals ck_sa's routed H-tree (93 fF, doc/floorplan.md); in a scratch deck with
+the floorplan's routes ck_sec then follows ck_sa within 0.2-0.3 ps at every corner,
+but this bench still loads ck_sa with its older star (eight arms of 20 ohm and
+15 fF) and so reads -8.56 / -12.46 / -5.89 ps at typ / slow / fast
+(`--out build/work/sec/rb_CORNER`, 2026-12-22 23:27-23:33;
+notes/sec_delay-routed-recentre.md; signoff/pending ref_buf_star_copy). The rest
+of the table is from the runs above, with the 105 fF copy.
 
 ck_sec less ck_sa reads 1.1-2.0 ps more than in the first cut's runs of
 2026-12-20 (1.12 / 1.45 / 0.88 ps): sec_delay's buffer A became an
