@@ -83,7 +83,7 @@ def timeline(n, f_ref, length, step_lsb=STEP_LSB):
     step_edge = ENTRY_EDGE + before
     last_edge = step_edge + after - 1
     shift = -step_lsb / (16 * n * f_ref)
-    t_stop = T_FIRST_EDGE + (last_edge + 0.55) / f_ref
+    t_stop = T_FIRST_EDGE + (last_edge + 0.7) / f_ref      # ck_upd 5.9 ns after the edge at slow
     return step_edge, shift, t_stop
 
 
@@ -129,7 +129,7 @@ def simulate(workdir):
 
 
 def edge_index(rows, f_ref):
-    """Reference edge of each ctrl.log row (ck_upd comes ~4 ns after its
+    """Reference edge of each ctrl.log row (ck_upd comes 3.8-5.9 ns after its
     edge); the rows must be consecutive edges."""
     j = np.floor((rows[:, 0] - T_FIRST_EDGE) * f_ref + 1e-6).astype(int)
     if len(j) == 0 or np.any(np.diff(j) != 1):

@@ -244,7 +244,7 @@ def logic_build(n, band, i_code, kp, ki):
 
 
 def settle_deck(header, netlist_rest, blocks, n, band, i_code, kp, ki, ref_step, ref_edge, edges):
-    t_stop = T_FIRST_EDGE + (ref_edge + edges + 0.55) / F_REF
+    t_stop = T_FIRST_EDGE + (ref_edge + edges + 0.7) / F_REF      # ck_upd 5.9 ns after the edge at slow
     stim = (ROOT / "benches/loop_stim.inc").read_text()
     return "\n".join([
         "settling run: behavioural DCO and dividers fitted at the corner, the loop's other blocks in transistors",

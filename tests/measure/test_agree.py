@@ -206,8 +206,8 @@ def test_logged_edges_are_numbered_from_the_reference(tmp_path):
 
 def test_timeline_known_answer():
     step_edge, shift, t_stop = agree.timeline(N, FREF, "short", step_lsb=10)
-    assert (step_edge, shift, t_stop) == (4, pytest.approx(-625e-12), pytest.approx(127.5e-9))
-    assert agree.timeline(N, FREF, "whole")[2] == pytest.approx(997.5e-9)
+    assert (step_edge, shift, t_stop) == (4, pytest.approx(-625e-12), pytest.approx(129.0e-9))
+    assert agree.timeline(N, FREF, "whole")[2] == pytest.approx(999.0e-9)
     assert agree.timeline(8, FREF, "short", step_lsb=-4)[1] == pytest.approx(312.5e-12)
 
 
