@@ -413,7 +413,7 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
      - high
      - ck_upd at ref + 5.8 ns from ref_buf, the flow's input delay on sa and c1..c3 2.6 ns at slow; kp about 4 % lower so that the slow corner's bandwidth stays inside 4.5 MHz; MTBF at slow printed with the lock point's spread
      - blk_ref_buf and the model bench at every corner; the sa_flop bench at slow; the flow's setup slack
-     - built in part: ck_upd 5.90 / 4.80 / 3.79 ns after the reference edge at slow / typ / fast from a 265 fF MIM ramp on the first cut's rppd, every trip point clear by 253 mV or more at duty 40-60 %, ck_sec less ck_sa 3.33 ps at slow (blk_ref_buf, build/work/rbc132_CORNER, 2026-12-22 21:57-22:05; notes/ref_buf-upd-later.md); KP_NUM 11148 and KI_NUM 944 (alpha 0.1728, ki = kp/24); the model with t_upd 5.83 / 4.77 / 3.78 ns: bandwidth 4.06-4.20 / 3.99-4.08 / 3.89-3.97 MHz, peaking 1.64 / 1.54 / 1.54 dB at slow / typ / fast (model bench, build/work/model2_CORNER, 2026-12-22 21:59-22:56); the interfaces page gives the flow sa and c1..c3 valid 2.6 ns after the reference edge and 3.2 ns of logic; with ck_upd at 5.9 ns the agree and settling decks stopped before the last edge's update at slow (15 of 16 phase advances in the clean-clone run of 1d209d4) and now stop 7 ns after it (notes/agree-last-update-slow.md); open: the MTBF at slow is 9 days (R44, sa_flop_tau) and the flow's setup slack waits for the flow (logic_flow)
+     - built in part: ck_upd 5.90 / 4.80 / 3.79 ns after the reference edge at slow / typ / fast from a 265 fF MIM ramp on the first cut's rppd, every trip point clear by 253 mV or more at duty 40-60 %, ck_sec less ck_sa 3.33 ps at slow (blk_ref_buf, build/work/rbc132_CORNER, 2026-12-22 21:57-22:05; notes/ref_buf-upd-later.md); KP_NUM 11148 and KI_NUM 944 (alpha 0.1728, ki = kp/24); the model with t_upd 5.83 / 4.77 / 3.78 ns: bandwidth 4.06-4.20 / 3.99-4.08 / 3.89-3.97 MHz, peaking 1.64 / 1.54 / 1.54 dB at slow / typ / fast (model bench, build/work/model2_CORNER, 2026-12-22 21:59-22:56); the interfaces page gives the flow sa and c1..c3 valid 2.6 ns after the reference edge and 3.2 ns of logic; with ck_upd at 5.9 ns the agree and settling decks stopped before the last edge's update at slow (15 of 16 phase advances in the clean-clone run of 1d209d4) and now stop 7 ns after it: agree at slow locked 1, step error 2.9 % (build/work/fix_agree_slow, 2026-12-23 00:56-01:18; notes/agree-last-update-slow.md); open: the MTBF at slow is 9 days (R44, sa_flop_tau) and the flow's setup slack waits for the flow (logic_flow)
    * - R62
      - CI passes its 120 minutes only by luck: a clean-clone run of 28d8d37 ran 150 minutes and failed, its command benches waiting for cores and starting late in the lock's row order; about 780 CPU-minutes
      - high

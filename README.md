@@ -23,52 +23,51 @@ search, gain normalisation, lock detection, holdover and register block. The
 
 ## Results
 
-Figures from the clean-clone sign-off run on 2026-12-22 (`bash .ci/run`,
-empty HOME, 8 cores, on a clean clone of commit ecad46b, 17:36-18:33,
-"R9"), every block on the schematic. Verdict of R9: SIGNOFF OPEN (exit 0),
-16 of 19 rows met; the three open rows are the logic's flow, not built yet,
-on the pending list. Figures are typ / slow / fast.
+Figures from the clean-clone sign-off run of commit 1d209d4 (`bash .ci/run`,
+empty HOME, 8 cores, 2026-12-22 23:41-00:41, 59.6 minutes), every block
+on the schematic with the routes between blocks estimated (doc/floorplan.md).
+That run ended SIGNOFF FAIL on one item: at slow the agree bench's
+transistor deck stopped before the last edge's update, since ck_upd now
+comes 5.9 ns after the reference edge there (notes/agree-last-update-slow.md).
+With the deck's stop moved, agree at slow reads as in the row below
+(`PLL_LONE_CORES=8 signoff sim signoff/pll.toml agree --corner slow -j 1 --out build/work/fix_agree_slow`, 2026-12-23 00:56-01:18: locked 1, step error 2.9 %). The other rows are the run's own. Figures are typ / slow / fast.
 
-| row | requirement | limit | result (R9) | status |
+| row | requirement | limit | result | status |
 |---|---|---|---|---|
 | range_low | lowest frequency of the bands | at most 0.8 GHz | 0.594 / 0.477 / 0.737 GHz | met on the schematic |
 | range_high | highest frequency of the bands | at least 1.2 GHz | 1.624 / 1.296 / 1.949 GHz | met on the schematic |
 | band_overlap | least overlap of adjacent bands | at least 5 % | 54.7 / 51.3 / 50.5 % | met on the schematic |
 | code_errors | code errors over 64 walked edges | at most 0 | 0 / 0 / 0 | met on the schematic |
-| sec_margin | least of the corrector's four margins | at least 15 ps | 79.1 / 31.0 / 41.4 ps | met on the schematic |
-| phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.2 % over 30 samples at typ | met on the schematic |
-| bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 4.10-4.22 / 4.18-4.27 / 4.01-4.06 MHz | met on the model |
-| peaking | closed-loop peaking | at most 2 dB | 1.52 / 1.57 / 1.40 dB | met on the model |
+| sec_margin | least of the corrector's four margins | at least 15 ps | 70.2 / 27.6 / 31.9 ps | met on the schematic, routes estimated |
+| phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.26 % over 30 samples at typ | met on the schematic, routes estimated |
+| bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 3.99-4.08 / 4.06-4.20 / 3.88-4.00 MHz | met on the model |
+| peaking | closed-loop peaking | at most 2 dB | 1.54 / 1.64 / 1.52 dB | met on the model |
 | lock_time | power-up to lock, band search included | at most 15 us | 7.6 / 7.6 / 7.6 us | met on the model |
-| jitter | integrated jitter at slow, N = 10 (estimate) | at most 10 ps | 8.65 ps at slow (linear budget; edge model 5.16 ps) | met on the model |
-| ripple | sample-clock edge error, 5 mV at 1 MHz | at most 40 ps | 20.1 / 34.9 / 24.6 ps | met on the model |
-| power | power while locked, typ | at most 40 mW | 25.4 mW, of which 2 mW is the logic's budget (ten transistor edges) | met on the schematic |
+| jitter | integrated jitter at slow, N = 10 (estimate) | at most 10 ps | 8.77 ps at slow (linear budget; edge model 5.57 ps) | met on the model |
+| ripple | sample-clock edge error, 5 mV at 1 MHz | at most 40 ps | 25.4 / 36.5 / 24.6 ps | met on the model |
+| power | power while locked, typ | at most 40 mW | 25.5 mW, of which 2 mW is the logic's budget (ten transistor edges) | met on the schematic |
 | loop_lock | loop locked at typ: settled, count right, correction's sign right | at least 1 | 1 (settling run from 48 codes below lock with a 4 LSB lead; transistor run) | met (substitute) |
 | loop_lock_corners | locked at every corner | at least 1 | 1 / 1 / 1 (agree benches) | met (substitute) |
-| model_agreement | model against transistors, 16 phase advances after a 3 LSB step | at most 20 % | 2.7 / 3.5 / 3.1 % | met |
+| model_agreement | model against transistors, 16 phase advances after a step | at most 20 % | 1.0 / 2.9 / 0.7 % | met |
 | logic_failures | failed cases of the logic's bench | at most 0 | 0, no listed misses | met |
 | logic_setup, logic_hold, logic_drc | routed logic | slack >= 0, no violation | - | pending: not built |
-| jitter_typ | jitter at typ (stretch) | at most 7 ps | 8.69 ps (linear budget) | missed on the model |
-| ref_spur | reference spur (stretch) | at most -35 dBc | -44.6 dBc over ten transistor edges | met on the schematic |
+| jitter_typ | jitter at typ (stretch) | at most 7 ps | 22.2 ps (linear budget) | missed on the model (pending model_noise_balance) |
+| ref_spur | reference spur (stretch) | at most -35 dBc | -44.1 dBc over ten transistor edges | met on the schematic |
 | logic_area, ring_area | areas (stretch, reported) | - | - | not built |
 
-R9 took 56.9 minutes in all on 8 cores: 0.6 for the installs, lint and
-measurement tests, 54.7 for the sign-off run's rows and 1.5 for its fault;
-its decks ran 393.8 CPU-minutes by their own rusage (tdc 61.0, osc 42.9,
-agree 132.6, model 106.2, loop 34.8, taps 16.1; notes/ci-time-lean-signoff.md,
-which also lists each run's wall time). Two runs were over half their
-minutes: the agree bench at fast (54.7 of 80), whose decks ran one after
-another while signoff held every core, and the loop bench at typ (27.9 of
-45) (pending row ci_time). A second clean-clone run, of 1279261 (19:04-19:55, 51.2 minutes, 361.0 CPU-minutes), gave every figure equal to R9's. Against rehearsal R8 (clean clone of e7a7207,
-86 minutes) the rows moved by under 1 % but sec_margin at fast (30.4 to
-41.4 ps, the tdc deck's step), band_overlap at fast (51.0 to 50.5 %, the osc
-sweep at 10 ps), model_agreement (3.2 / 3.5 / 4.2 to 2.7 / 3.5 / 3.1 %) and
-ref_spur (-43.8 to -44.6 dBc), the last two from KLU with a 1 pS shunt in
-the transistor loop deck; the note gives each cause. Since R7 (44.3 minutes)
-every bench makes its own fit, the benches carry the real sources and loads,
-the ring core is re-centred (500 ohm loads; band 7 at full code 1.296 GHz at
-slow) and the jitter is the larger of the linear budget and the edge model,
-which is why jitter reads 8.65 ps where R6 printed 5.24.
+The run took 59.6 minutes on 8 cores; its decks ran 398.3 CPU-minutes by
+their own rusage (agree 135.5, model 104.1, tdc 61.1, osc 52.1, loop 30.6,
+taps 14.7; `python3 benches/deck_times.py`). Agree at fast (57.3 of its 80
+minutes) and loop at typ (30.6 of 45) were over half their minutes (pending
+row ci_time). Against the clean-clone run R9 of ecad46b (56.9 minutes) the
+rows moved as follows. sec_margin (79.1 / 31.0 / 41.4 ps) now has the routes
+between blocks and the corrector re-sized for them. Bandwidth, peaking and
+ripple moved with ck_upd 4.8 / 5.9 / 3.8 ns after the reference edge and kp
+4 % lower (the design review's R61). jitter_typ rose from 8.69 ps: the
+model's stage-0 noise density follows the noise deck's balance (pending
+row model_noise_balance). osc's K_VDD is now read from each supply's own
+operating point: -2.18 / -4.62 / +0.73 %/V, against the plan's 1.5 (pending
+model_kvdd).
 
 The loop and agree benches are the specification's two-run substitute
 (see Set-up): locked is the settling run's settled (a behavioural DCO and

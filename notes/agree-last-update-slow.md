@@ -20,5 +20,6 @@ spare. The deck runs 1.5 ns longer. tests/measure/test_agree.py's
 known-answer stop times follow (129.0 and 999.0 ns).
 
 **Run.** `PLL_LONE_CORES=8 signoff sim signoff/pll.toml agree --corner slow
--j 1 --out build/work/fix_agree_slow`, started 2026-12-23 00:56; its
-figures are in the design review's R61 row once it ends.
+-j 1 --out build/work/fix_agree_slow`, 2026-12-23 00:56-01:18: locked 1
+(settled 1, count_right 1, correction_sign 1), step error 2.9 %, 16 phase
+advances judged.
