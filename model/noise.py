@@ -100,11 +100,9 @@ def integrated_rms(x, f_s, f_lo, f_hi, segment):
     if not 0 < f_lo < f_hi:
         raise ValueError("band must satisfy 0 < f_lo < f_hi")
     f, s = psd(x, f_s, segment)
-    df = f[1] - f[0]
-    if f_lo < df:
-        raise ValueError(f"record too short for {f_lo} Hz (bins of {df:.3g} Hz)")
-    inside = (f >= f_lo) & (f <= f_hi * (1 + 1e-12))
-    return float(np.sqrt(np.sum(s[inside]) * df))
+    if f_lo < f[1] - f[0]:
+        raise ValueError(f"record too short for {f_lo} Hz (bins of {f[1] - f[0]:.3g} Hz)")
+    return band_rms(f, s, f_lo, f_hi)
 
 
 def peak_to_peak(x, skip=0):
