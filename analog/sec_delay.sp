@@ -1,6 +1,6 @@
 .subckt sec_delay vdd vss in s1 s2 s3
 * a: a slow pair and one cell after the sa flops' sampling instant, ahead
-* of the counter's first change; the pair sets D_A, ~100 ps at slow, between
+* of the counter's first change; the pair sets D_A between
 * T_DC + P/2 - 2 D_B and P/2 - T_DC - T_G with ck_sa and the counter routed
 XA0p ai in vdd vdd sg13_lv_pmos w=0.6u l=0.13u      ; small: ck_sec's load stays the star's copy
 XA0n ai in vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -13,12 +13,6 @@ XB2 vdd vss b11 b1 sec_delay_cell
 * b2: two cells, s2 -> s3
 XB3 vdd vss b1 b21 sec_delay_cell
 XB4 vdd vss b21 b2 sec_delay_cell
-* a second cell input on each b's middle node: D_B ~15 ps longer at slow,
-* which the wider T_DC window asks
-XMl1p y1 b11 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-XMl1n y1 b11 vss vss sg13_lv_nmos w=0.8u l=0.13u
-XMl2p y2 b21 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-XMl2n y2 b21 vss vss sg13_lv_nmos w=0.8u l=0.13u
 * dummy: b2 sees the next-cell load that a and b1 see
 XMdp x2 b2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 XMdn x2 b2 vss vss sg13_lv_nmos w=0.8u l=0.13u

@@ -291,16 +291,20 @@ let tdel = 0.3e-9
 while tl + j*per + 0.5*per - tdel lt tplan + 0.5e-9
   let j = j + 4
 end
-* edges about four ring periods apart (3.4 ns at 1.2 GHz), not the 10 ns
-* of the reference: ck_sa, ck_sec, the SA flops and the samplers recover
-* well within that, and a closer spacing is the harder case for them;
-* ck_upd's ramp (3.8-5.9 ns over the corners) is restarted by each edge
-* before it trips, so ck_upd does not rise in the walk and nothing here
-* reads it; the decode is clocked when refin falls, 2.4 ns after each
-* edge, no later than the logic takes sa in the loop (2.6 ns at slow)
-let tref = 4*per + 1.75*per/64
+* edges five ring periods apart (4.2 ns at 1.2 GHz), not the 10 ns of the
+* reference: ck_sa, ck_sec, the SA flops and the samplers recover well
+* within that, and a closer spacing is the harder case for them. Five
+* periods, not four, so that each sampler's last sample of bit 0 holds the
+* other level: the samplers take a rising bit later after a 1 (their
+* keeper), which is the harder case for C3 and, with the previous level of
+* bit 0 unchanged, for C1 as well (the note on the third sample's margin).
+* ck_upd's ramp (3.8-5.9 ns over the corners) is restarted by each edge, so
+* ck_upd rises only at fast and nothing here reads it; the decode is clocked
+* when refin falls, 2.4 ns after each edge, no later than the logic takes
+* sa in the loop (2.6 ns at slow)
+let tref = 5*per + 1.75*per/64
 let tfirst = tl + j*per + 0.5*per - tdel
-let hi = 0.7*tref
+let hi = 0.57*tref
 let tend = tfirst + 63*tref + hi + 0.3e-9
 let fring_trim_ghz = fmeas/1e9
 let t_first_ns = tfirst*1e9

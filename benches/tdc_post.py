@@ -113,25 +113,44 @@ def sa_instant(t_clk, decisions, t, diffs):
     return 0.5 * (cand[run[0]] + cand[end]), int(best)
 
 
-def sampler_aperture(t_clk, sampled, bit_edges, bit_new):
-    """Aperture of one counter sampler from its own samples: for each clock
-    and bit, the data edge nearest the clock (dt = t_data - t_clk) and
-    whether the sample holds the new value. Returns (aperture, window): the
-    boundary between data taken (earlier) and missed (later), and the width
-    over which the two overlap or, with no overlap, the gap that bounds it."""
-    taken, missed = [], []
-    for k, tc in enumerate(t_clk):
-        for b in range(5):
-            te, nv = bit_edges[b], bit_new[b]
-            if len(te) == 0:
-                continue
-            i = int(np.argmin(np.abs(te - tc)))
-            dt = te[i] - tc
-            (taken if sampled[k][b] == nv[i] else missed).append(dt)
-    if not taken or not missed:
-        raise Unreadable("counter samples do not bracket any data edge")
-    latest_taken, earliest_missed = max(taken), min(missed)
-    return 0.5 * (latest_taken + earliest_missed), abs(latest_taken - earliest_missed)
+def capture_bounds(t_clks, sampled, bit_edges, bit_new):
+    """Where the counter samplers stop taking a changed bit, for each
+    polarity of the change: {1: (lo, hi), 0: (lo, hi)} in s of the data's
+    crossing after the clock's. The three samplers are one cell on the same
+    bit nets, each on a copy of one clock tap, so their samples are read
+    together. For each clock and bit the data edge nearest the clock
+    (dt = t_data - t_clk) is taken if the sample holds its new value. A bit
+    taken at dt < lo and missed at dt > hi is certain; between the two the
+    samples overlap or leave a gap, and the boundary may lie anywhere."""
+    taken = {0: [], 1: []}
+    missed = {0: [], 1: []}
+    for clks, smp in zip(t_clks, sampled):
+        for k, tc in enumerate(clks):
+            for b in range(5):
+                te, nv = bit_edges[b], bit_new[b]
+                if len(te) == 0:
+                    continue
+                i = int(np.argmin(np.abs(te - tc)))
+                pol = int(nv[i])
+                (taken if smp[k][b] == pol else missed)[pol].append(te[i] - tc)
+    bounds = {}
+    for pol in (1, 0):
+        name = "rising" if pol else "falling"
+        if not taken[pol] or not missed[pol]:
+            raise Unreadable(f"counter samples do not bracket a {name} data edge")
+        a, z = max(taken[pol]), min(missed[pol])
+        bounds[pol] = (min(a, z), max(a, z))
+    return bounds
+
+
+def seen_change(bit_times, bit_pols, bounds):
+    """A count change as a sampler sees it: (first, last) clock instants
+    from which it may take a changed bit and from which it takes them all.
+    A bit crossing at t with boundary (lo, hi) may be taken by a clock
+    after t - hi and is taken by every clock after t - lo."""
+    first = min(t - bounds[p][1] for t, p in zip(bit_times, bit_pols))
+    last = max(t - bounds[p][0] for t, p in zip(bit_times, bit_pols))
+    return first, last
 
 
 # truth and decode
@@ -273,50 +292,63 @@ def analyse(run_dir):
     # edge), so the bits of a crossing are those that change from a quarter
     # period before bit 0 to half a period after it
     q_edges = [all_crossings(t, w[f"q{b}"], vh) for b in range(5)]
-    td, td_q0, tg_bits, q0_up = [], [], [], []
+    td, td_q0, tg_bits, q0_up, changes = [], [], [], [], {}
     lo, hi = t_inst[0] - 2e-9, t_inst[-1] + 2e-9
     for n in range(len(t_cross) - 1):
         tc, tn = t_cross[n], t_cross[n + 1]
         if not lo < tc < hi:
             continue
-        q0 = q_edges[0][0][(q_edges[0][0] > tc) & (q_edges[0][0] < tn)]
+        in_period = (q_edges[0][0] > tc) & (q_edges[0][0] < tn)
+        q0 = q_edges[0][0][in_period]
         if len(q0) != 1:
             raise Unreadable(f"bit 0 changes {len(q0)} times after the crossing at {tc:.4e}")
         td_q0.append(q0[0] - tc)
-        q0_up.append(int(q_edges[0][1][q_edges[0][0] == q0[0]][0]))
-        first = last = q0[0]
+        q0_up.append(int(q_edges[0][1][in_period][0]))
+        times, pols = [q0[0]], [q0_up[-1]]
         period = tn - tc
-        for b in range(1, 5):
-            e = q_edges[b][0]
-            qb = e[(e > q0[0] - period / 4) & (e < q0[0] + period / 2)]
-            if len(qb):
-                first = min(first, qb.min())
-                last = max(last, qb.max())
-        td.append(first - tc)
-        tg_bits.append(last - first)
+        for bit in range(1, 5):
+            e, nv = q_edges[bit]
+            near = (e > q0[0] - period / 4) & (e < q0[0] + period / 2)
+            times += list(e[near])
+            pols += list(nv[near])
+        td.append(min(times) - tc)
+        tg_bits.append(max(times) - min(times))
+        changes[n] = (np.array(times), np.array(pols, int))
     td, td_q0, tg_bits, q0_up = np.array(td), np.array(td_q0), np.array(tg_bits), np.array(q0_up)
     if q0_up.min() == q0_up.max():
         raise Unreadable("bit 0 changes one way only")
     td_skew = td_q0[q0_up == 1].mean() - td_q0[q0_up == 0].mean()
 
-    # counter samplers: aperture and window from their own samples
-    aps, wins = [], []
-    for m in range(3):
-        sampled = [[(e["c"][m] >> b) & 1 for b in range(5)] for e in edges]
-        ap, win = sampler_aperture(t_s[m], sampled,
-                                   [q[0] for q in q_edges], [q[1] for q in q_edges])
-        aps.append(ap)
-        wins.append(win)
-    t_c = [t_s[m] + aps[m] for m in range(3)]          # sampling instants
-    d_a = t_c[0] - t_inst
-    d_b1 = t_c[1] - t_c[0]
-    d_b2 = t_c[2] - t_c[1]
-    tg = tg_bits.max() + max(wins)
-    m, tdc_min, tdc_max = margins(td.min(), td.max(), tg, d_a.min(), d_a.max(),
-                                  min(d_b1.min(), d_b2.min()), (d_b1 + d_b2).max(), 1 / F_ROW)
+    # counter samplers: where they stop taking a rising and a falling bit,
+    # read from their own samples; each change is then timed as the
+    # samplers see it, every bit on the boundary of its own polarity
+    bounds = capture_bounds(t_s, [[[(e["c"][m] >> b) & 1 for b in range(5)] for e in edges]
+                                  for m in range(3)],
+                            [q[0] for q in q_edges], [q[1] for q in q_edges])
+    seen = {n: seen_change(tb, pb, bounds) for n, (tb, pb) in changes.items()}
+    td_seen = np.array([seen[n][0] - t_cross[n] for n in sorted(seen)])
+    tg_seen = max(seen[n][1] - seen[n][0] for n in seen)
 
-    m_norm, _, _ = margins(td.min(), td.max(), tg, d_a.min(), d_a.max(),
-                           min(d_b1.min(), d_b2.min()), (d_b1 + d_b2).max(), 1 / F_NORM)
+    # the corrector's delays between the SA decision and the samplers' clocks
+    d_a = t_s[0] - t_inst
+    d_b1 = t_s[1] - t_s[0]
+    d_b2 = t_s[2] - t_s[1]
+    parts = (td_seen.min(), td_seen.max(), tg_seen, d_a.min(), d_a.max(),
+             min(d_b1.min(), d_b2.min()), (d_b1 + d_b2).max())
+    m, tdc_min, tdc_max = margins(*parts, 1 / F_ROW)
+    m_norm, _, _ = margins(*parts, 1 / F_NORM)
+
+    # the third sample against the next count change, for every edge under
+    # half a turn (where the rule may take C3), moved to the half turn
+    c3_next = []
+    for k in np.nonzero(frac < 0.5)[0]:
+        n = n_last[k] + 1
+        if n not in seen:
+            raise Unreadable(f"no count change recorded after the edge at {t_inst[k]:.4e}")
+        local = t_cross[n] - t_cross[n - 1]
+        c3_next.append(seen[n][0] - t_s[2][k] - (0.5 - frac[k]) * local)
+    if not c3_next:
+        raise Unreadable("no edge of the walk lies under half a turn")
 
     ps = 1e12
     out = {
@@ -335,9 +367,13 @@ def analyse(run_dir):
         "t_d_max_ps": td.max() * ps,
         "t_d_rise_minus_fall_ps": td_skew * ps,
         "t_g_bits_ps": tg_bits.max() * ps,
-        "smp_window_ps": max(wins) * ps,
-        "smp_aperture_ps": min(aps) * ps,
-        "t_g_ps": tg * ps,
+        "smp_rise_lo_ps": bounds[1][0] * ps,
+        "smp_rise_hi_ps": bounds[1][1] * ps,
+        "smp_fall_lo_ps": bounds[0][0] * ps,
+        "smp_fall_hi_ps": bounds[0][1] * ps,
+        "t_d_seen_min_ps": td_seen.min() * ps,
+        "t_d_seen_max_ps": td_seen.max() * ps,
+        "t_g_ps": tg_seen * ps,
         "d_a_min_ps": d_a.min() * ps,
         "d_a_max_ps": d_a.max() * ps,
         "d_b_min_ps": min(d_b1.min(), d_b2.min()) * ps,
@@ -349,6 +385,7 @@ def analyse(run_dir):
         "margin_tdc_db_ps": m[2] * ps,
         "margin_p_tdc_tg_ps": m[3] * ps,
         "sec_margin_at_1g26_ps": min(m_norm) * ps,
+        "c3_to_next_count_ps": min(c3_next) * ps,
         "decode_off_lsb": decode_off(phi_dec, phi_true),
         "code_errors": errors,
     }

@@ -35,7 +35,7 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
      - high
      - four margins measured on the transistors; replica buffers
      - tdc bench at each corner
-     - met on the routed IP: sec_margin 70.16 / 27.63 / 31.92 ps, code_errors 0 / 0 / 0 at typ / slow / fast with buffer A re-sized for ck_sa's routed tree (tdc runs build/work/sec/g7_CORNER, 2026-12-22 23:11-23:35, notes/sec_delay-routed-recentre.md); ck_sa to ck_sec on the routed loads 0.2-0.3 ps in a scratch deck, but the ref_buf block bench, whose loads predate the floorplan, reads -12.46 ps at slow (pending ref_buf_star_copy)
+     - met per data polarity: sec_margin 53.65 / 46.09 / 15.15 ps at typ / slow / fast, code_errors 0; B's middle loads removed; the samplers' shift with their last output open (tdc runs build/work/i27/b3_CORNER, 2026-12-23; pending cnt_sampler_history)
    * - R3
      - P path cannot reach the DAC by ref + 2 ns
      - high
@@ -213,9 +213,9 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
    * - R32
      - margin negative at 1.26 GHz at slow; q4 loads the slowest bit
      - high
-     - T_G <= 170 ps at slow: bits 2-4 clocked on bit 0 with bit 1 registered a half period earlier as the enable; buffer A with a pair of inverters and a second load on each B's middle node; bit 3 buffered (q3o, ck_watch on pll_top)
+     - T_G <= 170 ps at slow: bits 2-4 clocked on bit 0 with bit 1 registered a half period earlier as the enable; buffer A with a pair of inverters; bit 3 buffered (q3o, ck_watch on pll_top)
      - tdc bench
-     - built: T_G 143.7 ps of bits at slow with bits 2-4 on bit 0 and bit 1 as the enable, the samplers' window 33.0 ps on the routed ck_sec; sec_margin 70.16 / 27.63 / 31.92 ps at typ / slow / fast, 0 code errors (tdc runs build/work/sec/g7_CORNER, 2026-12-22 23:11-23:35); the least margin at 1.26 GHz from the slow run's parts is 7.8 ps, under 15, and 20.9 ps at 1.2196 GHz, gain_norm's highest ring frequency at slow by the model's fitted table; keeping every I pair under N f_ref held the counter at 1.206 GHz in the logic bench but cut the model's bandwidth at slow to 3.13 MHz, so it was not taken (notes/gain_norm-measurement-under-nfref.md; pending counter_t_g_slow); q4 buffered
+     - met: T_G 145.7 ps of bits at slow with bits 2-4 on bit 0 and bit 1 as the enable; the least margin at 1.26 GHz 53.65 / 45.66 / 15.15 ps at typ / slow / fast, each bit on its polarity's capture boundary (tdc runs build/work/i27/b3_CORNER, 2026-12-23; doc/sec_delay.md); q4 buffered
    * - R33
      - SA flop MTBF 7 s at slow
      - high
@@ -425,4 +425,4 @@ Figures are schematic figures from the named runs of 2026-12-20 to 22;
      - high
      - estimated, matched route capacitances for every net between the ring and its neighbours in pll_top.sp, each with its length from a floorplan of the IP; tap tails sized for the routed load
      - taps (30 samples) and tdc at every corner with the routes; then the extracted ring
-     - built on the schematic: a floorplan of the IP (doc/floorplan.md; doc/plots/floorplan.py draws it and checks pll_top.sp's lengths; outlines from the kit's PCells); every net between blocks carries its estimated capacitance at 0.18 fF/um on Metal3 in pll_top.sp (pll_routes_taps, pll_routes): with the SA flops at the stage pitch under an interleaved ring and the divider and latch above their stages all 20 tap routes are one shape (24 um, 4.3 fF), ck_sa an H-tree of 518 um; the taps bench instances the same subcircuits; tap tails kept at 0.7 unit, the routed fall still faster than the rise (notes/routes-tap-tails.md); phase_step 12.26 / 16.32 % at typ / slow over 30 samples, 9.40 % at fast over 27 (taps runs build/work/routes/taps_CORNER, 2026-12-22 21:35-22:56; taps_fast_op); the routes took sec_margin at slow to -44.86 ps (notes/routes-tdc-slow.md), and buffer A and ref_buf's star copy re-sized for them bring it to 27.63 ps (R2); open: osc and the model's decks without the routes (routes_unrouted_decks), the run on the extracted ring (ring_layout)
+     - built on the schematic: a floorplan of the IP (doc/floorplan.md; doc/plots/floorplan.py draws it and checks pll_top.sp's lengths; outlines from the kit's PCells); every net between blocks carries its estimated capacitance at 0.18 fF/um on Metal3 in pll_top.sp (pll_routes_taps, pll_routes): with the SA flops at the stage pitch under an interleaved ring and the divider and latch above their stages all 20 tap routes are one shape (24 um, 4.3 fF), ck_sa an H-tree of 518 um; the taps bench instances the same subcircuits; tap tails kept at 0.7 unit, the routed fall still faster than the rise (notes/routes-tap-tails.md); phase_step 12.26 / 16.32 % at typ / slow over 30 samples, 9.40 % at fast over 27 (taps runs build/work/routes/taps_CORNER, 2026-12-22 21:35-22:56; taps_fast_op); the routes took sec_margin at slow to -44.86 ps (notes/routes-tdc-slow.md), and buffer A and ref_buf's star copy re-sized for them bring it back over 15 ps (R2); open: osc and the model's decks without the routes (routes_unrouted_decks), the run on the extracted ring (ring_layout)

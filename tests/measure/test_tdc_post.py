@@ -30,10 +30,13 @@ def ramp(t, t_edges, new_levels, start, rise=20e-12):
 
 
 def synthetic(folder, count0=1, sa_flip=None, dphi_error=None, swap_samplers=False,
-              t_ref=None, edges=64, q0_rise_late=0.0, kick=0.0, bit1_lead=0.0):
+              t_ref=None, edges=64, q0_rise_late=0.0, kick=0.0, bit1_lead=0.0,
+              aperture=(APERTURE, APERTURE)):
     """A run folder as the deck and the decoder would leave it. kick delays
     the ring's phase by that time at each SA decision, in a 300 ps wide
-    raised cosine, as the SA flops' clock edge does."""
+    raised cosine, as the SA flops' clock edge does. aperture is (rising,
+    falling): a bit is taken if it crosses mid-rail before the clock plus
+    the aperture of its own polarity."""
     t_ref = 4 * P + P / 64 if t_ref is None else t_ref
     n1 = (3 - count0) % 4 + 8                     # count after crossing n1 is 3 mod 4
     t_first = n1 * P + 0.5 * P - SA_DELAY
@@ -78,6 +81,13 @@ def synthetic(folder, count0=1, sa_flip=None, dphi_error=None, swap_samplers=Fal
         return sum(((np.interp(when, t, cols[f"q{b}"]) > VDD / 2).astype(int)) << b
                    for b in range(5))
 
+    def sampled_at(clk):
+        # a bit changing between the two instants is taken only if its own
+        # polarity's aperture lies after it
+        rise, fall = aperture
+        early, late = count_at(clk + min(rise, fall)), count_at(clk + max(rise, fall))
+        return (early | late) if fall <= rise else (early & late)
+
     turns_inst = ring_turns(inst)
     n_last = np.floor(turns_inst).astype(int)
     frac = turns_inst - n_last
@@ -87,7 +97,7 @@ def synthetic(folder, count0=1, sa_flip=None, dphi_error=None, swap_samplers=Fal
         k, delta = dphi_error
         dphi[k] = (dphi[k] + delta) % 512
         dphi[k + 1] = (dphi[k + 1] - delta) % 512
-    samples = [count_at(t_sa + delays[m] + APERTURE) for m in range(3)]
+    samples = [sampled_at(t_sa + delays[m]) for m in range(3)]
 
     with open(folder / "tdc.log", "w") as fh:
         fh.write("# t_ps sa c1 c2 c3 p dphi code_ok\n")
@@ -123,8 +133,12 @@ def test_known_run(clean):
     assert abs(clean["t_d_min_ps"] - T_D * 1e12) < 2
     assert abs(clean["t_g_bits_ps"] - 4 * BIT_STEP * 1e12) < 2
     assert abs(clean["t_d_rise_minus_fall_ps"]) < 1
-    assert abs(clean["smp_aperture_ps"] - APERTURE * 1e12) < 10
-    assert abs(clean["d_a_min_ps"] - (S_DELAY[0] + APERTURE - SA_DELAY) * 1e12) < 10
+    for pol in ("rise", "fall"):
+        assert clean[f"smp_{pol}_lo_ps"] <= APERTURE * 1e12 + 0.5
+        assert clean[f"smp_{pol}_hi_ps"] >= APERTURE * 1e12 - 0.5
+        assert clean[f"smp_{pol}_hi_ps"] - clean[f"smp_{pol}_lo_ps"] < 15
+    assert abs(clean["t_d_seen_min_ps"] - (T_D - APERTURE) * 1e12) < 15
+    assert abs(clean["d_a_min_ps"] - (S_DELAY[0] - SA_DELAY) * 1e12) < 7
     assert abs(clean["d_b_min_ps"] - 200) < 10
     assert clean["carries_sampled"] >= 8 and clean["carries_31_0"] >= 1
     assert clean["walk_gap_max_lsb"] < 0.5
@@ -246,15 +260,66 @@ def test_code_errors_boundaries():
     assert tdc_post.code_errors(np.array([0]), np.array([511.9])) == (0, 0)
 
 
-def test_sampler_aperture_both_polarities():
-    # rising data taken up to -74 ps, falling data only up to -84 ps: a 10 ps window
-    clk = np.array([1e-9, 2e-9, 3e-9, 4e-9])
-    edges = [np.array([1e-9 - 74e-12, 2e-9 - 84e-12, 3e-9 - 70e-12, 4e-9 - 90e-12])] + \
-        [np.array([])] * 4
-    new = [np.array([1, 0, 1, 0])] + [np.array([], int)] * 4
-    sampled = [[1, 0, 0, 0, 0], [1, 0, 0, 0, 0], [0, 0, 0, 0, 0], [0, 0, 0, 0, 0]]
-    ap, win = tdc_post.sampler_aperture(clk, sampled, edges, new)
-    assert win == pytest.approx(10e-12) and ap == pytest.approx(-79e-12)
+def bounds_case(clk_edges):
+    """capture_bounds of one sampler on bit 0 alone: clk_edges holds
+    (dt in ps, new level, sample) a clock each."""
+    clk = np.arange(1, len(clk_edges) + 1) * 1e-9
+    edges = [clk + np.array([c[0] for c in clk_edges]) * 1e-12] + [np.array([])] * 4
+    new = [np.array([c[1] for c in clk_edges])] + [np.array([], int)] * 4
+    sampled = [[c[2], 0, 0, 0, 0] for c in clk_edges]
+    return tdc_post.capture_bounds([clk], [sampled], edges, new)
+
+
+def test_capture_bounds_per_polarity():
+    # rising data taken up to -40 ps, falling data only up to -90 ps
+    cases = [(-50, 1, 1), (-30, 1, 0), (-95, 0, 0), (-80, 0, 1), (-45, 1, 1), (-85, 0, 1)]
+    for order in (cases, cases[::-1]):
+        got = bounds_case(order)
+        assert got[1] == pytest.approx((-45e-12, -30e-12))
+        assert got[0] == pytest.approx((-95e-12, -85e-12))
+
+
+def test_capture_bounds_overlap_widens():
+    # a rising bit taken at -60 ps but missed at -70 ps: the boundary may be anywhere between
+    got = bounds_case([(-60, 1, 1), (-70, 1, 0), (-100, 0, 0), (-50, 0, 1)])
+    assert got[1] == pytest.approx((-70e-12, -60e-12))
+    assert got[0] == pytest.approx((-100e-12, -50e-12))
+
+
+def test_capture_bounds_without_a_polarity_fails():
+    with pytest.raises(tdc_post.Unreadable, match="falling"):
+        bounds_case([(-50, 1, 1), (-30, 1, 0), (-95, 0, 0)])
+
+
+def test_seen_change_uses_each_bit_polarity():
+    bounds = {1: (-45e-12, -40e-12), 0: (-95e-12, -90e-12)}
+    first, last = tdc_post.seen_change([100e-12, 110e-12], [1, 0], bounds)
+    assert first == pytest.approx(140e-12) and last == pytest.approx(205e-12)
+    first, last = tdc_post.seen_change([110e-12, 100e-12], [0, 1], bounds)
+    assert first == pytest.approx(140e-12) and last == pytest.approx(205e-12)
+
+
+def test_polarity_split_sets_the_third_sample_margin(tmp_path):
+    # bit 0 rises 30 ps later than it falls and bit 1 changes 30 ps after
+    # bit 0's fall; rising bits are taken until 40 ps before the clock and
+    # falling ones until 90 ps, then the other way round: the first change a
+    # sampler can see is T_D + 70 ps (a rising bit) in the first case and
+    # T_D + 40 ps (a falling bit 0) in the second
+    d_a = S_DELAY[0] - SA_DELAY
+    for name, aperture, seen in (("split", (-40e-12, -90e-12), 70e-12),
+                                 ("swap", (-90e-12, -40e-12), 40e-12),
+                                 ("even", (-65e-12, -65e-12), 65e-12)):
+        (tmp_path / name).mkdir()
+        got = tdc_post.analyse(str(synthetic(tmp_path / name, aperture=aperture,
+                                             q0_rise_late=30e-12, bit1_lead=-30e-12)))
+        expect = (T_D + seen - d_a + P / 2 - 400e-12) * 1e12
+        assert got["t_d_seen_min_ps"] == pytest.approx((T_D + seen) * 1e12, abs=10)
+        assert got["margin_tdc_db_ps"] == pytest.approx(expect, abs=10)
+        # the walk meets only some kinds of change under half a turn, so
+        # the third sample's distance bounds the margin from above
+        assert got["c3_to_next_count_ps"] >= got["margin_tdc_db_ps"] - 0.5
+        if name == "split":
+            assert got["c3_to_next_count_ps"] == pytest.approx(expect, abs=10)
 
 
 def test_bit1_leading_bit0_opens_the_window_early(tmp_path):

@@ -30,15 +30,20 @@ That run ended SIGNOFF FAIL on one item: at slow the agree bench's
 transistor deck stopped before the last edge's update, since ck_upd now
 comes 5.9 ns after the reference edge there (notes/agree-last-update-slow.md).
 With the deck's stop moved, agree at slow reads as in the row below
-(`PLL_LONE_CORES=8 signoff sim signoff/pll.toml agree --corner slow -j 1 --out build/work/fix_agree_slow`, 2026-12-23 00:56-01:18: locked 1, step error 2.9 %). The other rows are the run's own. Figures are typ / slow / fast.
+(`PLL_LONE_CORES=8 signoff sim signoff/pll.toml agree --corner slow -j 1 --out build/work/fix_agree_slow`, 2026-12-23 00:56-01:18: locked 1, step error 2.9 %).
+code_errors and sec_margin are from the tdc runs of the corrector with the B
+buffers' middle loads removed, read per data polarity on a walk of edges five
+ring periods apart (`signoff sim signoff/pll.toml tdc --corner CORNER -j 1
+--out build/work/i27/b3_CORNER`, 2026-12-23 13:56-14:22; doc/sec_delay.md).
+The other rows are the run's own. Figures are typ / slow / fast.
 
 | row | requirement | limit | result | status |
 |---|---|---|---|---|
 | range_low | lowest frequency of the bands | at most 0.8 GHz | 0.594 / 0.477 / 0.737 GHz | met on the schematic |
 | range_high | highest frequency of the bands | at least 1.2 GHz | 1.624 / 1.296 / 1.949 GHz | met on the schematic |
 | band_overlap | least overlap of adjacent bands | at least 5 % | 54.7 / 51.3 / 50.5 % | met on the schematic |
-| code_errors | code errors over 64 walked edges | at most 0 | 0 / 0 / 0 | met on the schematic |
-| sec_margin | least of the corrector's four margins | at least 15 ps | 70.2 / 27.6 / 31.9 ps | met on the schematic, routes estimated |
+| code_errors | code errors over 64 walked edges | at most 0 | 0 / 0 / 0 | met on the schematic (tdc runs above) |
+| sec_margin | least of the corrector's four margins, each bit on its polarity's capture boundary | at least 15 ps | 53.65 / 46.09 / 15.15 ps | met on the schematic, routes estimated (tdc runs above; 0.15 ps over at fast, pending cnt_sampler_history) |
 | phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.26 % over 30 samples at typ | met on the schematic, routes estimated |
 | bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 3.99-4.08 / 4.06-4.20 / 3.88-4.00 MHz | met on the model |
 | peaking | closed-loop peaking | at most 2 dB | 1.54 / 1.64 / 1.52 dB | met on the model |
@@ -60,8 +65,7 @@ their own rusage (agree 135.5, model 104.1, tdc 61.1, osc 52.1, loop 30.6,
 taps 14.7; `python3 benches/deck_times.py`). Agree at fast (57.3 of its 80
 minutes) and loop at typ (30.6 of 45) were over half their minutes (pending
 row ci_time). Against the clean-clone run R9 of ecad46b (56.9 minutes) the
-rows moved as follows. sec_margin (79.1 / 31.0 / 41.4 ps) now has the routes
-between blocks and the corrector re-sized for them. Bandwidth, peaking and
+rows moved as follows. Bandwidth, peaking and
 ripple moved with ck_upd 4.8 / 5.9 / 3.8 ns after the reference edge and kp
 4 % lower (the design review's R61). jitter_typ rose from 8.69 ps: the
 model's stage-0 noise density follows the noise deck's balance (pending

@@ -133,11 +133,7 @@ with ck_sa unrouted (notes/routes-tdc-slow.md). At typ the margins are 118.8 / 3
 156.6 ps, at fast 66.9 / 33.1 / 190.7 / 235.8 ps. The taps' tails stay at
 0.7 unit (notes/routes-tap-tails.md).
 
-With the corrector re-centred on the routes (buffer A's pair 0.6/0.3 um
-into 2.6/1.3 um, ref_buf's star copy on ck_sec at 67 fF,
-notes/sec_delay-routed-recentre.md), the routed tdc runs read sec_margin
-27.63 / 70.16 / 31.92 ps at slow / typ / fast with code_errors 0
-(`signoff sim signoff/pll.toml tdc --corner CORNER -j 1 --out
-build/work/sec/g7_CORNER`, 2026-12-22 23:11-23:35); at slow the margins
-are 167.1 / 52.3 / 27.6 / 28.4 ps and the least at 1.26 GHz is 7.8 ps
-(signoff/pending counter_t_g_slow).
+Buffer A and ref_buf's star copy on ck_sec were then re-sized for the
+routes (buffer A's pair 0.6/0.3 um into 2.6/1.3 um, the star copy at
+67 fF, notes/sec_delay-routed-recentre.md); the corrector's margins on the
+routed IP are on the sec_delay page.

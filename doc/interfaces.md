@@ -85,10 +85,9 @@ in its header comment and in a note (notes/).
 - `sa_flop`: on the rising edge of `clk`, `q` = 1 if `inp` > `inn`, held
   until the next rising edge; `qb` its complement; 1.2 V CMOS outputs. Flop
   j has `inp` = `ph[j]`, `inn` = `ph[j+8]`, giving `sa[j]`.
-- `sec_delay`: `s1` = `in` delayed by D_A, `s2` = `s1` + D_B, `s3` =
-  `s2` + D_B (rising edges), D_B 181-192 ps at typ. Buffer A is one delay
-  cell; D_A, about 55 ps at typ and slow, is counted from the SA flops'
-  sampling instant, about 142 ps after `ck_sa` at typ (tdc bench).
+- `sec_delay`: `s1` = `in` delayed by buffer A, `s2` = `s1` + D_B, `s3` =
+  `s2` + D_B (rising edges). D_A, from the SA flops' decision instant to
+  `s1`, and D_B are on the sec_delay page with the corrector's margins.
 - CML levels: high = `vcc`, about 0.3 V a side; the sample clock `fs`
   about 0.23 V a side. The SA flop's clock input is about 12 fF; `ck_upd`
   rises 4.80 / 5.90 / 3.79 ns after `refin` at typ / slow / fast (the

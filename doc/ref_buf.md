@@ -8,7 +8,9 @@ apart from the logic.
 `ck_sa` is two inverters into a star of eight arms. `ck_sec` comes from a
 copy of the second inverter that carries a copy of the star's load (eight
 flop clock inverters and seven arms of route), so the two edges track over
-corners and supply. The output stage's PMOS is kept small on purpose: the
+corners and supply. `ck_sec` clocks sec_delay, whose three outputs clock
+the counter samplers after the SA flops' decision; the corrector's timing
+and margins are on the sec_delay page. The output stage's PMOS is kept small on purpose: the
 slower rise moves its mid-point up with vdd, which offsets most of the
 stage's faster drive, and the delay moves by less than 0.1 ps/mV of vdd at
 every corner.
@@ -74,10 +76,10 @@ but this bench still loads ck_sa with its older star (eight arms of 20 ohm and
 notes/sec_delay-routed-recentre.md; signoff/pending ref_buf_star_copy). The rest
 of the table is from the runs above, with the 105 fF copy.
 
-ck_sec less ck_sa reads 1.1-2.0 ps more than in the first cut's runs of
-2026-12-20 (1.12 / 1.45 / 0.88 ps): sec_delay's buffer A became an
-inverter pair on 2026-12-21, which loads ck_sec differently; the clock path
-of ref_buf has not changed since. The ramp's larger MIM (200 to 265 fF)
+The table's runs loaded ck_sec with buffer A's earlier input pair (4/2 um,
+now 0.6/0.3 um); the runs with the 67 fF copy have the current sec_delay.
+
+The ramp's larger MIM (200 to 265 fF)
 moved ck_upd by 0.7-1.1 ns and left the ramp 253 mV above the upper trip
 at slow (331 mV before). A longer rppd (42 um) did the same in the block
 bench, but the model's noise deck then lost the IP's DC operating point at
