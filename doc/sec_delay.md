@@ -58,9 +58,10 @@ T_DC = T_D - D_A. The tdc bench reads every part from the transistors.
 
 The samplers' boundary also depends on the flop's last output. At slow, a
 rising bit after a 1 is taken until about 59 ps before the clock, and
-after a 0 only until about 91 ps before it; a falling bit moves by 2 ps.
-The keeper holds the output node against the third stage while the
-second stage is still deciding, which makes the difference. The tdc bench
+after a 0 only until about 91 ps before it, while a falling bit moves by
+2 ps (a scratch deck of one flop, notes/sec_delay-third-sample-margin.md).
+Most of the difference comes from the keeper, which holds the output node
+against the third stage while the second stage is still deciding. The tdc bench
 therefore spaces its reference edges five ring periods apart, so that each
 sampler's last sample of bit 0 holds the other level. That is the harder
 case for C3, which must miss a rising bit 0 after an even count, and for
