@@ -35,7 +35,14 @@ code_errors and sec_margin are from the tdc runs of the corrector with the B
 buffers' middle loads removed, read per data polarity on a walk of edges five
 ring periods apart (`signoff sim signoff/pll.toml tdc --corner CORNER -j 1
 --out build/work/i27/b3_CORNER`, 2026-12-23 13:56-14:22; doc/sec_delay.md).
-The other rows are the run's own. Figures are typ / slow / fast.
+The other rows are the run's own. Figures are typ / slow / fast. The
+clean-clone run of 2bf4e36, which has the corrector as above (`bash
+.ci/run`, empty HOME, 8 cores, 2026-12-23 15:35-16:28, 53 minutes, 369.4
+CPU-minutes of decks), held every row that the table marks met. Among its
+figures, jitter read 8.45 ps, model_agreement 5.1 % at slow, peaking
+1.65 dB at slow, and the stretch row jitter_typ 63330 ps, from a ring
+flicker corner of 2.09e11 Hz in the typ noise fit (pending
+model_noise_balance).
 
 | row | requirement | limit | result | status |
 |---|---|---|---|---|
