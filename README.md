@@ -54,7 +54,7 @@ model_noise_balance).
 | phase_step | largest phase-step error, 30 mismatch samples | at most 30 % | 12.26 % over 30 samples at typ | met on the schematic, routes estimated |
 | bandwidth | closed-loop -3 dB bandwidth | 3.5 to 4.5 MHz | 3.99-4.08 / 4.06-4.20 / 3.88-4.00 MHz | met on the model |
 | peaking | closed-loop peaking | at most 2 dB | 1.54 / 1.64 / 1.52 dB | met on the model |
-| lock_time | power-up to lock, band search included | at most 15 us | 7.6 / 7.6 / 7.6 us | met on the model |
+| lock_time | power-up to lock, band search included | at most 15 us | 7.6 / 7.6 / 7.6 us | met on the model at the three corners; fails at the slow process and -40 C, where the bias cell starts later than the sequencer's 1 us wait, so power-up ends in the ring error (err_ring) without lock (pending crossings) |
 | jitter | integrated jitter at slow, N = 10 (estimate) | at most 10 ps | 8.77 ps at slow (linear budget; edge model 5.57 ps) | met on the model |
 | ripple | sample-clock edge error, 5 mV at 1 MHz | at most 40 ps | 25.4 / 36.5 / 24.6 ps | met on the model |
 | power | power while locked, typ | at most 40 mW | 25.5 mW, of which 2 mW is the logic's budget (ten transistor edges) | met on the schematic |

@@ -13,9 +13,14 @@ in its header comment and in a note (notes/).
 - Kit devices: `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos`,
   `sg13_hv_pmos` (d g s b; w, l, ng, m), `npn13G2` (c b e bn; Nx), `rppd`
   (1 2 bn; w, l, b), `cap_cmim` (PLUS MINUS; w, l).
-- Low-voltage MOS see at most 1.32 V across any two terminals, in every
-  state the block can reach (power-up and switch-off states included).
-  Elsewhere: `sg13_hv_*`, or an AC-coupled node with a DC path.
+- Low-voltage MOS are sized and biased to see at most 1.32 V across any two
+  terminals, power-up and switch-off states included, except
+  tspc_count's dynamic enable node (`e`, the output of its flop `Xfe`,
+  with no keeper), which rises above vdd in operation when the gates it
+  drives switch, so its devices see more than 1.32 V (pending
+  tspc_count_lv_rating). No bench of the project scans the devices'
+  terminal voltages. Where a node must swing further: `sg13_hv_*`, or an
+  AC-coupled node with a DC path.
 - Wire capacitance, until a block is drawn, is an explicit `C` element named
   `Cw*` with a comment giving the estimate (length and fF/um).
 

@@ -22,7 +22,12 @@ the latch pair (stage 6), and dummies loaded like a divider input. Sources:
 The bias has two constant-gm cores. The one with an rppd resistor gives the
 fine_dac's iref, which rises with absolute temperature and so holds the
 delay at a fixed code; the one with an rsil resistor gives the tail
-reference vbn, flat over temperature, which holds the swing.
+reference vbn, flat over temperature, which holds the swing. At the slow
+process and -40 C the bias cell starts later than the sequencer's 1 us
+wait (T_BIAS), so the ring checks find no ring and power-up ends in the
+ring error (err_ring) without lock. No bench of the project runs that
+crossing: the bias benches run typ, slow at 125 C and fast at -40 C
+(pending crossings).
 
 ## Ports
 
